@@ -1,0 +1,180 @@
+"""Timing arcs from a cell's Liberty `function` by Boolean difference (architecture §6).
+
+For each input and each state of the other inputs that sensitises it, one arc with `when`
+and `sdf_cond`; `timing_sense` is the sign of the difference in that state, so `non_unate`
+never appears. An arc whose cell has no other input carries no `when`.
+"""
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass, field
+
+
+class FunctionError(ValueError):
+    """A Liberty function string that cannot be read."""
+
+
+_TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<const>[01])|(?P<op>[!'&|+^()*]))")
+
+
+def _tokens(text: str) -> list[str]:
+    """Tokens of a Liberty function; two operands side by side (space or none) are an AND."""
+    raw, pos = [], 0
+    while pos < len(text):
+        if text[pos].isspace():
+            pos += 1
+            continue
+        m = _TOKEN.match(text, pos)
+        if not m:
+            raise FunctionError(f"cannot read function {text!r} at {text[pos:]!r}")
+        raw.append(m.group("name") or m.group("const") or m.group("op"))
+        pos = m.end()
+    out: list[str] = []
+    for t in raw:
+        ends = out and (out[-1] not in "!&|+^(*")
+        starts = t not in "&|+^)*'"
+        if ends and starts:
+            out.append("&")
+        out.append(t)
+    return out
+
+
+class _Parser:
+    """Recursive descent: or := xor ('|' xor)*; xor := and ('^' and)*; and := unary ('&' unary)*."""
+
+    def __init__(self, text: str):
+        self.text = text
+        self.toks = _tokens(text)
+        self.i = 0
+
+    def peek(self):
+        return self.toks[self.i] if self.i < len(self.toks) else None
+
+    def take(self, tok=None):
+        t = self.peek()
+        if t is None or (tok is not None and t != tok):
+            raise FunctionError(f"cannot read function {self.text!r}: expected {tok or 'a term'}")
+        self.i += 1
+        return t
+
+    def parse(self):
+        node = self.or_()
+        if self.peek() is not None:
+            raise FunctionError(f"cannot read function {self.text!r}: stray {self.peek()!r}")
+        return node
+
+    def or_(self):
+        node = self.xor()
+        while self.peek() in ("|", "+"):
+            self.take()
+            node = ("or", node, self.xor())
+        return node
+
+    def xor(self):
+        node = self.and_()
+        while self.peek() == "^":
+            self.take()
+            node = ("xor", node, self.and_())
+        return node
+
+    def and_(self):
+        node = self.unary()
+        while self.peek() in ("&", "*"):
+            self.take()
+            node = ("and", node, self.unary())
+        return node
+
+    def unary(self):
+        t = self.peek()
+        if t == "!":
+            self.take()
+            node = ("not", self.unary())
+        elif t == "(":
+            self.take()
+            node = self.or_()
+            self.take(")")
+        elif t in ("0", "1"):
+            self.take()
+            node = ("const", int(t))
+        elif t is not None and re.match(r"[A-Za-z_]", t):
+            self.take()
+            node = ("var", t)
+        else:
+            raise FunctionError(f"cannot read function {self.text!r}: unexpected {t!r}")
+        while self.peek() == "'":
+            self.take()
+            node = ("not", node)
+        return node
+
+
+def parse(text: str):
+    return _Parser(text).parse()
+
+
+def evaluate(node, env: dict[str, int]) -> int:
+    kind = node[0]
+    if kind == "var":
+        if node[1] not in env:
+            raise FunctionError(f"function names {node[1]}, which is not an input")
+        return env[node[1]]
+    if kind == "const":
+        return node[1]
+    if kind == "not":
+        return 1 - evaluate(node[1], env)
+    a, b = evaluate(node[1], env), evaluate(node[2], env)
+    return {"and": a & b, "or": a | b, "xor": a ^ b}[kind]
+
+
+def variables(node) -> set[str]:
+    if node[0] == "var":
+        return {node[1]}
+    if node[0] == "const":
+        return set()
+    return set().union(*(variables(n) for n in node[1:]))
+
+
+@dataclass(frozen=True)
+class Arc:
+    related_pin: str
+    pin: str
+    timing_sense: str  # positive_unate | negative_unate
+    timing_type: str = "combinational"
+    side: tuple = field(default_factory=tuple)  # ((pin, 0|1), ...) in input order
+
+    @property
+    def when(self) -> str:
+        return "&".join(p if v else f"!{p}" for p, v in self.side)
+
+    @property
+    def sdf_cond(self) -> str:
+        return " && ".join(f"{p} == 1'b{v}" for p, v in self.side)
+
+    @property
+    def key(self) -> str:
+        """Names the arc in tables, reports and signoff/pending: RELATED-PIN[/when]."""
+        return f"{self.related_pin}-{self.pin}" + (f"/{self.when}" if self.side else "")
+
+
+def arcs_of(inputs: list[str], pin: str, function: str) -> list[Arc]:
+    """Every sensitised (input, side state) of `function`, in input order then state order."""
+    tree = parse(function)
+    unknown = variables(tree) - set(inputs)
+    if unknown:
+        raise FunctionError(f"function {function!r} of {pin} names {sorted(unknown)}, not inputs {inputs}")
+    out = []
+    for x in inputs:
+        others = [p for p in inputs if p != x]
+        for values in itertools.product((0, 1), repeat=len(others)):
+            env = dict(zip(others, values))
+            f0 = evaluate(tree, {**env, x: 0})
+            f1 = evaluate(tree, {**env, x: 1})
+            if f0 == f1:
+                continue
+            sense = "positive_unate" if f1 > f0 else "negative_unate"
+            out.append(Arc(x, pin, sense, "combinational", tuple(zip(others, values))))
+    return out
+
+
+def output_level(function: str, state: dict[str, int]) -> int:
+    return evaluate(parse(function), state)

@@ -1,0 +1,179 @@
+"""`udtwin netlist|char|lib|run|check`: the thin command line (architecture §3).
+
+The embedded default is the main job: tt, both kits, plain netlists, every cell built so far,
+characterised into build/tables/ and written as Liberty into build/lib/.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import kits
+
+BUILT_CELLS = ["inv_8", "nand3b_1"]     # the cells built so far; the others stand in signoff/pending
+DEFAULT_KITS = ["hd", "hdll"]
+DEFAULT_CORNERS = ["tt"]                # ss and ff stand in signoff/pending until the bench fits CI
+SAMPLE_CELL = "inv_8"                   # committed under samples/, held to a fresh build by [[rebuilt]]
+
+
+def lib_path(build: Path, kit: str, corner: str, kind: str) -> Path:
+    from .liberty import library_name
+    return build / "lib" / corner / f"{library_name(kit, corner, kind)}.lib"
+
+
+def sample_path(root: Path, kit: str, corner: str, cell: str) -> Path:
+    return root / kit / f"{kits.lib_cell(kit, cell)}.{corner}.lib"
+
+
+def _split(s: str) -> list[str]:
+    return [x for x in s.split(",") if x]
+
+
+def _common(p: argparse.ArgumentParser):
+    p.add_argument("--kits", default=",".join(DEFAULT_KITS), help="comma list (default: hd,hdll)")
+    p.add_argument("--corners", default=",".join(DEFAULT_CORNERS), help="comma list (default: tt)")
+    p.add_argument("--kind", default="plain", help="netlist kind (plain)")
+    p.add_argument("--cells", default=",".join(BUILT_CELLS), help="comma list of short cell names")
+    p.add_argument("--build", default="build")
+
+
+def cmd_netlist(a) -> int:
+    from . import netlist
+    for kit in _split(a.kits):
+        for cell in _split(a.cells):
+            print(netlist.write(kit, cell))
+    return 0
+
+
+def _jobs(a):
+    from .jobs import Job
+    return [Job(k, c, a.kind, cell) for k in _split(a.kits) for c in _split(a.corners) for cell in _split(a.cells)]
+
+
+def cmd_char(a) -> int:
+    from .jobs import run_all
+    jobs = _jobs(a)
+    for k in _split(a.kits):
+        kits.kit_info(k)
+    gaps = kits.twin_gaps(_split(a.cells))
+    for g in gaps:
+        print(f"gap: {g}")
+    if a.list_jobs:
+        for j in jobs:
+            print(f"python3 -m udtwin char --kits {j.kit} --corners {j.corner} --kind {j.kind} --cells {j.cell} -j 1")
+        return 0
+    # the kit facts are parsed once, here, before the pool starts
+    for k in _split(a.kits):
+        for c in _split(a.corners):
+            kits.facts(k, c, build=a.build)
+    t = time.monotonic()
+    res = run_all(jobs, Path("."), Path(a.build), a.jobs, keep=a.keep)
+    bad = [r for r in res if r[2]]
+    print(f"char: {len(res)} jobs, {sum(r[1] for r in res)} points, {sum(len(r[2]) for r in res)} failures, "
+          f"{time.monotonic() - t:.1f} s wall on {a.jobs} workers")
+    return 1 if bad or gaps else 0
+
+
+def cmd_lib(a) -> int:
+    from . import liberty
+    build = Path(a.build)
+    for k in _split(a.kits):
+        for c in _split(a.corners):
+            cells = _split(a.cells)
+            out = lib_path(build, k, c, a.kind)
+            liberty.write(build, k, c, a.kind, cells, out,
+                          command=f"python3 -m udtwin lib --kits {k} --corners {c} --kind {a.kind} --cells {','.join(cells)}")
+            print(out)
+            if SAMPLE_CELL in cells and a.kind == "plain":
+                s = sample_path(build / "samples", k, c, SAMPLE_CELL)
+                liberty.write(build, k, c, a.kind, [SAMPLE_CELL], s,
+                              command=f"python3 -m udtwin lib --kits {k} --corners {c} (sample of {SAMPLE_CELL})")
+                print(s)
+    return 0
+
+
+def pending_rows(path: Path = Path("signoff/pending")) -> list[str]:
+    if not path.is_file():
+        raise FileNotFoundError(f"no {path}")
+    return [l for l in path.read_text().splitlines() if l.strip() and not l.lstrip().startswith("#")]
+
+
+def expected_arcs(kit_names: list[str], corner: str, build: Path) -> dict:
+    """Every arc of every cell of the design (all six, built or not), from the kit's function."""
+    from . import arcs
+    out = {}
+    for k in kit_names:
+        f = kits.facts(k, corner, build=str(build))
+        for cell in kits.CELLS:
+            pins = f["cells"][cell]["pins"]
+            inputs = [p["name"] for p in pins if p["direction"] == "input"]
+            out[kits.lib_cell(k, cell)] = [a for p in pins if p["direction"] == "output"
+                                           for a in arcs.arcs_of(inputs, p["name"], p["function"])]
+    return out
+
+
+def cmd_check(a) -> int:
+    """charge, consistency and arc set on the written Liberty; the last line names what failed."""
+    from . import checks
+    build = Path(a.build)
+    corners = _split(a.corners)
+    libs = a.libs or [str(lib_path(build, k, c, a.kind)) for k in _split(a.kits) for c in corners]
+    loaded = [checks.load_library(p) for p in libs]
+    results = [checks.check_charge(loaded), checks.check_consistency(loaded)]
+    rows = pending_rows()
+    for c in corners:
+        results.append(checks.check_arcset(loaded, expected_arcs(_split(a.kits), c, build), rows))
+    failed = []
+    for res in results:
+        for item in res.items:
+            if a.verbose or not item.ok:
+                print(item.line())
+        print(res.summary())
+        if not res.ok:
+            failed.append(res.check)
+    print(f"udtwin check: FAIL {', '.join(failed)}" if failed else "udtwin check: PASS")
+    return 1 if failed else 0
+
+
+def cmd_run(a) -> int:
+    rc = cmd_char(a)
+    if rc:
+        return rc
+    return cmd_lib(a)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="udtwin", description=__doc__.splitlines()[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    p = sub.add_parser("netlist", help="write the plain netlist copies under netlists/plain/")
+    _common(p)
+    p.set_defaults(func=cmd_netlist)
+    for name, func, helptext in (("char", cmd_char, "characterise: one ngspice process a job"),
+                                 ("run", cmd_run, "the main job: char, then lib")):
+        p = sub.add_parser(name, help=helptext)
+        _common(p)
+        p.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+        p.add_argument("--keep", action="store_true", help="keep each point's wrdata")
+        p.add_argument("--list-jobs", action="store_true", help="print one command a job and stop")
+        p.set_defaults(func=func)
+    p = sub.add_parser("lib", help="write Liberty from the job tables")
+    _common(p)
+    p.set_defaults(func=cmd_lib)
+    p = sub.add_parser("check", help="the charge, consistency and arc-set checks on written Liberty")
+    _common(p)
+    p.add_argument("-v", "--verbose", action="store_true")
+    p.add_argument("libs", nargs="*")
+    p.set_defaults(func=cmd_check)
+    a = ap.parse_args(argv)
+    try:
+        return a.func(a)
+    except kits.KitError as e:
+        print(f"udtwin: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

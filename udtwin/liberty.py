@@ -1,0 +1,174 @@
+"""Liberty writer: NLDM tables, CCS output currents and receiver capacitances from the job
+tables (build/tables/...json), with the kit's header facts (architecture §5, §8).
+
+It reads the JSON of each job and the cached kit facts, nothing else, and refuses a slew row
+whose reference_time values differ by more than 0.1 ps (OpenSTA keeps one per slew row).
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import jinja2
+
+from . import kits
+from .jobs import operating_conditions
+
+TEMPLATES = Path(__file__).parent / "templates" / "liberty"
+REFERENCE_TIME_TOL_NS = 1e-4   # 0.1 ps
+_env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
+                          trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+
+
+class LibertyWriteError(ValueError):
+    """Tables that cannot be written as they are."""
+
+
+def num(x: float) -> str:
+    return f"{x:.7g}"
+
+
+def row(xs) -> str:
+    return ", ".join(num(x) for x in xs)
+
+
+def table_values(t: list[list[float]]) -> str:
+    return ", \\\n                        ".join(f'"{row(r)}"' for r in t)
+
+
+def library_name(kit: str, corner: str, kind: str) -> str:
+    suffix = "" if kind == "plain" else f"_{kind}"
+    return f"udtwin_{kits.KITS[kit]['prefix']}__{kits.CORNERS[corner]}{suffix}"
+
+
+def _templates(n1: int, n2: int) -> list[dict]:
+    i1 = ", ".join(str(k + 1) for k in range(n1))
+    i2 = ", ".join(str(k + 1) for k in range(n2))
+    return [
+        {"kind": "lu_table_template", "name": f"delay_template_{n1}x{n2}",
+         "variables": ["input_net_transition", "total_output_net_capacitance"], "indexes": [i1, i2]},
+        {"kind": "power_lut_template", "name": f"power_template_{n1}x{n2}",
+         "variables": ["input_transition_time", "total_output_net_capacitance"], "indexes": [i1, i2]},
+        {"kind": "output_current_template", "name": "ccs_template",
+         "variables": ["input_net_transition", "total_output_net_capacitance", "time"], "indexes": []},
+        {"kind": "lu_table_template", "name": f"receiver_cap_template_{n1}",
+         "variables": ["input_net_transition"], "indexes": [i1]},
+        {"kind": "lu_table_template", "name": f"receiver_cap_template_{n1}x{n2}",
+         "variables": ["input_net_transition", "total_output_net_capacitance"], "indexes": [i1, i2]},
+    ]
+
+
+def _vectors(edge_tables: dict, i1: list, i2: list, where: str) -> list[dict]:
+    out = []
+    for i, s in enumerate(i1):
+        refs = [edge_tables["current"][i][j]["reference_time"] for j in range(len(i2))]
+        if max(refs) - min(refs) > REFERENCE_TIME_TOL_NS:
+            raise LibertyWriteError(f"{where}: slew {s} ns has reference_time from {min(refs)} to {max(refs)} ns; "
+                                    "OpenSTA keeps one a slew row")
+        for j, c in enumerate(i2):
+            v = edge_tables["current"][i][j]
+            if len(v["time"]) != len(v["current"]) or len(v["time"]) < 2:
+                raise LibertyWriteError(f"{where}: vector at slew {s}, load {c} has {len(v['time'])} times "
+                                        f"and {len(v['current'])} currents")
+            out.append({"reference_time": num(refs[0]), "index_1": num(s), "index_2": num(c),
+                        "index_3": row(v["time"]), "data": row(v["current"])})
+    return out
+
+
+def cell_context(doc: dict, facts: dict) -> dict:
+    t = doc["tables"]
+    if t is None:
+        raise LibertyWriteError(f"{doc['job']}: the job failed ({len(doc['failures'])} failures); nothing to write")
+    i1, i2 = t["index_1"], t["index_2"]
+    n1, n2 = len(i1), len(i2)
+    dt, pt = f"delay_template_{n1}x{n2}", f"power_template_{n1}x{n2}"
+    cell = facts["cells"][doc["cell"]]
+    pg = cell["pg_pins"]
+    power = [p["name"] for p in pg if p["pg_type"] == "primary_power"]
+    ground = [p["name"] for p in pg if p["pg_type"] == "primary_ground"]
+    if len(power) != 1 or len(ground) != 1:
+        raise LibertyWriteError(f"{doc['lib_cell']}: expected one primary power and one primary ground pg_pin")
+    inputs = []
+    for name, p in t["pins"].items():
+        rc = []
+        for n in ("1", "2"):
+            for e in ("rise", "fall"):
+                rc.append({"name": f"receiver_capacitance{n}_{e}", "template": f"receiver_cap_template_{n1}",
+                           "index_1": row(i1), "data": row(p[f"receiver_capacitance{n}_{e}"])})
+        inputs.append({"name": name, "capacitance": num(p["capacitance"]),
+                       "rise_capacitance": num(p["rise_capacitance"]), "fall_capacitance": num(p["fall_capacitance"]),
+                       "max_transition": num(i1[-1]), "receiver": rc})
+    timing, internal = [], []
+    for a in t["arcs"]:
+        where = f"{doc['lib_cell']} {a['key']}"
+        tables = []
+        for edge in ("rise", "fall"):
+            e = a[edge]
+            tables.append({"name": f"cell_{edge}", "template": dt, "index_1": row(i1), "index_2": row(i2),
+                           "data": table_values(e["cell"])})
+            tables.append({"name": f"{edge}_transition", "template": dt, "index_1": row(i1), "index_2": row(i2),
+                           "data": table_values(e["transition"])})
+        for edge in ("rise", "fall"):
+            e = a[edge]
+            for n in ("1", "2"):
+                tables.append({"name": f"receiver_capacitance{n}_{e['input_edge']}",
+                               "template": f"receiver_cap_template_{n1}x{n2}", "index_1": row(i1),
+                               "index_2": row(i2), "data": table_values(e[f"receiver_capacitance{n}"])})
+        currents = [{"name": f"output_current_{edge}", "template": "ccs_template",
+                     "vectors": _vectors(a[edge], i1, i2, f"{where} {edge}")} for edge in ("rise", "fall")]
+        timing.append({"related_pin": a["related_pin"], "timing_sense": a["timing_sense"],
+                       "timing_type": a["timing_type"], "when": a["when"], "sdf_cond": a["sdf_cond"],
+                       "tables": tables, "currents": currents})
+        internal.append({"related_pin": a["related_pin"], "when": a["when"],
+                         "tables": [{"name": f"{edge}_power", "template": pt, "index_1": row(i1), "index_2": row(i2),
+                                     "data": table_values(a[edge]["internal_power"])} for edge in ("rise", "fall")]})
+    leak = t["leakage"]
+    return {"name": doc["lib_cell"], "area": num(cell["area"]),
+            "cell_leakage_power": num(sum(x["value"] for x in leak) / len(leak)),
+            "leakage": [{"when": x["when"], "value": num(x["value"])} for x in leak],
+            "pg_pins": pg, "power_pin": power[0], "ground_pin": ground[0], "inputs": inputs,
+            "out": {"name": t["out"], "function": t["function"], "max_capacitance": num(i2[-1])},
+            "timing": timing, "internal_power": internal, "n": (n1, n2)}
+
+
+def render(kit: str, corner: str, kind: str, docs: list[dict], command: str, build: Path = Path("build")) -> str:
+    facts = kits.facts(kit, corner, build=str(build))
+    h = facts["header"]
+    cells = [cell_context(d, facts) for d in docs]
+    sizes = sorted({c["n"] for c in cells})
+    templates = []
+    seen = set()
+    for n1, n2 in sizes:
+        for t in _templates(n1, n2):
+            if t["name"] not in seen:
+                seen.add(t["name"])
+                templates.append(t)
+    vmap = [tuple(v) for v in h["voltage_map"]]
+    if "VDD" not in [v[0] for v in vmap]:
+        vmap.append(("VDD", operating_conditions(h)["voltage"]))  # OpenSTA's ccs_ceff and prima look it up
+    th = h
+    return _env.get_template("library.lib.j2").render(
+        name=library_name(kit, corner, kind), kit=kit, kit_prefix=kits.KITS[kit]["prefix"], corner=corner,
+        corner_name=kits.CORNERS[corner], kind=kind, command=command, h=h, oc=operating_conditions(h),
+        cap_unit=(num(h["capacitive_load_unit"]["value"]), h["capacitive_load_unit"]["unit"]),
+        voltage_map=vmap, templates=templates, cells=cells,
+        input_pct=th["input_threshold_pct_rise"], output_pct=th["output_threshold_pct_rise"],
+        lower_pct=float(th["slew_lower_threshold_pct_rise"]), upper_pct=float(th["slew_upper_threshold_pct_rise"]),
+        derate=th["slew_derate_from_library"], time_unit_name=h["time_unit"].lstrip("1"))
+
+
+def load_docs(build: Path, kit: str, corner: str, kind: str, cells: list[str]) -> list[dict]:
+    docs = []
+    for c in cells:
+        p = build / "tables" / corner / kind / kit / f"{c}.json"
+        if not p.is_file():
+            raise LibertyWriteError(f"no job tables {p}: run `udtwin char --kit {kit} --corner {corner} --cell {c}`")
+        docs.append(json.loads(p.read_text()))
+    return docs
+
+
+def write(build: Path, kit: str, corner: str, kind: str, cells: list[str], out: Path, command: str) -> Path:
+    text = render(kit, corner, kind, load_docs(build, kit, corner, kind, cells), command, build)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
