@@ -66,6 +66,8 @@ GRID_RTOL = 1e-6
 class Item:
     ok: bool
     message: str
+    use: float | None = None   # the figure's share of its limit (1.0 = at the limit), where it has one
+    cell: str | None = None
 
     def line(self) -> str:
         return ("PASS " if self.ok else "FAIL ") + self.message
@@ -85,8 +87,13 @@ class Result:
     def failures(self) -> list[Item]:
         return [i for i in self.items if not i.ok]
 
-    def add(self, ok: bool, message: str) -> None:
-        self.items.append(Item(bool(ok), message))
+    def add(self, ok: bool, message: str, use: float | None = None, cell: str | None = None) -> None:
+        self.items.append(Item(bool(ok), message, use, cell))
+
+    def worst(self, cell: str | None = None) -> Item | None:
+        """The item that uses most of its limit (of one cell, if named)."""
+        items = [i for i in self.items if i.use is not None and (cell is None or i.cell == cell)]
+        return max(items, key=lambda i: i.use) if items else None
 
     def summary(self) -> str:
         noun = "cells" if self.check == "arcset" else "vectors"
@@ -599,7 +606,7 @@ def _charge_one(setup: Setup, vec: Vector, res: Result) -> None:
            f"tol={tol * 1e3:.4g} fC")
     if opposite:
         msg += f", sign opposite to a {vec.edge}"
-    res.add(ok and not opposite, msg)
+    res.add(ok and not opposite, msg, use=abs(q - want) / tol, cell=vec.ref.cell)
 
 
 def _libs_seen(lib_paths):
@@ -704,7 +711,8 @@ def _consistency_one(setup: Setup, t: Group, vec: Vector, lu: dict, cache: dict,
             f"{head}: cell_{e} CCS={delay:.6g} NLDM={want_d:.6g} ns (diff {abs(delay - want_d) * 1e3:.3g} ps, "
             f"tol {tol_d * 1e3:.3g} ps{'' if ok_d else ', FAIL'}); {e}_transition CCS={slew:.6g} "
             f"NLDM={want_s:.6g} ns (diff {abs(slew - want_s) * 1e3:.3g} ps, tol {tol_s * 1e3:.3g} ps, "
-            f"derate {setup.derate:g}{'' if ok_s else ', FAIL'})")
+            f"derate {setup.derate:g}{'' if ok_s else ', FAIL'})",
+            use=max(abs(delay - want_d) / tol_d, abs(slew - want_s) / tol_s), cell=vec.ref.cell)
 
 
 def _rows_and_grid(ccs: Group, t: Group, ref: Arcref, edge: str, vecs: list[Vector], lu, cache, res):
