@@ -6,6 +6,7 @@ characterised into build/tables/ and written as Liberty into build/lib/.
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import sys
 import time
@@ -72,8 +73,14 @@ def cmd_char(a) -> int:
     t = time.monotonic()
     res = run_all(jobs, Path("."), Path(a.build), a.jobs, keep=a.keep)
     bad = [r for r in res if r[2]]
-    print(f"char: {len(res)} jobs, {sum(r[1] for r in res)} points, {sum(len(r[2]) for r in res)} failures, "
-          f"{time.monotonic() - t:.1f} s wall on {a.jobs} workers")
+    wall = time.monotonic() - t
+    npts, nfail = sum(r[1] for r in res), sum(len(r[2]) for r in res)
+    print(f"char: {len(res)} jobs, {npts} points, {nfail} failures, {wall:.1f} s wall on {a.jobs} workers")
+    record = {"command": "python3 -m udtwin " + " ".join(sys.argv[1:]) if sys.argv[1:] else "python3 -m udtwin run",
+              "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "jobs": len(res), "points": npts,
+              "failures": nfail, "wall_s": round(wall, 2), "workers": a.jobs, "cores": os.cpu_count()}
+    Path(a.build).mkdir(parents=True, exist_ok=True)
+    (Path(a.build) / "run.json").write_text(json.dumps(record, indent=1))
     return 1 if bad or gaps else 0
 
 
@@ -138,6 +145,17 @@ def cmd_check(a) -> int:
     return 1 if failed else 0
 
 
+def cmd_report(a) -> int:
+    from . import report
+    build = Path(a.build)
+    corner = _split(a.corners)[0]
+    text = report.make(build, corner, a.kind, _split(a.cells), _split(a.kits),
+                       {k: lib_path(build, k, corner, a.kind) for k in _split(a.kits)})
+    Path(a.out).write_text(text)
+    print(a.out)
+    return 0
+
+
 def cmd_run(a) -> int:
     rc = cmd_char(a)
     if rc:
@@ -162,6 +180,10 @@ def main(argv=None) -> int:
     p = sub.add_parser("lib", help="write Liberty from the job tables")
     _common(p)
     p.set_defaults(func=cmd_lib)
+    p = sub.add_parser("report", help="write the short report of the last run (needs signoff's reports)")
+    _common(p)
+    p.add_argument("--out", default="reports/tt-first-cells.md")
+    p.set_defaults(func=cmd_report)
     p = sub.add_parser("check", help="the charge, consistency and arc-set checks on written Liberty")
     _common(p)
     p.add_argument("-v", "--verbose", action="store_true")

@@ -27,6 +27,12 @@ R_BOUND = 20e3           # ... of a pull no weaker than this (ohm); the settle t
 SELF_LOAD = 5e-15        # F added to the load for that estimate
 STEPS_PER_RUN = 50       # the largest step is the transient's length over this count
 PRINT_STEPS = 1000
+# Every library is written with slew_derate_from_library 1.0: a table transition is the time
+# between the kit's own slew thresholds. OpenSTA's ccs_ceff and prima pass the raw threshold
+# time to the next stage whatever the library's derate (probes/two_stage: hdll stage 2 came out
+# 11-15 % fast with the kit's 0.75), so a kit index s is written as the same physical ramp,
+# s * kit derate. Kits whose derate is already 1.0 (hd) are unchanged.
+OWN_DERATE = 1.0
 
 
 @dataclass(frozen=True)
@@ -90,7 +96,8 @@ def cell_view(job: Job, build: Path, root: Path = Path(".")) -> dict:
                     slew_upper_pct=float(h["slew_upper_threshold_pct_rise"]),
                     input_pct=float(h["input_threshold_pct_rise"]),
                     output_pct=float(h["output_threshold_pct_rise"]),
-                    derate=float(h["slew_derate_from_library"]))
+                    derate=OWN_DERATE)
+    kit_derate = float(h["slew_derate_from_library"])
     for k in ("slew_lower_threshold_pct", "slew_upper_threshold_pct", "input_threshold_pct", "output_threshold_pct"):
         if float(h[f"{k}_rise"]) != float(h[f"{k}_fall"]):
             raise ValueError(f"{job.kit}: {k}_rise and _fall differ; one code path assumes equal")
@@ -98,7 +105,8 @@ def cell_view(job: Job, build: Path, root: Path = Path(".")) -> dict:
     for pg in c["pg_pins"]:
         supplies[pg["name"]] = vdd if pg["pg_type"] in ("primary_power", "nwell") else 0.0
     return {"header": h, "cell": c, "inputs": inputs, "out": out["name"], "function": out["function"],
-            "arcs": arcs, "index_1": refine([float(x) for x in index_1]),
+            "arcs": arcs, "index_1": refine([float(x) * kit_derate / OWN_DERATE for x in index_1]),
+            "kit_derate": kit_derate,
             "index_2": refine([float(x) for x in index_2]), "th": th, "vdd": vdd,
             "temp": float(oc["temperature"]), "supplies": supplies,
             "lib_cell": kits.lib_cell(job.kit, job.cell), "ports": subckt_ports(netlist_path(job, root))}
@@ -228,7 +236,7 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
            "tables": tables}
     path = job.table_path(build)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(doc, indent=1))
+    path.write_text(json.dumps(doc, separators=(",", ":")))
     return doc
 
 

@@ -1,0 +1,30 @@
+# Thin: each target is one command of the project; `make test` is the README's test command.
+PY ?= python3
+export TMPDIR ?= /tmp
+
+.PHONY: lib check signoff pending pytest test netlist
+
+# the main job on the embedded default: tt, both kits, plain netlists, every cell built so far
+lib:
+	$(PY) -m udtwin run
+
+netlist:
+	$(PY) -m udtwin netlist
+
+# the project's own checks (charge, consistency, arc set) on the written Liberty
+check:
+	$(PY) -m udtwin check
+
+pytest:
+	$(PY) -m pytest -q
+
+# only a last line of SIGNOFF PASS is signed off; OPEN means every failed item stands in signoff/pending
+signoff:
+	signoff run signoff/hd.toml
+	signoff run signoff/hdll.toml
+
+pending:
+	@echo "== signoff/pending (open items; no release while it holds a row)"
+	@cat signoff/pending
+
+test: lib pytest check signoff pending

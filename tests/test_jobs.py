@@ -1,0 +1,157 @@
+"""Tests of udtwin.jobs planning on hand-made views (no kit read, no ngspice run)."""
+from __future__ import annotations
+
+import pytest
+
+from udtwin import jobs
+from udtwin.arcs import arcs_of
+from udtwin.jobs import T0, Job, leakage_states, plan, refine
+from udtwin.measure import Thresholds
+
+# the hd kit's 7-point grids of nand3b_1 (ns, pF), copied here so that no kit is read
+SLEWS7 = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
+LOADS7 = [0.0005, 0.00128452, 0.0033, 0.00847785, 0.02178, 0.0559537, 0.143748]
+VDD = 1.8
+
+
+def view(inputs, function, derate=1.0):
+    return {"th": Thresholds(vdd=VDD, derate=derate), "vdd": VDD, "inputs": inputs, "out": "Y",
+            "function": function, "arcs": arcs_of(inputs, "Y", function),
+            "index_1": refine(SLEWS7), "index_2": refine(LOADS7)}
+
+
+def pwl(text):
+    xs = [float(x) for x in text.split()]
+    return list(zip(xs[0::2], xs[1::2]))
+
+
+NAND3B = (["A_N", "B", "C"], "(A_N) | (!B) | (!C)")
+JOB = Job("hd", "tt", "plain", "nand3b_1")
+
+
+# ----------------------------------------------------------------------------- refine
+
+
+def test_refine_keeps_every_kit_point_and_inserts_midpoints():
+    r = refine(SLEWS7)
+    assert len(r) == 13
+    assert r[0::2] == SLEWS7
+    for k in range(6):
+        assert r[2 * k + 1] == pytest.approx((SLEWS7[k] + SLEWS7[k + 1]) / 2)
+    assert r == sorted(r)
+
+
+# ----------------------------------------------------------------------------- plan
+
+
+def test_plan_point_count_is_arcs_x_2_edges_x_13_x_13():
+    v = view(*NAND3B)
+    pts = plan(JOB, v)
+    assert len(v["arcs"]) == 3
+    assert len(pts) == 3 * 2 * 13 * 13 == 1014
+    assert len({p["id"] for p in pts}) == len(pts)
+    assert len({p["file"] for p in pts}) == len(pts)
+    inv = view(["A"], "(!A)")
+    assert len(plan(Job("hd", "tt", "plain", "inv_8"), inv)) == 1 * 2 * 13 * 13
+
+
+def test_plan_edge_and_sense_mapping():
+    v = view(*NAND3B)
+    pts = plan(JOB, v)
+    for p in pts:
+        arc = v["arcs"][p["arc"]]
+        out_rise = p["edge"] == "rise"
+        assert p["spec"].out_rise == out_rise
+        if arc.timing_sense == "negative_unate":        # output rise <- input fall
+            assert p["spec"].in_rise == (not out_rise)
+        else:
+            assert arc.timing_sense == "positive_unate"
+            assert p["spec"].in_rise == out_rise
+        ramp = pwl(p["pwl"][arc.related_pin])
+        a, b = ramp[0][1], ramp[-1][1]
+        assert (a, b) == ((0.0, VDD) if p["spec"].in_rise else (VDD, 0.0))
+    senses = {(v["arcs"][p["arc"]].related_pin, p["edge"], p["spec"].in_rise) for p in pts}
+    assert ("A_N", "rise", True) in senses and ("B", "rise", False) in senses and ("C", "fall", True) in senses
+
+
+def test_plan_side_pins_are_held_at_their_when_levels():
+    for inputs, fn in (NAND3B, (["A1", "A2", "B1"], "(!A1&!B1) | (!A2&!B1)"),
+                       (["A0", "A1", "S"], "(!A0&!S) | (!A1&S)")):
+        v = view(inputs, fn)
+        for p in plan(Job("hd", "tt", "plain", "nocell_1"), v):
+            arc = v["arcs"][p["arc"]]
+            levels = {}
+            for term in arc.when.split("&"):
+                levels[term.lstrip("!")] = 0.0 if term.startswith("!") else VDD
+            assert set(levels) == set(inputs) - {arc.related_pin}
+            assert set(p["pwl"]) == set(inputs)
+            for pin, lv in levels.items():
+                assert pwl(p["pwl"][pin]) == [(0.0, lv), (1.0, lv)]
+
+
+@pytest.mark.parametrize("derate", [1.0, 0.75])
+def test_plan_ramps_start_at_t0_and_reference_depends_on_the_slew_only(derate):
+    v = view(*NAND3B, derate=derate)
+    th = v["th"]
+    refs = {}
+    for p in plan(JOB, v):
+        arc = v["arcs"][p["arc"]]
+        ramp = pwl(p["pwl"][arc.related_pin])
+        assert len(ramp) == 4 and ramp[0][0] == 0.0
+        assert ramp[1][0] == pytest.approx(T0, rel=1e-6)
+        T = ramp[2][0] - ramp[1][0]
+        assert T == pytest.approx(th.ramp_time(v["index_1"][p["i"]] * 1e-9), rel=1e-6)
+        assert p["spec"].t0 == T0
+        assert p["spec"].slew == pytest.approx(v["index_1"][p["i"]] * 1e-9)
+        assert p["spec"].load == pytest.approx(v["index_2"][p["j"]] * 1e-12)
+        refs.setdefault(p["i"], set()).add(round((ramp[1][0] + T / 2) * 1e15, 3))   # fs
+    assert all(len(r) == 1 for r in refs.values())            # one reference time a slew row
+    assert len({next(iter(r)) for r in refs.values()}) == 13  # and it differs between slews
+
+
+def test_plan_tstop_grows_with_load_and_tmax_is_tstop_over_50():
+    v = view(*NAND3B)
+    pts = plan(JOB, v)
+    for p in pts:
+        assert p["tmax"] == pytest.approx(p["tstop"] / 50)
+        assert p["tstep"] < p["tmax"]
+        T = v["th"].ramp_time(p["spec"].slew)
+        assert p["tstop"] > T0 + T          # the ramp ends inside the transient
+    for a in range(3):
+        for edge in ("rise", "fall"):
+            for i in range(13):
+                row = sorted((p for p in pts if (p["arc"], p["edge"], p["i"]) == (a, edge, i)),
+                             key=lambda p: p["j"])
+                stops = [p["tstop"] for p in row]
+                assert all(x < y for x, y in zip(stops, stops[1:]))
+
+
+def test_plan_unknown_side_state_raises():
+    v = view(*NAND3B)
+    v["inputs"] = v["inputs"] + ["D"]         # an input that no arc holds a level for
+    with pytest.raises(KeyError):
+        plan(JOB, v)
+
+
+# ----------------------------------------------------------------------------- leakage_states
+
+
+def test_leakage_states_are_every_input_state_with_its_when():
+    v = view(*NAND3B)
+    st = leakage_states(v)
+    assert len(st) == 2 ** 3
+    assert [s["when"] for s in st] == ["!A_N&!B&!C", "!A_N&!B&C", "!A_N&B&!C", "!A_N&B&C",
+                                       "A_N&!B&!C", "A_N&!B&C", "A_N&B&!C", "A_N&B&C"]
+    assert st[5]["levels"] == {"A_N": VDD, "B": 0.0, "C": VDD}
+    assert st[5]["env"] == {"A_N": 1, "B": 0, "C": 1}
+    assert [s["when"] for s in leakage_states(view(["A"], "(!A)"))] == ["!A", "A"]
+
+
+def test_job_table_path(tmp_path):
+    assert JOB.table_path(tmp_path) == tmp_path / "tables" / "tt" / "plain" / "hd" / "nand3b_1.json"
+    assert JOB.name == "hd/tt/plain/nand3b_1"
+
+
+def test_netlist_path_of_a_missing_copy_raises(tmp_path):
+    with pytest.raises(FileNotFoundError, match="nocell_1"):
+        jobs.netlist_path(Job("hd", "tt", "plain", "nocell_1"), tmp_path)

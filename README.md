@@ -1,0 +1,57 @@
+# udtwin
+
+CCS Liberty models and datasheets for twin cells of `sky130_fd_sc_hd` and
+`sky130_fd_sc_hdll`, characterised with the project's own ngspice runs. For a library team
+releasing cells in both kits: NLDM and CCS timing (`output_current_rise/fall`), receiver
+capacitances (`receiver_capacitance1/2`, pin and arc level), pin capacitances, leakage and
+internal power per cell, and (planned) a datasheet of what each hdll twin costs in delay
+against its hd twin. No table is copied from a shipped library; the kits' headers give the
+conventions (units, thresholds, `slew_derate_from_library`) and their tables serve only for the
+kit-median comparison.
+
+## The two commands
+
+    python3 -m udtwin run     # the main job on the embedded default: tt, both kits, plain
+                              # netlists, every cell built so far -> build/lib/tt/*.lib
+    make test                 # the test command: main job, pytest, own checks, both signoff runs,
+                              # then prints signoff/pending
+
+`.ci/run` installs what these use (`pip install ".[test]"`, apt where needed), checks the tools
+are on PATH and calls `make test`.
+
+## Tools the project needs
+
+- **ngspice 45**, with the sky130A models of `libs.tech/combined` under `$PDK_ROOT`.
+- **OpenSTA** (`sta`) and **Yosys**, which must read every library written.
+- **`signoff`**, the project's sign-off: `signoff run signoff/hd.toml` and
+  `signoff run signoff/hdll.toml`. Only a last line of `SIGNOFF PASS` is signed off.
+  `SIGNOFF OPEN` means every failed item stands in `signoff/pending`, the one list of what is
+  not met or not built yet; nothing is released while it holds a row.
+- Python 3.11 with numpy, scipy, pandas, matplotlib, liberty-parser and jinja2.
+
+## What is built (see `signoff/pending` for what is not)
+
+- Cells: `inv_8` and `nand3b_1` in both kits at `tt_025C_1v80`, plain netlists (the kit's own
+  SPICE for hd, CDL for hdll, copied under `netlists/plain/` by `udtwin netlist`).
+- One ngspice process per (kit, corner, netlist kind, cell): models loaded once, every arc, edge
+  and (slew, load) point run with `alter`, then the leakage states; each point re-measures its
+  own input transition and load and is measured and deleted as soon as ngspice writes it.
+- Index grids: the kit's per-cell grid plus the midpoint of every interval (13 x 13).
+- Own checks on the written Liberty (`python3 -m udtwin check`): the charge gate, the
+  consistency gate (each CCS vector, integrated as OpenSTA integrates it, reproduces its run's
+  NLDM delay and transition) and the arc set against the cell function.
+- Two planted faults in `tests/faults/`, applied by signoff to a copy: the CCS time axis scaled
+  by 1000, and a nand3b_1 negative_unate arc written as positive_unate.
+
+## Layout
+
+    udtwin/            kits.py netlist.py arcs.py spice.py measure.py jobs.py liberty.py checks.py report.py cli.py
+    udtwin/decks/      SPICE deck templates (Jinja2 over plain ngspice)
+    udtwin/templates/  Liberty templates
+    netlists/plain/    committed netlist copies, each headed by the command that made it
+    signoff/           hd.toml, hdll.toml, the locked *.limits.toml, pending
+    samples/           inv_8 Liberty of each kit at tt, held to a fresh build by [[rebuilt]]
+    tests/             pytest; tests/faults/*.patch (deliberate test bugs)
+    docs/review.md     the design review's findings and what covers each
+    reports/           short reports; every figure names its run
+    probes/            probes that decided a design question, with their figures
