@@ -14,6 +14,7 @@ netlist:
 # the project's own checks (charge, consistency, arc set) on the written Liberty
 check:
 	$(PY) -m udtwin check
+	$(PY) -m udtwin replay
 
 pytest:
 	$(PY) -m pytest -q

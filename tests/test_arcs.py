@@ -53,8 +53,6 @@ def test_parse_and_evaluate(fn, py):
     assert table(fn, ["A", "B", "C"]) == truth(py, ["A", "B", "C"])
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: arcs.py:67-86 (or_ -> xor -> and_) binds & tighter than ^; Liberty "
-                   "(inversion, then XOR, then AND, then OR) and OpenSTA read A&B^C as A&(B^C)")
 @pytest.mark.parametrize("fn,py", [
     ("A&B^C", lambda a, b, c: a and (b != c)),
     ("A^B&C", lambda a, b, c: (a != b) and c),

@@ -54,9 +54,6 @@ def test_crossing_after_and_last_pick_the_later_crossings():
         crossing(t, v, 0.5, True, after=5.0)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: measure.py:51 filters crossings by the end of their "
-                   "interval (t[idx + 1] > after), so a crossing before `after` in the interval that "
-                   "straddles it is returned")
 def test_crossing_after_never_returns_an_earlier_crossing():
     t = np.array([0.0, 1.0, 2.0, 3.0])
     v = np.array([0.0, 1.0, 0.0, 1.0])     # rises through 0.5 at 0.5 and at 2.5
@@ -98,8 +95,6 @@ def test_integral_window_with_both_ends_between_samples():
     assert integral(t, y, 1.2, 1.7) == pytest.approx((1.7 ** 2 + 1.7) - (1.2 ** 2 + 1.2))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: integral() clamps a window past the samples "
-                   "(np.interp holds the end value) instead of raising")
 def test_integral_window_past_the_samples_raises():
     t = np.linspace(0, 1, 11)
     with pytest.raises(MeasureError):
@@ -125,12 +120,12 @@ def test_resample_at_most_40_and_keeps_both_ends_and_the_peak():
     assert np.all(np.diff(keep) > 0)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: resample(n) starts from ends + peak (3 indices), "
-                   "so n < 3 returns 3 points, more than n")
 def test_resample_never_returns_more_than_n():
     t = np.linspace(0, 1, 100)
     y = np.exp(-((t - 0.5) / 0.1) ** 2)
-    assert len(resample(t, y, n=2)) <= 2
+    assert len(resample(t, y, n=3)) == 3
+    with pytest.raises(MeasureError):     # both ends and the peak do not fit in 2
+        resample(t, y, n=2)
 
 
 def test_resample_puts_points_at_the_knee():
@@ -286,9 +281,6 @@ def test_output_starting_off_its_rail_raises(out_rise):
         run(w, spec)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: measure.py:144 takes the CCS start 0.1 % from the "
-                   "ideal rail, so an output that starts 0.3 % off its rail passes the 0.5 % start "
-                   "check (line 127) and then raises 'never crosses'")
 @pytest.mark.parametrize("out_rise", [True, False])
 def test_output_starting_just_inside_its_rail_limit_passes(out_rise):
     w, spec, _ = synth(not out_rise, out_rise, start_off=0.003 * VDD)

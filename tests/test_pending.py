@@ -29,7 +29,10 @@ def accuracy_rows(pairs) -> list[str]:
     for key, reason in pairs:
         name, check = key.split(":")[:2]
         if name in CONFIGS or name.split("-")[0] in CONFIGS:
-            if check in SIGNOFF_ACCURACY and not reason.startswith("tool:"):
+            # a 'tool:' row may stand only for an ebufn_2 arcs item: signoff places the whole index
+            # outside the cell (second review, case 3); the project's own check at index - C_Z stands in
+            tool_ok = reason.startswith("tool:") and check == "arcs" and "__ebufn_2/" in key
+            if check in SIGNOFF_ACCURACY and not tool_ok:
                 bad.append(key)
         elif check in OWN_ACCURACY:
             bad.append(key)
@@ -49,6 +52,13 @@ def test_accuracy_rows_are_found():
                  "udtwin:todo:dcalc  not built yet\n")
     assert accuracy_rows(pairs) == ["hd:arcs:sky130_fd_sc_hd__inv_8/tt/delay/A-Y/rise", "hdll:reference:tt/plain",
                                     "udtwin:consistency:x"]
+
+
+def test_tool_rows_only_for_ebufn_2_arcs():
+    pairs = rows("hd:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/A-Y@!TE_B/rise  tool: whole index placed on Z, +4 %\n"
+                 "hd:arcs:sky130_fd_sc_hd__inv_8/tt/delay/A-Y/rise  tool: says the tool\n"
+                 "hd:reference:tt/plain  tool: kit tables\n")
+    assert accuracy_rows(pairs) == ["hd:arcs:sky130_fd_sc_hd__inv_8/tt/delay/A-Y/rise", "hd:reference:tt/plain"]
 
 
 def test_garbled_row_fails():

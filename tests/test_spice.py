@@ -1,6 +1,7 @@
 """Tests of udtwin.spice: model lines of the PDK on this machine, wrdata reading and tiny ngspice runs."""
 from __future__ import annotations
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -116,3 +117,16 @@ def test_run_error_deck_raises_naming_deck_and_log(tmp_path, bad):
         spice.run(deck, tmp_path, "bad", lambda *a: None)
     msg = str(e.value)
     assert str(tmp_path / "bad.sp") in msg and str(tmp_path / "bad.log") in msg
+
+
+def test_run_silent_past_the_hang_guard_raises(tmp_path, monkeypatch):
+    # a stand-in ngspice that prints nothing for 1.5 s, against a guard of 0.2 s
+    bin_ = tmp_path / "bin"
+    bin_.mkdir()
+    fake = bin_ / "ngspice"
+    fake.write_text("#!/bin/sh\nsleep 1.5\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_}:{os.environ['PATH']}")
+    monkeypatch.setattr(spice, "HANG_GUARD_S", 0.2)
+    with pytest.raises(SpiceError, match="hung"):
+        spice.run(DIVIDER, tmp_path / "run", "silent")

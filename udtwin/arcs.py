@@ -41,7 +41,8 @@ def _tokens(text: str) -> list[str]:
 
 
 class _Parser:
-    """Recursive descent: or := xor ('|' xor)*; xor := and ('^' and)*; and := unary ('&' unary)*."""
+    """Recursive descent in Liberty's precedence (inversion, then XOR, then AND, then OR):
+    or := and ('|' and)*; and := xor ('&' xor)*; xor := unary ('^' unary)*."""
 
     def __init__(self, text: str):
         self.text = text
@@ -65,24 +66,24 @@ class _Parser:
         return node
 
     def or_(self):
-        node = self.xor()
+        node = self.and_()
         while self.peek() in ("|", "+"):
             self.take()
-            node = ("or", node, self.xor())
-        return node
-
-    def xor(self):
-        node = self.and_()
-        while self.peek() == "^":
-            self.take()
-            node = ("xor", node, self.and_())
+            node = ("or", node, self.and_())
         return node
 
     def and_(self):
-        node = self.unary()
+        node = self.xor()
         while self.peek() in ("&", "*"):
             self.take()
-            node = ("and", node, self.unary())
+            node = ("and", node, self.xor())
+        return node
+
+    def xor(self):
+        node = self.unary()
+        while self.peek() == "^":
+            self.take()
+            node = ("xor", node, self.unary())
         return node
 
     def unary(self):

@@ -156,6 +156,20 @@ def cmd_report(a) -> int:
     return 0
 
 
+def cmd_replay(a) -> int:
+    """Receiver replay on the written Liberty of each kit (review R8): a gate, 5 % or 2 ps."""
+    from . import replay
+    build = Path(a.build)
+    ok = True
+    for k in _split(a.kits):
+        for c in _split(a.corners):
+            for o in replay.run(k, c, lib_path(build, k, c, a.kind), Path("."), build):
+                print(o.line())
+                ok = ok and o.ok
+    print("udtwin replay: PASS" if ok else "udtwin replay: FAIL")
+    return 0 if ok else 1
+
+
 def cmd_run(a) -> int:
     rc = cmd_char(a)
     if rc:
@@ -184,6 +198,9 @@ def main(argv=None) -> int:
     _common(p)
     p.add_argument("--out", default="reports/tt-first-cells.md")
     p.set_defaults(func=cmd_report)
+    p = sub.add_parser("replay", help="receiver replay: real receiver against C1->C2 from the written Liberty")
+    _common(p)
+    p.set_defaults(func=cmd_replay)
     p = sub.add_parser("check", help="the charge, consistency and arc-set checks on written Liberty")
     _common(p)
     p.add_argument("-v", "--verbose", action="store_true")

@@ -47,19 +47,23 @@ def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: fl
         idx = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
     else:
         idx = np.nonzero((d[:-1] > 0) & (d[1:] <= 0))[0]
+    t0, t1, d0, d1 = t[idx], t[idx + 1], d[idx], d[idx + 1]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        times = np.where(d1 != d0, t0 + (t1 - t0) * (-d0) / (d1 - d0), t1)
     if after is not None:
-        idx = idx[t[idx + 1] > after]
-    if idx.size == 0:
+        times = times[times >= after]
+    if times.size == 0:
         raise MeasureError(f"never crosses {level:.4g} V {'rising' if rising else 'falling'}")
-    k = idx[-1] if last else idx[0]
-    t0, t1, d0, d1 = t[k], t[k + 1], d[k], d[k + 1]
-    return float(t0 + (t1 - t0) * (-d0) / (d1 - d0)) if d1 != d0 else float(t1)
+    return float(times[-1] if last else times[0])
 
 
 def integral(t: np.ndarray, y: np.ndarray, t_from: float, t_to: float) -> float:
     """Trapezoid integral of y over [t_from, t_to], ends interpolated."""
     if t_to < t_from:
         raise MeasureError("integration window is reversed")
+    if t_from < t[0] or t_to > t[-1]:
+        raise MeasureError(f"integration window {t_from:.4g} .. {t_to:.4g} s lies outside the samples "
+                           f"{t[0]:.4g} .. {t[-1]:.4g} s")
     inside = (t > t_from) & (t < t_to)
     tt = np.concatenate(([t_from], t[inside], [t_to]))
     yy = np.concatenate(([np.interp(t_from, t, y)], y[inside], [np.interp(t_to, t, y)]))
@@ -73,6 +77,8 @@ def resample(t: np.ndarray, y: np.ndarray, n: int = CCS_POINTS) -> np.ndarray:
     the segment's length); and the running charge, i.e. the output voltage, interpolated
     linearly between chosen samples as OpenSTA interpolates its integrated waveform.
     Keeps both ends and the peak."""
+    if n < 3:
+        raise MeasureError(f"a vector needs at least 3 points (both ends and the peak), not {n}")
     if t.size <= n:
         return np.arange(t.size)
     peak = float(np.max(np.abs(y))) or 1.0
@@ -147,7 +153,7 @@ def measure_point(w: dict[str, np.ndarray], spec: PointSpec, th: Thresholds, in_
 
     # CCS: from where the output leaves its initial rail for the last time (after any Miller
     # bump) to where it is within 0.5 % of its final rail
-    leave = initial + (LEAVE_PCT / 100 * vdd if spec.out_rise else -LEAVE_PCT / 100 * vdd)
+    leave = v_start + (LEAVE_PCT / 100 * vdd if spec.out_rise else -LEAVE_PCT / 100 * vdd)
     t_start = crossing(t[t <= to50], vout[t <= to50], leave, spec.out_rise, last=True)
     settle = final - (SETTLE_PCT / 100 * vdd if spec.out_rise else -SETTLE_PCT / 100 * vdd)
     t_end = crossing(t, vout, settle, spec.out_rise, after=to50)

@@ -9,6 +9,7 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -76,23 +77,26 @@ def run(deck_text: str, folder: Path, name: str, on_marker=None, marker="UDTWIN_
     with open(log, "w") as fh:
         proc = subprocess.Popen(cmd, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                 text=True, env=env)
+        guard = threading.Timer(HANG_GUARD_S, proc.kill)   # ends a run that hangs, silent or not
+        guard.start()
         try:
             for line in proc.stdout:
                 fh.write(line)
                 lines.append(line)
-                if time.monotonic() - t0 > HANG_GUARD_S:
-                    proc.kill()
-                    raise SpiceError(f"ngspice hung past {HANG_GUARD_S} s: deck {deck}, log {log}")
                 m = re.match(rf"\s*({marker})\s+(\S+)(.*)", line)
                 if m:
                     seen.append((m.group(1), m.group(2)))
                     if on_marker is not None:
                         on_marker(m.group(1), m.group(2), m.group(3).strip())
-            rc = proc.wait(timeout=60)
+            rc = proc.wait()
         except BaseException:
             proc.kill()
             proc.wait()
             raise
+        finally:
+            guard.cancel()
+    if not guard.is_alive() and time.monotonic() - t0 >= HANG_GUARD_S:
+        raise SpiceError(f"ngspice hung past {HANG_GUARD_S} s and was ended: deck {deck}, log {log}")
     text = "".join(lines)
     if rc != 0:
         raise SpiceError(f"ngspice exited {rc}: deck {deck}, log {log}")

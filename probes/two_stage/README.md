@@ -4,7 +4,9 @@ Outcome: it does, so udtwin now writes every library with `slew_derate_from_libr
 values become the same physical ramps, s * 0.75); the figures after that change are in the last section,
 and `tests/test_two_stage.py` reruns this probe on every CI run as a gate (5 % or 2 ps on the slew passed
 to stage 2 and on stage 2's delay, every calculator, both kits, both net modes). The sections below
-"Conclusion" describe the libraries as first built, with the kit's derate 0.75.
+"Conclusion" describe the libraries as first built, with the kit's derate 0.75; the logs they name were
+overwritten by the run after the change, and their whole table is kept in `runs/compare_derate075.md`
+(ngspice figures in `runs/ngspice_results_derate075.json`).
 
 Design review claim: "hdll CCS timing is wrong from the second stage on". hdll has 20/80 % slew thresholds
 with `slew_derate_from_library : 0.75`. The claim is that `ccs_ceff` passes the driver's raw 20-80 % time on
@@ -27,7 +29,7 @@ at the STA runs are in `runs/sta_libs.md5` (hd 8684cdda…, hdll c2678e2f…).
    for each kit in two net modes, and runs `report_dcalc_ccs.tcl`.
    The logs are `runs/sta_{hd,hdll}_{lumped,spef}.log` and `runs/sta_report_dcalc_ccs.log`.
    The two net modes:
-   - `lumped`: the zero-wire net the brief asked for, with `set_load 0.15 [get_nets n1]` and no
+   - `lumped`: the zero-wire net of the question as first posed, with `set_load 0.15 [get_nets n1]` and no
      parasitics.
    - `spef`: `read_spef n1.spef`. The net n1 gets C1 at u1/Y and 1 ohm to u2/B, which is still no wire to
      speak of (Elmore about 2e-15 s). It was added because the lumped run cannot engage CCS (see below).
@@ -92,7 +94,7 @@ Not run:
 ## Conclusion
 The claim holds once the net has a parasitic. Without one, it does not arise.
 
-On the zero-wire lumped net the brief specifies, `ccs_ceff` (and `prima`) never use CCS. They reproduce
+On the zero-wire lumped net of the question as first posed, `ccs_ceff` (and `prima`) never use CCS. They reproduce
 `dmp_ceff_elmore` exactly: hdll u1/Y slew 0.12893/0.25675 ns against ngspice 20-80/derate 0.12777/0.25575,
 and stage 2 -4.4 %/-1.4 %.
 
@@ -109,10 +111,7 @@ cases, so it is the slew, not the delay, that is wrong.
 belongs to OpenSTA's waveform-based calculators, not to ccs_ceff alone. The NLDM calculator is not
 affected.
 
-Note: `n1.spef` matches `*.spef` in the project's `.gitignore`. It has to be added with `git add -f`,
-or the spef runs cannot be repeated from a clone. Note also: the first drafts of `two_stage_hd.v`/`two_stage_hdll.v` (with a `mid` port) were committed by another
-hand in bf7012a while this probe was under way. The files in the tree now are the ones these runs used.
-
+`n1.spef` matches `*.spef` in the project's `.gitignore` and is committed with `git add -f`.
 
 ## After the change: libraries written with slew_derate_from_library 1.0
 
