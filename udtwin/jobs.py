@@ -178,7 +178,7 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
     for old in folder.glob("p*.txt"):
         old.unlink()
     netlist = netlist_path(job, root).resolve()
-    models = spice.model_lines(job.corner if job.corner in ("tt", "ss", "ff") else job.corner)
+    models = spice.model_lines(job.corner)   # the corner names the .lib section of its process
     pts = plan(job, view)
     by_id = {p["id"]: p for p in pts}
     out = view["out"]
