@@ -37,11 +37,21 @@ are on PATH and calls `make test`.
   and (slew, load) point run with `alter`, then the leakage states; each point re-measures its
   own input transition and load and is measured and deleted as soon as ngspice writes it.
 - Index grids: the kit's per-cell grid plus the midpoint of every interval (13 x 13).
+- Every library is written with `slew_derate_from_library : 1.0`: a table transition is the time
+  between the kit's slew thresholds (20/80 %). hdll declares 0.75, so its kit index s is written as
+  the same physical ramp, 0.75 s: OpenSTA's ccs_ceff and prima pass the raw threshold time to the
+  next stage (`probes/two_stage/README.md`).
 - Own checks on the written Liberty (`python3 -m udtwin check`): the charge gate, the
   consistency gate (each CCS vector, integrated as OpenSTA integrates it, reproduces its run's
   NLDM delay and transition) and the arc set against the cell function.
-- Two planted faults in `tests/faults/`, applied by signoff to a copy: the CCS time axis scaled
-  by 1000, and a nand3b_1 negative_unate arc written as positive_unate.
+- Receiver replay (`python3 -m udtwin replay`): nand3b_1 driving the real inv_8 against a
+  capacitor switching receiver_capacitance1 -> 2 at 50 %, both edges, 5 % or 2 ps.
+- Two-stage timing (`tests/test_two_stage.py`): OpenSTA with dmp_ceff_elmore, ccs_ceff and prima
+  against ngspice, on the slew passed to the second stage and its delay, 5 % or 2 ps.
+- Planted faults in `tests/faults/`, applied by signoff to a copy: the CCS time axis scaled by
+  1000 (charge, consistency); a nand3b_1 negative_unate arc written as positive_unate (signoff
+  `liberty`); receiver segments swapped in the measurement (replay); hdll written with the kit's
+  derate 0.75 (two-stage timing).
 
 ## Layout
 
