@@ -91,6 +91,10 @@ def make(build: Path, corner: str, kind: str, cells: list[str], kit_names: list[
             lines.append(
                 f"| {k} | {cell} | {doc['points']} | {doc['processes']} | {doc['model_loads']} | {doc['ngspice_s']:.1f} "
                 f"| {wa[0]:.2f}: {wa[1]} | {med:.1f} % ({n}) | {wch.use:.2f} | {wco.use:.2f} |")
+    gaps = kits.twin_gaps(cells)
+    lines += ["", "Twin gaps: " + ("; ".join(gaps) if gaps else
+                                   f"none, each of {', '.join(cells)} is in both kits' LEF, netlist and Liberty")
+              + " (udtwin.kits.twin_gaps)."]
     lines += ["", "Kit medians over the whole library, as signoff states them: " + ", ".join(
         f"{k} {float(_read_json(build / 'signoff' / k / 'report.json')['figures'][f'kit_median_error_{corner}_plain_pct']):.2f} %"
         for k in kit_names) + f" [{run_name}, signoff reference].", ""]

@@ -1,0 +1,42 @@
+"""The report's figures: the worst arcs item (picked in both orders), the per-cell reference
+median, and a missing input that fails."""
+import pytest
+
+from udtwin import report
+
+
+def rep(items):
+    return {"checks": [{"name": "arcs", "items": items}]}
+
+
+def item(name, table, ng):
+    return {"name": f"sky130_fd_sc_hd__inv_8/tt/{name}", "table_ps": table, "ngspice_ps": [ng]}
+
+
+def test_worst_arcs_item_in_both_orders():
+    a = item("delay/A-Y/rise", 104.0, 100.0)     # 4 ps of 5 ps: 0.8
+    b = item("slew/A-Y/fall", 10.0, 11.0)        # 1 ps of 2 ps: 0.5
+    other = {"name": "sky130_fd_sc_hd__nand3b_1/tt/delay/B-Y/rise", "table_ps": 300.0, "ngspice_ps": [100.0]}
+    for items in ([a, b, other], [other, b, a]):
+        use, text = report.worst_arcs_item(rep(items), "sky130_fd_sc_hd__inv_8")
+        assert use == pytest.approx(0.8) and text.startswith("delay/A-Y/rise")
+
+
+def test_worst_arcs_item_missing_check_fails():
+    with pytest.raises(report.ReportError):
+        report.worst_arcs_item({"checks": [{"name": "liberty", "items": []}]}, "sky130_fd_sc_hd__inv_8")
+
+
+def test_reference_median_per_cell(tmp_path):
+    p = tmp_path / "reference.tt.csv"
+    p.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+                 "sky130_fd_sc_hd__inv_8,A-Y,combinational,cell_fall,0 0,110,100\n"
+                 "sky130_fd_sc_hd__inv_8,A-Y,combinational,cell_fall,0 1,70,100\n"
+                 "sky130_fd_sc_hd__inv_8,A-Y,combinational,cell_fall,0 2,95,100\n"
+                 "sky130_fd_sc_hd__nand3b_1,B-Y,combinational,cell_fall,0 0,500,100\n")
+    med, n = report.reference_median(p, "sky130_fd_sc_hd__inv_8")
+    assert (med, n) == (pytest.approx(10.0), 3)
+    with pytest.raises(report.ReportError):
+        report.reference_median(p, "sky130_fd_sc_hd__nocell_1")
+    with pytest.raises(report.ReportError):
+        report.reference_median(tmp_path / "missing.csv", "sky130_fd_sc_hd__inv_8")
