@@ -2,7 +2,7 @@
 PY ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: lib check signoff pending pytest test netlist
+.PHONY: lib check signoff pending pytest test netlist report
 
 # the main job on the embedded default: tt, both kits, plain netlists, every cell built so far
 lib:
@@ -29,3 +29,7 @@ pending:
 	@cat signoff/pending
 
 test: lib pytest check signoff pending
+
+# after `make test`: the short report of that run (committed under reports/)
+report:
+	$(PY) -m udtwin report
