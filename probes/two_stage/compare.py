@@ -1,7 +1,7 @@
 """Puts the ngspice run (runs/ngspice_results.json, from run_ngspice.py) beside the sta runs
 (RESULT lines of runs/sta_<kit>_<net>.log, from run_sta.sh) and writes runs/compare.md.
 
-Usage (from /work/main): python3 probes/two_stage/compare.py
+Usage (from the project root): python3 probes/two_stage/compare.py
 """
 from __future__ import annotations
 

@@ -1,6 +1,6 @@
 """Fills two_stage.sp.tmpl for each kit, runs `ngspice -b` (one thread) and prints the measurements.
 
-Usage (from /work/main): python3 probes/two_stage/run_ngspice.py [--s1 0.2] [--c1 0.15] [--c2 0.005]
+Usage (from the project root): python3 probes/two_stage/run_ngspice.py [--s1 0.2] [--c1 0.15] [--c2 0.005]
 s1 in ns (the library's convention), c1/c2 in pF. Decks, logs and results go to probes/two_stage/runs/.
 """
 from __future__ import annotations

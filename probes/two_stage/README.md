@@ -21,7 +21,7 @@ measured. With input rise, u1/Y falls and u2/Y rises; with input fall, u1/Y rise
 Libraries: `build/lib/tt/udtwin_sky130_fd_sc_{hd,hdll}__tt_025C_1v80.lib`, read as built. Their md5 sums
 at the STA runs are in `runs/sta_libs.md5` (hd 8684cdda…, hdll c2678e2f…).
 
-## Commands run (from /work/main)
+## Commands run (from the project root)
 1. `python3 probes/two_stage/run_ngspice.py` (defaults: `--s1 0.2 --c1 0.15 --c2 0.005`). It fills
    `two_stage.sp.tmpl` and runs `ngspice -b` with one thread. Decks and logs are in
    `runs/ngspice_{hd,hdll}/two_stage.{sp,log}`, and the figures in `runs/ngspice_results.json`.
