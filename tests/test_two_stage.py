@@ -2,6 +2,7 @@
 OpenSTA (dmp_ceff_elmore, ccs_ceff, prima; a lumped net and a 1-ohm SPEF net) against ngspice of
 the same two stages (probes/two_stage). Reads the built libraries in build/lib/tt."""
 import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -19,12 +20,15 @@ def test_second_stage_in_sta_matches_ngspice():
     for kit in ("hd", "hdll"):
         lib = ROOT / "build" / "lib" / "tt" / f"udtwin_sky130_fd_sc_{kit}__tt_025C_1v80.lib"
         assert lib.is_file(), f"no {lib}: run the main job first"
-    subprocess.run([sys.executable, str(PROBE / "run_ngspice.py")], cwd=ROOT, check=True, capture_output=True)
-    subprocess.run(["sh", str(PROBE / "run_sta.sh")], cwd=ROOT, check=True, capture_output=True)
+    runs = ROOT / "build" / "two_stage"            # the probe's own runs/ keeps its recorded figures
+    env = dict(os.environ, TWO_STAGE_RUNS=str(runs))
+    subprocess.run([sys.executable, str(PROBE / "run_ngspice.py")], cwd=ROOT, check=True, capture_output=True, env=env)
+    subprocess.run(["sh", str(PROBE / "run_sta.sh")], cwd=ROOT, check=True, capture_output=True, env=env)
+    os.environ["TWO_STAGE_RUNS"] = str(runs)
     sys.path.insert(0, str(PROBE))
     import compare
     rows = compare.sta_rows()
-    ng = json.loads((PROBE / "runs" / "ngspice_results.json").read_text())
+    ng = json.loads((runs / "ngspice_results.json").read_text())
     seen = {(r["kit"], r["net"], r["dc"]) for r in rows}
     assert seen == {(k, n, d) for k in ("hd", "hdll") for n in ("lumped", "spef")
                     for d in ("dmp_ceff_elmore", "ccs_ceff", "prima")}, f"calculator runs missing: {seen}"

@@ -6,10 +6,11 @@ Usage (from the project root): python3 probes/two_stage/compare.py
 from __future__ import annotations
 
 import json
+import os
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-RUNS = HERE / "runs"
+RUNS = Path(os.environ.get("TWO_STAGE_RUNS", HERE / "runs")).resolve()  # the gate sets build/two_stage
 
 
 def sta_rows() -> list[dict]:

@@ -17,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from udtwin import spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
+RUNS = Path(os.environ.get("TWO_STAGE_RUNS", HERE / "runs")).resolve()  # the gate sets build/two_stage
 ROOT = HERE.parent.parent
 LIB = ROOT / "build/lib/tt/udtwin_sky130_fd_sc_{kit}__tt_025C_1v80.lib"
 NET = ROOT / "netlists/plain/{kit}/{cell}.spice"
@@ -63,7 +64,7 @@ def main() -> None:
     a = ap.parse_args()
     out = {}
     for kit in a.kits.split(","):
-        run = HERE / "runs" / f"ngspice_{kit}"
+        run = RUNS / f"ngspice_{kit}"
         run.mkdir(parents=True, exist_ok=True)
         text, info = fill(kit, a.s1, a.c1, a.c2)
         (run / "two_stage.sp").write_text(text)
@@ -80,7 +81,7 @@ def main() -> None:
         print(f"== ngspice {kit} (s1 {a.s1} ns, C1 {a.c1} pF, C2 {a.c2} pF, derate {info['derate']:g}); ns")
         for n in NAMES:
             print(f"  {n:20s} {vals[n]:.5f}")
-    (HERE / "runs" / "ngspice_results.json").write_text(json.dumps(out, indent=1) + "\n")
+    (RUNS / "ngspice_results.json").write_text(json.dumps(out, indent=1) + "\n")
 
 
 if __name__ == "__main__":
