@@ -1,4 +1,4 @@
-"""`udtwin netlist|char|lib|run|check`: the thin command line (architecture §3).
+"""`udtwin netlist|char|lib|run|check|replay|report`: the thin command line (architecture §3).
 
 The embedded default is the main job: tt, both kits, plain netlists, every cell built so far,
 characterised into build/tables/ and written as Liberty into build/lib/.
