@@ -133,6 +133,20 @@ def test_real_doc_with_a_ragged_vector_raises():
         cell_context(doc, facts)
 
 
+def test_writer_takes_the_derate_the_tables_were_measured_in_and_refuses_a_mix():
+    docs = [_doc("hdll", c) for c in CELLS]
+    text = liberty.render("hdll", "tt", "plain", docs, command="pytest", build=BUILD)
+    assert "slew_derate_from_library : 1.0;" in text
+    mixed = copy.deepcopy(docs)
+    mixed[-1]["tables"]["derate"] = 0.75
+    with pytest.raises(LibertyWriteError, match="derates"):
+        liberty.render("hdll", "tt", "plain", mixed, command="pytest", build=BUILD)
+    for d in mixed:
+        d["tables"]["derate"] = 0.75
+    assert "slew_derate_from_library : 0.75;" in liberty.render("hdll", "tt", "plain", mixed, command="pytest",
+                                                                  build=BUILD)
+
+
 @pytest.fixture(scope="module", params=["hd", "hdll"])
 def rendered(request):
     kit = request.param

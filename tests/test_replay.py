@@ -33,7 +33,7 @@ def test_replay_passes_and_catches_wrong_receivers(kit, tmp_path, monkeypatch):
             "segments swapped": (o.c2, o.c1),
         }
         for what, (c1, c2) in wrong.items():
-            d, s, _ = replay._simulate(kit, "tt", ROOT, BUILD, tmp_path, f"w_{o.edge}", o.edge, o.slew_in, False, c1, c2)
+            d, s = replay._simulate(kit, "tt", ROOT, BUILD, tmp_path, f"w_{o.edge}", o.edge, o.slew_in, False, c1, c2)
             bad = replay.Outcome(kit, o.edge, o.slew_in, o.slew_rcv, c1, c2, o.real, (d, s))
             assert not bad.ok, f"{what} not caught: {bad.line()}"
 

@@ -106,7 +106,6 @@ def cell_view(job: Job, build: Path, root: Path = Path(".")) -> dict:
         supplies[pg["name"]] = vdd if pg["pg_type"] in ("primary_power", "nwell") else 0.0
     return {"header": h, "cell": c, "inputs": inputs, "out": out["name"], "function": out["function"],
             "arcs": arcs, "index_1": refine([float(x) * kit_derate / OWN_DERATE for x in index_1]),
-            "kit_derate": kit_derate,
             "index_2": refine([float(x) for x in index_2]), "th": th, "vdd": vdd,
             "temp": float(oc["temperature"]), "supplies": supplies,
             "lib_cell": kits.lib_cell(job.kit, job.cell), "ports": subckt_ports(netlist_path(job, root))}

@@ -12,7 +12,7 @@ from pathlib import Path
 import jinja2
 
 from . import kits
-from .jobs import OWN_DERATE, operating_conditions
+from .jobs import operating_conditions
 
 TEMPLATES = Path(__file__).parent / "templates" / "liberty"
 REFERENCE_TIME_TOL_NS = 1e-4   # 0.1 ps
@@ -135,6 +135,11 @@ def render(kit: str, corner: str, kind: str, docs: list[dict], command: str, bui
     facts = kits.facts(kit, corner, build=str(build))
     h = facts["header"]
     cells = [cell_context(d, facts) for d in docs]
+    # the convention the tables were measured in, as each job recorded it
+    derates = {d["tables"]["derate"] for d in docs}
+    if len(derates) != 1:
+        raise LibertyWriteError(f"{kit} {corner}: the job tables were measured with derates {sorted(derates)}")
+    derate = derates.pop()
     sizes = sorted({c["n"] for c in cells})
     templates = []
     seen = set()
@@ -154,7 +159,7 @@ def render(kit: str, corner: str, kind: str, docs: list[dict], command: str, bui
         voltage_map=vmap, templates=templates, cells=cells,
         input_pct=th["input_threshold_pct_rise"], output_pct=th["output_threshold_pct_rise"],
         lower_pct=float(th["slew_lower_threshold_pct_rise"]), upper_pct=float(th["slew_upper_threshold_pct_rise"]),
-        derate=OWN_DERATE, kit_derate=th["slew_derate_from_library"], time_unit_name=h["time_unit"].lstrip("1"))
+        derate=derate, kit_derate=th["slew_derate_from_library"], time_unit_name=h["time_unit"].lstrip("1"))
 
 
 def load_docs(build: Path, kit: str, corner: str, kind: str, cells: list[str]) -> list[dict]:

@@ -91,8 +91,8 @@ def lookup(table: tuple[list[float], list[float]], slew: float) -> float:
 
 
 def _simulate(kit: str, corner: str, root: Path, build: Path, folder: Path, name: str, edge: str, slew: float,
-              real: bool, c1: float = 0.0, c2: float = 0.0) -> tuple[float, float, float]:
-    """(driver delay, driver output transition, the receiver input's transition), ns, table convention."""
+              real: bool, c1: float = 0.0, c2: float = 0.0) -> tuple[float, float]:
+    """(driver delay, driver output transition = the receiver's input transition), ns, table convention."""
     view = jobs.cell_view(jobs.Job(kit, corner, "plain", DRIVER), build, root)
     rview = jobs.cell_view(jobs.Job(kit, corner, "plain", RECEIVER), build, root)
     th: Thresholds = view["th"]
@@ -125,7 +125,7 @@ def _simulate(kit: str, corner: str, root: Path, build: Path, folder: Path, name
     t_lo = crossing(t, vy, lo if rising else hi, rising, after=t0)
     t_hi = crossing(t, vy, hi if rising else lo, rising, after=t0)
     tr = (t_hi - t_lo) / th.derate * 1e9
-    return (tout - tin) * 1e9, tr, tr
+    return (tout - tin) * 1e9, tr
 
 
 def run(kit: str, corner: str, lib_path: Path, root: Path = Path("."), build: Path = Path("build"),
@@ -137,9 +137,9 @@ def run(kit: str, corner: str, lib_path: Path, root: Path = Path("."), build: Pa
     s_in = slew if slew is not None else view["index_1"][len(view["index_1"]) // 2]
     out = []
     for edge in ("rise", "fall"):
-        d_real, s_real, s_rcv = _simulate(kit, corner, root, build, folder, f"real_{edge}", edge, s_in, True)
-        c1 = lookup(rcv[f"receiver_capacitance1_{edge}"], s_rcv)
-        c2 = lookup(rcv[f"receiver_capacitance2_{edge}"], s_rcv)
-        d_rep, s_rep, _ = _simulate(kit, corner, root, build, folder, f"replay_{edge}", edge, s_in, False, c1, c2)
-        out.append(Outcome(kit, edge, s_in, s_rcv, c1, c2, (d_real, s_real), (d_rep, s_rep)))
+        d_real, s_real = _simulate(kit, corner, root, build, folder, f"real_{edge}", edge, s_in, True)
+        c1 = lookup(rcv[f"receiver_capacitance1_{edge}"], s_real)
+        c2 = lookup(rcv[f"receiver_capacitance2_{edge}"], s_real)
+        d_rep, s_rep = _simulate(kit, corner, root, build, folder, f"replay_{edge}", edge, s_in, False, c1, c2)
+        out.append(Outcome(kit, edge, s_in, s_real, c1, c2, (d_real, s_real), (d_rep, s_rep)))
     return out

@@ -77,7 +77,13 @@ def run(deck_text: str, folder: Path, name: str, on_marker=None, marker="UDTWIN_
     with open(log, "w") as fh:
         proc = subprocess.Popen(cmd, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                 text=True, env=env)
-        guard = threading.Timer(HANG_GUARD_S, proc.kill)   # ends a run that hangs, silent or not
+        hung = threading.Event()
+
+        def end_hang():   # ends a run that hangs, silent or not
+            hung.set()
+            proc.kill()
+
+        guard = threading.Timer(HANG_GUARD_S, end_hang)
         guard.start()
         try:
             for line in proc.stdout:
@@ -95,7 +101,7 @@ def run(deck_text: str, folder: Path, name: str, on_marker=None, marker="UDTWIN_
             raise
         finally:
             guard.cancel()
-    if not guard.is_alive() and time.monotonic() - t0 >= HANG_GUARD_S:
+    if hung.is_set():
         raise SpiceError(f"ngspice hung past {HANG_GUARD_S} s and was ended: deck {deck}, log {log}")
     text = "".join(lines)
     if rc != 0:
