@@ -1,4 +1,4 @@
-"""What the main job leaves in build/ (review R2: nothing large; R1: one process and one model
+"""What the main job leaves in build/ (nothing large; one process and one model
 load a job). Reads the build of `python3 -m udtwin run`; a missing build fails."""
 import json
 from pathlib import Path

@@ -30,7 +30,8 @@ def accuracy_rows(pairs) -> list[str]:
         name, check = key.split(":")[:2]
         if name in CONFIGS or name.split("-")[0] in CONFIGS:
             # a 'tool:' row may stand only for an ebufn_2 arcs item: signoff places the whole index
-            # outside the cell (second review, case 3); the project's own check at index - C_Z stands in
+            # outside the cell, while the library counts Z's own capacitance in the index; the
+            # project's own check at index - C_Z stands in
             tool_ok = reason.startswith("tool:") and check == "arcs" and "__ebufn_2/" in key
             if check in SIGNOFF_ACCURACY and not tool_ok:
                 bad.append(key)

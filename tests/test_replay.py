@@ -1,4 +1,4 @@
-"""Receiver replay (review R8): the gate itself, and that it catches a receiver model off by a
+"""Receiver replay: the gate itself, and that it catches a receiver model off by a
 factor of 2, with its edges swapped, or with its segments swapped (each made here, in the test,
 from the written values; nothing in the product is switched). Reads build/lib/tt."""
 from pathlib import Path

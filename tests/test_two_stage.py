@@ -1,4 +1,4 @@
-"""Second review, case 1: the slew a driver passes to the next stage, and that stage's delay, in
+"""The slew a driver passes to the next stage, and that stage's delay, in
 OpenSTA (dmp_ceff_elmore, ccs_ceff, prima; a lumped net and a 1-ohm SPEF net) against ngspice of
 the same two stages (probes/two_stage). Reads the built libraries in build/lib/tt."""
 import json

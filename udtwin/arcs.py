@@ -1,4 +1,4 @@
-"""Timing arcs from a cell's Liberty `function` by Boolean difference (architecture §6).
+"""Timing arcs from a cell's Liberty `function` by Boolean difference.
 
 For each input and each state of the other inputs that sensitises it, one arc with `when`
 and `sdf_cond`; `timing_sense` is the sign of the difference in that state, so `non_unate`

@@ -1,4 +1,4 @@
-"""`udtwin netlist|char|lib|run|check|replay|report`: the thin command line (architecture §3).
+"""`udtwin netlist|char|lib|run|check|replay|report`: the thin command line.
 
 The embedded default is the main job: tt, both kits, plain netlists, every cell built so far,
 characterised into build/tables/ and written as Liberty into build/lib/.
@@ -157,7 +157,7 @@ def cmd_report(a) -> int:
 
 
 def cmd_replay(a) -> int:
-    """Receiver replay on the written Liberty of each kit (review R8): a gate, 5 % or 2 ps."""
+    """Receiver replay on the written Liberty of each kit : a gate, 5 % or 2 ps."""
     from . import replay
     build = Path(a.build)
     ok = True

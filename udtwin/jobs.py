@@ -1,5 +1,5 @@
 """Jobs: one (kit, corner, netlist kind, cell) a job, one ngspice process a job that loads the
-models once and loops over every arc, edge and (slew, load) point (architecture §7).
+models once and loops over every arc, edge and (slew, load) point.
 
 A job writes build/tables/CORNER/KIND/KIT/CELL.json and nothing large: each point's wrdata is
 measured as soon as ngspice has written it and then deleted (kept with --keep).

@@ -1,5 +1,5 @@
 """Liberty writer: NLDM tables, CCS output currents and receiver capacitances from the job
-tables (build/tables/...json), with the kit's header facts (architecture §5, §8).
+tables (build/tables/...json), with the kit's header facts.
 
 It reads the JSON of each job and the cached kit facts, nothing else, and refuses a slew row
 whose reference_time values differ by more than 0.1 ps (OpenSTA keeps one per slew row).

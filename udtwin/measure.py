@@ -1,4 +1,4 @@
-"""Measurements of one characterisation point (architecture §8), all from one transient.
+"""Measurements of one characterisation point, all from one transient.
 
 Names follow Liberty: cell_rise/cell_fall (50 % in to 50 % out), rise_transition/
 fall_transition (slew thresholds divided by slew_derate_from_library), output_current_rise/

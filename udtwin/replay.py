@@ -1,4 +1,4 @@
-"""Receiver replay (architecture §9; review R8): a real driver gate drives the real receiver
+"""Receiver replay: a real driver gate drives the real receiver
 gate, then drives a capacitor that switches from receiver_capacitance1 to
 receiver_capacitance2 at the 50 % crossing, the values read from the WRITTEN Liberty at the
 slew the receiver saw. The driver's delay and output transition must agree within 5 % or 2 ps.

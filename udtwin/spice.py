@@ -1,4 +1,4 @@
-"""Runs ngspice -b, one thread, in one run folder a worker (architecture §7).
+"""Runs ngspice -b, one thread, in one run folder a worker.
 
 Decks are Jinja2 templates of plain ngspice (udtwin/decks/*.sp.j2). The device models are
 libs.tech/combined at the corner's process, loaded by `.include` of the files that the
