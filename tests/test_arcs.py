@@ -131,3 +131,58 @@ def test_mux2i_select_gives_one_negative_and_one_positive_arc():
 def test_output_level():
     assert output_level("(A_N) | (!B) | (!C)", {"A_N": 0, "B": 1, "C": 1}) == 0
     assert output_level("(A_N) | (!B) | (!C)", {"A_N": 1, "B": 1, "C": 1}) == 1
+
+
+def test_o21ai_b1_has_three_states():
+    arcs = arcs_of(["A1", "A2", "B1"], "Y", "(!A1&!A2) | (!B1)")
+    assert [(a.related_pin, a.timing_sense, a.when) for a in arcs] == [
+        ("A1", "negative_unate", "!A2&B1"), ("A2", "negative_unate", "!A1&B1"),
+        ("B1", "negative_unate", "!A1&A2"), ("B1", "negative_unate", "A1&!A2"), ("B1", "negative_unate", "A1&A2")]
+    assert all(a.edges == ("rise", "fall") and a.timing_type == "combinational" for a in arcs)
+
+
+# ----------------------------------------------------------------------------- three-state outputs
+
+
+def test_ebufn_arcs_enable_disable_with_when_on_a():
+    arcs = arcs_of(["A", "TE_B"], "Z", "(A)", "(TE_B)")
+    got = [(a.related_pin, a.timing_type, a.timing_sense, a.when, a.edges) for a in arcs]
+    assert got == [
+        ("A", "combinational", "positive_unate", "!TE_B", ("rise", "fall")),
+        ("TE_B", "three_state_enable", "negative_unate", "!A", ("fall",)),
+        ("TE_B", "three_state_disable", "positive_unate", "!A", ("rise",)),
+        ("TE_B", "three_state_enable", "negative_unate", "A", ("rise",)),
+        ("TE_B", "three_state_disable", "positive_unate", "A", ("fall",)),
+    ]
+    assert [a.key for a in arcs] == ["A-Z/!TE_B", "TE_B-Z/!A:three_state_enable", "TE_B-Z/!A:three_state_disable",
+                                     "TE_B-Z/A:three_state_enable", "TE_B-Z/A:three_state_disable"]
+    assert arcs[0].sdf_cond == "TE_B == 1'b0" and arcs[3].sdf_cond == "A == 1'b1"
+    assert [a.three_state for a in arcs] == [False, True, True, True, True]
+
+
+def test_active_high_enable_flips_the_senses():
+    # a made-up cell whose output is released while EN is low
+    arcs = arcs_of(["A", "EN"], "Z", "(A)", "(!EN)")
+    got = [(a.related_pin, a.timing_type, a.timing_sense, a.when, a.edges) for a in arcs]
+    assert got == [
+        ("A", "combinational", "positive_unate", "EN", ("rise", "fall")),
+        ("EN", "three_state_enable", "positive_unate", "!A", ("fall",)),
+        ("EN", "three_state_disable", "negative_unate", "!A", ("rise",)),
+        ("EN", "three_state_enable", "positive_unate", "A", ("rise",)),
+        ("EN", "three_state_disable", "negative_unate", "A", ("fall",)),
+    ]
+
+
+def test_inverting_three_state_drives_the_function_value():
+    arcs = arcs_of(["A", "TE_B"], "Z", "(!A)", "(TE_B)")
+    enable = {a.when: a.edges for a in arcs if a.timing_type == "three_state_enable"}
+    disable = {a.when: a.edges for a in arcs if a.timing_type == "three_state_disable"}
+    assert enable == {"!A": ("rise",), "A": ("fall",)}
+    assert disable == {"!A": ("fall",), "A": ("rise",)}
+
+
+def test_three_state_naming_a_non_input_or_garbled_raises():
+    with pytest.raises(FunctionError, match="three_state"):
+        arcs_of(["A", "TE_B"], "Z", "(A)", "(OE)")
+    with pytest.raises(FunctionError):
+        arcs_of(["A", "TE_B"], "Z", "(A)", "(TE_B")

@@ -456,6 +456,58 @@ def test_parse_error_names_the_file(tmp_path):
     assert fails(checks.check_charge(p), "cannot read number")
 
 
+def _middle_vector(lines):
+    """Index of the values line of the middle CCS vector of a rendered library."""
+    at = [k for k, line in enumerate(lines) if line.startswith('            values ("')]
+    return at[len(at) // 2]
+
+
+def _garble(lines, how):
+    """The lines with one garble at the middle vector, and the 1-based line the message must name."""
+    k = _middle_vector(lines)
+    out = list(lines)
+    if how == "number":
+        out[k] = lines[k].replace(", ", ", abc, ", 1)
+        return out, k + 1
+    if how == "paren":
+        out[k] = lines[k].rstrip().removesuffix(");") + ";\n"
+        return out, k + 1
+    if how == "junk":
+        out.insert(k + 1, "            @@ garbled ;;\n")
+        return out, k + 2
+    if how == "table":
+        out[k] = '            cell_rise ("x") { values ("0.1, abc"); }\n'
+        opened = max(n for n in range(k) if lines[n].lstrip().startswith("vector ("))
+        return out, opened + 1
+    assert how == "brace" and lines[k + 1].strip() == "}"
+    del out[k + 1]
+    return out, 1
+
+
+@pytest.mark.parametrize("how, text", [
+    ("number", "values: cannot read number 'abc'"),
+    ("paren", "Liberty parse error"),
+    ("junk", "Liberty parse error"),
+    ("table", "vector values missing"),
+    ("brace", "is not closed"),
+])
+def test_garbled_line_in_the_middle_names_file_and_line(tmp_path, how, text):
+    nand = (NAND, ["A", "B"], "(!A) | (!B)", arcs_of(["A", "B"], "Y", "(!A) | (!B)"))
+    inv = (INV, ["A"], "(!A)", arcs_of(["A"], "Y", "(!A)"))
+    good = write(tmp_path, make_lib(cells=[inv, nand]), "good.lib")
+    assert passes(checks.check_charge(good)) and passes(checks.check_consistency(good))
+    lines, lineno = _garble(good.read_text().splitlines(keepends=True), how)
+    p = tmp_path / "garbled.lib"
+    p.write_text("".join(lines))
+    # a missing brace is seen only at the end of the file; the message names that line and the
+    # line of the group left open
+    where = (f"{p}:{len(lines) + 1}: group library opened at {p}:{lineno} is not closed" if how == "brace"
+             else f"{p}:{lineno}:")
+    for res in (checks.check_charge(p), checks.check_consistency(p)):
+        assert fails(res, text)
+        assert any(where in f.message and text in f.message for f in res.failures), [f.line() for f in res.failures]
+
+
 @pytest.mark.parametrize("edit, text", [
     (lambda lib: lib.update(oc_voltage=1.62), "disagrees with operating_conditions"),
     (lambda lib: lib.update(vdd=None), "nom_voltage missing"),

@@ -3,6 +3,12 @@
 For each input and each state of the other inputs that sensitises it, one arc with `when`
 and `sdf_cond`; `timing_sense` is the sign of the difference in that state, so `non_unate`
 never appears. An arc whose cell has no other input carries no `when`.
+
+A three-state output (Liberty `three_state`, true where the output is off) takes combinational
+arcs only in the states that enable it. Each input of the `three_state` function gets, for
+every state of the other inputs, one `three_state_enable` and one `three_state_disable` arc,
+each with the one output edge it makes: an enable ends at the function's value, a disable
+leaves the other level (Liberty times a release from 0 as cell_rise, from 1 as cell_fall).
 """
 from __future__ import annotations
 
@@ -142,6 +148,7 @@ class Arc:
     timing_sense: str  # positive_unate | negative_unate
     timing_type: str = "combinational"
     side: tuple = field(default_factory=tuple)  # ((pin, 0|1), ...) in input order
+    edges: tuple = ("rise", "fall")             # output edges the arc has tables for
 
     @property
     def when(self) -> str:
@@ -153,27 +160,51 @@ class Arc:
 
     @property
     def key(self) -> str:
-        """Names the arc in tables, reports and signoff/pending: RELATED-PIN[/when]."""
-        return f"{self.related_pin}-{self.pin}" + (f"/{self.when}" if self.side else "")
+        """Names the arc in tables, reports and signoff/pending: RELATED-PIN[/when][:timing_type]."""
+        return (f"{self.related_pin}-{self.pin}" + (f"/{self.when}" if self.side else "")
+                + (f":{self.timing_type}" if self.timing_type != "combinational" else ""))
+
+    @property
+    def three_state(self) -> bool:
+        return self.timing_type.startswith("three_state_")
 
 
-def arcs_of(inputs: list[str], pin: str, function: str) -> list[Arc]:
-    """Every sensitised (input, side state) of `function`, in input order then state order."""
+def arcs_of(inputs: list[str], pin: str, function: str, three_state: str | None = None) -> list[Arc]:
+    """Every sensitised (input, side state) of `function`, in input order then state order; an
+    input of `three_state` gives an enable and a disable arc in each state instead."""
     tree = parse(function)
     unknown = variables(tree) - set(inputs)
     if unknown:
         raise FunctionError(f"function {function!r} of {pin} names {sorted(unknown)}, not inputs {inputs}")
+    off = parse(three_state) if three_state is not None else ("const", 0)
+    unknown = variables(off) - set(inputs)
+    if unknown:
+        raise FunctionError(f"three_state {three_state!r} of {pin} names {sorted(unknown)}, not inputs {inputs}")
     out = []
     for x in inputs:
         others = [p for p in inputs if p != x]
         for values in itertools.product((0, 1), repeat=len(others)):
             env = dict(zip(others, values))
+            side = tuple(zip(others, values))
+            off0, off1 = evaluate(off, {**env, x: 0}), evaluate(off, {**env, x: 1})
+            if off0 != off1:
+                # x switches the output between driven and released
+                on_value = evaluate(tree, {**env, x: 0 if off0 == 0 else 1})
+                enable_sense = "positive_unate" if off0 == 1 else "negative_unate"
+                disable_sense = "negative_unate" if off0 == 1 else "positive_unate"
+                out.append(Arc(x, pin, enable_sense, "three_state_enable", side,
+                               ("rise",) if on_value else ("fall",)))
+                out.append(Arc(x, pin, disable_sense, "three_state_disable", side,
+                               ("fall",) if on_value else ("rise",)))
+                continue
+            if off0 == 1:
+                continue  # the output is released in this state
             f0 = evaluate(tree, {**env, x: 0})
             f1 = evaluate(tree, {**env, x: 1})
             if f0 == f1:
                 continue
             sense = "positive_unate" if f1 > f0 else "negative_unate"
-            out.append(Arc(x, pin, sense, "combinational", tuple(zip(others, values))))
+            out.append(Arc(x, pin, sense, "combinational", side))
     return out
 
 

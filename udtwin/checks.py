@@ -480,7 +480,15 @@ class Vector:
         return f"{self.where} {self.ref.text()} edge={self.edge} slew={self.slew:g}ns load={self.load:g}pF"
 
 
+VECTOR_ATTRS = {"reference_time", "index_1", "index_2", "index_3", "values"}
+
+
 def _vector(v: Group, ref: Arcref, edge: str, tpl: dict[str, Group]) -> Vector:
+    if v.groups:
+        raise CheckError(f"{v.groups[0].where()}: a {v.groups[0].kind} group inside a vector")
+    stray = sorted(set(v.attrs) - VECTOR_ATTRS)
+    if stray:
+        raise CheckError(f"{v.where(v.attrs[stray[0]][0][1])}: {stray[0]} is not an attribute of a vector")
     tname = v.args[0] if v.args else ""
     axes = _axes(tpl.get(tname), tname, v.where(), (SLEW, LOAD, TIME))
     one = {}
@@ -759,7 +767,7 @@ def _missing_ccs(lib: Library, res: Result) -> None:
         return  # already failed in the vector walk
     for _cell, _pname, _pin, t, ref in groups:
         ttype = t.text("timing_type", "timing") if t.has("timing_type") else "combinational"
-        if ttype != "combinational":
+        if ttype not in ("combinational", "three_state_enable"):
             continue
         for e in ("rise", "fall"):
             if t.sub(f"cell_{e}") and not t.sub(f"output_current_{e}"):

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from . import kits
 
-BUILT_CELLS = ["inv_8", "nand3b_1"]     # the cells built so far; the others stand in signoff/pending
+BUILT_CELLS = list(kits.CELLS)          # the cells built so far; the others stand in signoff/pending
 DEFAULT_KITS = ["hd", "hdll"]
 DEFAULT_CORNERS = ["tt"]                # ss and ff stand in signoff/pending until the bench fits CI
 SAMPLE_CELL = "inv_8"                   # committed under samples/, held to a fresh build by [[rebuilt]]
@@ -118,7 +118,8 @@ def expected_arcs(kit_names: list[str], corner: str, build: Path) -> dict:
             pins = f["cells"][cell]["pins"]
             inputs = [p["name"] for p in pins if p["direction"] == "input"]
             out[kits.lib_cell(k, cell)] = [a for p in pins if p["direction"] == "output"
-                                           for a in arcs.arcs_of(inputs, p["name"], p["function"])]
+                                           for a in arcs.arcs_of(inputs, p["name"], p["function"],
+                                                                 p.get("three_state"))]
     return out
 
 

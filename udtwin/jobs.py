@@ -27,6 +27,17 @@ R_BOUND = 20e3           # ... of a pull no weaker than this (ohm); the settle t
 SELF_LOAD = 5e-15        # F added to the load for that estimate
 STEPS_PER_RUN = 50       # the largest step is the transient's length over this count
 PRINT_STEPS = 1000
+# three_state_disable: Z is pulled toward the other rail through PULL_OHM and the delay ends
+# where Z has moved DISABLE_PCT of the supply from its driven level. 50 kOhm keeps the driven
+# level within 9 % of its rail against the ebufn_2 drivers of both kits at tt.
+PULL_OHM = 50e3
+DISABLE_PCT = 10.0
+# three_state_enable: Z is held at the other rail through 100 ohm until T0 / 2, then released
+HOLD_SIEMENS = 1e-2
+RELEASE_S = 1e-12
+# output capacitance with the driver off: a straight ramp on the output, each way
+PINCAP_RAMP_S = 100e-12
+PINCAP_STOP_S = 1e-9
 # Every library is written with slew_derate_from_library 1.0: a table transition is the time
 # between the kit's own slew thresholds. OpenSTA's ccs_ceff and prima pass the raw threshold
 # time to the next stage whatever the library's derate (probes/two_stage: hdll stage 2 came out
@@ -63,7 +74,7 @@ def netlist_path(job: Job, root: Path) -> Path:
         raise ValueError(f"netlist kind {job.kind!r} is not built yet")
     p = root / "netlists" / "plain" / job.kit / f"{job.cell}.spice"
     if not p.is_file():
-        raise FileNotFoundError(f"no netlist copy {p}: run `udtwin netlist --kit {job.kit} --cell {job.cell}`")
+        raise FileNotFoundError(f"no netlist copy {p}: run `python3 -m udtwin netlist --kits {job.kit} --cells {job.cell}`")
     return p
 
 
@@ -81,7 +92,8 @@ def cell_view(job: Job, build: Path, root: Path = Path(".")) -> dict:
     if len(outputs) != 1:
         raise ValueError(f"{job.cell}: {len(outputs)} outputs; one output a cell is built so far")
     out = outputs[0]
-    arcs = arcs_mod.arcs_of(inputs, out["name"], out["function"])
+    three_state = out.get("three_state")
+    arcs = arcs_mod.arcs_of(inputs, out["name"], out["function"], three_state)
     grids = list(c["arcs"].values())
     if not grids:
         raise ValueError(f"{job.cell}: the kit has no delay table to take the index grid from")
@@ -105,7 +117,7 @@ def cell_view(job: Job, build: Path, root: Path = Path(".")) -> dict:
     for pg in c["pg_pins"]:
         supplies[pg["name"]] = vdd if pg["pg_type"] in ("primary_power", "nwell") else 0.0
     return {"header": h, "cell": c, "inputs": inputs, "out": out["name"], "function": out["function"],
-            "arcs": arcs, "index_1": refine([float(x) * kit_derate / OWN_DERATE for x in index_1]),
+            "three_state": three_state, "controls": ["gpull", "lpull"] if three_state else [], "arcs": arcs, "index_1": refine([float(x) * kit_derate / OWN_DERATE for x in index_1]),
             "index_2": refine([float(x) for x in index_2]), "th": th, "vdd": vdd,
             "temp": float(oc["temperature"]), "supplies": supplies,
             "lib_cell": kits.lib_cell(job.kit, job.cell), "ports": subckt_ports(netlist_path(job, root))}
@@ -130,33 +142,89 @@ def _pwl(levels: list[tuple[float, float]]) -> str:
     return " ".join(f"{t:.7e} {v:.6g}" for t, v in levels)
 
 
-def plan(job: Job, view: dict) -> list[dict]:
-    """Every point of the job, in a fixed order: arc, output edge, slew, load."""
+def plan(job: Job, view: dict, c_out: float = 0.0) -> list[dict]:
+    """Every point of the job, in a fixed order: arc, output edge, slew, load.
+
+    c_out (F) is the output pin's own capacitance (three-state outputs): OpenSTA adds it to the
+    net's load, so the deck places index - c_out outside the cell."""
     th, vdd = view["th"], view["vdd"]
+    if view.get("three_state") and c_out <= 0:
+        raise ValueError(f"{job.cell}: a three-state output needs its own capacitance, not {c_out}")
+    if not view.get("three_state") and c_out != 0:
+        raise ValueError(f"{job.cell}: output capacitance {c_out} given for an output without three_state")
+    if c_out >= view["index_2"][0] * 1e-12:
+        raise ValueError(f"{job.cell}: output capacitance {c_out * 1e15:.4g} fF is not below the first load "
+                         f"{view['index_2'][0] * 1e3:.4g} fF, so no load is left outside the cell")
     pts = []
     for a_i, arc in enumerate(view["arcs"]):
         side = dict(arc.side)
-        for edge in ("rise", "fall"):
+        for edge in arc.edges:
             out_rise = edge == "rise"
-            in_rise = out_rise if arc.timing_sense == "positive_unate" else not out_rise
+            # an enable or disable is made by one input edge whatever the output does
+            if arc.three_state:
+                in_rise = arc.timing_sense == "positive_unate"
+            else:
+                in_rise = out_rise if arc.timing_sense == "positive_unate" else not out_rise
             for s_i, s in enumerate(view["index_1"]):
                 for l_i, c in enumerate(view["index_2"]):
                     slew, load = s * 1e-9, c * 1e-12
-                    cext = load  # outputs without a pin capacitance: the whole index is external
+                    cext = load - c_out
                     T = th.ramp_time(slew)
-                    tstop = T0 + T + 0.5e-9 + SETTLE_RC * R_BOUND * (load + SELF_LOAD)
+                    pull = PULL_OHM if arc.timing_type == "three_state_disable" else R_BOUND
+                    tstop = T0 + T + 0.5e-9 + SETTLE_RC * pull * (load + SELF_LOAD)
                     a, b = (0.0, vdd) if in_rise else (vdd, 0.0)
                     pwl = {arc.related_pin: _pwl([(0, a), (T0, a), (T0 + T, b), (1.0, b)])}
                     for p in view["inputs"]:
                         if p != arc.related_pin:
                             lv = vdd if side[p] else 0.0
                             pwl[p] = _pwl([(0, lv), (1.0, lv)])
+                    if view.get("three_state"):
+                        pwl.update(_controls(arc.timing_type, out_rise, vdd))
                     pid = f"{a_i}.{edge}.{s_i}.{l_i}"
                     pts.append({"id": pid, "arc": a_i, "edge": edge, "i": s_i, "j": l_i, "pwl": pwl,
                                 "cext": cext, "tstop": tstop, "tstep": tstop / PRINT_STEPS,
                                 "tmax": tstop / STEPS_PER_RUN, "file": f"p{len(pts)}.txt",
-                                "spec": PointSpec(slew, load, cext, T0, in_rise, out_rise)})
+                                "spec": PointSpec(slew, load, cext, T0, in_rise, out_rise, arc.timing_type,
+                                                  DISABLE_PCT)})
     return pts
+
+
+def _controls(timing_type: str, out_rise: bool, vdd: float) -> dict[str, str]:
+    """The pull element on a three-state output: conductance gpull (S, as volts) toward level lpull.
+    An enable starts from the other rail, held there until T0 / 2; a disable is pulled toward the
+    other rail; a combinational point has no pull."""
+    other = 0.0 if out_rise else vdd
+    if timing_type == "three_state_enable":
+        hold = T0 / 2
+        return {"gpull": _pwl([(0, HOLD_SIEMENS), (hold, HOLD_SIEMENS), (hold + RELEASE_S, 0.0), (1.0, 0.0)]),
+                "lpull": _pwl([(0, other), (1.0, other)])}
+    if timing_type == "three_state_disable":
+        toward = vdd if out_rise else 0.0      # a release from 0 (cell_rise) is pulled up
+        return {"gpull": _pwl([(0, 1 / PULL_OHM), (1.0, 1 / PULL_OHM)]),
+                "lpull": _pwl([(0, toward), (1.0, toward)])}
+    return {"gpull": _pwl([(0, 0.0), (1.0, 0.0)]), "lpull": _pwl([(0, 0.0), (1.0, 0.0)])}
+
+
+def pincap_states(view: dict) -> list[dict]:
+    """Output capacitance with the driver off: every input state that releases the output, each
+    with the output ramped up and down."""
+    vdd = view["vdd"]
+    off = arcs_mod.parse(view["three_state"])
+    states = []
+    for values in itertools.product((0, 1), repeat=len(view["inputs"])):
+        env = dict(zip(view["inputs"], values))
+        if not arcs_mod.evaluate(off, env):
+            continue
+        when = "&".join(p if v else f"!{p}" for p, v in env.items())
+        for rising in (True, False):
+            a, b = (0.0, vdd) if rising else (vdd, 0.0)
+            states.append({"id": len(states), "when": when, "rise": rising,
+                           "levels": {p: (vdd if v else 0.0) for p, v in env.items()},
+                           "force": _pwl([(0, a), (T0, a), (T0 + PINCAP_RAMP_S, b), (1.0, b)]),
+                           "file": f"c{len(states)}.txt"})
+    if not states:
+        raise ValueError(f"three_state {view['three_state']!r} never releases the output")
+    return states
 
 
 def leakage_states(view: dict) -> list[dict]:
@@ -174,11 +242,28 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
     view = cell_view(job, build, root)
     folder = build / "runs" / f"w{worker}" / job.kit / job.corner / job.kind / job.cell
     folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("p*.txt"):
+    for old in list(folder.glob("p*.txt")) + list(folder.glob("c*.txt")):
         old.unlink()
     netlist = netlist_path(job, root).resolve()
     models = spice.model_lines(job.corner)   # the corner names the .lib section of its process
-    pts = plan(job, view)
+    common = dict(lib_cell=view["lib_cell"], corner=job.corner, kit=job.kit, kind=job.kind, model_lines=models,
+                  temp=view["temp"], vdd=view["vdd"], netlist=str(netlist), ports=[p.lower() for p in view["ports"]],
+                  supplies=[{"name": n, "volts": v} for n, v in view["supplies"].items()],
+                  inputs=view["inputs"], out=view["out"])
+    failures: list[str] = []
+    secs = 0.0
+    processes = 0
+
+    # the output's own capacitance with the driver off, before the arcs whose load it is part of
+    out_cap = None
+    if view["three_state"]:
+        out_cap, pc_secs, pc_fail = _output_capacitance(view, common, folder, keep)
+        secs += pc_secs
+        processes += 1
+        failures += pc_fail
+
+    pts = plan(job, view, out_cap["capacitance"] * 1e-12) if out_cap and not failures else \
+        (plan(job, view) if not view["three_state"] else [])
     by_id = {p["id"]: p for p in pts}
     out = view["out"]
     vectors = ["v(" + p.lower() + ")" for p in view["inputs"]] + [f"v({out.lower()})", f"i(vload_{out.lower()})"] \
@@ -189,13 +274,7 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
     for st in states:
         st["power_expr"] = " ".join(
             f"- ({volts if volts is not None else st['levels'][name]}) * i(v{name.lower()})" for name, volts in srcs)
-    deck = spice.render("arc.sp.j2", lib_cell=view["lib_cell"], corner=job.corner, kit=job.kit, kind=job.kind,
-                        points=pts, states=states, model_lines=models, temp=view["temp"], vdd=view["vdd"],
-                        netlist=str(netlist), ports=[p.lower() for p in view["ports"]],
-                        supplies=[{"name": n, "volts": v} for n, v in view["supplies"].items()],
-                        inputs=view["inputs"], out=out, vectors=vectors)
     results: dict[str, dict] = {}
-    failures: list[str] = []
     leak: dict[int, float] = {}
     supplies_nonzero = {n: v for n, v in view["supplies"].items() if v != 0.0}
 
@@ -221,17 +300,23 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
         except (ValueError, IndexError):
             failures.append(f"leakage state {pid}: unreadable {rest!r} (log {folder / 'arcs.log'})")
 
-    _, secs, seen = spice.run(deck, folder, "arcs", on_marker)
-    missing = [p["id"] for p in pts if ("UDTWIN_POINT", p["id"]) not in seen]
-    if missing:
-        failures.append(f"{len(missing)} points never reported (deck {folder / 'arcs.sp'}, log {folder / 'arcs.log'})")
-    if len(leak) != len(states):
-        failures.append(f"leakage: {len(leak)} of {len(states)} states measured (log {folder / 'arcs.log'})")
+    if pts:
+        deck = spice.render("arc.sp.j2", points=pts, states=states, controls=view["controls"], vectors=vectors,
+                            **common)
+        _, arc_secs, seen = spice.run(deck, folder, "arcs", on_marker)
+        secs += arc_secs
+        processes += 1
+        missing = [p["id"] for p in pts if ("UDTWIN_POINT", p["id"]) not in seen]
+        if missing:
+            failures.append(f"{len(missing)} points never reported (deck {folder / 'arcs.sp'}, "
+                            f"log {folder / 'arcs.log'})")
+        if len(leak) != len(states):
+            failures.append(f"leakage: {len(leak)} of {len(states)} states measured (log {folder / 'arcs.log'})")
 
-    tables = assemble(job, view, pts, results, states, leak) if not failures else None
+    tables = assemble(job, view, pts, results, states, leak, out_cap) if not failures else None
     doc = {"generator": "udtwin char (udtwin/jobs.py)", "job": job.name, "kit": job.kit, "corner": job.corner,
            "kind": job.kind, "cell": job.cell, "lib_cell": view["lib_cell"], "points": len(pts),
-           "failures": failures, "processes": 1, "model_loads": 1, "ngspice_s": round(secs, 3),
+           "failures": failures, "processes": processes, "model_loads": processes, "ngspice_s": round(secs, 3),
            "tables": tables}
     path = job.table_path(build)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -239,19 +324,63 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
     return doc
 
 
-def assemble(job: Job, view: dict, pts: list[dict], res: dict, states: list[dict], leak: dict) -> dict:
+def _output_capacitance(view: dict, common: dict, folder: Path, keep: bool) -> tuple[dict | None, float, list]:
+    """capacitance, rise_capacitance, fall_capacitance (pF) of a three-state output with the driver off:
+    the charge into the output over each ramp, over the swing, averaged over the releasing input states."""
+    states = pincap_states(view)
+    out = view["out"]
+    vdd = view["vdd"]
+    got: dict[int, float] = {}
+    failures: list[str] = []
+    tstop = T0 + PINCAP_RAMP_S + PINCAP_STOP_S
+
+    def on_marker(tag: str, sid: str, rest: str):
+        st = states[int(sid)]
+        f = folder / st["file"]
+        try:
+            w = spice.read_wrdata(f)
+            q = float(np.trapezoid(-w[f"i(vforce_{out.lower()})"], w["time"]))
+            got[st["id"]] = q / (vdd if st["rise"] else -vdd) * 1e12
+        except (spice.SpiceError, KeyError) as e:
+            failures.append(f"output capacitance, state {st['when']} {'rise' if st['rise'] else 'fall'}: {e} "
+                            f"(deck {folder / 'pincap.sp'}, log {folder / 'pincap.log'})")
+        if not keep:
+            f.unlink(missing_ok=True)
+
+    deck = spice.render("pincap.sp.j2", states=states, tstep=tstop / PRINT_STEPS, tstop=tstop,
+                        tmax=tstop / STEPS_PER_RUN, **common)
+    _, secs, _seen = spice.run(deck, folder, "pincap", on_marker)
+    if len(got) != len(states):
+        failures.append(f"output capacitance: {len(got)} of {len(states)} ramps measured (log {folder / 'pincap.log'})")
+        return None, secs, failures
+    bad = [f"{states[k]['when']} {'rise' if states[k]['rise'] else 'fall'} {c * 1e3:.4g} fF"
+           for k, c in got.items() if not c > 0]
+    if bad:
+        return None, secs, [f"output capacitance is not positive: {', '.join(bad)} (log {folder / 'pincap.log'})"]
+    rise = float(np.mean([c for k, c in got.items() if states[k]["rise"]]))
+    fall = float(np.mean([c for k, c in got.items() if not states[k]["rise"]]))
+    return {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall,
+            "states": [{"when": st["when"], "edge": "rise" if st["rise"] else "fall", "capacitance": got[st["id"]]}
+                       for st in states]}, secs, failures
+
+
+def assemble(job: Job, view: dict, pts: list[dict], res: dict, states: list[dict], leak: dict,
+             out_cap: dict | None = None) -> dict:
     n1, n2 = len(view["index_1"]), len(view["index_2"])
     arcs_out = []
     pin_rc: dict[str, dict[str, list]] = {}
     pin_c: dict[str, dict[str, list]] = {}
     for a_i, arc in enumerate(view["arcs"]):
         entry = {"related_pin": arc.related_pin, "pin": arc.pin, "timing_sense": arc.timing_sense,
-                 "timing_type": arc.timing_type, "when": arc.when, "sdf_cond": arc.sdf_cond, "key": arc.key}
-        for edge in ("rise", "fall"):
+                 "timing_type": arc.timing_type, "when": arc.when, "sdf_cond": arc.sdf_cond, "key": arc.key,
+                 "edges": list(arc.edges)}
+        disable = arc.timing_type == "three_state_disable"
+        for edge in arc.edges:
             grid = lambda: [[None] * n2 for _ in range(n1)]  # noqa: E731
-            t = {k: grid() for k in ("cell", "transition", "internal_power", "receiver_capacitance1",
-                                      "receiver_capacitance2", "t10_90")}
-            vec = grid()
+            names = ("cell", "transition", "receiver_capacitance1", "receiver_capacitance2") + \
+                (("driven_level",) if disable else ("internal_power", "t10_90"))
+            t = {k: grid() for k in names}
+            vec = None if disable else grid()
             in_edge = None
             for p in pts:
                 if p["arc"] != a_i or p["edge"] != edge:
@@ -259,12 +388,11 @@ def assemble(job: Job, view: dict, pts: list[dict], res: dict, states: list[dict
                 r = res[p["id"]]
                 i, j = p["i"], p["j"]
                 t["cell"][i][j] = r["delay"]
-                t["transition"][i][j] = r["transition"]
-                t["internal_power"][i][j] = r["internal_power"]
-                t["receiver_capacitance1"][i][j] = r["receiver_capacitance1"]
-                t["receiver_capacitance2"][i][j] = r["receiver_capacitance2"]
-                t["t10_90"][i][j] = r["t10_90"]
-                vec[i][j] = {"reference_time": r["reference_time"], "time": r["ccs_time"], "current": r["ccs_current"]}
+                for k in names[1:]:
+                    t[k][i][j] = r[k]
+                if vec is not None:
+                    vec[i][j] = {"reference_time": r["reference_time"], "time": r["ccs_time"],
+                                 "current": r["ccs_current"]}
                 in_edge = "rise" if p["spec"].in_rise else "fall"
                 pin_c.setdefault(arc.related_pin, {}).setdefault(in_edge, []).append(r["pin_capacitance"])
             t["input_edge"] = in_edge
@@ -277,17 +405,24 @@ def assemble(job: Job, view: dict, pts: list[dict], res: dict, states: list[dict
         arcs_out.append(entry)
     pins = {}
     for p in view["inputs"]:
-        cr = float(np.median(pin_c[p]["rise"]))
-        cf = float(np.median(pin_c[p]["fall"]))
+        edges = pin_c.get(p, {})
+        if set(edges) != {"rise", "fall"} or set(pin_rc[p]) != {"1_rise", "1_fall", "2_rise", "2_fall"}:
+            raise ValueError(f"{job.name}: input {p} is not driven both ways by its arcs ({sorted(edges)})")
+        cr = float(np.median(edges["rise"]))
+        cf = float(np.median(edges["fall"]))
         pins[p] = {"capacitance": (cr + cf) / 2, "rise_capacitance": cr, "fall_capacitance": cf,
                    **{f"receiver_capacitance{k}": list(np.mean(np.array(v), axis=0)) for k, v in pin_rc[p].items()}}
     leakage = [{"when": st["when"], "value": leak[k] * 1e9} for k, st in enumerate(states)]  # W -> nW
+    output = {"name": view["out"], "function": view["function"], "three_state": view["three_state"]}
+    if out_cap is not None:
+        output.update(out_cap)
+        output.update({"pull_ohm": PULL_OHM, "disable_pct": DISABLE_PCT})
     return {"index_1": view["index_1"], "index_2": view["index_2"], "vdd": view["vdd"], "temp": view["temp"],
             "derate": view["th"].derate, "arcs": arcs_out, "pins": pins, "leakage": leakage,
-            "function": view["function"], "out": view["out"]}
+            "function": view["function"], "out": view["out"], "output": output}
 
 
-# ---- the local pool -------------------------------------------------------------------------------
+# the local pool
 
 _worker_no = None
 

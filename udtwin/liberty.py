@@ -101,33 +101,46 @@ def cell_context(doc: dict, facts: dict) -> dict:
     timing, internal = [], []
     for a in t["arcs"]:
         where = f"{doc['lib_cell']} {a['key']}"
+        edges = a.get("edges", ["rise", "fall"])
+        disable = a["timing_type"] == "three_state_disable"
         tables = []
-        for edge in ("rise", "fall"):
+        for edge in edges:
             e = a[edge]
             tables.append({"name": f"cell_{edge}", "template": dt, "index_1": row(i1), "index_2": row(i2),
                            "data": table_values(e["cell"])})
             tables.append({"name": f"{edge}_transition", "template": dt, "index_1": row(i1), "index_2": row(i2),
                            "data": table_values(e["transition"])})
-        for edge in ("rise", "fall"):
-            e = a[edge]
-            for n in ("1", "2"):
-                tables.append({"name": f"receiver_capacitance{n}_{e['input_edge']}",
-                               "template": f"receiver_cap_template_{n1}x{n2}", "index_1": row(i1),
-                               "index_2": row(i2), "data": table_values(e[f"receiver_capacitance{n}"])})
-        currents = [{"name": f"output_current_{edge}", "template": "ccs_template",
-                     "vectors": _vectors(a[edge], i1, i2, f"{where} {edge}")} for edge in ("rise", "fall")]
+        currents = []
+        if not disable:
+            for edge in edges:
+                e = a[edge]
+                for n in ("1", "2"):
+                    tables.append({"name": f"receiver_capacitance{n}_{e['input_edge']}",
+                                   "template": f"receiver_cap_template_{n1}x{n2}", "index_1": row(i1),
+                                   "index_2": row(i2), "data": table_values(e[f"receiver_capacitance{n}"])})
+            currents = [{"name": f"output_current_{edge}", "template": "ccs_template",
+                         "vectors": _vectors(a[edge], i1, i2, f"{where} {edge}")} for edge in edges]
         timing.append({"related_pin": a["related_pin"], "timing_sense": a["timing_sense"],
                        "timing_type": a["timing_type"], "when": a["when"], "sdf_cond": a["sdf_cond"],
                        "tables": tables, "currents": currents})
-        internal.append({"related_pin": a["related_pin"], "when": a["when"],
-                         "tables": [{"name": f"{edge}_power", "template": pt, "index_1": row(i1), "index_2": row(i2),
-                                     "data": table_values(a[edge]["internal_power"])} for edge in ("rise", "fall")]})
+        if not disable:
+            internal.append({"related_pin": a["related_pin"], "when": a["when"],
+                             "tables": [{"name": f"{edge}_power", "template": pt, "index_1": row(i1),
+                                         "index_2": row(i2), "data": table_values(a[edge]["internal_power"])}
+                                        for edge in edges]})
+    output = t.get("output", {"name": t["out"], "function": t["function"], "three_state": None})
+    out = {"name": t["out"], "function": t["function"], "max_capacitance": num(i2[-1]),
+           "three_state": output["three_state"]}
+    if output["three_state"]:
+        out["capacitance"] = num(output["capacitance"])
+        out["pull_ohm"] = output["pull_ohm"]
+        out["disable_pct"] = output["disable_pct"]
     leak = t["leakage"]
     return {"name": doc["lib_cell"], "area": num(cell["area"]),
             "cell_leakage_power": num(sum(x["value"] for x in leak) / len(leak)),
             "leakage": [{"when": x["when"], "value": num(x["value"])} for x in leak],
             "pg_pins": pg, "power_pin": power[0], "ground_pin": ground[0], "inputs": inputs,
-            "out": {"name": t["out"], "function": t["function"], "max_capacitance": num(i2[-1])},
+            "out": out,
             "timing": timing, "internal_power": internal, "n": (n1, n2)}
 
 
@@ -148,6 +161,9 @@ def render(kit: str, corner: str, kind: str, docs: list[dict], command: str, bui
             if t["name"] not in seen:
                 seen.add(t["name"])
                 templates.append(t)
+    three_state = [{"name": c["name"], "pin": c["out"]["name"], "capacitance": c["out"]["capacitance"],
+                    "pull_ohm": c["out"]["pull_ohm"], "disable_pct": c["out"]["disable_pct"]}
+                   for c in cells if c["out"]["three_state"]]
     vmap = [tuple(v) for v in h["voltage_map"]]
     if "VDD" not in [v[0] for v in vmap]:
         vmap.append(("VDD", operating_conditions(h)["voltage"]))  # OpenSTA's ccs_ceff and prima look it up
@@ -156,7 +172,7 @@ def render(kit: str, corner: str, kind: str, docs: list[dict], command: str, bui
         name=library_name(kit, corner, kind), kit=kit, kit_prefix=kits.KITS[kit]["prefix"], corner=corner,
         corner_name=kits.CORNERS[corner], kind=kind, command=command, h=h, oc=operating_conditions(h),
         cap_unit=(num(h["capacitive_load_unit"]["value"]), h["capacitive_load_unit"]["unit"]),
-        voltage_map=vmap, templates=templates, cells=cells,
+        voltage_map=vmap, templates=templates, cells=cells, three_state=three_state,
         input_pct=th["input_threshold_pct_rise"], output_pct=th["output_threshold_pct_rise"],
         lower_pct=float(th["slew_lower_threshold_pct_rise"]), upper_pct=float(th["slew_upper_threshold_pct_rise"]),
         derate=derate, kit_derate=th["slew_derate_from_library"], time_unit_name=h["time_unit"].lstrip("1"))
@@ -167,7 +183,7 @@ def load_docs(build: Path, kit: str, corner: str, kind: str, cells: list[str]) -
     for c in cells:
         p = build / "tables" / corner / kind / kit / f"{c}.json"
         if not p.is_file():
-            raise LibertyWriteError(f"no job tables {p}: run `udtwin char --kit {kit} --corner {corner} --cell {c}`")
+            raise LibertyWriteError(f"no job tables {p}: run `python3 -m udtwin char --kits {kit} --corners {corner} --cells {c}`")
         docs.append(json.loads(p.read_text()))
     return docs
 

@@ -19,6 +19,7 @@ CCS_POINTS = 40          # at most this many points a vector
 SETTLE_PCT = 0.5         # a vector ends where the output is within 0.5 % of its final rail
 LEAVE_PCT = 0.1          # ... and starts where it leaves its initial rail for the last time
 POINT_TOL_PCT = 1.0      # a point's own input transition and load, against the intended point
+DRIVEN_PCT = 15.0        # a three_state_disable starts with its output this near the driven rail
 
 
 class MeasureError(ValueError):
@@ -108,6 +109,8 @@ class PointSpec:
     t0: float            # s, start of the input ramp
     in_rise: bool
     out_rise: bool
+    timing_type: str = "combinational"
+    disable_pct: float = 10.0   # three_state_disable: the output has moved this share of the supply
 
 
 def measure_point(w: dict[str, np.ndarray], spec: PointSpec, th: Thresholds, in_pin: str, out_pin: str,
@@ -129,17 +132,44 @@ def measure_point(w: dict[str, np.ndarray], spec: PointSpec, th: Thresholds, in_
     if abs(slew_in - spec.slew) > POINT_TOL_PCT / 100 * spec.slew:
         raise MeasureError(f"input transition {slew_in * NS:.5g} ns is not the point's {spec.slew * NS:.5g} ns")
     v_start, v_end = float(vout[0]), float(vout[-1])
+    disable = spec.timing_type == "three_state_disable"
+    # a release from 0 (cell_rise) is pulled up, from 1 down; any other point ends at its rail
     final = vdd if spec.out_rise else 0.0
     initial = 0.0 if spec.out_rise else vdd
     if abs(v_end - final) > SETTLE_PCT / 100 * vdd:
         raise MeasureError(f"output ends at {v_end:.4g} V, not within {SETTLE_PCT} % of {final} V: "
                            "the transient stops too early")
-    if abs(v_start - initial) > SETTLE_PCT / 100 * vdd:
-        raise MeasureError(f"output starts at {v_start:.4g} V, not at its rail {initial} V")
+    start_tol = (DRIVEN_PCT if disable else SETTLE_PCT) / 100 * vdd
+    if abs(v_start - initial) > start_tol:
+        raise MeasureError(f"output starts at {v_start:.4g} V, not within {start_tol:.4g} V of its rail {initial} V")
     q_load = float(np.trapezoid(iload, t))
     c_meas = q_load / (v_end - v_start)
     if abs(c_meas - spec.cext) > POINT_TOL_PCT / 100 * spec.cext:
         raise MeasureError(f"load {c_meas * PF * 1e3:.5g} fF is not the point's {spec.cext * PF * 1e3:.5g} fF")
+
+    # receiver capacitance: segments in time order, each over its voltage step
+    vi_lo, vi_hi = lo, hi
+    vmid = th.input_pct / 100 * vdd
+    first = vi_lo if spec.in_rise else vi_hi
+    second = vi_hi if spec.in_rise else vi_lo
+    t_first = crossing(t, vin, first, spec.in_rise)
+    t_second = crossing(t, vin, second, spec.in_rise)
+    rc1 = integral(t, iin, t_first, ti50) / (vmid - first)
+    rc2 = integral(t, iin, ti50, t_second) / (second - vmid)
+    cin = float(np.trapezoid(iin, t)) / ((vdd if spec.in_rise else -vdd))
+    common = {"reference_time": ti50 * NS, "receiver_capacitance1": rc1 * PF, "receiver_capacitance2": rc2 * PF,
+              "pin_capacitance": cin * PF, "slew_measured": slew_in * NS, "load_measured": c_meas * PF}
+
+    if disable:
+        # three_state_disable: from the input's 50 % to where the released output has moved
+        # disable_pct of the supply from its driven level toward the pull's rail
+        step = spec.disable_pct / 100 * vdd
+        moved = crossing(t, vout, v_start + step if spec.out_rise else v_start - step, spec.out_rise)
+        # its transition is the pulled output's own, between the slew thresholds
+        to_lo = crossing(t, vout, lo if spec.out_rise else hi, spec.out_rise, after=spec.t0)
+        to_hi = crossing(t, vout, hi if spec.out_rise else lo, spec.out_rise, after=spec.t0)
+        return {"delay": (moved - ti50) * NS, "transition": (to_hi - to_lo) / th.derate * NS,
+                "driven_level": v_start, **common}
 
     # NLDM
     to50 = crossing(t, vout, th.output_pct / 100 * vdd, spec.out_rise, after=spec.t0)
@@ -160,19 +190,10 @@ def measure_point(w: dict[str, np.ndarray], spec: PointSpec, th: Thresholds, in_
     inside = (t > t_start) & (t < t_end)
     tv = np.concatenate(([t_start], t[inside], [t_end]))
     iv = np.concatenate(([np.interp(t_start, t, iload)], iload[inside], [np.interp(t_end, t, iload)]))
+    # a pin with its own capacitance: the written current charges the whole index, as OpenSTA reads it
+    iv = iv * (spec.load / spec.cext)
     keep = resample(tv, iv)
     tv, iv = tv[keep], iv[keep]
-
-    # receiver capacitance: segments in time order, each over its voltage step
-    vi_lo, vi_hi = lo, hi
-    vmid = th.input_pct / 100 * vdd
-    first = vi_lo if spec.in_rise else vi_hi
-    second = vi_hi if spec.in_rise else vi_lo
-    t_first = crossing(t, vin, first, spec.in_rise)
-    t_second = crossing(t, vin, second, spec.in_rise)
-    rc1 = integral(t, iin, t_first, ti50) / (vmid - first)
-    rc2 = integral(t, iin, ti50, t_second) / (second - vmid)
-    cin = float(np.trapezoid(iin, t)) / ((vdd if spec.in_rise else -vdd))
 
     # energy from the supplies, less leakage and the load's C*V^2 where they charge it
     p_sup = sum(-volts * w[f"i(v{name.lower()})"] for name, volts in supplies.items())
@@ -183,10 +204,7 @@ def measure_point(w: dict[str, np.ndarray], spec: PointSpec, th: Thresholds, in_
     return {
         "delay": delay * NS, "transition": transition * NS,
         "t10_90": (t90 - t10) * NS,
-        "reference_time": ti50 * NS,
         "ccs_time": (tv * NS).tolist(), "ccs_current": (iv * MA).tolist(),
-        "receiver_capacitance1": rc1 * PF, "receiver_capacitance2": rc2 * PF,
-        "pin_capacitance": cin * PF,
         "internal_power": e_int * PJ,
-        "slew_measured": slew_in * NS, "load_measured": c_meas * PF,
+        **common,
     }

@@ -1,0 +1,201 @@
+Design review
+=============
+
+The table holds the findings of the design review of the architecture (R1 to R14) and the
+cases of the second review of the plan (S1 to S3). Each row gives the failing case, its
+severity, the fix or the reason for none, and the test, run or ``signoff/pending`` row that
+covers it. Severity is ``high`` where a written library would be wrong without any check
+failing, ``medium`` where a check or gate would be blind or fail for the wrong reason, and
+``low`` where only cost or convenience is at stake. A figure names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Characterising at 1 ps steps costs 4 libraries x 46 arc-edges x 49 points at 0.4 s,
+       which is 38 min on 2 cores at tt alone and more than CI's 120 min at three corners.
+     - medium
+     - One ngspice process per kit, corner, netlist kind and cell loads the models once and
+       runs every point with ``alter``. The largest step is the transient's length over 50,
+       and the length is the input ramp plus a fixed count of output time constants. ss and ff enter CI when the bench
+       fits the budget (architecture, sections 7 and 13).
+     - ``tests/test_build.py::test_every_job_wrote_its_tables_and_no_waveform_is_left`` (one
+       process and one model load a job) and
+       ``tests/test_jobs.py::test_plan_tstop_grows_with_load_and_tmax_is_tstop_over_50``.
+       The run ``python3 -m udtwin run`` of 2026-12-19 20:27 UTC at commit ba4fd36 made 2704
+       points in 4 jobs. The bench is not built yet (``udtwin:todo:bench``,
+       ``hd:liberty:ss/present`` and the other corner rows).
+   * - R2
+     - Per-point ``wrdata`` of 9,000 points at 0.58 MB fills 5 GB of ``build/``. signoff
+       copies the build for each planted fault and drops files over 1 MB, so the fault's
+       re-measurement fails and counts as no catch.
+     - medium
+     - Each point's ``wrdata`` is measured as soon as ngspice writes it and is then deleted
+       (kept with ``--keep``), and a job leaves one JSON of tables. The faults that patch the
+       Liberty writer are built by ``python3 -m udtwin lib`` from that JSON (architecture,
+       sections 7 and 10).
+     - ``tests/test_build.py::test_every_job_wrote_its_tables_and_no_waveform_is_left`` (no
+       ``wrdata`` file left under ``build/runs``, each job's JSON under 3 MB).
+   * - R3
+     - OpenSTA adds ebufn_2's own Z ``capacitance`` to the load, so a 1.8 fF net is looked up
+       at 4.55 fF (+26 % cell_rise). The kit grids start at 0.5 fF + C_Z, and signoff places
+       the whole index outside the cell (``alter cload_z = 3.4632e-15``).
+     - high
+     - For an output that carries ``capacitance`` the deck's external capacitor is
+       index - C_Z. An ebufn_2 arcs item that misses only through signoff's loading stands as
+       a ``tool:`` row, and the project's own ebufn_2 dcalc case stands in (architecture,
+       section 5).
+     - Not built yet (``udtwin:todo:ebufn_2``).
+   * - R4
+     - For mux2i_1 S rise on the positive_unate arc, ``write_path_spice`` sets A0 = 0 and
+       A1 = 1 from the first cube, so Y falls. a21oi_2 B1 gets the fastest side state where
+       STA used the slowest, and hdll ramps come out 1/0.75 too slow.
+     - medium
+     - The project sets each stage's side inputs from the ``when`` of the arc STA used,
+       rebuilds the ramp by the library rule and fails on any stage whose edge differs
+       (architecture, section 9).
+     - Not built yet (``udtwin:todo:path_spice``).
+   * - R5
+     - a21oi_2 A1 to Y is written as ``(COND A2&!B1 (IOPATH ...))``. Icarus 13 drops it,
+       prints "COND not supported" only with ``-sdf-warn`` and keeps the specparams.
+     - medium
+     - Icarus reads a COND-free SDF (the worst state per pin pair, as OpenSTA timed it) and
+       ``read_sdf`` the COND SDF. vvp runs with ``-sdf-warn``, and any "not supported" line
+       fails (architecture, section 9).
+     - Not built yet (``udtwin:todo:sdf``, ``udtwin:todo:icarus``).
+   * - R6
+     - The CCS time axis scaled by 1000 fails every vector. A build that dropped failing arcs
+       would leave the charge check zero vectors to pass on, and the planted fault would count
+       as not caught.
+     - high
+     - Exclusions are read only from the committed ``signoff/pending``, and the writer refuses
+       a job with a failed point. The arc-set check compares the written arcs with those of
+       the cell function less the pending rows, and a check that saw zero vectors fails
+       (architecture, sections 9 and 10).
+     - ``tests/test_checks.py``: ``test_time_axis_scaled_by_1000_fails_both``,
+       ``test_zero_vectors_fails``, ``test_arcset_missing_arc_fails``,
+       ``test_arcset_extra_arc_fails``, ``test_arcset_duplicate_arc_fails``,
+       ``test_arcset_flipped_sense_fails``, ``test_arcset_absent_cell`` and
+       ``test_arcset_pending_exclusion``. ``tests/test_liberty.py::test_failed_job_raises``.
+   * - R7
+     - At 0.5 fF the whole charge is 0.9 fC, below the 1 fC floor, so an all-zero vector
+       passes the charge gate. At 1.14 fF a vector cut at 55 % passes, and OpenSTA clamps its
+       end to VDD.
+     - high
+     - The consistency gate integrates each vector as OpenSTA does. The voltage must pass the
+       upper slew threshold before the last sample and give its run's NLDM delay and
+       transition within 5 % or 2 ps (architecture, section 8). On the built libraries it found
+       resampling gaps of up to 57 ps that crossed 20 % about 5 ps early on nand3b_1 B rise
+       (``python3 -m udtwin check`` on the build of commit efbc0bd, 28 and then 52 vectors
+       failed, and a one-point rerun of hd nand3b_1 B rise at slew 0.2823 ns and load 0.5 fF
+       showed the gap). The resampler now also bounds the running charge between chosen
+       samples.
+     - ``tests/test_checks.py``: ``test_all_zero_vector_at_half_ff_passes_charge_fails_consistency``,
+       ``test_vector_cut_at_60_percent_fails`` (1.44, 1.8 and 1.95 V at 0.05 pF, where the
+       charge gate fails too) and ``test_threshold_passed_only_at_last_sample_fails``.
+       ``tests/test_measure.py::test_resample_running_charge_within_1pct_on_a_smooth_pulse``.
+   * - R8
+     - "Lower threshold to 50 %" reads as 20 to 50 %, which for a falling input is the later
+       half, so receiver_capacitance1_fall would carry the receiver's Miller term.
+     - high
+     - Segments are taken in time order, 20 to 50 to 80 % for a rising input and 80 to 50 to
+       20 % for a falling one (architecture, section 8).
+     - ``tests/test_measure.py::test_receiver_capacitance_segments_in_time_order``.
+       ``tests/test_replay.py::test_replay_passes_and_catches_wrong_receivers`` (nand3b_1
+       drives the real inv_8, then a capacitor switching C1 to C2 at 50 %, both kits and
+       edges, 5 % or 2 ps, and values doubled, edges swapped or segments swapped fail). The
+       planted fault ``receiver_segments_swapped`` in the hd and hdll sign-off configurations.
+   * - R9
+     - ccs_ceff reports the raw 20-80 % time, 25 % below hdll's derated table convention, and
+       ``write_path_spice`` drives a ramp of 1.67 s instead of 1.25 s.
+     - high
+     - Every library is written with ``slew_derate_from_library : 1.0``, and each hdll kit
+       index s is written as the same physical ramp, 0.75 s (architecture, section 5). The
+       path rerun rebuilds its ramps by the library rule.
+     - ``tests/test_two_stage.py::test_second_stage_in_sta_matches_ngspice``,
+       ``tests/test_build.py::test_libraries_carry_vdd_and_derate_one`` and
+       ``tests/test_liberty.py::test_job_slew_index_is_the_kits_times_its_derate``. The path
+       ramps are not built yet (``udtwin:todo:path_spice``).
+   * - R10
+     - OpenSTA's LibertyReader keeps the last vector's ``reference_time`` for the whole slew
+       row, so a reference time measured per point would be wrong for every other load.
+     - high
+     - Every input ramp starts at the same time, so ``reference_time`` depends on the slew
+       alone. The writer refuses a row whose values differ by more than 0.1 ps, and the
+       consistency gate fails such a row (architecture, section 8).
+     - ``tests/test_jobs.py::test_plan_ramps_start_at_t0_and_reference_depends_on_the_slew_only``,
+       ``tests/test_liberty.py::test_slew_row_reference_time_spread_past_0_1_ps_raises`` and
+       ``tests/test_checks.py::test_reference_time_of_a_slew_row`` (0.2 ps fails, 0.05 ps
+       passes).
+   * - R11
+     - hd a21oi_2's first load interval is 0.5 to 0.88 fF. At 0.69 fF the near capacitance of
+       the pi is 0.345 fF, below the vectors' 0.5 fF, so ccs_ceff falls back to NLDM, and most
+       cells do the same.
+     - medium
+     - Each point's pi is split so that its near capacitance lies inside the vectors' load
+       axis, checked before the run. Vectors below the kit's first load may be added without
+       new NLDM points (architecture, section 9).
+     - Not built yet (``udtwin:todo:dcalc``).
+   * - R12
+     - With CCS index_1 written in ps, every slew lies outside the vectors' axis and ccs_ceff
+       and prima fall back to NLDM within bound. Charge and consistency pass, each fallback is
+       listed, and the dcalc gate passes.
+     - high
+     - Fallbacks are predicted from the axes and the pi before the run. An unpredicted
+       fallback, or a cell whose vectors are never used, fails, and the index_1 unit patch
+       becomes a planted fault (architecture, section 9).
+     - Not built yet (``udtwin:todo:dcalc``).
+   * - R13
+     - ebufn_2 TE_B rising with A = 1 only releases Z, which drifts by leakage (10 % takes
+       microseconds). The ngspice side of the dcalc gate sees no crossing, the point fails, and
+       CI is red with nothing it may list.
+     - medium
+     - Disable arcs get their own case with the characterisation's pull resistor and
+       threshold, and ccs_ceff there is a predicted fallback (architecture, section 9).
+     - Not built yet (``udtwin:todo:dcalc``).
+   * - R14
+     - A plain ``gds read`` and ``extract all`` of the hdll GDS loses input ports (a21oi_2 A1,
+       ebufn_2 TE_B, nand3b_1 B, o21ai_4 A1 and A2). hd ebufn_2 extracted with
+       ``ext2spice lvs`` has no capacitor. A test of devices alone passes both.
+     - high
+     - Magic reads the kit's schematic before extracting, and ``ext2spice cthresh 0`` follows
+       ``lvs``. The tests check ports by name and order, netgen connectivity and at least one
+       capacitor, and sign-off uses ``extracted =`` (architecture, section 4).
+     - Not built yet (``udtwin:todo:extracted``).
+   * - S1
+     - hdll inv_8 drives nand3b_1 B at tt over a 1-ohm SPEF net. ccs_ceff passes on the raw
+       20-80 % time (0.09650 ns against ngspice's 0.09583 ns raw and 0.12777 ns by the
+       library's derate), and stage 2 comes out -15.2 % (fall) and -10.8 % (rise). prima gives
+       the same, dmp_ceff_elmore -4.9 % and -1.6 %, and hd stays within 1.1 %.
+     - high
+     - Fixed at the cause in the model as in R9. After the change hdll stage 2 is within
+       -0.7 to -1.6 % under every calculator, and signoff's kit median for hdll stayed
+       14.68 % (``signoff run signoff/hdll.toml`` before and after, the after figure with the
+       run ``python3 -m udtwin run`` of 2026-12-19 20:27 UTC at commit ba4fd36).
+     - ``tests/test_two_stage.py::test_second_stage_in_sta_matches_ngspice`` (slew passed on
+       and stage-2 delay, 5 % or 2 ps, every calculator, both kits, lumped and SPEF nets). The
+       planted fault ``hdll_kit_derate`` in the hdll sign-off configuration. The figures come
+       from the two-stage probe's runs (``python3 probes/two_stage/run_ngspice.py`` and
+       ``sh probes/two_stage/run_sta.sh``), before the change and after it on 2026-12-19.
+   * - S2
+     - ebufn_2 is characterised with index - C_Z in the deck, so its CCS current and the C*V^2
+       taken from its internal power follow the deck capacitor, while OpenSTA uses the full
+       index.
+     - high
+     - The CCS current is written as index x dV/dt, and the full index is C_load in both gates
+       and in the C*V^2 taken from internal power. The checks already take index_2 as C_load.
+     - Not built yet (``udtwin:todo:ebufn_2``).
+   * - S3
+     - An ebufn_2 arcs item that misses only because signoff places the whole index on Z must
+       be listed in ``signoff/pending``, yet an accuracy check listed there fails CI.
+     - medium
+     - A ``tool:`` row may stand only for an ebufn_2 arcs item, backed by the project's own
+       ngspice check at index - C_Z with the same limits. The planted netlist fault moves to a
+       cell whose arcs carry no ``tool:`` row.
+     - Not built yet (``udtwin:todo:ebufn_2``, ``udtwin:todo:fault_netlist_pmos_l``).
