@@ -90,8 +90,8 @@ def make_lib(vdd=1.8, derate=1.0, lo=20.0, hi=80.0, th=50.0, cells=None, ccs=Tru
         tgs = []
         for arc in arcs:
             tg = {"related_pin": arc.related_pin, "pin": arc.pin, "sense": arc.timing_sense, "when": arc.when,
-                  "tables": {}, "ccs": {}}
-            for edge in ("rise", "fall"):
+                  "type": arc.timing_type, "tables": {}, "ccs": {}}
+            for edge in arc.edges:
                 dl = [[0.0] * 2 for _ in SLEWS]
                 tr = [[0.0] * 2 for _ in SLEWS]
                 vecs = []
@@ -144,7 +144,7 @@ def render(lib) -> str:
         o += ["    pin (Y) {", "      direction : output;", f'      function : "{cell["function"]}";']
         for tg in cell["timings"]:
             o += ["      timing () {", f'        related_pin : "{tg["related_pin"]}";',
-                  f"        timing_sense : {tg['sense']};", "        timing_type : combinational;"]
+                  f"        timing_sense : {tg['sense']};", f"        timing_type : {tg['type']};"]
             if tg["when"]:
                 o.append(f'        when : "{tg["when"]}";')
             for kind, rows in tg["tables"].items():
@@ -477,8 +477,7 @@ def _garble(lines, how):
         return out, k + 2
     if how == "table":
         out[k] = '            cell_rise ("x") { values ("0.1, abc"); }\n'
-        opened = max(n for n in range(k) if lines[n].lstrip().startswith("vector ("))
-        return out, opened + 1
+        return out, k + 1
     assert how == "brace" and lines[k + 1].strip() == "}"
     del out[k + 1]
     return out, 1
@@ -488,7 +487,7 @@ def _garble(lines, how):
     ("number", "values: cannot read number 'abc'"),
     ("paren", "Liberty parse error"),
     ("junk", "Liberty parse error"),
-    ("table", "vector values missing"),
+    ("table", "a cell_rise group inside a vector"),
     ("brace", "is not closed"),
 ])
 def test_garbled_line_in_the_middle_names_file_and_line(tmp_path, how, text):
@@ -643,3 +642,83 @@ def test_arcset_duplicate_arc_fails(tmp_path):
 def test_arc_key_matches_arcs_module():
     a = Arc("A", "Y", "positive_unate", side=(("B", 0),))
     assert a.key == "A-Y/!B"
+
+
+# ----------------------------------------------------------------------------- vector contents
+
+
+@pytest.mark.parametrize("stray, text", [
+    ('cell_rise ("x") { values ("0.1"); }', "a cell_rise group inside a vector"),
+    ("sigma : 0.1;", "sigma is not an attribute of a vector"),
+])
+def test_vector_with_a_stray_group_or_attribute_fails_with_file_and_line(tmp_path, stray, text):
+    lib = make_lib()
+    vec(lib, "fall", 0.5, 0.0005)["raw"]["stray"] = stray
+    p = write(tmp_path, lib)
+    lineno = next(n for n, s in enumerate(p.read_text().splitlines(), 1) if s.strip() == stray)
+    for res in (checks.check_charge(p), checks.check_consistency(p)):
+        assert fails(res, f"{p}:{lineno}: {text}")
+
+
+# ----------------------------------------------------------------------------- three-state timing groups
+
+EBUFN = "sky130_fd_sc_hd__ebufn_2"
+
+
+def ebufn_lib():
+    arcs = arcs_of(["A", "TE_B"], "Y", "(A)", "(TE_B)")
+    return make_lib(cells=[(EBUFN, ["A", "TE_B"], "(A)", arcs)])
+
+
+def three_state_groups(lib, timing_type):
+    return [tg for tg in lib["cells"][0]["timings"] if tg["type"] == timing_type]
+
+
+def test_three_state_library_as_written_passes(tmp_path):
+    lib = ebufn_lib()
+    assert [len(three_state_groups(lib, t)) for t in ("three_state_enable", "three_state_disable")] == [2, 2]
+    p = write(tmp_path, lib)
+    for res in (checks.check_charge(p), checks.check_consistency(p)):
+        assert passes(res) and res.vectors == (2 + 4 * 1) * 4
+
+
+def test_three_state_enable_with_cell_rise_and_no_output_current_rise_fails(tmp_path):
+    lib = ebufn_lib()
+    enable = next(tg for tg in three_state_groups(lib, "three_state_enable") if "rise" in tg["ccs"])
+    del enable["ccs"]["rise"]
+    assert "cell_rise" in enable["tables"]
+    res = checks.check_consistency(write(tmp_path, lib))
+    assert fails(res, "cell_rise is written but no output_current_rise")
+    assert len(res.failures) == 1 and "when=\"A\"" in res.failures[0].message
+
+
+def test_three_state_disable_without_vectors_is_not_asked_for_any(tmp_path):
+    lib = ebufn_lib()
+    for tg in three_state_groups(lib, "three_state_disable"):
+        tg["ccs"] = {}
+        assert set(tg["tables"]) in ({"cell_rise", "rise_transition"}, {"cell_fall", "fall_transition"})
+    p = write(tmp_path, lib)
+    for res in (checks.check_charge(p), checks.check_consistency(p)):
+        assert passes(res) and res.vectors == (2 + 2 * 1) * 4
+
+
+# ----------------------------------------------------------------------------- Result.worst
+
+
+def test_result_worst_in_both_orders_and_by_cell():
+    entries = [(0.4, INV), (0.9, NAND), (None, NAND), (0.6, INV)]
+    for order in (entries, entries[::-1]):
+        res = checks.Result("charge")
+        for use, cell in order:
+            res.add(True, f"{cell} {use}", use=use, cell=cell)
+        assert res.worst().use == 0.9 and res.worst().cell == NAND
+        assert res.worst(INV).use == 0.6
+        assert res.worst(NAND).use == 0.9
+        assert res.worst(XOR) is None
+
+
+def test_result_worst_of_items_without_a_figure_is_none():
+    res = checks.Result("charge")
+    assert res.worst() is None
+    res.add(False, "library cannot be read")
+    assert res.worst() is None

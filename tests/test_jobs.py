@@ -155,3 +155,165 @@ def test_job_table_path(tmp_path):
 def test_netlist_path_of_a_missing_copy_raises(tmp_path):
     with pytest.raises(FileNotFoundError, match="nocell_1"):
         jobs.netlist_path(Job("hd", "tt", "plain", "nocell_1"), tmp_path)
+
+
+# ----------------------------------------------------------------------------- three-state output
+
+# the hd kit's 7-point load grid of ebufn_2 (pF), copied here so that no kit is read
+EBUFN_LOADS7 = [0.0032537, 0.00400938, 0.00590717, 0.0106732, 0.0226425, 0.0527016, 0.128191]
+EBUFN = Job("hd", "tt", "plain", "ebufn_2")
+C_OUT = 2.5e-15   # F, an output capacitance below the first load
+
+
+def tri_view():
+    inputs = ["A", "TE_B"]
+    return {"th": Thresholds(vdd=VDD), "vdd": VDD, "inputs": inputs, "out": "Z", "function": "(A)",
+            "three_state": "(TE_B)", "controls": ["gpull", "lpull"],
+            "arcs": arcs_of(inputs, "Z", "(A)", "(TE_B)"),
+            "index_1": refine(SLEWS7), "index_2": refine(EBUFN_LOADS7)}
+
+
+def level(text, t):
+    """The value of a pwl at time t (the last corner at or before t)."""
+    return [v for x, v in pwl(text) if x <= t][-1]
+
+
+def test_three_state_plan_point_count():
+    v = tri_view()
+    assert v["index_2"][0] == 3.2537e-3
+    assert [(a.timing_type, a.edges) for a in v["arcs"]] == [
+        ("combinational", ("rise", "fall")),
+        ("three_state_enable", ("fall",)), ("three_state_disable", ("rise",)),
+        ("three_state_enable", ("rise",)), ("three_state_disable", ("fall",))]
+    pts = plan(EBUFN, v, C_OUT)
+    assert len(pts) == (2 + 4 * 1) * 13 * 13 == 1014
+    assert len({p["id"] for p in pts}) == len(pts)
+    assert len({p["file"] for p in pts}) == len(pts)
+
+
+def test_three_state_enable_ramps_te_b_down_and_disable_up_whatever_the_output_edge():
+    v = tri_view()
+    seen = set()
+    for p in plan(EBUFN, v, C_OUT):
+        arc = v["arcs"][p["arc"]]
+        if not arc.three_state:
+            continue
+        assert arc.related_pin == "TE_B"
+        ramp = pwl(p["pwl"]["TE_B"])
+        ends = (ramp[0][1], ramp[-1][1])
+        if arc.timing_type == "three_state_enable":
+            assert ends == (VDD, 0.0) and p["spec"].in_rise is False
+        else:
+            assert ends == (0.0, VDD) and p["spec"].in_rise is True
+        assert p["spec"].timing_type == arc.timing_type
+        assert p["spec"].out_rise == (p["edge"] == "rise")
+        seen.add((arc.timing_type, p["edge"]))
+    assert seen == {(t, e) for t in ("three_state_enable", "three_state_disable") for e in ("rise", "fall")}
+
+
+def test_three_state_cext_is_the_index_less_the_output_capacitance():
+    v = tri_view()
+    for p in plan(EBUFN, v, C_OUT):
+        load = v["index_2"][p["j"]] * 1e-12
+        assert p["spec"].load == pytest.approx(load, rel=1e-12)
+        assert p["cext"] == pytest.approx(load - C_OUT, rel=1e-12)
+        assert p["spec"].cext == p["cext"]
+
+
+def test_three_state_enable_holds_z_at_the_other_rail_until_half_t0_then_releases_it():
+    v = tri_view()
+    n = 0
+    for p in plan(EBUFN, v, C_OUT):
+        if v["arcs"][p["arc"]].timing_type != "three_state_enable":
+            continue
+        n += 1
+        g = pwl(p["pwl"]["gpull"])
+        assert level(p["pwl"]["gpull"], 0.0) == jobs.HOLD_SIEMENS
+        assert level(p["pwl"]["gpull"], T0 / 2) == jobs.HOLD_SIEMENS
+        assert g[1][0] == pytest.approx(T0 / 2, rel=1e-6)
+        assert g[2][0] < T0                         # released before the input ramp starts
+        assert [x for _, x in g[2:]] == [0.0, 0.0]  # and exactly 0 from then on
+        other = 0.0 if p["edge"] == "rise" else VDD
+        assert pwl(p["pwl"]["lpull"]) == [(0.0, other), (1.0, other)]
+    assert n == 2 * 13 * 13
+
+
+def test_three_state_disable_pulls_toward_the_other_rail():
+    v = tri_view()
+    n = 0
+    for p in plan(EBUFN, v, C_OUT):
+        if v["arcs"][p["arc"]].timing_type != "three_state_disable":
+            continue
+        n += 1
+        g = pwl(p["pwl"]["gpull"])
+        assert [x for _, x in g] == pytest.approx([1 / jobs.PULL_OHM] * len(g), rel=1e-6)
+        toward = VDD if p["edge"] == "rise" else 0.0   # a release from 0 is cell_rise
+        assert pwl(p["pwl"]["lpull"]) == [(0.0, toward), (1.0, toward)]
+        assert p["spec"].disable_pct == jobs.DISABLE_PCT
+    assert n == 2 * 13 * 13
+
+
+def test_three_state_combinational_points_have_no_pull():
+    v = tri_view()
+    n = 0
+    for p in plan(EBUFN, v, C_OUT):
+        if v["arcs"][p["arc"]].three_state:
+            continue
+        n += 1
+        assert set(p["pwl"]) == {"A", "TE_B", "gpull", "lpull"}
+        assert [x for _, x in pwl(p["pwl"]["gpull"])] == [0.0, 0.0]
+        assert pwl(p["pwl"]["TE_B"]) == [(0.0, 0.0), (1.0, 0.0)]    # driver on
+    assert n == 2 * 13 * 13
+
+
+@pytest.mark.parametrize("c_out", [0.0, -1e-18])
+def test_three_state_plan_refuses_an_output_capacitance_not_above_zero(c_out):
+    with pytest.raises(ValueError, match="needs its own capacitance"):
+        plan(EBUFN, tri_view(), c_out)
+
+
+def test_three_state_plan_takes_an_output_capacitance_just_above_zero():
+    assert len(plan(EBUFN, tri_view(), 1e-18)) == 1014
+
+
+@pytest.mark.parametrize("c_out", [1e-18, -1e-18])
+def test_plan_refuses_an_output_capacitance_for_an_output_without_three_state(c_out):
+    with pytest.raises(ValueError, match="without three_state"):
+        plan(JOB, view(*NAND3B), c_out)
+
+
+@pytest.mark.parametrize("factor", [1.0, 1 + 1e-9])
+def test_three_state_plan_refuses_an_output_capacitance_at_or_above_the_first_load(factor):
+    first = tri_view()["index_2"][0] * 1e-12
+    with pytest.raises(ValueError, match="not below the first load"):
+        plan(EBUFN, tri_view(), first * factor)
+
+
+def test_three_state_plan_takes_an_output_capacitance_just_below_the_first_load():
+    v = tri_view()
+    first = v["index_2"][0] * 1e-12
+    pts = plan(EBUFN, v, first * (1 - 1e-9))
+    assert len(pts) == 1014
+    assert min(p["cext"] for p in pts) > 0
+
+
+def test_pincap_states_are_the_released_states_both_edges():
+    st = jobs.pincap_states(tri_view())
+    assert [(s["when"], s["rise"]) for s in st] == [("!A&TE_B", True), ("!A&TE_B", False),
+                                                    ("A&TE_B", True), ("A&TE_B", False)]
+    assert [s["id"] for s in st] == [0, 1, 2, 3]
+    assert len({s["file"] for s in st}) == 4
+    for s in st:
+        assert s["levels"]["TE_B"] == VDD
+        force = pwl(s["force"])
+        assert (force[0][1], force[-1][1]) == ((0.0, VDD) if s["rise"] else (VDD, 0.0))
+        assert force[1][0] == pytest.approx(T0, rel=1e-6)
+        assert force[2][0] - force[1][0] == pytest.approx(jobs.PINCAP_RAMP_S, rel=1e-6)
+    assert [s["levels"]["A"] for s in st] == [0.0, 0.0, VDD, VDD]
+
+
+def test_pincap_states_of_an_output_never_released_raises():
+    v = tri_view()
+    v["three_state"] = "(TE_B&!TE_B)"
+    with pytest.raises(ValueError, match="never releases"):
+        jobs.pincap_states(v)

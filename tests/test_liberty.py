@@ -12,6 +12,8 @@ from pathlib import Path
 import pytest
 
 from udtwin import liberty
+from udtwin.arcs import arcs_of
+from udtwin.checks import load_library
 from udtwin.jobs import OWN_DERATE
 from udtwin.liberty import LibertyWriteError, _vectors, cell_context
 
@@ -200,3 +202,136 @@ def test_rendered_parses_with_liberty_parser(rendered):
     assert senses == {"A_N": "positive_unate", "B": "negative_unate", "C": "negative_unate"}
     vec = timings[0].get_group("output_current_rise").get_groups("vector")[0]
     assert len(vec.get_array("index_3")[0]) == len(vec.get_array("values")[0]) <= 40
+
+
+# ----------------------------------------------------------------------------- three-state output, hand-made
+
+TRI = "sky130_fd_sc_hd__ebufn_2"
+PULL_OHM, DISABLE_PCT = 50e3, 10.0
+# the hd kit's header conventions and ebufn_2's pg_pins in the shape kits.facts gives them; the area
+# is a test value
+TRI_FACTS = {
+    "header": {
+        "library": "sky130_fd_sc_hd__tt_025C_1v80", "time_unit": "1ns", "voltage_unit": "1V",
+        "current_unit": "1mA", "leakage_power_unit": "1nW", "pulling_resistance_unit": "1kohm",
+        "capacitive_load_unit": {"value": 1.0, "unit": "pf"},
+        **{f"{k}_{e}": v for k, v in (("input_threshold_pct", 50.0), ("output_threshold_pct", 50.0),
+                                      ("slew_lower_threshold_pct", 20.0), ("slew_upper_threshold_pct", 80.0))
+           for e in ("rise", "fall")},
+        "slew_derate_from_library": 1.0, "nom_process": 1.0, "nom_temperature": 25.0, "nom_voltage": 1.8,
+        "default_operating_conditions": "tt_025C_1v80",
+        "operating_conditions": [{"name": "tt_025C_1v80", "process": 1.0, "voltage": 1.8, "temperature": 25.0,
+                                  "tree_type": "balanced_tree"}],
+        "voltage_map": [["VGND", 0.0], ["VNB", 0.0], ["VPB", 1.8], ["VPWR", 1.8]],
+    },
+    "cells": {"ebufn_2": {"area": 10.0, "pg_pins": [
+        {"name": "VGND", "pg_type": "primary_ground", "voltage_name": "VGND"},
+        {"name": "VNB", "pg_type": "pwell", "voltage_name": "VNB"},
+        {"name": "VPB", "pg_type": "nwell", "voltage_name": "VPB"},
+        {"name": "VPWR", "pg_type": "primary_power", "voltage_name": "VPWR"}]}},
+}
+
+
+def grid(base):
+    return [[base + 0.01 * i + 0.001 * j for j in range(len(I2))] for i in range(len(I1))]
+
+
+def edge_tables(input_edge, disable=False):
+    t = {"cell": grid(0.1), "transition": grid(0.05), "receiver_capacitance1": grid(0.002),
+         "receiver_capacitance2": grid(0.003), "input_edge": input_edge}
+    if disable:
+        t.update(driven_level=grid(1.7), current=None)
+    else:
+        t.update(internal_power=grid(0.004), t10_90=grid(0.07), current=edge()["current"])
+    return t
+
+
+def tri_doc():
+    arcs = arcs_of(["A", "TE_B"], "Z", "(A)", "(TE_B)")
+    chosen = [arcs[0], arcs[3], arcs[4]]     # A-Z/!TE_B, TE_B-Z/A enable and disable
+    assert [(a.timing_type, a.edges) for a in chosen] == [
+        ("combinational", ("rise", "fall")), ("three_state_enable", ("rise",)), ("three_state_disable", ("fall",))]
+    inputs = {"combinational": {"rise": "rise", "fall": "fall"}, "three_state_enable": {"rise": "fall"},
+              "three_state_disable": {"fall": "rise"}}
+    out = []
+    for a in chosen:
+        entry = {"related_pin": a.related_pin, "pin": a.pin, "timing_sense": a.timing_sense,
+                 "timing_type": a.timing_type, "when": a.when, "sdf_cond": a.sdf_cond, "key": a.key,
+                 "edges": list(a.edges)}
+        for e in a.edges:
+            entry[e] = edge_tables(inputs[a.timing_type][e], a.timing_type == "three_state_disable")
+        out.append(entry)
+    pin = {"capacitance": 0.002, "rise_capacitance": 0.0021, "fall_capacitance": 0.0019,
+           **{f"receiver_capacitance{n}_{e}": [0.002] * len(I1) for n in "12" for e in ("rise", "fall")}}
+    tables = {"index_1": I1, "index_2": I2, "vdd": 1.8, "temp": 25.0, "derate": 1.0, "arcs": out,
+              "pins": {"A": pin, "TE_B": pin},
+              "leakage": [{"when": w, "value": 1.0 + k} for k, w in enumerate(["!A&!TE_B", "!A&TE_B", "A&!TE_B",
+                                                                                 "A&TE_B"])],
+              "function": "(A)", "out": "Z",
+              "output": {"name": "Z", "function": "(A)", "three_state": "(TE_B)", "capacitance": 0.0025,
+                         "rise_capacitance": 0.0024, "fall_capacitance": 0.0026, "states": [],
+                         "pull_ohm": PULL_OHM, "disable_pct": DISABLE_PCT}}
+    return {"job": "hd/tt/plain/ebufn_2", "cell": "ebufn_2", "lib_cell": TRI, "failures": [], "tables": tables}
+
+
+@pytest.fixture
+def tri_text(monkeypatch, tmp_path):
+    monkeypatch.setattr(liberty.kits, "facts", lambda kit, corner, build="build": TRI_FACTS)
+    return liberty.render("hd", "tt", "plain", [tri_doc()], command="pytest tests/test_liberty.py", build=tmp_path)
+
+
+def _tri_pin(tri_text, tmp_path):
+    p = tmp_path / "tri.lib"
+    p.write_text(tri_text)
+    lib = load_library(p)
+    assert lib.error is None, lib.error
+    (cell,) = lib.root.sub("cell")
+    assert cell.args == [TRI]
+    return {pin.args[0]: pin for pin in cell.sub("pin")}["Z"]
+
+
+def test_three_state_output_carries_three_state_and_capacitance(tri_text, tmp_path):
+    z = _tri_pin(tri_text, tmp_path)
+    assert z.text("three_state") == "(TE_B)"
+    assert z.number("capacitance") == 0.0025
+    assert z.text("function") == "(A)"
+
+
+def test_three_state_timing_groups_carry_only_their_own_tables(tri_text, tmp_path):
+    z = _tri_pin(tri_text, tmp_path)
+    kinds = {t.text("timing_type"): sorted(g.kind for g in t.groups) for t in z.sub("timing")}
+    assert len(z.sub("timing")) == 3
+    assert kinds["three_state_disable"] == ["cell_fall", "fall_transition"]
+    assert kinds["three_state_enable"] == ["cell_rise", "output_current_rise", "receiver_capacitance1_fall",
+                                          "receiver_capacitance2_fall", "rise_transition"]
+    assert kinds["combinational"] == sorted(
+        ["cell_rise", "rise_transition", "cell_fall", "fall_transition", "output_current_rise",
+         "output_current_fall"] + [f"receiver_capacitance{n}_{e}" for n in "12" for e in ("rise", "fall")])
+    enable = next(t for t in z.sub("timing") if t.text("timing_type") == "three_state_enable")
+    assert len(enable.sub("output_current_rise")[0].sub("vector")) == len(I1) * len(I2)
+
+
+def test_three_state_disable_has_no_internal_power(tri_text, tmp_path):
+    z = _tri_pin(tri_text, tmp_path)
+    got = [(ip.text("related_pin"), ip.text("when"), sorted(g.kind for g in ip.groups))
+           for ip in z.sub("internal_power")]
+    # the enable and the disable share related_pin TE_B and when A: only the enable's rise is written
+    assert got == [("A", "!TE_B", ["fall_power", "rise_power"]), ("TE_B", "A", ["rise_power"])]
+
+
+def test_three_state_header_names_the_pull_and_the_ten_percent_rule(tri_text):
+    head = tri_text[:tri_text.index("library (")]
+    assert f"{TRI} Z: capacitance 0.0025 pF with the driver off" in head
+    assert "pulled toward the other rail through 50 kOhm" in head
+    assert "to where Z has moved 10 % of the supply from its driven level" in head
+
+
+def test_three_state_render_parses_with_liberty_parser(tri_text):
+    from liberty.parser import parse_liberty
+
+    lib = parse_liberty(tri_text)
+    z = lib.get_group("cell", TRI).get_group("pin", "Z")
+    assert str(z["three_state"]).strip('"') == "(TE_B)"
+    assert float(z["capacitance"]) == 0.0025
+    types = sorted(str(t["timing_type"]).strip('"') for t in z.get_groups("timing"))
+    assert types == ["combinational", "three_state_disable", "three_state_enable"]

@@ -14,7 +14,8 @@ import math
 import numpy as np
 import pytest
 
-from udtwin.measure import (CCS_POINTS, MeasureError, PointSpec, Thresholds, crossing, integral,
+from udtwin.checks import CHARGE_REL
+from udtwin.measure import (CCS_POINTS, DRIVEN_PCT, MeasureError, PointSpec, Thresholds, crossing, integral,
                             measure_point, resample)
 
 VDD = 1.8
@@ -356,3 +357,107 @@ def test_missing_column_raises(column):
     del w[column]
     with pytest.raises(KeyError):
         run(w, spec)
+
+
+# ----------------------------------------------------------------------------- three-state points
+
+PULL_SLOPE = VDD / 200e-12   # V/s, the released output moves in a straight line at this rate
+DISABLE_PCT = 10.0
+
+
+def synth_disable(v0, out_rise=False, th=HD, n=4000):
+    """wrdata columns of a three_state_disable point of a buffer with enable TE_B (active low):
+    TE_B rises, Z starts at its driven level v0 and, D0 after the input's 50 % crossing, moves in
+    a straight line at PULL_SLOPE to the other rail (VDD for a release from 0, out_rise), where it
+    stays; the load C takes i(vload_z) = C dv/dt."""
+    T = th.ramp_time(SLEW)
+    ti50 = T0 + T / 2
+    t_on = ti50 + D0
+    final = VDD if out_rise else 0.0
+    t_off = t_on + abs(final - v0) / PULL_SLOPE
+    t_end = t_off + 200e-12
+    corners = [T0, T0 + T, t_on, t_off]
+    t = np.unique(np.concatenate((np.linspace(0, t_end, n), corners, [x + EPS for x in corners])))
+    vin = np.clip(VDD * (t - T0) / T, 0.0, VDD)
+    iin = CIN * np.where((t - EPS / 2 > T0) & (t - EPS / 2 < T0 + T), VDD / T, 0.0)
+    sgn = 1.0 if out_rise else -1.0
+    vout = v0 + sgn * PULL_SLOPE * np.clip(t - t_on, 0.0, t_off - t_on)
+    iload = C * sgn * PULL_SLOPE * ((t - EPS / 2 > t_on) & (t - EPS / 2 < t_off))
+    w = {"time": t, "v(te_b)": vin, "v(z)": vout, "i(vload_z)": iload, "i(vte_b)": -iin,
+         "i(vvpwr)": np.full_like(t, -ILEAK)}
+    spec = PointSpec(slew=SLEW, load=C, cext=C, t0=T0, in_rise=True, out_rise=out_rise,
+                     timing_type="three_state_disable", disable_pct=DISABLE_PCT)
+    return w, spec
+
+
+def run_z(w, spec, th=HD):
+    return measure_point(w, spec, th, "TE_B", "Z", {"VPWR": VDD})
+
+
+@pytest.mark.parametrize("out_rise", [False, True], ids=["release-from-1", "release-from-0"])
+@pytest.mark.parametrize("th", [HD, HDLL], ids=["hd", "hdll"])
+def test_disable_delay_to_a_tenth_of_the_supply_and_transition_between_the_slew_thresholds(out_rise, th):
+    off = 0.05 * VDD
+    v0 = off if out_rise else VDD - off
+    w, spec = synth_disable(v0, out_rise, th=th)
+    r = run_z(w, spec, th)
+    # the delay ends where Z has moved 10 % of the supply from v0, not at the output threshold
+    assert r["delay"] == pytest.approx((D0 + 0.1 * VDD / PULL_SLOPE) * 1e9, rel=1e-6)
+    # the transition is the time between the absolute 20 % and 80 % levels, whatever v0 is
+    assert r["transition"] == pytest.approx(0.6 * VDD / PULL_SLOPE / th.derate * 1e9, rel=1e-6)
+    assert r["driven_level"] == pytest.approx(v0, rel=1e-12)
+    assert r["reference_time"] == pytest.approx((T0 + th.ramp_time(SLEW) / 2) * 1e9, rel=1e-9)
+    assert r["load_measured"] == pytest.approx(C * 1e12, rel=1e-6)
+    assert r["receiver_capacitance1"] == pytest.approx(CIN * 1e12, rel=1e-6)
+    # no CCS vector and no internal power: the pull resistor draws a steady current
+    assert not {"ccs_time", "ccs_current", "internal_power", "t10_90"} & set(r)
+
+
+@pytest.mark.parametrize("out_rise", [False, True], ids=["release-from-1", "release-from-0"])
+def test_disable_output_starting_past_the_driven_limit_raises(out_rise):
+    off = (DRIVEN_PCT + 0.1) / 100 * VDD
+    w, spec = synth_disable(off if out_rise else VDD - off, out_rise)
+    with pytest.raises(MeasureError, match="starts at"):
+        run_z(w, spec)
+
+
+@pytest.mark.parametrize("out_rise", [False, True], ids=["release-from-1", "release-from-0"])
+def test_disable_output_starting_just_inside_the_driven_limit_passes(out_rise):
+    off = (DRIVEN_PCT - 0.1) / 100 * VDD
+    v0 = off if out_rise else VDD - off
+    r = run_z(*synth_disable(v0, out_rise))
+    assert r["driven_level"] == pytest.approx(v0, rel=1e-12)
+    assert r["delay"] == pytest.approx((D0 + 0.1 * VDD / PULL_SLOPE) * 1e9, rel=1e-6)
+
+
+CEXT = 0.7 * C   # F, the deck's load of an output whose own capacitance is 0.3 C
+
+
+@pytest.mark.parametrize("in_rise,out_rise", EDGES)
+def test_enable_ccs_current_is_written_for_the_whole_index(in_rise, out_rise):
+    w, spec, _ = synth(in_rise, out_rise, c_actual=CEXT)
+    spec.cext, spec.timing_type = CEXT, "three_state_enable"
+    r = run(w, spec)
+    assert r["load_measured"] == pytest.approx(CEXT * 1e12, rel=1e-5)
+    ti, cur = np.array(r["ccs_time"]), np.array(r["ccs_current"])
+    # the load current times C / CEXT: its peak, at the vector's first point, 0.1 % off the rail,
+    # is 0.999 C * VDD / TAU
+    assert np.max(np.abs(cur)) == pytest.approx(0.999 * C * VDD / TAU * 1e3, rel=1e-6)
+    # its charge is C * VDD within the charge check's limit (the vector runs from 0.1 % off the
+    # first rail to 0.5 % off the other, 99.4 %); the deck's CEXT * VDD would be 30 % short
+    q = float(np.sum(0.5 * (cur[1:] + cur[:-1]) * np.diff(ti)))   # mA * ns = pC
+    want = (1.0 if out_rise else -1.0) * C * VDD * 1e12
+    assert abs(q - want) <= CHARGE_REL * abs(want)
+    assert abs(q * CEXT / C - want) > CHARGE_REL * abs(want)
+
+
+@pytest.mark.parametrize("in_rise,out_rise", EDGES)
+def test_enable_internal_power_subtracts_the_whole_index_on_a_rise(in_rise, out_rise):
+    w, spec, _ = synth(in_rise, out_rise, c_actual=CEXT)
+    if out_rise:
+        # the pin's own capacitance is inside the cell: VPWR charges it too, not through vload
+        w["i(vvpwr)"] = w["i(vvpwr)"] - w["i(vload_y)"] * (C - CEXT) / CEXT
+    spec.cext, spec.timing_type = CEXT, "three_state_enable"
+    r = run(w, spec)
+    # C * VDD^2 (the index, not the deck's CEXT) is out on a rise: the short-circuit energy is left
+    assert r["internal_power"] == pytest.approx(VDD * QSC * 1e12, rel=2e-3)

@@ -59,7 +59,8 @@ def test_lookup_off_grid_in_last_interval_and_outside():
 def test_pin_receiver_missing_or_garbled(tmp_path):
     text = lib("hd").read_text()
     p = tmp_path / "x.lib"
-    p.write_text(text.replace("receiver_capacitance2_fall", "receiver_capacitance9_fall", 1))
+    at = text.index('cell ("sky130_fd_sc_hd__inv_8")')
+    p.write_text(text[:at] + text[at:].replace("receiver_capacitance2_fall", "receiver_capacitance9_fall", 1))
     with pytest.raises(replay.ReplayError):
         replay.pin_receiver(p, "sky130_fd_sc_hd__inv_8", "A")
     with pytest.raises(replay.ReplayError):

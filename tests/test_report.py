@@ -40,3 +40,16 @@ def test_reference_median_per_cell(tmp_path):
         report.reference_median(p, "sky130_fd_sc_hd__nocell_1")
     with pytest.raises(report.ReportError):
         report.reference_median(tmp_path / "missing.csv", "sky130_fd_sc_hd__inv_8")
+
+
+def test_worst_arcs_item_over_the_ngspice_values_of_one_item_in_both_orders():
+    # table 104 ps: against 100 ps 4 of 5 ps (0.8), against 110 ps 6 of 5.5 ps (1.09)
+    for values in ([100.0, 110.0], [110.0, 100.0]):
+        it = {"name": "sky130_fd_sc_hd__inv_8/tt/delay/A-Y/rise", "table_ps": 104.0, "ngspice_ps": values}
+        use, text = report.worst_arcs_item(rep([it]), "sky130_fd_sc_hd__inv_8")
+        assert use == pytest.approx(6.0 / 5.5) and "ngspice 110.00 ps" in text
+
+
+def test_worst_arcs_item_of_a_cell_without_items_is_none():
+    other = {"name": "sky130_fd_sc_hd__nand3b_1/tt/delay/B-Y/rise", "table_ps": 300.0, "ngspice_ps": [100.0]}
+    assert report.worst_arcs_item(rep([other]), "sky130_fd_sc_hd__inv_8") is None

@@ -423,16 +423,19 @@ def _timing_groups(lib: Library):
                     yield cell, pname, pin, t, Arcref(lib.name, cname, pname, rp, when)
 
 
-class Table:
-    """An NLDM table read into (slew, load) -> value."""
+POWER_SLEW = "input_transition_time"
 
-    def __init__(self, g: Group, tpl: dict[str, Group]):
+
+class Table:
+    """An NLDM or power table read into (slew, load) -> value."""
+
+    def __init__(self, g: Group, tpl: dict[str, Group], slew_var: str = SLEW):
         self.g = g
         tname = g.args[0] if g.args else ""
         if tname == "scalar":
             raise CheckError(f"{g.where()}: {g.kind} is scalar, not a slew x load table")
         t = tpl.get(tname)
-        axes = _axes(t, tname, g.where(), (SLEW, LOAD))
+        axes = _axes(t, tname, g.where(), (slew_var, LOAD))
         idx = {}
         for var, ix in axes.items():
             src = g if g.has(ix) else t
@@ -440,21 +443,40 @@ class Table:
             if len(nums) != 1:
                 raise CheckError(f"{src.where()}: {g.kind} {ix} has {len(nums)} strings, expected one")
             idx[var] = nums[0]
+        for var in (slew_var, LOAD):
+            if any(b <= a for a, b in zip(idx[var], idx[var][1:])):
+                raise CheckError(f"{g.where()}: {g.kind} {axes[var]} does not strictly increase")
         rows, pos = g.numbers("values", g.kind)
-        first = SLEW if axes[SLEW] == "index_1" else LOAD
-        second = LOAD if first == SLEW else SLEW
+        first = slew_var if axes[slew_var] == "index_1" else LOAD
+        second = LOAD if first == slew_var else slew_var
         if len(rows) != len(idx[first]) or any(len(r) != len(idx[second]) for r in rows):
             raise CheckError(f"{g.where(pos)}: {g.kind} values are not {len(idx[first])} x {len(idx[second])}")
-        self.slews, self.loads = idx[SLEW], idx[LOAD]
-        self.first_is_slew = first == SLEW
+        self.slews, self.loads = idx[slew_var], idx[LOAD]
+        self.first_is_slew = first == slew_var
         self.rows = rows
+
+    def value(self, i: int, j: int) -> float:
+        return self.rows[i][j] if self.first_is_slew else self.rows[j][i]
 
     def at(self, slew: float, load: float) -> float | None:
         i = _find(self.slews, slew)
         j = _find(self.loads, load)
         if i is None or j is None:
             return None
-        return self.rows[i][j] if self.first_is_slew else self.rows[j][i]
+        return self.value(i, j)
+
+    def between(self, slew: float, load: float) -> float:
+        """Bilinear in the table's own axes, as a table lookup reads it; no extrapolation."""
+        for x, axis, what in ((slew, self.slews, "slew"), (load, self.loads, "load")):
+            if not axis[0] <= x <= axis[-1]:
+                raise CheckError(f"{self.g.where()}: {what} {x:g} lies outside the {self.g.kind} axis "
+                                 f"{axis[0]:g} .. {axis[-1]:g}")
+        i = min(bisect.bisect_right(self.slews, slew) - 1, len(self.slews) - 2)
+        j = min(bisect.bisect_right(self.loads, load) - 1, len(self.loads) - 2)
+        u = (slew - self.slews[i]) / (self.slews[i + 1] - self.slews[i])
+        w = (load - self.loads[j]) / (self.loads[j + 1] - self.loads[j])
+        return ((1 - u) * (1 - w) * self.value(i, j) + u * (1 - w) * self.value(i + 1, j)
+                + (1 - u) * w * self.value(i, j + 1) + u * w * self.value(i + 1, j + 1))
 
 
 def _find(axis: list[float], x: float) -> int | None:

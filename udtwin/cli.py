@@ -1,4 +1,4 @@
-"""`udtwin netlist|char|lib|run|check|replay|report`: the thin command line.
+"""`udtwin netlist|char|lib|run|check|replay|zload|report`: the thin command line.
 
 The embedded default is the main job: tt, both kits, plain netlists, every cell built so far,
 characterised into build/tables/ and written as Liberty into build/lib/.
@@ -171,6 +171,21 @@ def cmd_replay(a) -> int:
     return 0 if ok else 1
 
 
+def cmd_zload(a) -> int:
+    """Outputs with their own capacitance against ngspice at index - C_pin: 5 % or 2 ps."""
+    from . import zload
+    build = Path(a.build)
+    ok = True
+    for k in _split(a.kits):
+        for c in _split(a.corners):
+            for item in zload.run(k, c, lib_path(build, k, c, a.kind), Path("."), build):
+                if a.verbose or not item.ok:
+                    print(item.line())
+                ok = ok and item.ok
+    print("udtwin zload: PASS" if ok else "udtwin zload: FAIL")
+    return 0 if ok else 1
+
+
 def cmd_run(a) -> int:
     rc = cmd_char(a)
     if rc:
@@ -202,6 +217,11 @@ def main(argv=None) -> int:
     p = sub.add_parser("replay", help="receiver replay: real receiver against C1->C2 from the written Liberty")
     _common(p)
     p.set_defaults(func=cmd_replay)
+    p = sub.add_parser("zload", help="outputs with their own capacitance: written tables against ngspice at "
+                                     "index - C_pin")
+    _common(p)
+    p.add_argument("-v", "--verbose", action="store_true")
+    p.set_defaults(func=cmd_zload)
     p = sub.add_parser("check", help="the charge, consistency and arc-set checks on written Liberty")
     _common(p)
     p.add_argument("-v", "--verbose", action="store_true")

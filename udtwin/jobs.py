@@ -157,36 +157,42 @@ def plan(job: Job, view: dict, c_out: float = 0.0) -> list[dict]:
                          f"{view['index_2'][0] * 1e3:.4g} fF, so no load is left outside the cell")
     pts = []
     for a_i, arc in enumerate(view["arcs"]):
-        side = dict(arc.side)
         for edge in arc.edges:
-            out_rise = edge == "rise"
-            # an enable or disable is made by one input edge whatever the output does
-            if arc.three_state:
-                in_rise = arc.timing_sense == "positive_unate"
-            else:
-                in_rise = out_rise if arc.timing_sense == "positive_unate" else not out_rise
             for s_i, s in enumerate(view["index_1"]):
                 for l_i, c in enumerate(view["index_2"]):
-                    slew, load = s * 1e-9, c * 1e-12
-                    cext = load - c_out
-                    T = th.ramp_time(slew)
-                    pull = PULL_OHM if arc.timing_type == "three_state_disable" else R_BOUND
-                    tstop = T0 + T + 0.5e-9 + SETTLE_RC * pull * (load + SELF_LOAD)
-                    a, b = (0.0, vdd) if in_rise else (vdd, 0.0)
-                    pwl = {arc.related_pin: _pwl([(0, a), (T0, a), (T0 + T, b), (1.0, b)])}
-                    for p in view["inputs"]:
-                        if p != arc.related_pin:
-                            lv = vdd if side[p] else 0.0
-                            pwl[p] = _pwl([(0, lv), (1.0, lv)])
-                    if view.get("three_state"):
-                        pwl.update(_controls(arc.timing_type, out_rise, vdd))
-                    pid = f"{a_i}.{edge}.{s_i}.{l_i}"
-                    pts.append({"id": pid, "arc": a_i, "edge": edge, "i": s_i, "j": l_i, "pwl": pwl,
-                                "cext": cext, "tstop": tstop, "tstep": tstop / PRINT_STEPS,
-                                "tmax": tstop / STEPS_PER_RUN, "file": f"p{len(pts)}.txt",
-                                "spec": PointSpec(slew, load, cext, T0, in_rise, out_rise, arc.timing_type,
-                                                  DISABLE_PCT)})
+                    pts.append(point(view, a_i, edge, s, c, c_out, f"{a_i}.{edge}.{s_i}.{l_i}", f"p{len(pts)}.txt"))
+                    pts[-1].update({"i": s_i, "j": l_i})
     return pts
+
+
+def point(view: dict, a_i: int, edge: str, slew_ns: float, load_pf: float, c_out: float, pid: str,
+          file: str) -> dict:
+    """One point: arc number a_i of the view, output edge, slew (index_1, ns) and load (index_2, pF)."""
+    th, vdd = view["th"], view["vdd"]
+    arc = view["arcs"][a_i]
+    side = dict(arc.side)
+    out_rise = edge == "rise"
+    # an enable or disable is made by one input edge whatever the output does
+    if arc.three_state:
+        in_rise = arc.timing_sense == "positive_unate"
+    else:
+        in_rise = out_rise if arc.timing_sense == "positive_unate" else not out_rise
+    slew, load = slew_ns * 1e-9, load_pf * 1e-12
+    cext = load - c_out
+    T = th.ramp_time(slew)
+    pull = PULL_OHM if arc.timing_type == "three_state_disable" else R_BOUND
+    tstop = T0 + T + 0.5e-9 + SETTLE_RC * pull * (load + SELF_LOAD)
+    a, b = (0.0, vdd) if in_rise else (vdd, 0.0)
+    pwl = {arc.related_pin: _pwl([(0, a), (T0, a), (T0 + T, b), (1.0, b)])}
+    for p in view["inputs"]:
+        if p != arc.related_pin:
+            lv = vdd if side[p] else 0.0
+            pwl[p] = _pwl([(0, lv), (1.0, lv)])
+    if view.get("three_state"):
+        pwl.update(_controls(arc.timing_type, out_rise, vdd))
+    return {"id": pid, "arc": a_i, "edge": edge, "pwl": pwl, "cext": cext, "tstop": tstop,
+            "tstep": tstop / PRINT_STEPS, "tmax": tstop / STEPS_PER_RUN, "file": file,
+            "spec": PointSpec(slew, load, cext, T0, in_rise, out_rise, arc.timing_type, DISABLE_PCT)}
 
 
 def _controls(timing_type: str, out_rise: bool, vdd: float) -> dict[str, str]:
@@ -244,12 +250,7 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
     folder.mkdir(parents=True, exist_ok=True)
     for old in list(folder.glob("p*.txt")) + list(folder.glob("c*.txt")):
         old.unlink()
-    netlist = netlist_path(job, root).resolve()
-    models = spice.model_lines(job.corner)   # the corner names the .lib section of its process
-    common = dict(lib_cell=view["lib_cell"], corner=job.corner, kit=job.kit, kind=job.kind, model_lines=models,
-                  temp=view["temp"], vdd=view["vdd"], netlist=str(netlist), ports=[p.lower() for p in view["ports"]],
-                  supplies=[{"name": n, "volts": v} for n, v in view["supplies"].items()],
-                  inputs=view["inputs"], out=view["out"])
+    common = deck_common(job, view, root)
     failures: list[str] = []
     secs = 0.0
     processes = 0
@@ -266,8 +267,7 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
         (plan(job, view) if not view["three_state"] else [])
     by_id = {p["id"]: p for p in pts}
     out = view["out"]
-    vectors = ["v(" + p.lower() + ")" for p in view["inputs"]] + [f"v({out.lower()})", f"i(vload_{out.lower()})"] \
-        + [f"i(v{p.lower()})" for p in view["inputs"]] + [f"i(v{s.lower()})" for s in view["supplies"]]
+    vectors = saved_vectors(view)
     # leakage_power per input state: all sources, at the arc decks' gmin
     states = leakage_states(view)
     srcs = list(view["supplies"].items()) + [(p, None) for p in view["inputs"]]
@@ -322,6 +322,22 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(doc, separators=(",", ":")))
     return doc
+
+
+def deck_common(job: Job, view: dict, root: Path) -> dict:
+    """What every deck of a job names: cell, corner, models, netlist, ports, supplies and pins."""
+    return dict(lib_cell=view["lib_cell"], corner=job.corner, kit=job.kit, kind=job.kind,
+                model_lines=spice.model_lines(job.corner),   # the corner names the .lib section of its process
+                temp=view["temp"], vdd=view["vdd"], netlist=str(netlist_path(job, root).resolve()),
+                ports=[p.lower() for p in view["ports"]],
+                supplies=[{"name": n, "volts": v} for n, v in view["supplies"].items()],
+                inputs=view["inputs"], out=view["out"])
+
+
+def saved_vectors(view: dict) -> list[str]:
+    out = view["out"].lower()
+    return (["v(" + p.lower() + ")" for p in view["inputs"]] + [f"v({out})", f"i(vload_{out})"]
+            + [f"i(v{p.lower()})" for p in view["inputs"]] + [f"i(v{s.lower()})" for s in view["supplies"]])
 
 
 def _output_capacitance(view: dict, common: dict, folder: Path, keep: bool) -> tuple[dict | None, float, list]:
