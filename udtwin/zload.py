@@ -109,7 +109,10 @@ def run_cell(kit: str, corner: str, cell: str, lib: checks.Library, c_pin_pf: fl
             spots = [("grid", s, c) for s, c in zip(gs, gl)] + [("between", s, c) for s in bs for c in bl]
             for kind, s, c in spots:
                 pid = f"{a_i}.{edge}.{len(pts)}"
-                pts.append(jobs.point(view, a_i, edge, s, c, c_pin_pf * 1e-12, pid, f"z{len(pts)}.txt"))
+                p = jobs.point(view, a_i, edge, s, c, c_pin_pf * 1e-12, pid, f"z{len(pts)}.txt")
+                # the load outside the cell is set here, not taken from the characterisation's rule
+                p["cext"] = p["spec"].cext = (c - c_pin_pf) * 1e-12
+                pts.append(p)
                 wanted.append((arc, edge, kind, s, c, delay, slew, energy))
     folder = build / "runs" / "zload" / kit / corner / cell
     folder.mkdir(parents=True, exist_ok=True)
