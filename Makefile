@@ -11,10 +11,12 @@ lib:
 netlist:
 	$(PY) -m udtwin netlist
 
-# the project's own checks (charge, consistency, arc set) on the written Liberty
+# the project's own checks on the written Liberty: charge, consistency, arc set, receiver replay, and
+# the outputs with their own capacitance at index - C_pin
 check:
 	$(PY) -m udtwin check
 	$(PY) -m udtwin replay
+	$(PY) -m udtwin zload
 
 pytest:
 	$(PY) -m pytest -q

@@ -7,7 +7,7 @@ PENDING = ROOT / "signoff" / "pending"
 CONFIGS = {p.stem for p in (ROOT / "signoff").glob("*.toml") if not p.stem.endswith(".limits")}
 # accuracy checks: signoff's arcs and reference, and the project's own gates
 SIGNOFF_ACCURACY = {"arcs", "reference"}
-OWN_ACCURACY = {"charge", "consistency", "arcset", "dcalc", "replay", "path", "path_spice"}
+OWN_ACCURACY = {"charge", "consistency", "arcset", "dcalc", "replay", "zload", "path", "path_spice"}
 
 
 def rows(text: str) -> list[tuple[str, str]]:
@@ -32,7 +32,8 @@ def accuracy_rows(pairs) -> list[str]:
             # a 'tool:' row may stand only for an ebufn_2 arcs item: signoff places the whole index
             # outside the cell, while the library counts Z's own capacitance in the index; the
             # project's own check at index - C_Z stands in
-            tool_ok = reason.startswith("tool:") and check == "arcs" and "__ebufn_2/" in key
+            tool_ok = (reason.startswith("tool:") and check == "arcs" and "__ebufn_2/" in key
+                       and "udtwin zload" in reason)
             if check in SIGNOFF_ACCURACY and not tool_ok:
                 bad.append(key)
         elif check in OWN_ACCURACY:
@@ -56,10 +57,15 @@ def test_accuracy_rows_are_found():
 
 
 def test_tool_rows_only_for_ebufn_2_arcs():
-    pairs = rows("hd:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/A-Y@!TE_B/rise  tool: whole index placed on Z, +4 %\n"
-                 "hd:arcs:sky130_fd_sc_hd__inv_8/tt/delay/A-Y/rise  tool: says the tool\n"
+    pairs = rows("hd:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/A-Z@!TE_B/rise  tool: whole index placed on Z, +4 %; "
+                 "`udtwin zload` stands in\n"
+                 "hd:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/A-Z@!TE_B/rise  tool: whole index placed on Z, no stand-in\n"
+                 "hd:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/A-Z@!TE_B/fall  whole index; `udtwin zload` stands in\n"
+                 "hd:arcs:sky130_fd_sc_hd__inv_8/tt/delay/A-Y/rise  tool: says the tool; `udtwin zload` stands in\n"
                  "hd:reference:tt/plain  tool: kit tables\n")
-    assert accuracy_rows(pairs) == ["hd:arcs:sky130_fd_sc_hd__inv_8/tt/delay/A-Y/rise", "hd:reference:tt/plain"]
+    assert accuracy_rows(pairs) == ["hd:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/A-Z@!TE_B/rise",
+                                    "hd:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/A-Z@!TE_B/fall",
+                                    "hd:arcs:sky130_fd_sc_hd__inv_8/tt/delay/A-Y/rise", "hd:reference:tt/plain"]
 
 
 def test_garbled_row_fails():
