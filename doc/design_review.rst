@@ -1,8 +1,9 @@
 Design review
 =============
 
-The table holds the findings of the design review of the architecture (R1 to R14) and the
-cases of the second review of the plan (S1 to S3). Each row gives the failing case, its
+The table holds the findings of the design review of the architecture (R1 to R14), the
+cases of the second review of the plan (S1 to S3), and the failing cases found while the six
+twins were built (B1 to B5). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test, run or ``signoff/pending`` row that
 covers it. Severity is ``high`` where a written library would be wrong without any check
 failing, ``medium`` where a check or gate would be blind or fail for the wrong reason, and
@@ -48,10 +49,16 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        the whole index outside the cell (``alter cload_z = 3.4632e-15``).
      - high
      - For an output that carries ``capacitance`` the deck's external capacitor is
-       index - C_Z. An ebufn_2 arcs item that misses only through signoff's loading stands as
-       a ``tool:`` row, and the project's own ebufn_2 dcalc case stands in (architecture,
-       section 5).
-     - Not built yet (``udtwin:todo:ebufn_2``).
+       index - C_Z (``udtwin/jobs.py`` ``point``). The probe ``probes/z_load`` (commit b4f9a4e,
+       2026-12-19 21:41 UTC) showed OpenSTA 3.1.0 looking ebufn_2 up at 2 fF + C_Z on a 2 fF net
+       in both kits, and the library so built within 0.3 ps of ngspice on that net, where a
+       library without the subtraction would be 9.5 to 23.5 % slow in delay. The ebufn_2 items
+       that signoff's ``arcs`` misses through its own loading (15 in each kit) stand as ``tool:``
+       rows with their measured difference.
+     - ``python3 -m udtwin zload`` in ``make check`` (every ebufn_2 table against ngspice at
+       index - C_Z, at 3 grid and 9 between points a table, 5 % or 2 ps, energy within 1.35) and
+       its tests in ``tests/test_zload.py``. The planted fault ``ebufn_z_whole_index`` in both
+       plain configurations (the whole index placed outside Z) is caught by it.
    * - R4
      - For mux2i_1 S rise on the positive_unate arc, ``write_path_spice`` sets A0 = 0 and
        A1 = 1 from the first cube, so Y falls. a21oi_2 B1 gets the fastest side state where
@@ -188,14 +195,65 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        taken from its internal power follow the deck capacitor, while OpenSTA uses the full
        index.
      - high
-     - The CCS current is written as index x dV/dt, and the full index is C_load in both gates
-       and in the C*V^2 taken from internal power. The checks already take index_2 as C_load.
-     - Not built yet (``udtwin:todo:ebufn_2``).
+     - The CCS current is written as index x dV/dt (the deck capacitor's current times
+       index over deck load, ``udtwin/measure.py``), and the full index is C_load in both gates
+       and in the C*V^2 taken from internal power.
+     - ``tests/test_measure.py`` (an enable point with a deck load of 0.7 x index writes a vector
+       whose charge is index x VDD, and internal power takes out index x VDD^2), the charge and
+       consistency gates on every ebufn_2 vector of both kits (``python3 -m udtwin check``), and
+       ``python3 -m udtwin zload``.
    * - S3
      - An ebufn_2 arcs item that misses only because signoff places the whole index on Z must
        be listed in ``signoff/pending``, yet an accuracy check listed there fails CI.
      - medium
-     - A ``tool:`` row may stand only for an ebufn_2 arcs item, backed by the project's own
-       ngspice check at index - C_Z with the same limits. The planted netlist fault moves to a
-       cell whose arcs carry no ``tool:`` row.
-     - Not built yet (``udtwin:todo:ebufn_2``, ``udtwin:todo:fault_netlist_pmos_l``).
+     - A ``tool:`` row may stand only for an ebufn_2 arcs item and must name ``udtwin zload``,
+       the check at index - C_Z with the same limits that runs in CI. The planted netlist fault
+       is on a21oi_2 (one PMOS length doubled in each kit's copy), whose arcs carry no ``tool:``
+       row.
+     - ``tests/test_pending.py::test_tool_rows_only_for_ebufn_2_arcs``, the planted faults
+       ``a21oi_pmos_l_doubled`` (signoff ``arcs``) and ``a21oi_pmos_l_doubled_copy_test`` (the
+       netlist-copy test) in both plain configurations.
+   * - B1
+     - A stray group inside a CCS vector (``cell_rise ("x") { values ("0.1, abc"); }`` in place of
+       a ``values`` line) was passed by the charge and consistency checks, which read only the
+       attributes they need.
+     - medium
+     - A vector may hold only ``reference_time``, ``index_1`` to ``index_3`` and ``values``; any
+       other group or attribute fails with its file and line (``udtwin/checks.py``).
+     - ``tests/test_checks.py::test_garbled_line_in_the_middle_names_file_and_line`` and the
+       stray group and stray attribute tests there.
+   * - B2
+     - R7's own case was not tested: at 1.14 fF a vector cut at 55 % misses less than the
+       1 fC floor of the charge gate.
+     - medium
+     - None needed in the product. The test was written and the consistency gate catches the
+       cut vector at 1.44, 1.8 and 1.95 V, while the charge gate passes it at 1.44 V.
+     - ``tests/test_checks.py::test_light_vector_cut_at_55_percent_inside_the_charge_floor_fails_consistency``.
+   * - B3
+     - The second simulation of three_state_disable (a current source in place of the 50 kOhm
+       pull, with the RC correction) predicts hd ebufn_2 TE_B to Z when A, at slew 0.1225 ns and
+       load 3.254 fF, 2.13 ps (11.8 %) short of the table. With Z released from 1 the pull-up
+       turns off along the TE_B ramp, where a resistor and a current source pull Z differently.
+     - low
+     - None in the library. A rerun with the resistor lands within 0.07 ps of the table. The
+       case stays in as a listed miss, and the comparison holds at the other 11 points of the two
+       kits, where doubled or exchanged disable values are caught.
+     - ``tests/test_disable.py`` (strict xfail on that case), ``signoff/pending`` row
+       ``udtwin:disable_second_way:hd/A/first_load``.
+   * - B4
+     - ebufn_2's first load index leaves only 0.41 fF (hd) and 0.46 fF (hdll) outside Z once C_Z is
+       taken off, so a net lighter than that is looked up below the table, where OpenSTA
+       extrapolates.
+     - low
+     - None. The kit's grid starts at 0.5 fF + its own C_Z, and every kit point stays in the
+       grid. Every input pin of the six twins is written above 1 fF in both kits
+       (``reports/tt-six-twins.md``), so a net with one receiver lies above the first load.
+     - ``probes/z_load/README.md`` (the first load indices).
+   * - B5
+     - The planted PMOS-length fault was to sit in ebufn_2, whose arcs items already miss in
+       signoff through its loading of Z. Only two ebufn_2 delay items pass in hd, both falling
+       edges, which a longer PMOS would move toward signoff's figure, so the fault would not be
+       caught there.
+     - medium
+     - The fault moved to a21oi_2, as S3 asks.
+     - The planted faults ``a21oi_pmos_l_doubled`` and ``a21oi_pmos_l_doubled_copy_test``.

@@ -315,6 +315,25 @@ def test_vector_cut_at_60_percent_fails(tmp_path, vdd, edge):
     assert fails(checks.check_charge(p), f"edge={edge} slew=0.5ns load=0.05pF")
 
 
+@pytest.mark.parametrize("vdd", [1.44, 1.8, 1.95])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_light_vector_cut_at_55_percent_inside_the_charge_floor_fails_consistency(tmp_path, monkeypatch, vdd, edge):
+    # at 1.14 fF the whole charge is about 2 fC, so a vector cut at 55 % misses less than the 1 fC floor
+    monkeypatch.setitem(globals(), "LOADS", [0.00114, 0.05])
+    lib = make_lib(vdd=vdd)
+    v = vec(lib, edge, 0.5, 0.00114)
+    t, i = np.array(v["times"]), np.array(v["currents"])
+    q = np.concatenate(([0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
+    keep = int(np.nonzero(np.abs(q) <= 0.55 * 0.00114 * vdd)[0][-1]) + 1
+    v["times"], v["currents"] = v["times"][:keep], v["currents"][:keep]
+    p = write(tmp_path, lib)
+    far = "80 %" if edge == "rise" else "20 %"
+    assert fails(checks.check_consistency(p), f"never passes the {far} slew threshold")
+    missing_pc = 0.00114 * vdd - abs(q[keep - 1])
+    if missing_pc < 0.99e-3:
+        assert passes(checks.check_charge(p)), f"{missing_pc * 1e3:.3f} fC missing"
+
+
 def test_threshold_passed_only_at_last_sample_fails(tmp_path):
     lib = make_lib()
     v = vec(lib, "rise", 0.5, 0.05)

@@ -53,3 +53,37 @@ def test_worst_arcs_item_over_the_ngspice_values_of_one_item_in_both_orders():
 def test_worst_arcs_item_of_a_cell_without_items_is_none():
     other = {"name": "sky130_fd_sc_hd__nand3b_1/tt/delay/B-Y/rise", "table_ps": 300.0, "ngspice_ps": [100.0]}
     assert report.worst_arcs_item(rep([other]), "sky130_fd_sc_hd__inv_8") is None
+
+
+def test_worst_arcs_item_leaves_out_tool_rows():
+    a = item("delay/A-Y/rise", 130.0, 100.0)     # 30 ps of 5 ps, but on a tool: row
+    b = item("slew/A-Y/fall", 10.0, 11.0)        # 0.5
+    for items in ([a, b], [b, a]):
+        use, text = report.worst_arcs_item(rep(items), "sky130_fd_sc_hd__inv_8",
+                                           {"sky130_fd_sc_hd__inv_8/tt/delay/A-Y/rise"})
+        assert use == pytest.approx(0.5) and text.startswith("slew/A-Y/fall")
+
+
+def test_tool_items_reads_only_the_kits_tool_rows():
+    rows = ["hd:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/A-Z@!TE_B/fall  tool: whole index; `udtwin zload` stands in",
+            "hd:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/A-Z@!TE_B/fall  not a tool row",
+            "hdll:arcs:sky130_fd_sc_hdll__ebufn_2/tt/delay/A-Z@!TE_B/fall  tool: whole index",
+            "hd:liberty:ss/present  corner not built"]
+    assert report.tool_items(rows, "hd") == {"sky130_fd_sc_hd__ebufn_2/tt/delay/A-Z@!TE_B/fall"}
+
+
+def test_zload_summary_picks_the_worst_in_both_orders(tmp_path):
+    import json
+    a = {"ok": True, "text": "zload hd c A-Z rise grid: cell_rise", "use": 0.4}
+    b = {"ok": True, "text": "zload hd c A-Z fall grid: cell_fall", "use": 0.7}
+    c = {"ok": False, "text": "zload hd c A-Z fall grid: no figure", "use": None}
+    for items in ([a, b, c], [c, b, a]):
+        p = tmp_path / "z.json"
+        p.write_text(json.dumps(items))
+        n, bad, worst = report.zload_summary(p)
+        assert (n, bad) == (3, 1) and worst == (0.7, b["text"])
+    p.write_text("[]")
+    with pytest.raises(report.ReportError):
+        report.zload_summary(p)
+    with pytest.raises(report.ReportError):
+        report.zload_summary(tmp_path / "missing.json")

@@ -8,6 +8,7 @@ from __future__ import annotations
 import argparse
 import json
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -78,10 +79,20 @@ def cmd_char(a) -> int:
     print(f"char: {len(res)} jobs, {npts} points, {nfail} failures, {wall:.1f} s wall on {a.jobs} workers")
     record = {"command": "python3 -m udtwin " + " ".join(sys.argv[1:]) if sys.argv[1:] else "python3 -m udtwin run",
               "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "jobs": len(res), "points": npts,
-              "failures": nfail, "wall_s": round(wall, 2), "workers": a.jobs, "cores": os.cpu_count()}
+              "failures": nfail, "wall_s": round(wall, 2), "workers": a.jobs, "cores": os.cpu_count(),
+              "commit": source_commit()}
     Path(a.build).mkdir(parents=True, exist_ok=True)
     (Path(a.build) / "run.json").write_text(json.dumps(record, indent=1))
     return 1 if bad or gaps else 0
+
+
+def source_commit() -> str:
+    """The commit the run was made from, marked `+changes` where the tree differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if head.returncode != 0:
+        return "unknown (not a git checkout)"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    return head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
 
 
 def cmd_lib(a) -> int:
@@ -151,7 +162,7 @@ def cmd_report(a) -> int:
     build = Path(a.build)
     corner = _split(a.corners)[0]
     text = report.make(build, corner, a.kind, _split(a.cells), _split(a.kits),
-                       {k: lib_path(build, k, corner, a.kind) for k in _split(a.kits)})
+                       {k: lib_path(build, k, corner, a.kind) for k in _split(a.kits)}, pending_rows())
     Path(a.out).write_text(text)
     print(a.out)
     return 0
@@ -178,10 +189,15 @@ def cmd_zload(a) -> int:
     ok = True
     for k in _split(a.kits):
         for c in _split(a.corners):
-            for item in zload.run(k, c, lib_path(build, k, c, a.kind), Path("."), build):
+            items = zload.run(k, c, lib_path(build, k, c, a.kind), Path("."), build)
+            for item in items:
                 if a.verbose or not item.ok:
                     print(item.line())
                 ok = ok and item.ok
+            record = build / "zload" / f"{k}_{c}_{a.kind}.json"
+            record.parent.mkdir(parents=True, exist_ok=True)
+            record.write_text(json.dumps([{"ok": bool(i.ok), "text": i.text,
+                                           "use": None if i.use is None else float(i.use)} for i in items], indent=1))
     print("udtwin zload: PASS" if ok else "udtwin zload: FAIL")
     return 0 if ok else 1
 
@@ -212,7 +228,7 @@ def main(argv=None) -> int:
     p.set_defaults(func=cmd_lib)
     p = sub.add_parser("report", help="write the short report of the last run (needs signoff's reports)")
     _common(p)
-    p.add_argument("--out", default="reports/tt-first-cells.md")
+    p.add_argument("--out", default="reports/tt-six-twins.md")
     p.set_defaults(func=cmd_report)
     p = sub.add_parser("replay", help="receiver replay: real receiver against C1->C2 from the written Liberty")
     _common(p)
@@ -228,9 +244,12 @@ def main(argv=None) -> int:
     p.add_argument("libs", nargs="*")
     p.set_defaults(func=cmd_check)
     a = ap.parse_args(argv)
+    from .report import ReportError
+    from .replay import ReplayError
+    from .zload import ZloadError
     try:
         return a.func(a)
-    except kits.KitError as e:
+    except (kits.KitError, ReportError, ReplayError, ZloadError) as e:
         print(f"udtwin: {e}", file=sys.stderr)
         return 2
 

@@ -9,6 +9,7 @@ and transition within 5 % or 2 ps; internal power, where the library writes it, 
 1.35 (signoff's bound for energy)."""
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -28,6 +29,7 @@ class ZloadError(RuntimeError):
 class Item:
     ok: bool
     text: str
+    use: float | None = None    # the figure's share of its limit (1.0 = at the limit)
 
     def line(self) -> str:
         return ("PASS " if self.ok else "FAIL ") + self.text
@@ -146,15 +148,17 @@ def run_cell(kit: str, corner: str, cell: str, lib: checks.Library, c_pin_pf: fl
             want = table.between(s, c)
             ok, limit = within_time(want, got)
             items.append(Item(ok, f"{where} {edge} {spot}: {name}_{edge} table {want * 1e3:.2f} ps, ngspice "
-                                  f"{got * 1e3:.2f} ps ({(want - got) / got * 100:+.2f} %, allowed {limit * 1e3:.2f} ps)"))
+                                  f"{got * 1e3:.2f} ps ({(want - got) / got * 100:+.2f} %, allowed {limit * 1e3:.2f} ps)",
+                              abs(want - got) / limit))
         if energy is not None:
             energies.setdefault((where, spot), []).append((edge, energy.between(s, c), r["internal_power"]))
     # rise_power plus fall_power of an arc, as signoff adds them: one edge alone can lie near zero
     for (where, spot), parts in energies.items():
         want, got = sum(x[1] for x in parts), sum(x[2] for x in parts)
         names = " plus ".join(f"{x[0]}_power" for x in parts)
+        use = abs(math.log(want / got)) / math.log(ENERGY_FACTOR) if want > 0 and got > 0 else None
         items.append(Item(within_factor(want, got), f"{where} {spot}: {names} table {want * 1e3:.3f} fJ, ngspice "
-                                                    f"{got * 1e3:.3f} fJ (allowed a factor of {ENERGY_FACTOR})"))
+                                                    f"{got * 1e3:.3f} fJ (allowed a factor of {ENERGY_FACTOR})", use))
     return items
 
 

@@ -4,10 +4,10 @@ CCS Liberty models and datasheets for twin cells of `sky130_fd_sc_hd` and
 `sky130_fd_sc_hdll`, characterised with the project's own ngspice runs. For a library team
 releasing cells in both kits: NLDM and CCS timing (`output_current_rise/fall`), receiver
 capacitances (`receiver_capacitance1/2`, pin and arc level), pin capacitances, leakage and
-internal power per cell, and (planned) a datasheet of what each hdll twin costs in delay
-against its hd twin. No table is copied from a shipped library; the kits' headers give the
-conventions (units, thresholds, `slew_derate_from_library`) and their tables serve only for the
-kit-median comparison.
+internal power per cell, three-state enable and disable arcs, and (planned) a datasheet of what
+each hdll twin costs in delay against its hd twin. No table is copied from a shipped library; the
+kits' headers give the conventions (units, thresholds, `slew_derate_from_library`) and their
+tables serve only for the kit-median comparison.
 
 ## The two commands
 
@@ -49,37 +49,64 @@ Neither reader can place a missing closing brace, because the groups after it st
 
 ## What is built (see `signoff/pending` for what is not)
 
-- Cells: `inv_8` and `nand3b_1` in both kits at `tt_025C_1v80`, plain netlists (the kit's own
-  SPICE for hd, CDL for hdll, copied under `netlists/plain/` by `udtwin netlist`).
+- Cells: the six twins `a21oi_2`, `mux2i_1`, `o21ai_4`, `nand3b_1`, `inv_8` and the tri-state
+  `ebufn_2` in both kits at `tt_025C_1v80`, plain netlists (the kit's own SPICE for hd, CDL for
+  hdll, copied under `netlists/plain/` by `python3 -m udtwin netlist`).
+- Arcs from the cell function: one arc for every input and every side state that sensitises it,
+  each with `when` and `sdf_cond` (a21oi_2 and o21ai_4 B1 have three; mux2i_1 S gives one
+  negative_unate and one positive_unate arc). ebufn_2 carries `three_state`, its A to Z arc holds
+  `when : "!TE_B"`, and TE_B gets a `three_state_enable` and a `three_state_disable` arc for each
+  level of A, each with the one output edge it makes.
 - One ngspice process per (kit, corner, netlist kind, cell): models loaded once, every arc, edge
   and (slew, load) point run with `alter`, then the leakage states; each point re-measures its
   own input transition and load and is measured and deleted as soon as ngspice writes it.
+  ebufn_2 first runs a deck of its own for Z's capacitance with the driver off (charge over swing,
+  each releasing state and edge), so its job loads the models twice.
+- Three-state outputs: OpenSTA adds the pin's own `capacitance` to the net's load
+  (`probes/z_load/README.md`), so the index includes it and the deck places index - C_Z outside the
+  cell; the CCS current is written for the whole index and internal power takes out the whole
+  index's C*V^2. An enable starts with Z held at the other rail until 25 ps before the input ramp.
+  A disable pulls Z toward the other rail through 50 kOhm and ends where Z has moved 10 % of the
+  supply from its driven level; its transition is the pulled output's own. The Liberty header
+  states both rules.
 - Index grids: the kit's per-cell grid plus the midpoint of every interval (13 x 13).
 - Every library is written with `slew_derate_from_library : 1.0`: a table transition is the time
   between the kit's slew thresholds (20/80 %). hdll declares 0.75, so its kit index s is written as
   the same physical ramp, 0.75 s: OpenSTA's ccs_ceff and prima pass the raw threshold time to the
   next stage (`probes/two_stage/README.md`).
-- Own checks on the written Liberty (`python3 -m udtwin check`): the charge gate, the
-  consistency gate (each CCS vector, integrated as OpenSTA integrates it, reproduces its run's
-  NLDM delay and transition) and the arc set against the cell function.
-- Receiver replay (`python3 -m udtwin replay`): nand3b_1 driving the real inv_8 against a
-  capacitor switching receiver_capacitance1 -> 2 at 50 %, both edges, 5 % or 2 ps.
+- Own checks on the written Liberty (`make check`):
+  - `python3 -m udtwin check`: the charge gate, the consistency gate (each CCS vector, integrated
+    as OpenSTA integrates it, reproduces its run's NLDM delay and transition) and the arc set
+    against the cell function;
+  - `python3 -m udtwin replay`: nand3b_1 driving the real inv_8 against a capacitor switching
+    receiver_capacitance1 -> 2 at 50 %, both edges, 5 % or 2 ps;
+  - `python3 -m udtwin zload`: every ebufn_2 table against fresh ngspice runs at index - C_Z, at
+    three grid points and nine points between them per table, 5 % or 2 ps (energy within a factor
+    of 1.35). signoff's `arcs` places the whole index outside Z, so its ebufn_2 items that miss
+    for that reason stand in `signoff/pending` as `tool:` rows and this check stands in for them.
 - Two-stage timing (`tests/test_two_stage.py`): OpenSTA with dmp_ceff_elmore, ccs_ceff and prima
   against ngspice, on the slew passed to the second stage and its delay, 5 % or 2 ps.
+- Figures signoff does not simulate, each held to a second calculation: input pin capacitance
+  against the gate area (`tests/test_hand.py`), Z capacitance against the overlap, junction and
+  channel terms of its devices (`tests/test_hand_z.py`), and three_state_disable against a second
+  ngspice run with a current source in place of the pull resistor (`tests/test_disable.py`).
 - Planted faults in `tests/faults/`, applied by signoff to a copy: the CCS time axis scaled by
   1000 (charge, consistency); a nand3b_1 negative_unate arc written as positive_unate (signoff
-  `liberty`); receiver segments swapped in the measurement (replay); hdll written with the kit's
-  derate 0.75 (two-stage timing).
+  `liberty`); rise and fall currents swapped on a mux2i_1 arc (charge, consistency); receiver
+  segments swapped in the measurement (replay); one PMOS length doubled in the a21oi_2 netlist copy
+  (signoff `arcs`, and the netlist-copy test); ebufn_2 characterised with the whole index outside Z
+  (zload); hdll written with the kit's derate 0.75 (two-stage timing).
 
 ## Layout
 
-    udtwin/            kits.py netlist.py arcs.py spice.py measure.py jobs.py liberty.py checks.py report.py cli.py
+    udtwin/            kits.py netlist.py arcs.py spice.py measure.py jobs.py liberty.py checks.py
+                       replay.py zload.py report.py cli.py
     udtwin/decks/      SPICE deck templates (Jinja2 over plain ngspice)
     udtwin/templates/  Liberty templates
     netlists/plain/    committed netlist copies, each headed by the command that made it
     signoff/           hd.toml, hdll.toml, the locked *.limits.toml, pending
     samples/           inv_8 Liberty of each kit at tt, held to a fresh build by [[rebuilt]]
     tests/             pytest; tests/faults/*.patch (deliberate test bugs)
-    doc/design_review.rst  the design review's findings and what covers each
+    doc/               design_review.rst: the design review's findings and what covers each
     reports/           short reports; every figure names its run
     probes/            probes that decided a design question, with their figures
