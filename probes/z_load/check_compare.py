@@ -73,6 +73,7 @@ def main() -> None:
                                env=dict(os.environ, Z_LOAD_RUNS=str(runs)))
         got = 0 if p.returncode == 0 else 1
         last = (p.stderr.strip() or p.stdout.strip()).splitlines()[-1] if (p.stderr or p.stdout).strip() else ""
+        last = last.replace(str(runs) + "/", "runs/")   # the copy's folder is a temporary one
         ok = got == want
         failed += not ok
         print(f"{'ok  ' if ok else 'BAD '} {name}: exit {p.returncode}, wanted {'nonzero' if want else 0} ({last[:110]})")

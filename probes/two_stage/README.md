@@ -24,7 +24,8 @@ at the STA runs are in `runs/sta_libs.md5` (hd 8684cdda…, hdll c2678e2f…).
 ## Commands run (from the project root)
 1. `python3 probes/two_stage/run_ngspice.py` (defaults: `--s1 0.2 --c1 0.15 --c2 0.005`). It fills
    `two_stage.sp.tmpl` and runs `ngspice -b` with one thread. Decks and logs are in
-   `runs/ngspice_{hd,hdll}/two_stage.{sp,log}`, and the figures in `runs/ngspice_results.json`.
+   `runs/ngspice_{hd,hdll}/two_stage.{sp,log}` (written at run time and not committed, because they
+   name this machine's model and netlist paths), and the figures in `runs/ngspice_results.json`.
 2. `sh probes/two_stage/run_sta.sh` runs `sta -no_init -no_splash -exit two_stage.tcl` (OpenSTA 3.1.0)
    for each kit in two net modes, and runs `report_dcalc_ccs.tcl`.
    The logs are `runs/sta_{hd,hdll}_{lumped,spef}.log` and `runs/sta_report_dcalc_ccs.log`.

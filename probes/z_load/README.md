@@ -46,7 +46,8 @@ which was unmodified.
    load mode. The logs are `runs/sta_{hd,hdll}_{port,net}.out`, and the summary is `runs/run_sta.out`.
 2. `python3 probes/z_load/run_ngspice.py` (defaults `--s 0.1 --load 0.002`) reads C_Z, the thresholds
    and the derate from each library, fills `z_load.sp.tmpl` and runs `ngspice -b`. The decks and logs are
-   `runs/ngspice_{kit}_{a,b}/z_load.{sp,out}`, the figures are in `runs/ngspice_results.json`, and the
+   `runs/ngspice_{kit}_{a,b}/z_load.{sp,out}` (the decks are not committed, because they name this
+   machine's model and netlist paths), the figures are in `runs/ngspice_results.json`, and the
    summary is `runs/run_ngspice.out`. Each run measured its own input 20-80 % time as 0.10000 ns.
 3. `python3 probes/z_load/compare.py` writes the table to `runs/compare.md` (and `runs/compare.out`). It
    exits 1 when OpenSTA is outside 5 % or 2 ps of case (a) on any row, and also when an input is missing
