@@ -300,15 +300,20 @@ def test_all_zero_vector_at_half_ff_passes_charge_fails_consistency(tmp_path):
     assert fails(checks.check_consistency(p), "never passes the 80 % slew threshold")
 
 
+def cut(v: dict, share: float, load: float, vdd: float) -> float:
+    """Cut a vector after the last sample whose charge is within `share` of load x VDD; the charge kept (pC)."""
+    t, i = np.array(v["times"]), np.array(v["currents"])
+    q = np.concatenate(([0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
+    keep = int(np.nonzero(np.abs(q) <= share * load * vdd)[0][-1]) + 1
+    v["times"], v["currents"] = v["times"][:keep], v["currents"][:keep]
+    return abs(float(q[keep - 1]))
+
+
 @pytest.mark.parametrize("vdd", [1.44, 1.8, 1.95])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_vector_cut_at_60_percent_fails(tmp_path, vdd, edge):
     lib = make_lib(vdd=vdd)
-    v = vec(lib, edge, 0.5, 0.05)
-    t, i = np.array(v["times"]), np.array(v["currents"])
-    q = np.concatenate(([0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
-    keep = int(np.nonzero(np.abs(q) <= 0.6 * 0.05 * vdd)[0][-1]) + 1
-    v["times"], v["currents"] = v["times"][:keep], v["currents"][:keep]
+    cut(vec(lib, edge, 0.5, 0.05), 0.6, 0.05, vdd)
     p = write(tmp_path, lib)
     far = "80 %" if edge == "rise" else "20 %"
     assert fails(checks.check_consistency(p), f"never passes the {far} slew threshold")
@@ -321,17 +326,13 @@ def test_light_vector_cut_at_55_percent_inside_the_charge_floor_fails_consistenc
     # at 1.14 fF the whole charge is about 2 fC, so a vector cut at 55 % misses less than the 1 fC floor
     monkeypatch.setitem(globals(), "LOADS", [0.00114, 0.05])
     lib = make_lib(vdd=vdd)
-    v = vec(lib, edge, 0.5, 0.00114)
-    t, i = np.array(v["times"]), np.array(v["currents"])
-    q = np.concatenate(([0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
-    keep = int(np.nonzero(np.abs(q) <= 0.55 * 0.00114 * vdd)[0][-1]) + 1
-    v["times"], v["currents"] = v["times"][:keep], v["currents"][:keep]
+    kept = cut(vec(lib, edge, 0.5, 0.00114), 0.55, 0.00114, vdd)
     p = write(tmp_path, lib)
     far = "80 %" if edge == "rise" else "20 %"
     assert fails(checks.check_consistency(p), f"never passes the {far} slew threshold")
-    missing_pc = 0.00114 * vdd - abs(q[keep - 1])
-    if missing_pc < 0.99e-3:
-        assert passes(checks.check_charge(p)), f"{missing_pc * 1e3:.3f} fC missing"
+    missing = 0.00114 * vdd - kept
+    if missing < 0.99e-3:
+        assert passes(checks.check_charge(p)), f"{missing * 1e3:.3f} fC missing"
 
 
 def test_threshold_passed_only_at_last_sample_fails(tmp_path):

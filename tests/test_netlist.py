@@ -11,7 +11,7 @@ from udtwin.netlist import NetlistError
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = [(kit, cell) for kit in kits.KITS for cell in kits.CELLS]
 COPIES = sorted((p.parent.name, p.stem) for p in (ROOT / "netlists" / "plain").glob("*/*.spice"))
-# a slash that opens a word: /opt/pdk, /home/..., but not $PDK_ROOT/sky130A or netlists/plain
+# a slash that opens a word: /nokit/pdk, /home/..., but not $PDK_ROOT/sky130A or netlists/plain
 ABSOLUTE = re.compile(r"(?<![\w$.~-])/[\w.~-]")
 
 
@@ -34,8 +34,8 @@ def test_copy_names_no_absolute_path(kit, cell):
 def test_absolute_path_is_seen():
     good = netlist.copy_text("hdll", "inv_8")
     assert not ABSOLUTE.findall(good)
-    bad = good.replace("$PDK_ROOT/", "/opt/pdk/")
-    assert ABSOLUTE.findall(bad) == ["/o"]
+    bad = good.replace("$PDK_ROOT/", "/nokit/pdk/")
+    assert ABSOLUTE.findall(bad) == ["/n"]
     assert ABSOLUTE.findall(good.replace("$PDK_ROOT/", "/")) == ["/s"]
 
 

@@ -117,7 +117,8 @@ def cell_view(job: Job, build: Path, root: Path = Path(".")) -> dict:
     for pg in c["pg_pins"]:
         supplies[pg["name"]] = vdd if pg["pg_type"] in ("primary_power", "nwell") else 0.0
     return {"header": h, "cell": c, "inputs": inputs, "out": out["name"], "function": out["function"],
-            "three_state": three_state, "controls": ["gpull", "lpull"] if three_state else [], "arcs": arcs, "index_1": refine([float(x) * kit_derate / OWN_DERATE for x in index_1]),
+            "three_state": three_state, "controls": ["gpull", "lpull"] if three_state else [], "arcs": arcs,
+            "index_1": refine([float(x) * kit_derate / OWN_DERATE for x in index_1]),
             "index_2": refine([float(x) for x in index_2]), "th": th, "vdd": vdd,
             "temp": float(oc["temperature"]), "supplies": supplies,
             "lib_cell": kits.lib_cell(job.kit, job.cell), "ports": subckt_ports(netlist_path(job, root))}
@@ -160,8 +161,8 @@ def plan(job: Job, view: dict, c_out: float = 0.0) -> list[dict]:
         for edge in arc.edges:
             for s_i, s in enumerate(view["index_1"]):
                 for l_i, c in enumerate(view["index_2"]):
-                    pts.append(point(view, a_i, edge, s, c, c_out, f"{a_i}.{edge}.{s_i}.{l_i}", f"p{len(pts)}.txt"))
-                    pts[-1].update({"i": s_i, "j": l_i})
+                    p = point(view, a_i, edge, s, c, c_out, f"{a_i}.{edge}.{s_i}.{l_i}", f"p{len(pts)}.txt")
+                    pts.append({**p, "i": s_i, "j": l_i})
     return pts
 
 
