@@ -18,9 +18,7 @@ def test_every_job_wrote_its_tables_and_no_waveform_is_left():
                 assert p.is_file(), f"no {p}: run the main job first"
                 doc = json.loads(p.read_text())
                 assert doc["failures"] == [], doc["failures"][:3]
-                # a three-state output's own capacitance is measured in a deck of its own first
-                loads = 2 if doc["tables"]["output"]["three_state"] else 1
-                assert doc["processes"] == loads and doc["model_loads"] == loads
+                assert doc["processes"] == 1 and doc["model_loads"] == 1
                 assert doc["points"] > 0 and p.stat().st_size < MAX_JOB_JSON
                 assert doc["lib_cell"] == kits.lib_cell(kit, cell)
     left = list((BUILD / "runs").rglob("p*.txt"))

@@ -216,8 +216,19 @@ def test_three_state_cext_is_the_index_less_the_output_capacitance():
     for p in plan(EBUFN, v, C_OUT):
         load = v["index_2"][p["j"]] * 1e-12
         assert p["spec"].load == pytest.approx(load, rel=1e-12)
-        assert p["cext"] == pytest.approx(load - C_OUT, rel=1e-12)
-        assert p["spec"].cext == p["cext"]
+        assert p["spec"].cext == pytest.approx(load - C_OUT, rel=1e-12)
+        assert p["load_lines"] == [f"alter cload_z = {p['spec'].cext:.6e}"]
+
+
+def test_three_state_load_measured_in_the_deck_is_set_from_cz():
+    v = tri_view()
+    pts = plan(EBUFN, v, None)
+    assert len(pts) == 1014
+    for p in pts:
+        assert p["spec"].cext is None      # set when the deck reports cz
+        assert p["load_lines"] == [f"let cext = {p['spec'].load:.6e} - cz", "alter cload_z = $&cext"]
+    with pytest.raises(ValueError, match="measured in the deck"):
+        plan(JOB, view(*NAND3B), None)
 
 
 def test_three_state_enable_holds_z_at_the_other_rail_until_half_t0_then_releases_it():
@@ -294,7 +305,7 @@ def test_three_state_plan_takes_an_output_capacitance_just_below_the_first_load(
     first = v["index_2"][0] * 1e-12
     pts = plan(EBUFN, v, first * (1 - 1e-9))
     assert len(pts) == 1014
-    assert min(p["cext"] for p in pts) > 0
+    assert min(p["spec"].cext for p in pts) > 0
 
 
 def test_pincap_states_are_the_released_states_both_edges():
@@ -302,7 +313,7 @@ def test_pincap_states_are_the_released_states_both_edges():
     assert [(s["when"], s["rise"]) for s in st] == [("!A&TE_B", True), ("!A&TE_B", False),
                                                     ("A&TE_B", True), ("A&TE_B", False)]
     assert [s["id"] for s in st] == [0, 1, 2, 3]
-    assert len({s["file"] for s in st}) == 4
+    assert all(s["tstop"] > T0 + jobs.PINCAP_RAMP_S and s["tmax"] < s["tstop"] for s in st)
     for s in st:
         assert s["levels"]["TE_B"] == VDD
         force = pwl(s["force"])
@@ -317,3 +328,21 @@ def test_pincap_states_of_an_output_never_released_raises():
     v["three_state"] = "(TE_B&!TE_B)"
     with pytest.raises(ValueError, match="never releases"):
         jobs.pincap_states(v)
+
+
+def test_output_capacitance_from_the_ramps_charges():
+    st = jobs.pincap_states(tri_view())
+    # rise ramps draw charge out of the force source (negative), fall ramps return it
+    caps = [2.5e-15, 2.7e-15, 3.2e-15, 3.0e-15]
+    charges = {s["id"]: (-c * VDD if s["rise"] else c * VDD) for s, c in zip(st, caps)}
+    got = jobs.output_capacitance(st, charges, VDD, sum(caps) / 4)
+    assert got["capacitance"] == pytest.approx(2.85e-3, rel=1e-12)
+    assert got["rise_capacitance"] == pytest.approx((2.5 + 3.2) / 2 * 1e-3, rel=1e-12)
+    assert got["fall_capacitance"] == pytest.approx((2.7 + 3.0) / 2 * 1e-3, rel=1e-12)
+    with pytest.raises(ValueError, match="not the ramps"):
+        jobs.output_capacitance(st, charges, VDD, 2.86e-15)
+    with pytest.raises(ValueError, match="3 of 4"):
+        jobs.output_capacitance(st, {k: v for k, v in charges.items() if k != 2}, VDD, 2.85e-15)
+    flipped = {k: -v for k, v in charges.items()}
+    with pytest.raises(ValueError, match="not positive"):
+        jobs.output_capacitance(st, flipped, VDD, -2.85e-15)

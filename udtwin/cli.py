@@ -79,11 +79,15 @@ def cmd_char(a) -> int:
     print(f"char: {len(res)} jobs, {npts} points, {nfail} failures, {wall:.1f} s wall on {a.jobs} workers")
     record = {"command": "python3 -m udtwin " + " ".join(sys.argv[1:]) if sys.argv[1:] else "python3 -m udtwin run",
               "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "jobs": len(res), "points": npts,
-              "failures": nfail, "wall_s": round(wall, 2), "workers": a.jobs, "cores": os.cpu_count(),
+              "failures": nfail, "wall_s": round(wall, 2), "workers": a.jobs, "cores": usable_cores(),
               "commit": source_commit()}
     Path(a.build).mkdir(parents=True, exist_ok=True)
     (Path(a.build) / "run.json").write_text(json.dumps(record, indent=1))
     return 1 if bad or gaps else 0
+
+
+def usable_cores() -> int:
+    return len(os.sched_getaffinity(0)) or 1
 
 
 def source_commit() -> str:
@@ -219,7 +223,8 @@ def main(argv=None) -> int:
                                  ("run", cmd_run, "the main job: char, then lib")):
         p = sub.add_parser(name, help=helptext)
         _common(p)
-        p.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+        p.add_argument("-j", "--jobs", type=int, default=usable_cores(), help="workers (default: the cores this "
+                       "process may run on, as nproc counts them)")
         p.add_argument("--keep", action="store_true", help="keep each point's wrdata")
         p.add_argument("--list-jobs", action="store_true", help="print one command a job and stop")
         p.set_defaults(func=func)

@@ -35,9 +35,12 @@ DISABLE_PCT = 10.0
 # three_state_enable: Z is held at the other rail through 100 ohm until T0 / 2, then released
 HOLD_SIEMENS = 1e-2
 RELEASE_S = 1e-12
-# output capacitance with the driver off: a straight ramp on the output, each way
+# output capacitance with the driver off: a straight ramp on the output, each way, forced through
+# FORCE_OHM; the force resistor is FREE_OHM for the rest of the deck
 PINCAP_RAMP_S = 100e-12
 PINCAP_STOP_S = 1e-9
+FORCE_OHM = 1.0
+FREE_OHM = 1e15
 # Every library is written with slew_derate_from_library 1.0: a table transition is the time
 # between the kit's own slew thresholds. OpenSTA's ccs_ceff and prima pass the raw threshold
 # time to the next stage whatever the library's derate (probes/two_stage: hdll stage 2 came out
@@ -143,17 +146,20 @@ def _pwl(levels: list[tuple[float, float]]) -> str:
     return " ".join(f"{t:.7e} {v:.6g}" for t, v in levels)
 
 
-def plan(job: Job, view: dict, c_out: float = 0.0) -> list[dict]:
+def plan(job: Job, view: dict, c_out: float | None = 0.0) -> list[dict]:
     """Every point of the job, in a fixed order: arc, output edge, slew, load.
 
     c_out (F) is the output pin's own capacitance (three-state outputs): OpenSTA adds it to the
-    net's load, so the deck places index - c_out outside the cell."""
-    th, vdd = view["th"], view["vdd"]
-    if view.get("three_state") and c_out <= 0:
+    net's load, so the deck places index - c_out outside the cell. None: the deck measures it
+    first (the `cz` of the output-capacitance ramps) and sets each load from it."""
+    if c_out is None:
+        if not view.get("three_state"):
+            raise ValueError(f"{job.cell}: only a three-state output has its capacitance measured in the deck")
+    elif view.get("three_state") and c_out <= 0:
         raise ValueError(f"{job.cell}: a three-state output needs its own capacitance, not {c_out}")
-    if not view.get("three_state") and c_out != 0:
+    elif not view.get("three_state") and c_out != 0:
         raise ValueError(f"{job.cell}: output capacitance {c_out} given for an output without three_state")
-    if c_out >= view["index_2"][0] * 1e-12:
+    elif c_out >= view["index_2"][0] * 1e-12:
         raise ValueError(f"{job.cell}: output capacitance {c_out * 1e15:.4g} fF is not below the first load "
                          f"{view['index_2'][0] * 1e3:.4g} fF, so no load is left outside the cell")
     pts = []
@@ -166,9 +172,10 @@ def plan(job: Job, view: dict, c_out: float = 0.0) -> list[dict]:
     return pts
 
 
-def point(view: dict, a_i: int, edge: str, slew_ns: float, load_pf: float, c_out: float, pid: str,
+def point(view: dict, a_i: int, edge: str, slew_ns: float, load_pf: float, c_out: float | None, pid: str,
           file: str) -> dict:
-    """One point: arc number a_i of the view, output edge, slew (index_1, ns) and load (index_2, pF)."""
+    """One point: arc number a_i of the view, output edge, slew (index_1, ns) and load (index_2, pF);
+    c_out as plan takes it."""
     th, vdd = view["th"], view["vdd"]
     arc = view["arcs"][a_i]
     side = dict(arc.side)
@@ -179,7 +186,13 @@ def point(view: dict, a_i: int, edge: str, slew_ns: float, load_pf: float, c_out
     else:
         in_rise = out_rise if arc.timing_sense == "positive_unate" else not out_rise
     slew, load = slew_ns * 1e-9, load_pf * 1e-12
-    cext = load - c_out
+    cload = f"cload_{view['out'].lower()}"
+    if c_out is None:
+        cext = None
+        load_lines = [f"let cext = {load:.6e} - cz", f"alter {cload} = $&cext"]
+    else:
+        cext = load - c_out
+        load_lines = [f"alter {cload} = {cext:.6e}"]
     T = th.ramp_time(slew)
     pull = PULL_OHM if arc.timing_type == "three_state_disable" else R_BOUND
     tstop = T0 + T + 0.5e-9 + SETTLE_RC * pull * (load + SELF_LOAD)
@@ -191,7 +204,7 @@ def point(view: dict, a_i: int, edge: str, slew_ns: float, load_pf: float, c_out
             pwl[p] = _pwl([(0, lv), (1.0, lv)])
     if view.get("three_state"):
         pwl.update(_controls(arc.timing_type, out_rise, vdd))
-    return {"id": pid, "arc": a_i, "edge": edge, "pwl": pwl, "cext": cext, "tstop": tstop,
+    return {"id": pid, "arc": a_i, "edge": edge, "pwl": pwl, "load_lines": load_lines, "tstop": tstop,
             "tstep": tstop / PRINT_STEPS, "tmax": tstop / STEPS_PER_RUN, "file": file,
             "spec": PointSpec(slew, load, cext, T0, in_rise, out_rise, arc.timing_type, DISABLE_PCT)}
 
@@ -217,6 +230,7 @@ def pincap_states(view: dict) -> list[dict]:
     with the output ramped up and down."""
     vdd = view["vdd"]
     off = arcs_mod.parse(view["three_state"])
+    tstop = T0 + PINCAP_RAMP_S + PINCAP_STOP_S
     states = []
     for values in itertools.product((0, 1), repeat=len(view["inputs"])):
         env = dict(zip(view["inputs"], values))
@@ -228,7 +242,7 @@ def pincap_states(view: dict) -> list[dict]:
             states.append({"id": len(states), "when": when, "rise": rising,
                            "levels": {p: (vdd if v else 0.0) for p, v in env.items()},
                            "force": _pwl([(0, a), (T0, a), (T0 + PINCAP_RAMP_S, b), (1.0, b)]),
-                           "file": f"c{len(states)}.txt"})
+                           "tstep": tstop / PRINT_STEPS, "tstop": tstop, "tmax": tstop / STEPS_PER_RUN})
     if not states:
         raise ValueError(f"three_state {view['three_state']!r} never releases the output")
     return states
@@ -249,26 +263,17 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
     view = cell_view(job, build, root)
     folder = build / "runs" / f"w{worker}" / job.kit / job.corner / job.kind / job.cell
     folder.mkdir(parents=True, exist_ok=True)
-    for old in list(folder.glob("p*.txt")) + list(folder.glob("c*.txt")):
+    for old in folder.glob("p*.txt"):
         old.unlink()
-    common = deck_common(job, view, root)
-    failures: list[str] = []
-    secs = 0.0
-    processes = 0
-
-    # the output's own capacitance with the driver off, before the arcs whose load it is part of
-    out_cap = None
-    if view["three_state"]:
-        out_cap, pc_secs, pc_fail = _output_capacitance(view, common, folder, keep)
-        secs += pc_secs
-        processes += 1
-        failures += pc_fail
-
-    pts = plan(job, view, out_cap["capacitance"] * 1e-12) if out_cap and not failures else \
-        (plan(job, view) if not view["three_state"] else [])
+    log = f"(deck {folder / 'arcs.sp'}, log {folder / 'arcs.log'})"
+    three_state = bool(view["three_state"])
+    # a three-state output's own capacitance is measured first in the same deck, which sets each
+    # point's load from it
+    pincap = pincap_states(view) if three_state else []
+    pts = plan(job, view, None if three_state else 0.0)
     by_id = {p["id"]: p for p in pts}
     out = view["out"]
-    vectors = saved_vectors(view)
+    vdd = view["vdd"]
     # leakage_power per input state: all sources, at the arc decks' gmin
     states = leakage_states(view)
     srcs = list(view["supplies"].items()) + [(p, None) for p in view["inputs"]]
@@ -277,6 +282,9 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
             f"- ({volts if volts is not None else st['levels'][name]}) * i(v{name.lower()})" for name, volts in srcs)
     results: dict[str, dict] = {}
     leak: dict[int, float] = {}
+    charges: dict[int, float] = {}
+    out_cap: dict | None = None
+    failures: list[str] = []
     supplies_nonzero = {n: v for n, v in view["supplies"].items() if v != 0.0}
 
     def on_point(pid: str):
@@ -284,45 +292,89 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
         f = folder / p["file"]
         arc = view["arcs"][p["arc"]]
         try:
+            if p["spec"].cext is None:
+                raise MeasureError("the output's own capacitance was not measured before the point")
             w = spice.read_wrdata(f)
             results[pid] = measure_point(w, p["spec"], view["th"], arc.related_pin, out, supplies_nonzero)
         except (MeasureError, spice.SpiceError) as e:
             failures.append(f"{arc.key} {p['edge']} slew {view['index_1'][p['i']]} load {view['index_2'][p['j']]}: "
-                            f"{e} (deck {folder / 'arcs.sp'}, log {folder / 'arcs.log'})")
+                            f"{e} {log}")
         if not keep:
             f.unlink(missing_ok=True)
+
+    def on_cz(rest: str):
+        nonlocal out_cap
+        try:
+            cz = float(rest.split()[0])
+            out_cap = output_capacitance(pincap, charges, vdd, cz)
+        except (ValueError, IndexError) as e:
+            failures.append(f"output capacitance: {e} {log}")
+            return
+        c_out = out_cap["capacitance"] * 1e-12
+        if c_out >= view["index_2"][0] * 1e-12:
+            failures.append(f"output capacitance {c_out * 1e15:.4g} fF is not below the first load "
+                            f"{view['index_2'][0] * 1e3:.4g} fF, so no load is left outside the cell {log}")
+        for p in pts:
+            p["spec"].cext = p["spec"].load - c_out
 
     def on_marker(tag: str, pid: str, rest: str):
         if tag == "UDTWIN_POINT":
             on_point(pid)
-            return
-        try:
-            leak[int(pid)] = float(rest.split()[0])
-        except (ValueError, IndexError):
-            failures.append(f"leakage state {pid}: unreadable {rest!r} (log {folder / 'arcs.log'})")
+        elif tag == "UDTWIN_PINCAP":
+            try:
+                charges[int(pid)] = float(rest.split()[0])
+            except (ValueError, IndexError):
+                failures.append(f"output capacitance ramp {pid}: unreadable {rest!r} {log}")
+        elif tag == "UDTWIN_CZ":
+            on_cz(pid)
+        else:
+            try:
+                leak[int(pid)] = float(rest.split()[0])
+            except (ValueError, IndexError):
+                failures.append(f"leakage state {pid}: unreadable {rest!r} {log}")
 
-    if pts:
-        deck = spice.render("arc.sp.j2", points=pts, states=states, controls=view["controls"], vectors=vectors,
-                            **common)
-        _, arc_secs, seen = spice.run(deck, folder, "arcs", on_marker)
-        secs += arc_secs
-        processes += 1
-        missing = [p["id"] for p in pts if ("UDTWIN_POINT", p["id"]) not in seen]
-        if missing:
-            failures.append(f"{len(missing)} points never reported (deck {folder / 'arcs.sp'}, "
-                            f"log {folder / 'arcs.log'})")
-        if len(leak) != len(states):
-            failures.append(f"leakage: {len(leak)} of {len(states)} states measured (log {folder / 'arcs.log'})")
+    deck = spice.render("arc.sp.j2", points=pts, states=states, controls=view["controls"], pincap=pincap,
+                        force_ohm=FORCE_OHM, free_ohm=FREE_OHM, vectors=saved_vectors(view),
+                        **deck_common(job, view, root))
+    _, secs, seen = spice.run(deck, folder, "arcs", on_marker)
+    if three_state and out_cap is None:
+        failures.append(f"output capacitance never reported {log}")
+    missing = [p["id"] for p in pts if ("UDTWIN_POINT", p["id"]) not in seen]
+    if missing:
+        failures.append(f"{len(missing)} points never reported {log}")
+    if len(leak) != len(states):
+        failures.append(f"leakage: {len(leak)} of {len(states)} states measured {log}")
 
     tables = assemble(job, view, pts, results, states, leak, out_cap) if not failures else None
     doc = {"generator": "udtwin char (udtwin/jobs.py)", "job": job.name, "kit": job.kit, "corner": job.corner,
            "kind": job.kind, "cell": job.cell, "lib_cell": view["lib_cell"], "points": len(pts),
-           "failures": failures, "processes": processes, "model_loads": processes, "ngspice_s": round(secs, 3),
+           "failures": failures, "processes": 1, "model_loads": 1, "ngspice_s": round(secs, 3),
            "tables": tables}
     path = job.table_path(build)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(doc, separators=(",", ":")))
     return doc
+
+
+def output_capacitance(states: list[dict], charges: dict[int, float], vdd: float, cz: float) -> dict:
+    """capacitance, rise_capacitance, fall_capacitance (pF) of a released output: the charge into it
+    over each ramp (the deck echoes the integral of its force source's current, which flows out of the
+    output) over the swing, averaged over the releasing states; the deck's own mean `cz` (F) must agree."""
+    if sorted(charges) != [st["id"] for st in states]:
+        raise ValueError(f"{len(charges)} of {len(states)} ramps reported")
+    caps = {st["id"]: (-charges[st["id"]] / vdd if st["rise"] else charges[st["id"]] / vdd) for st in states}
+    bad = [f"{st['when']} {'rise' if st['rise'] else 'fall'} {caps[st['id']] * 1e15:.4g} fF"
+           for st in states if not caps[st["id"]] > 0]
+    if bad:
+        raise ValueError(f"not positive: {', '.join(bad)}")
+    rise = sum(caps[st["id"]] for st in states if st["rise"]) / sum(st["rise"] for st in states)
+    fall = sum(caps[st["id"]] for st in states if not st["rise"]) / sum(not st["rise"] for st in states)
+    mean = sum(caps.values()) / len(caps)
+    if abs(mean - cz) > 1e-5 * abs(mean):
+        raise ValueError(f"the deck's mean {cz:.6g} F is not the ramps' {mean:.6g} F")
+    return {"capacitance": mean * 1e12, "rise_capacitance": rise * 1e12, "fall_capacitance": fall * 1e12,
+            "states": [{"when": st["when"], "edge": "rise" if st["rise"] else "fall",
+                        "capacitance": caps[st["id"]] * 1e12} for st in states]}
 
 
 def deck_common(job: Job, view: dict, root: Path) -> dict:
@@ -339,46 +391,6 @@ def saved_vectors(view: dict) -> list[str]:
     out = view["out"].lower()
     return (["v(" + p.lower() + ")" for p in view["inputs"]] + [f"v({out})", f"i(vload_{out})"]
             + [f"i(v{p.lower()})" for p in view["inputs"]] + [f"i(v{s.lower()})" for s in view["supplies"]])
-
-
-def _output_capacitance(view: dict, common: dict, folder: Path, keep: bool) -> tuple[dict | None, float, list]:
-    """capacitance, rise_capacitance, fall_capacitance (pF) of a three-state output with the driver off:
-    the charge into the output over each ramp, over the swing, averaged over the releasing input states."""
-    states = pincap_states(view)
-    out = view["out"]
-    vdd = view["vdd"]
-    got: dict[int, float] = {}
-    failures: list[str] = []
-    tstop = T0 + PINCAP_RAMP_S + PINCAP_STOP_S
-
-    def on_marker(tag: str, sid: str, rest: str):
-        st = states[int(sid)]
-        f = folder / st["file"]
-        try:
-            w = spice.read_wrdata(f)
-            q = float(np.trapezoid(-w[f"i(vforce_{out.lower()})"], w["time"]))
-            got[st["id"]] = q / (vdd if st["rise"] else -vdd) * 1e12
-        except (spice.SpiceError, KeyError) as e:
-            failures.append(f"output capacitance, state {st['when']} {'rise' if st['rise'] else 'fall'}: {e} "
-                            f"(deck {folder / 'pincap.sp'}, log {folder / 'pincap.log'})")
-        if not keep:
-            f.unlink(missing_ok=True)
-
-    deck = spice.render("pincap.sp.j2", states=states, tstep=tstop / PRINT_STEPS, tstop=tstop,
-                        tmax=tstop / STEPS_PER_RUN, **common)
-    _, secs, _seen = spice.run(deck, folder, "pincap", on_marker)
-    if len(got) != len(states):
-        failures.append(f"output capacitance: {len(got)} of {len(states)} ramps measured (log {folder / 'pincap.log'})")
-        return None, secs, failures
-    bad = [f"{states[k]['when']} {'rise' if states[k]['rise'] else 'fall'} {c * 1e3:.4g} fF"
-           for k, c in got.items() if not c > 0]
-    if bad:
-        return None, secs, [f"output capacitance is not positive: {', '.join(bad)} (log {folder / 'pincap.log'})"]
-    rise = float(np.mean([c for k, c in got.items() if states[k]["rise"]]))
-    fall = float(np.mean([c for k, c in got.items() if not states[k]["rise"]]))
-    return {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall,
-            "states": [{"when": st["when"], "edge": "rise" if st["rise"] else "fall", "capacitance": got[st["id"]]}
-                       for st in states]}, secs, failures
 
 
 def assemble(job: Job, view: dict, pts: list[dict], res: dict, states: list[dict], leak: dict,

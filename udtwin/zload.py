@@ -113,12 +113,14 @@ def run_cell(kit: str, corner: str, cell: str, lib: checks.Library, c_pin_pf: fl
                 pid = f"{a_i}.{edge}.{len(pts)}"
                 p = jobs.point(view, a_i, edge, s, c, c_pin_pf * 1e-12, pid, f"z{len(pts)}.txt")
                 # the load outside the cell is set here, not taken from the characterisation's rule
-                p["cext"] = p["spec"].cext = (c - c_pin_pf) * 1e-12
+                cext = (c - c_pin_pf) * 1e-12
+                p["spec"].cext = cext
+                p["load_lines"] = [f"alter cload_{view['out'].lower()} = {cext:.6e}"]
                 pts.append(p)
                 wanted.append((arc, edge, kind, s, c, delay, slew, energy))
     folder = build / "runs" / "zload" / kit / corner / cell
     folder.mkdir(parents=True, exist_ok=True)
-    deck = spice.render("arc.sp.j2", points=pts, states=[], controls=view["controls"],
+    deck = spice.render("arc.sp.j2", points=pts, states=[], controls=view["controls"], pincap=[],
                         vectors=jobs.saved_vectors(view), **jobs.deck_common(job, view, root))
     supplies = {n: v for n, v in view["supplies"].items() if v != 0.0}
     results: dict[str, dict | str] = {}
