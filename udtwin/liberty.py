@@ -101,7 +101,7 @@ def cell_context(doc: dict, facts: dict) -> dict:
     timing, internal = [], []
     for a in t["arcs"]:
         where = f"{doc['lib_cell']} {a['key']}"
-        edges = a.get("edges", ["rise", "fall"])
+        edges = a["edges"]
         disable = a["timing_type"] == "three_state_disable"
         tables = []
         for edge in edges:
@@ -128,7 +128,7 @@ def cell_context(doc: dict, facts: dict) -> dict:
                              "tables": [{"name": f"{edge}_power", "template": pt, "index_1": row(i1),
                                          "index_2": row(i2), "data": table_values(a[edge]["internal_power"])}
                                         for edge in edges]})
-    output = t.get("output", {"name": t["out"], "function": t["function"], "three_state": None})
+    output = t["output"]
     out = {"name": t["out"], "function": t["function"], "max_capacitance": num(i2[-1]),
            "three_state": output["three_state"]}
     if output["three_state"]:

@@ -60,8 +60,8 @@ Neither reader can place a missing closing brace, because the groups after it st
 - One ngspice process per (kit, corner, netlist kind, cell): models loaded once, every arc, edge
   and (slew, load) point run with `alter`, then the leakage states; each point re-measures its
   own input transition and load and is measured and deleted as soon as ngspice writes it.
-  ebufn_2 first runs a deck of its own for Z's capacitance with the driver off (charge over swing,
-  each releasing state and edge), so its job loads the models twice.
+  ebufn_2's deck first measures Z's capacitance with the driver off (charge over swing, each
+  releasing state and edge) and sets every point's load from it.
 - Three-state outputs: OpenSTA adds the pin's own `capacitance` to the net's load
   (`probes/z_load/README.md`), so the index includes it and the deck places index - C_Z outside the
   cell; the CCS current is written for the whole index and internal power takes out the whole
