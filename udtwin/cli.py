@@ -72,6 +72,7 @@ def cmd_char(a) -> int:
         for c in _split(a.corners):
             kits.facts(k, c, build=a.build)
     t = time.monotonic()
+    commit = source_commit()
     res = run_all(jobs, Path("."), Path(a.build), a.jobs, keep=a.keep)
     bad = [r for r in res if r[2]]
     wall = time.monotonic() - t
@@ -80,7 +81,7 @@ def cmd_char(a) -> int:
     record = {"command": "python3 -m udtwin " + " ".join(sys.argv[1:]) if sys.argv[1:] else "python3 -m udtwin run",
               "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "jobs": len(res), "points": npts,
               "failures": nfail, "wall_s": round(wall, 2), "workers": a.jobs, "cores": usable_cores(),
-              "commit": source_commit()}
+              "commit": commit}
     Path(a.build).mkdir(parents=True, exist_ok=True)
     (Path(a.build) / "run.json").write_text(json.dumps(record, indent=1))
     return 1 if bad or gaps else 0
