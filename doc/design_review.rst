@@ -257,3 +257,14 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - medium
      - The fault moved to a21oi_2, as S3 asks.
      - The planted faults ``a21oi_pmos_l_doubled`` and ``a21oi_pmos_l_doubled_copy_test``.
+   * - B6
+     - ebufn_2's rise_power on A to Z is slightly negative (hd -1.0 fJ at slew 10 ps and index
+       3.254 fF, down to -0.03 fJ at the largest load), because the whole index, C_Z included,
+       is taken out as C*V^2 while the driven output charges less than the driver-off C_Z on that
+       edge.
+     - low
+     - None. The rule is S2's, and OpenSTA takes the whole net's C*V^2, C_Z included, as switching
+       power, so the two add up to what the supplies give. Liberty allows a negative internal
+       power, and rise_power plus fall_power stays positive.
+     - ``python3 -m udtwin zload`` (rise_power plus fall_power of A to Z at 12 points a kit, within
+       a factor of 1.35 of ngspice at index - C_Z).

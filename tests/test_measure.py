@@ -327,8 +327,8 @@ def test_ccs_current_sign_and_vector(in_rise, out_rise):
         assert np.all(cur >= 0) and cur.max() > 0
     else:
         assert np.all(cur <= 0) and cur.min() < 0
-    # the peak, C*VDD/TAU at the edge, in mA
-    assert np.max(np.abs(cur)) == pytest.approx(C * VDD / TAU * 1e3, rel=1e-3)
+    # the peak: C*VDD/TAU at the edge, less the 0.1 % of the swing already gone where the vector starts (mA)
+    assert np.max(np.abs(cur)) == pytest.approx(0.999 * C * VDD / TAU * 1e3, rel=1e-6)
     # starts where the output leaves its rail by 0.1 %, ends within 0.5 % of the other rail
     assert ti[0] == pytest.approx((k["t_on"] + TAU * -math.log(1 - 0.001)) * 1e9, rel=1e-6)
     assert ti[-1] == pytest.approx((k["t_on"] + TAU * math.log(200)) * 1e9, rel=1e-6)
