@@ -3,7 +3,7 @@ Design review
 
 The table holds the findings of the design review of the architecture (R1 to R14), the
 cases of the second review of the plan (S1 to S3), and the failing cases found while the six
-twins were built (B1 to B5). Each row gives the failing case, its
+twins were built (B1 to B6). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test, run or ``signoff/pending`` row that
 covers it. Severity is ``high`` where a written library would be wrong without any check
 failing, ``medium`` where a check or gate would be blind or fail for the wrong reason, and
