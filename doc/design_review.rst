@@ -246,8 +246,9 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        extrapolates.
      - low
      - None. The kit's grid starts at 0.5 fF + its own C_Z, and every kit point stays in the
-       grid. Every input pin of the six twins is written above 1 fF in both kits
-       (``reports/tt-six-twins.md``), so a net with one receiver lies above the first load.
+       grid. The lightest input pin of the six twins is nand3b_1 A_N, written at 1.089 fF (hd)
+       and 1.164 fF (hdll) by the run ``python3 -m udtwin run`` of 2026-12-19 22:15 UTC at commit
+       2b46a4f, so a net with one receiver lies above the first load.
      - ``probes/z_load/README.md`` (the first load indices).
    * - B5
      - The planted PMOS-length fault was to sit in ebufn_2, whose arcs items already miss in
