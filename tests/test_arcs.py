@@ -5,7 +5,7 @@ import itertools
 
 import pytest
 
-from udtwin.arcs import Arc, FunctionError, arcs_of, evaluate, output_level, parse
+from udtwin.arcs import Arc, FunctionError, arcs_of, evaluate, output_level, parse, pin_arcs
 
 
 def table(fn, names):
@@ -186,3 +186,11 @@ def test_three_state_naming_a_non_input_or_garbled_raises():
         arcs_of(["A", "TE_B"], "Z", "(A)", "(OE)")
     with pytest.raises(FunctionError):
         arcs_of(["A", "TE_B"], "Z", "(A)", "(TE_B")
+
+
+def test_pin_arcs_reads_the_kit_pin_records():
+    pins = [{"name": "A", "direction": "input"}, {"name": "TE_B", "direction": "input"},
+            {"name": "Z", "direction": "output", "function": "(A)", "three_state": "(TE_B)"}]
+    assert pin_arcs(pins) == {"Z": arcs_of(["A", "TE_B"], "Z", "(A)", "(TE_B)")}
+    pins = [{"name": "A", "direction": "input"}, {"name": "Y", "direction": "output", "function": "(!A)"}]
+    assert pin_arcs(pins) == {"Y": arcs_of(["A"], "Y", "(!A)")}

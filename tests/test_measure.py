@@ -461,3 +461,10 @@ def test_enable_internal_power_subtracts_the_whole_index_on_a_rise(in_rise, out_
     r = run(w, spec)
     # C * VDD^2 (the index, not the deck's CEXT) is out on a rise: the short-circuit energy is left
     assert r["internal_power"] == pytest.approx(VDD * QSC * 1e12, rel=2e-3)
+
+
+def test_disable_point_without_its_share_of_the_supply_fails():
+    w, spec = synth_disable(VDD - 0.05 * VDD)
+    spec.disable_pct = None
+    with pytest.raises(MeasureError, match="share of the supply"):
+        run_z(w, spec)

@@ -208,5 +208,12 @@ def arcs_of(inputs: list[str], pin: str, function: str, three_state: str | None 
     return out
 
 
+def pin_arcs(pins: list[dict]) -> dict[str, list[Arc]]:
+    """{output pin: its arcs} from a cell's pin records (name, direction, function, three_state)."""
+    inputs = [p["name"] for p in pins if p["direction"] == "input"]
+    return {p["name"]: arcs_of(inputs, p["name"], p["function"], p.get("three_state"))
+            for p in pins if p["direction"] == "output"}
+
+
 def output_level(function: str, state: dict[str, int]) -> int:
     return evaluate(parse(function), state)

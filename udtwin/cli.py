@@ -15,7 +15,7 @@ from pathlib import Path
 
 from . import kits
 
-BUILT_CELLS = list(kits.CELLS)          # the cells built so far; the others stand in signoff/pending
+BUILT_CELLS = list(kits.CELLS)          # every twin of the design is built; a cell not built stands in signoff/pending
 DEFAULT_KITS = ["hd", "hdll"]
 DEFAULT_CORNERS = ["tt"]                # ss and ff stand in signoff/pending until the bench fits CI
 SAMPLE_CELL = "inv_8"                   # committed under samples/, held to a fresh build by [[rebuilt]]
@@ -131,11 +131,8 @@ def expected_arcs(kit_names: list[str], corner: str, build: Path) -> dict:
     for k in kit_names:
         f = kits.facts(k, corner, build=str(build))
         for cell in kits.CELLS:
-            pins = f["cells"][cell]["pins"]
-            inputs = [p["name"] for p in pins if p["direction"] == "input"]
-            out[kits.lib_cell(k, cell)] = [a for p in pins if p["direction"] == "output"
-                                           for a in arcs.arcs_of(inputs, p["name"], p["function"],
-                                                                 p.get("three_state"))]
+            out[kits.lib_cell(k, cell)] = [a for pin_arcs in arcs.pin_arcs(f["cells"][cell]["pins"]).values()
+                                           for a in pin_arcs]
     return out
 
 
@@ -174,7 +171,7 @@ def cmd_report(a) -> int:
 
 
 def cmd_replay(a) -> int:
-    """Receiver replay on the written Liberty of each kit : a gate, 5 % or 2 ps."""
+    """Receiver replay on the written Liberty of each kit: a gate, 5 % or 2 ps."""
     from . import replay
     build = Path(a.build)
     ok = True

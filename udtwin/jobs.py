@@ -96,7 +96,7 @@ def cell_view(job: Job, build: Path, root: Path = Path(".")) -> dict:
         raise ValueError(f"{job.cell}: {len(outputs)} outputs; one output a cell is built so far")
     out = outputs[0]
     three_state = out.get("three_state")
-    arcs = arcs_mod.arcs_of(inputs, out["name"], out["function"], three_state)
+    arcs = arcs_mod.pin_arcs(pins)[out["name"]]
     grids = list(c["arcs"].values())
     if not grids:
         raise ValueError(f"{job.cell}: the kit has no delay table to take the index grid from")
@@ -206,7 +206,8 @@ def point(view: dict, a_i: int, edge: str, slew_ns: float, load_pf: float, c_out
         pwl.update(_controls(arc.timing_type, out_rise, vdd))
     return {"id": pid, "arc": a_i, "edge": edge, "pwl": pwl, "load_lines": load_lines, "tstop": tstop,
             "tstep": tstop / PRINT_STEPS, "tmax": tstop / STEPS_PER_RUN, "file": file,
-            "spec": PointSpec(slew, load, cext, T0, in_rise, out_rise, arc.timing_type, DISABLE_PCT)}
+            "spec": PointSpec(slew, load, cext, T0, in_rise, out_rise, arc.timing_type,
+                              DISABLE_PCT if arc.timing_type == "three_state_disable" else None)}
 
 
 def _controls(timing_type: str, out_rise: bool, vdd: float) -> dict[str, str]:

@@ -110,7 +110,7 @@ class PointSpec:
     in_rise: bool
     out_rise: bool
     timing_type: str = "combinational"
-    disable_pct: float = 10.0   # three_state_disable: the output has moved this share of the supply
+    disable_pct: float | None = None   # three_state_disable: the output has moved this share of the supply
 
 
 def measure_point(w: dict[str, np.ndarray], spec: PointSpec, th: Thresholds, in_pin: str, out_pin: str,
@@ -161,6 +161,8 @@ def measure_point(w: dict[str, np.ndarray], spec: PointSpec, th: Thresholds, in_
               "pin_capacitance": cin * PF, "slew_measured": slew_in * NS, "load_measured": c_meas * PF}
 
     if disable:
+        if spec.disable_pct is None:
+            raise MeasureError("a three_state_disable point names no share of the supply to time its release to")
         # three_state_disable: from the input's 50 % to where the released output has moved
         # disable_pct of the supply from its driven level toward the pull's rail
         step = spec.disable_pct / 100 * vdd
