@@ -232,10 +232,13 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
    * - B3
      - The second simulation of three_state_disable (a current source in place of the 50 kOhm
        pull, with the RC correction) predicts hd ebufn_2 TE_B to Z when A, at slew 0.1225 ns and
-       load 3.254 fF, 2.13 ps (11.8 %) short of the table. With Z released from 1 the pull-up
+       load 3.254 fF, 2.13 ps (11.8 %) short of the table (``tests/test_disable.py`` on the
+       libraries of the run ``python3 -m udtwin run`` of 2026-12-19 22:15 UTC at commit 2b46a4f,
+       and the same at b4f9a4e). With Z released from 1 the pull-up
        turns off along the TE_B ramp, where a resistor and a current source pull Z differently.
      - low
-     - None in the library. A rerun with the resistor lands within 0.07 ps of the table. The
+     - None in the library. A rerun with the resistor lands within 0.07 ps of the table (on the
+       libraries at commit b4f9a4e). The
        case stays in as a listed miss, and the comparison holds at the other 11 points of the two
        kits, where doubled or exchanged disable values are caught.
      - ``tests/test_disable.py`` (strict xfail on that case), ``signoff/pending`` row
@@ -259,10 +262,11 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - The fault moved to a21oi_2, as S3 asks.
      - The planted faults ``a21oi_pmos_l_doubled`` and ``a21oi_pmos_l_doubled_copy_test``.
    * - B6
-     - ebufn_2's rise_power on A to Z is slightly negative (hd -1.0 fJ at slew 10 ps and index
-       3.254 fF, down to -0.03 fJ at the largest load), because the whole index, C_Z included,
-       is taken out as C*V^2 while the driven output charges less than the driver-off C_Z on that
-       edge.
+     - ebufn_2's rise_power on A to Z is negative over much of its table (hd -1.0 fJ at slew
+       10 ps and index 3.254 fF, from -1.47 to +0.91 fJ over the table, in the library of the run
+       ``python3 -m udtwin run`` of 2026-12-19 22:15 UTC at commit 2b46a4f), because the whole
+       index, C_Z included, is taken out as C*V^2 while the driven output charges less than the
+       driver-off C_Z on that edge.
      - low
      - None. The rule is S2's, and OpenSTA takes the whole net's C*V^2, C_Z included, as switching
        power, so the two add up to what the supplies give. Liberty allows a negative internal
