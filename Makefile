@@ -11,12 +11,13 @@ lib:
 netlist:
 	$(PY) -m udtwin netlist
 
-# the project's own checks on the written Liberty: charge, consistency, arc set, receiver replay, and
-# the outputs with their own capacitance at index - C_pin
+# the project's own checks on the written Liberty: charge, consistency, arc set, receiver replay, the
+# outputs with their own capacitance at index - C_pin, and OpenSTA's delay calculators off the grid
 check:
 	$(PY) -m udtwin check
 	$(PY) -m udtwin replay
 	$(PY) -m udtwin zload
+	$(PY) -m udtwin dcalc
 
 pytest:
 	$(PY) -m pytest -q
@@ -32,6 +33,7 @@ pending:
 
 test: lib pytest check signoff pending
 
-# after `make test`: the short report of that run (committed under reports/)
+# after `make test`: the short reports of that run (committed under reports/)
 report:
 	$(PY) -m udtwin report
+	$(PY) -m udtwin report --dcalc

@@ -3,7 +3,7 @@ Design review
 
 The table holds the findings of the design review of the architecture (R1 to R14), the
 cases of the second review of the plan (S1 to S3), and the failing cases found while the six
-twins were built (B1 to B6). Each row gives the failing case, its
+twins were built and held to OpenSTA's delay calculators (B1 to B10). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test, run or ``signoff/pending`` row that
 covers it. Severity is ``high`` where a written library would be wrong without any check
 failing, ``medium`` where a check or gate would be blind or fail for the wrong reason, and
@@ -273,3 +273,45 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        power, and rise_power plus fall_power stays positive.
      - ``python3 -m udtwin zload`` (rise_power plus fall_power of A to Z at 12 points a kit, within
        a factor of 1.35 of ngspice at index - C_Z).
+   * - B7
+     - OpenSTA 3.1.0's prima misreads the vectors of these libraries. On the run ``python3 -m
+       udtwin dcalc`` of 2026-12-19 22:57 UTC (libraries of ``python3 -m udtwin run`` of 22:52 UTC,
+       commit 52719f5) its worst delay is -200.04 ps against ngspice (hd a21oi_2 A1-Y/A2&!B1 fall,
+       slew 1.33 ns, load 0.728 fF), and at the grid points of that arc it places the output 93 to
+       271 ps early against the very vector it reads, where ccs_ceff reproduces the table within
+       0.24 ps. On an exact constant-current driver prima is right within 0.1 ps.
+     - medium
+     - None in the library yet. ``udtwin dcalc`` runs prima and records its figures in
+       ``reports/dcalc-tt.md`` but holds only ccs_ceff and dmp_ceff_elmore to the limit while
+       the ``udtwin:opensta_prima`` row stands. The cause inside prima was not found.
+     - ``probes/prima_ideal/README.md``, ``probes/prima_vectors/README.md``, the pending row
+       ``udtwin:opensta_prima`` and ``tests/test_pending.py::test_prima_is_held_to_the_limits_or_stands_as_a_tool_row``.
+   * - B8
+     - ``report_dcalc`` under prima prints the NLDM table lookup, not prima's figure (646.667 ps
+       against prima's 649.825 ps in ``probes/prima_ideal``, point heavy, run of 2026-12-19
+       22:56:55 UTC at commit 52719f5), and under ccs_ceff it ends OpenSTA 3.1.0 with a
+       segmentation fault. A gate that read prima through ``report_dcalc`` would compare the table.
+     - medium
+     - Every calculator's delay and slew is read with ``get_property`` on the kept timing edge and
+       the driver pin. Every other edge into the pin is disabled first, because a pin's slew is the
+       largest over every arc into it, ``when`` or not.
+     - The pending row ``udtwin:opensta_report_dcalc_ccs`` and ``tests/test_dcalc.py`` (the edge
+       names and the parse of OpenSTA's output).
+   * - B9
+     - The planted fault that writes every CCS index_1 in ps is caught by the consistency check as
+       well as by the fallback prediction, because its vectors no longer cover the NLDM grid (a
+       copy patched with it gave 7480 failing consistency items in hd, ``python3 -m udtwin check
+       --kits hd``, 2026-12-19 at commit 52719f5 with this issue's edits).
+     - low
+     - None. The fault's ``[[fault]]`` runs ``python3 -m udtwin dcalc``, which fails it because
+       no cell's vectors are read by ccs_ceff.
+     - The planted fault ``ccs_index1_ps`` in both plain configurations.
+   * - B10
+     - The NLDM tables of hd inv_8 leave dmp_ceff_elmore's delay at -5.00 % of ngspice (0.9993 of
+       the limit) at slew 1.33 ns and load 40.3 fF, output fall, in the last slew interval
+       (1.075 to 1.5 ns), on the run ``python3 -m udtwin dcalc`` of 2026-12-19 22:57 UTC. The
+       bilinear lookup misses the curvature of the delay in slew there.
+     - medium
+     - None yet, the gate holds. A slew axis with more points in its last interval would give
+       margin at the cost of 13 points an arc-edge.
+     - ``python3 -m udtwin dcalc`` (in ``make test``) and ``reports/dcalc-tt.md``.

@@ -1,11 +1,14 @@
-"""Every table interpolation of the project, off the grid in both axes and in the last interval,
-on tables whose corners all differ: checks.Table.between (NLDM and power tables, both axis
-orders) and replay.lookup (the pin-level receiver capacitance by slew)."""
+"""Every interpolation of the project, off the grid in both axes and in the last interval, on
+tables and waveforms whose corners and steps all differ: checks.Table.between (NLDM and power
+tables, both axis orders), replay.lookup (the pin-level receiver capacitance by slew),
+measure.crossing, measure.integral, measure.resample, and checks.integrate with checks.crossing
+(the integrated CCS voltage)."""
 from __future__ import annotations
 
+import numpy as np
 import pytest
 
-from udtwin import checks, replay
+from udtwin import checks, measure, replay
 
 SLEWS = [0.01, 0.05, 0.2, 1.5]
 LOADS = [0.0005, 0.002, 0.01, 0.1]
@@ -116,3 +119,136 @@ def test_replay_lookup_off_the_grid(slew, want):
 def test_replay_lookup_refuses_just_outside(slew):
     with pytest.raises(replay.ReplayError, match="outside"):
         replay.lookup((RC_SLEWS, RC_VALUES), slew)
+
+
+# measure.crossing: linear between samples
+
+T = np.array([0.0, 1.0, 3.0, 3.5, 6.0, 6.8, 7.5])      # steps 1, 2, 0.5, 2.5, 0.8, 0.7
+V = np.array([0.1, 0.5, 1.4, 1.6, 0.3, 0.9, 1.7])      # steps 0.4, 0.9, 0.2, -1.3, 0.6, 0.8
+M = 1.8 - V                                           # mirrored, so falls where V rises
+
+
+@pytest.mark.parametrize("wave,level,rising,want", [
+    (V, 0.2, True, 0.0 + 1.0 * (0.2 - 0.1) / (0.5 - 0.1)),       # first interval
+    (V, 1.0, True, 1.0 + 2.0 * (1.0 - 0.5) / (1.4 - 0.5)),       # middle, first of two
+    (V, 1.65, True, 6.8 + 0.7 * (1.65 - 0.9) / (1.7 - 0.9)),     # last interval
+    (V, 1.0, False, 3.5 + 2.5 * (1.0 - 1.6) / (0.3 - 1.6)),      # middle
+    (M, 1.6, False, 0.0 + 1.0 * (1.6 - 1.7) / (1.3 - 1.7)),      # first interval
+    (M, 0.15, False, 6.8 + 0.7 * (0.15 - 0.9) / (0.1 - 0.9)),    # last interval
+    (M, 0.8, True, 3.5 + 2.5 * (0.8 - 0.2) / (1.5 - 0.2)),       # middle
+])
+def test_measure_crossing_off_the_samples(wave, level, rising, want):
+    assert measure.crossing(T, wave, level, rising) == pytest.approx(want, rel=1e-12)
+
+
+@pytest.mark.parametrize("wave,rising,level", [(V, True, 1.0), (M, False, 0.8)])
+@pytest.mark.parametrize("after,last,pick", [
+    (None, False, 0), (None, True, 1),
+    (0.5, False, 0), (0.5, True, 1),
+    (3.0, False, 1), (3.0, True, 1),
+])
+def test_measure_crossing_after_and_last_pick_one_of_two(wave, rising, level, after, last, pick):
+    # V rises through 1.0 and M falls through 0.8 in the intervals 1 .. 3 and 6.8 .. 7.5
+    both = [1.0 + 2.0 * 0.5 / 0.9, 6.8 + 0.7 * 0.1 / 0.8]
+    assert measure.crossing(T, wave, level, rising, after=after, last=last) == pytest.approx(both[pick], rel=1e-12)
+
+
+@pytest.mark.parametrize("wave,level,rising,after", [
+    (V, 1.8, True, None), (V, 0.05, False, None), (M, 1.75, False, None),
+    (V, 1.0, True, 7.0), (M, 0.8, False, 7.0),
+])
+def test_measure_crossing_never_crossed_fails(wave, level, rising, after):
+    with pytest.raises(measure.MeasureError, match="never crosses"):
+        measure.crossing(T, wave, level, rising, after=after)
+
+
+# measure.integral: trapezoid, both ends interpolated
+
+IT = np.array([0.0, 1.0, 3.0, 3.5, 6.0])
+IY = np.array([0.1, 0.5, 1.4, 1.6, 0.3])
+
+
+@pytest.mark.parametrize("t_from,t_to,want", [
+    # y(0.4) = 0.1 + 0.4 * 0.4 = 0.26, y(5.0) = 1.6 - 0.6 * 1.3 = 0.82
+    (0.4, 5.0, 0.6 * (0.26 + 0.5) / 2 + 2.0 * (0.5 + 1.4) / 2 + 0.5 * (1.4 + 1.6) / 2 + 1.5 * (1.6 + 0.82) / 2),
+    (0.4, 6.0, 0.6 * (0.26 + 0.5) / 2 + 2.0 * (0.5 + 1.4) / 2 + 0.5 * (1.4 + 1.6) / 2 + 2.5 * (1.6 + 0.3) / 2),
+    (4.0, 5.5, 1.5 * ((1.6 - 0.2 * 1.3) + (1.6 - 0.8 * 1.3)) / 2),  # both ends in the last interval
+])
+def test_measure_integral_off_the_samples(t_from, t_to, want):
+    assert measure.integral(IT, IY, t_from, t_to) == pytest.approx(want, rel=1e-12)
+
+
+@pytest.mark.parametrize("t_from,t_to,match", [
+    (5.0, 0.4, "reversed"), (-0.1, 5.0, "outside"), (0.4, 6.01, "outside"),
+])
+def test_measure_integral_refuses_a_bad_window(t_from, t_to, match):
+    with pytest.raises(measure.MeasureError, match=match):
+        measure.integral(IT, IY, t_from, t_to)
+
+
+# measure.resample: kept samples read back by np.interp
+
+KNOTS_T = [0.0, 0.3, 1.1, 2.0, 4.0]
+KNOTS_Y = [0.0, 2.5, 1.2, 0.4, 0.05]
+RT = np.unique(np.concatenate([KNOTS_T, 4.0 * np.linspace(0.0, 1.0, 40) ** 1.5]))
+RY = np.interp(RT, KNOTS_T, KNOTS_Y)
+
+
+def test_resample_keeps_the_ends_and_the_peak():
+    y = -RY[::-1]      # peak is negative and late, so it is found by magnitude
+    kept = measure.resample(RT, y, 3)
+    assert list(kept) == [0, int(np.argmin(y)), RT.size - 1]
+
+
+def test_resample_keeps_every_sample_of_a_short_vector():
+    assert list(measure.resample(RT[:7], RY[:7], 7)) == list(range(7))
+    assert list(measure.resample(RT[:7], RY[:7], 40)) == list(range(7))
+
+
+@pytest.mark.parametrize("n", [0, 2])
+def test_resample_needs_three_points(n):
+    with pytest.raises(measure.MeasureError, match="at least 3"):
+        measure.resample(RT, RY, n)
+
+
+@pytest.mark.parametrize("n", [5, 6, 9])
+@pytest.mark.parametrize("at,want", [
+    (0.1, 2.5 * 0.1 / 0.3),                        # first kept interval
+    (0.7, 2.5 + (0.4 / 0.8) * (1.2 - 2.5)),
+    (1.55, 1.2 + (0.45 / 0.9) * (0.4 - 1.2)),
+    (3.0, 0.4 + (1.0 / 2.0) * (0.05 - 0.4)),       # last kept interval
+    (3.9, 0.4 + (1.9 / 2.0) * (0.05 - 0.4)),
+])
+def test_resample_reads_back_a_piecewise_linear_vector(n, at, want):
+    kept = measure.resample(RT, RY, n)
+    assert len(kept) <= n and at not in RT[kept]
+    assert np.interp(at, RT[kept], RY[kept]) == pytest.approx(want, rel=1e-12)
+
+
+# checks.integrate and checks.crossing: OpenSTA's integrated CCS voltage
+
+def test_checks_integrate_by_hand():
+    v = checks.integrate([0.0, 1.0, 3.0, 3.5], [0.2, 0.6, 0.1, 0.4], 2.0, 0.3)
+    want = [0.3, 0.3 + 1.0 * 0.8 / 2 / 2.0, 0.3 + (0.4 + 2.0 * 0.7 / 2) / 2.0,
+            0.3 + (0.4 + 0.7 + 0.5 * 0.5 / 2) / 2.0]
+    assert v == pytest.approx(want, rel=1e-12)
+
+
+@pytest.mark.parametrize("wave,level,rising,want", [
+    (V, 0.2, True, (0.0 + 1.0 * (0.2 - 0.1) / (0.5 - 0.1), 1)),       # first interval
+    (V, 1.0, True, (1.0 + 2.0 * (1.0 - 0.5) / (1.4 - 0.5), 2)),       # middle, first of two
+    (V, 1.65, True, (6.8 + 0.7 * (1.65 - 0.9) / (1.7 - 0.9), 6)),     # last interval
+    (M, 1.6, False, (0.0 + 1.0 * (1.6 - 1.7) / (1.3 - 1.7), 1)),
+    (M, 0.8, False, (1.0 + 2.0 * (0.8 - 1.3) / (0.4 - 1.3), 2)),
+    (M, 0.15, False, (6.8 + 0.7 * (0.15 - 0.9) / (0.1 - 0.9), 6)),
+])
+def test_checks_crossing_off_the_samples(wave, level, rising, want):
+    got = checks.crossing(T, wave, level, rising)
+    assert got[1] == want[1] and got[0] == pytest.approx(want[0], rel=1e-12)
+
+
+def test_checks_crossing_from_the_start_or_never():
+    # a waveform already past the level at its first sample crosses there
+    assert checks.crossing(T, V, 0.05, True) == (0.0, 0)
+    assert checks.crossing(T, V, 1.8, True) is None
+    assert checks.crossing(T, M, 0.05, False) is None

@@ -335,3 +335,31 @@ def test_three_state_render_parses_with_liberty_parser(tri_text):
     assert float(z["capacitance"]) == 0.0025
     types = sorted(str(t["timing_type"]).strip('"') for t in z.get_groups("timing"))
     assert types == ["combinational", "three_state_disable", "three_state_enable"]
+
+
+# arcs left out by pending rows
+
+def test_excluded_arcs_reads_arc_rows_of_the_corner_only():
+    rows = [f"hd:arc:{TRI}/tt/TE_B-Z/A:three_state_enable  misses dcalc",
+            f"hd:arc:{TRI}/ss/A-Z/!TE_B  another corner",
+            "udtwin:todo:design  not an arc row"]
+    assert liberty.excluded_arcs(rows, "tt") == {TRI: {"TE_B-Z/A:three_state_enable"}}
+    assert liberty.excluded_arcs(rows, "ss") == {TRI: {"A-Z/!TE_B"}}
+
+
+def test_excluded_arcs_refuses_a_garbled_arc_row():
+    with pytest.raises(LibertyWriteError, match="CELL/CORNER/ARC_KEY"):
+        liberty.excluded_arcs([f"hd:arc:{TRI}/tt  no arc key"], "tt")
+
+
+def test_an_excluded_arc_is_left_out_and_the_others_stay(monkeypatch, tmp_path):
+    monkeypatch.setattr(liberty.kits, "facts", lambda kit, corner, build="build": TRI_FACTS)
+    text = liberty.render("hd", "tt", "plain", [tri_doc()], command="pytest", build=tmp_path,
+                          excluded={TRI: {"TE_B-Z/A:three_state_enable"}})
+    p = tmp_path / "tri.lib"
+    p.write_text(text)
+    (cell,) = load_library(p).root.sub("cell")
+    z = {pin.args[0]: pin for pin in cell.sub("pin")}["Z"]
+    kinds = sorted(t.text("timing_type") for t in z.sub("timing"))
+    assert kinds == ["combinational", "three_state_disable"]
+    assert sorted(g.text("related_pin") for g in z.sub("internal_power")) == ["A"]

@@ -85,3 +85,14 @@ def test_every_design_cell_is_built_or_pending():
             full = f"{kits.KITS[kit]['prefix']}__{cell}"
             listed = f"{kit}:liberty:{full}/tt/present" in text
             assert (cell in BUILT_CELLS) != listed, f"{full}: built {cell in BUILT_CELLS}, pending row {listed}"
+
+
+def test_prima_is_held_to_the_limits_or_stands_as_a_tool_row():
+    from udtwin import dcalc
+    keys = {k: r for k, r in rows(PENDING.read_text())}
+    row = keys.get("udtwin:opensta_prima")
+    if "prima" in dcalc.GATED:
+        assert row is None, "prima is gated, so its tool: row must go"
+    else:
+        assert row is not None and row.startswith("tool:") and "probes/prima_ideal" in row, \
+            "prima is run but not gated: signoff/pending must say why in a tool: row"

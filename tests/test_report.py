@@ -87,3 +87,41 @@ def test_zload_summary_picks_the_worst_in_both_orders(tmp_path):
         report.zload_summary(p)
     with pytest.raises(report.ReportError):
         report.zload_summary(tmp_path / "missing.json")
+
+
+def dcalc_row(n, delay_ps, ng_ps):
+    figs = {"delay": delay_ps / 1e3, "slew": 0.05}
+    calcs = {c: {"written": figs, "nldm_x2": {"delay": 2 * figs["delay"], "slew": 0.1},
+                 "currents_x0.8": figs, "delay_class": "table", "slew_class": "table"}
+             for c in ("ccs_ceff", "prima", "dmp_ceff_elmore")}
+    return {"point": n, "cell": "sky130_fd_sc_hd__inv_8", "arc": "A-Y", "edge": "rise", "spot": "first/first",
+            "slew": 0.03 + n, "load": 0.001, "predicted": {c: "table" for c in calcs},
+            "ngspice": {"delay": ng_ps / 1e3, "slew": 0.05}, "sta": calcs}
+
+
+def write_dcalc(tmp_path, rows):
+    import json
+    d = tmp_path / "dcalc"
+    d.mkdir(exist_ok=True)
+    (d / "run.json").write_text(json.dumps({"command": "python3 -m udtwin dcalc", "date": "today", "commit": "abc",
+                                            "library_run": {"command": "python3 -m udtwin run", "date": "today",
+                                                            "commit": "abc"}}))
+    (d / "hd_tt_plain.json").write_text(json.dumps({"points": rows, "fraction": 0.6, "far_share": 0.5,
+                                                    "r_pi_kohm": 0.001, "gated": ["ccs_ceff", "dmp_ceff_elmore"]}))
+
+
+def test_dcalc_report_picks_the_worst_in_both_orders_and_names_its_run(tmp_path):
+    # 104 against 100 ps: 4 of 5 ps (0.80); 51 against 50 ps: 1 of 2.5 ps (0.40)
+    for order in ((0, 1), (1, 0)):
+        rows = [dcalc_row(0, 104.0, 100.0), dcalc_row(1, 51.0, 50.0)]
+        write_dcalc(tmp_path, [rows[k] for k in order])
+        text = report.make_dcalc(tmp_path, "tt", "plain", ["hd"], [])
+        line = next(l for l in text.splitlines() if l.startswith("| hd | plain | ccs_ceff | delay |"))
+        assert "| 2 | 3.00 % | +4.00 % (+4.00 ps) | 0.80 | inv_8 A-Y rise, slew 0.03 ns" in line
+        assert "run `python3 -m udtwin dcalc` of today at commit abc" in text
+        assert "1 ohm" in text
+
+
+def test_dcalc_report_without_its_run_fails(tmp_path):
+    with pytest.raises(report.ReportError):
+        report.make_dcalc(tmp_path, "tt", "plain", ["hd"], [])

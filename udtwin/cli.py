@@ -18,6 +18,7 @@ from . import kits
 BUILT_CELLS = list(kits.CELLS)          # every twin of the design is built; a cell not built stands in signoff/pending
 DEFAULT_KITS = ["hd", "hdll"]
 DEFAULT_CORNERS = ["tt"]                # ss and ff stand in signoff/pending until the bench fits CI
+REPORT_OUT = "reports/tt-six-twins.md"
 SAMPLE_CELL = "inv_8"                   # committed under samples/, held to a fresh build by [[rebuilt]]
 
 
@@ -107,8 +108,11 @@ def cmd_lib(a) -> int:
         for c in _split(a.corners):
             cells = _split(a.cells)
             out = lib_path(build, k, c, a.kind)
+            # an arc that misses a gate stands in signoff/pending and is left out
+            excluded = liberty.excluded_arcs(pending_rows(), c)
             liberty.write(build, k, c, a.kind, cells, out,
-                          command=f"python3 -m udtwin lib --kits {k} --corners {c} --kind {a.kind} --cells {','.join(cells)}")
+                          command=f"python3 -m udtwin lib --kits {k} --corners {c} --kind {a.kind} --cells {','.join(cells)}",
+                          excluded=excluded)
             print(out)
             if SAMPLE_CELL in cells and a.kind == "plain":
                 s = sample_path(build / "samples", k, c, SAMPLE_CELL)
@@ -163,6 +167,12 @@ def cmd_report(a) -> int:
     from . import report
     build = Path(a.build)
     corner = _split(a.corners)[0]
+    if a.dcalc:
+        text = report.make_dcalc(build, corner, a.kind, _split(a.kits), pending_rows())
+        out = a.out if a.out != REPORT_OUT else f"reports/dcalc-{corner}.md"
+        Path(out).write_text(text)
+        print(out)
+        return 0
     text = report.make(build, corner, a.kind, _split(a.cells), _split(a.kits),
                        {k: lib_path(build, k, corner, a.kind) for k in _split(a.kits)}, pending_rows())
     Path(a.out).write_text(text)
@@ -204,6 +214,30 @@ def cmd_zload(a) -> int:
     return 0 if ok else 1
 
 
+def cmd_dcalc(a) -> int:
+    """OpenSTA's delay calculators against ngspice off the grid, on every written library: a gate."""
+    from . import dcalc
+    build = Path(a.build)
+    libs = [(k, c, a.kind, lib_path(build, k, c, a.kind)) for k in _split(a.kits) for c in _split(a.corners)]
+    t = time.monotonic()
+    commit = source_commit()
+    items, record = dcalc.run(libs, Path("."), build, a.jobs)
+    main_run = json.loads((build / "run.json").read_text()) if (build / "run.json").is_file() else {}
+    run = {"command": "python3 -m udtwin " + " ".join(sys.argv[1:]) if sys.argv[1:] else "python3 -m udtwin dcalc",
+           "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "commit": commit,
+           "wall_s": round(time.monotonic() - t, 2), "workers": a.jobs, "cores": usable_cores(),
+           "libraries": [str(p) for *_, p in libs], "library_run": main_run,
+           "items": len(items), "failures": sum(not i.ok for i in items)}
+    dcalc.write_record(record, build, run)
+    ok = bool(items)
+    for item in items:
+        if a.verbose or not item.ok or " worst " in item.text:
+            print(item.line())
+        ok = ok and item.ok
+    print("udtwin dcalc: PASS" if ok else "udtwin dcalc: FAIL")
+    return 0 if ok else 1
+
+
 def cmd_run(a) -> int:
     rc = cmd_char(a)
     if rc:
@@ -231,7 +265,8 @@ def main(argv=None) -> int:
     p.set_defaults(func=cmd_lib)
     p = sub.add_parser("report", help="write the short report of the last run (needs signoff's reports)")
     _common(p)
-    p.add_argument("--out", default="reports/tt-six-twins.md")
+    p.add_argument("--out", default=REPORT_OUT)
+    p.add_argument("--dcalc", action="store_true", help="the report of the last `udtwin dcalc` (reports/dcalc-CORNER.md)")
     p.set_defaults(func=cmd_report)
     p = sub.add_parser("replay", help="receiver replay: real receiver against C1->C2 from the written Liberty")
     _common(p)
@@ -241,6 +276,11 @@ def main(argv=None) -> int:
     _common(p)
     p.add_argument("-v", "--verbose", action="store_true")
     p.set_defaults(func=cmd_zload)
+    p = sub.add_parser("dcalc", help="OpenSTA's delay calculators on a SPEF pi, off the grid, against ngspice")
+    _common(p)
+    p.add_argument("-j", "--jobs", type=int, default=usable_cores())
+    p.add_argument("-v", "--verbose", action="store_true")
+    p.set_defaults(func=cmd_dcalc)
     p = sub.add_parser("check", help="the charge, consistency and arc-set checks on written Liberty")
     _common(p)
     p.add_argument("-v", "--verbose", action="store_true")
@@ -250,9 +290,10 @@ def main(argv=None) -> int:
     from .report import ReportError
     from .replay import ReplayError
     from .zload import ZloadError
+    from .dcalc import DcalcError
     try:
         return a.func(a)
-    except (kits.KitError, ReportError, ReplayError, ZloadError) as e:
+    except (kits.KitError, ReportError, ReplayError, ZloadError, DcalcError) as e:
         print(f"udtwin: {e}", file=sys.stderr)
         return 2
 

@@ -75,7 +75,24 @@ def _vectors(edge_tables: dict, i1: list, i2: list, where: str) -> list[dict]:
     return out
 
 
-def cell_context(doc: dict, facts: dict) -> dict:
+def excluded_arcs(rows: list[str], corner: str) -> dict[str, set[str]]:
+    """{library cell: arc keys} that pending rows of the form ...:arc:CELL/CORNER/ARC_KEY leave out
+    of the corner's library."""
+    out: dict[str, set[str]] = {}
+    for row in rows:
+        key = row.split()[0] if row.split() else ""
+        if ":arc:" not in key:
+            continue
+        parts = key.rsplit(":arc:", 1)[1].split("/", 2)
+        if len(parts) != 3 or not all(parts):
+            raise LibertyWriteError(f"pending row {key}: cannot read CELL/CORNER/ARC_KEY after ':arc:'")
+        cell, row_corner, arc = parts
+        if kits.CORNERS.get(row_corner, row_corner) == kits.CORNERS[corner]:
+            out.setdefault(cell, set()).add(arc)
+    return out
+
+
+def cell_context(doc: dict, facts: dict, excluded: set[str] = frozenset()) -> dict:
     t = doc["tables"]
     if t is None:
         raise LibertyWriteError(f"{doc['job']}: the job failed ({len(doc['failures'])} failures); nothing to write")
@@ -100,6 +117,8 @@ def cell_context(doc: dict, facts: dict) -> dict:
                        "max_transition": num(i1[-1]), "receiver": rc})
     timing, internal = [], []
     for a in t["arcs"]:
+        if a["key"] in excluded:
+            continue
         where = f"{doc['lib_cell']} {a['key']}"
         edges = a["edges"]
         disable = a["timing_type"] == "three_state_disable"
@@ -144,10 +163,12 @@ def cell_context(doc: dict, facts: dict) -> dict:
             "timing": timing, "internal_power": internal, "n": (n1, n2)}
 
 
-def render(kit: str, corner: str, kind: str, docs: list[dict], command: str, build: Path = Path("build")) -> str:
+def render(kit: str, corner: str, kind: str, docs: list[dict], command: str, build: Path = Path("build"),
+           excluded: dict[str, set[str]] | None = None) -> str:
     facts = kits.facts(kit, corner, build=str(build))
     h = facts["header"]
-    cells = [cell_context(d, facts) for d in docs]
+    excluded = excluded or {}
+    cells = [cell_context(d, facts, excluded.get(d["lib_cell"], frozenset())) for d in docs]
     # the convention the tables were measured in, as each job recorded it
     derates = {d["tables"]["derate"] for d in docs}
     if len(derates) != 1:
@@ -188,8 +209,10 @@ def load_docs(build: Path, kit: str, corner: str, kind: str, cells: list[str]) -
     return docs
 
 
-def write(build: Path, kit: str, corner: str, kind: str, cells: list[str], out: Path, command: str) -> Path:
-    text = render(kit, corner, kind, load_docs(build, kit, corner, kind, cells), command, build)
+def write(build: Path, kit: str, corner: str, kind: str, cells: list[str], out: Path, command: str,
+          excluded: dict[str, set[str]] | None = None) -> Path:
+    """excluded: {library cell: arc keys} left out of the library (excluded_arcs of signoff/pending)."""
+    text = render(kit, corner, kind, load_docs(build, kit, corner, kind, cells), command, build, excluded)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out

@@ -84,6 +84,26 @@ Neither reader can place a missing closing brace, because the groups after it st
     three grid points and nine points between them per table, 5 % or 2 ps (energy within a factor
     of 1.35). signoff's `arcs` places the whole index outside Z, so its ebufn_2 items that miss
     for that reason stand in `signoff/pending` as `tool:` rows and this check stands in for them.
+  - `python3 -m udtwin dcalc`: OpenSTA's delay calculators on every written library against
+    ngspice of the same cell and net, off the characterised grid. Every timing arc and output
+    edge is placed at nine points, 0.6 of the way into the first, the middle and the last
+    interval of each axis, crossed. Each point is one instance with its own input port and
+    output net. Its side inputs are tied in the Verilog to the arc's `when`, every other timing
+    edge into its output is disabled (so the pin's slew is the arc's own), and its net is a SPEF
+    pi of 1 ohm with half of the load above the vectors' first load at the far end. ccs_ceff and
+    dmp_ceff_elmore must be within 5 % or 2 ps at every point. Before the run each figure is
+    predicted to come from the CCS vectors or from the NLDM tables, and two copies of the
+    library check the prediction: every NLDM delay and transition doubled (ccs_ceff must not
+    move where it reads the vectors, dmp_ceff_elmore doubles) and every CCS current scaled by
+    0.8 (ccs_ceff must move wherever it reads the vectors). A cell whose vectors are never used
+    fails. prima is run and recorded but not held to the limit, because OpenSTA 3.1.0's prima
+    misreads these vectors even at their own grid points (its `tool:` row in `signoff/pending`,
+    `probes/prima_ideal/README.md`). Every figure is read with `get_property`, because
+    `report_dcalc` crashes under ccs_ceff and prints the NLDM lookup under prima. The figures of
+    the last run are in `reports/dcalc-tt.md` (`python3 -m udtwin report --dcalc`).
+- An arc that misses a gate is left out of the written library by a pending row
+  `KIT:arc:CELL/CORNER/ARC_KEY` with its measured error; `udtwin lib` reads those rows, and the
+  arc-set check holds the library to them.
 - Two-stage timing (`tests/test_two_stage.py`): OpenSTA with dmp_ceff_elmore, ccs_ceff and prima
   against ngspice, on the slew passed to the second stage and its delay, 5 % or 2 ps.
 - Figures signoff does not simulate, each held to a second calculation: input pin capacitance
@@ -95,12 +115,15 @@ Neither reader can place a missing closing brace, because the groups after it st
   `liberty`); rise and fall currents swapped on a mux2i_1 arc (charge, consistency); receiver
   segments swapped in the measurement (replay); one PMOS length doubled in the a21oi_2 netlist copy
   (signoff `arcs`, and the netlist-copy test); ebufn_2 characterised with the whole index outside Z
-  (zload); hdll written with the kit's derate 0.75 (two-stage timing).
+  (zload); hdll written with the kit's derate 0.75 (two-stage timing); every CCS index_1 written in ps
+  instead of ns (`udtwin dcalc`: OpenSTA then finds every slew outside the vectors' axis and falls
+  back to the tables, so no cell's vectors are used; the consistency check also catches it, because
+  the vectors no longer cover the NLDM grid).
 
 ## Layout
 
     udtwin/            kits.py netlist.py arcs.py spice.py measure.py jobs.py liberty.py checks.py
-                       replay.py zload.py report.py cli.py
+                       replay.py zload.py dcalc.py report.py cli.py
     udtwin/decks/      SPICE deck templates (Jinja2 over plain ngspice)
     udtwin/templates/  Liberty templates
     netlists/plain/    committed netlist copies, each headed by the command that made it
