@@ -277,13 +277,15 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - OpenSTA 3.1.0's prima misreads the vectors of these libraries. On the run ``python3 -m
        udtwin dcalc`` of 2026-12-19 22:57 UTC (libraries of ``python3 -m udtwin run`` of 22:52 UTC,
        commit 52719f5) its worst delay is -200.04 ps against ngspice (hd a21oi_2 A1-Y/A2&!B1 fall,
-       slew 1.33 ns, load 0.728 fF), and at the grid points of that arc it places the output 93 to
+       slew 1.33 ns, load 0.728 fF), and at the grid points of that arc it places the output 33 to
        271 ps early against the very vector it reads, where ccs_ceff reproduces the table within
-       0.24 ps. On an exact constant-current driver prima is right within 0.1 ps.
+       0.24 ps. prima places a fixed conductance of 1e-6 S from the driver node to ground, which
+       draws 1.8 uA at the rail, twenty times the first current of these slow-input vectors.
      - medium
-     - None in the library yet. ``udtwin dcalc`` runs prima and records its figures in
-       ``reports/dcalc-tt.md`` but holds only ccs_ceff and dmp_ceff_elmore to the limit while
-       the ``udtwin:opensta_prima`` row stands. The cause inside prima was not found.
+     - None in the library, because no rewriting of the vectors that keeps their meaning brings
+       prima within the limit. ``udtwin dcalc`` runs prima and records its figures in
+       ``reports/dcalc-tt.md`` but holds only ccs_ceff and dmp_ceff_elmore to the limit while the
+       ``udtwin:opensta_prima`` row stands.
      - ``probes/prima_ideal/README.md``, ``probes/prima_vectors/README.md``, the pending row
        ``udtwin:opensta_prima`` and ``tests/test_pending.py::test_prima_is_held_to_the_limits_or_stands_as_a_tool_row``.
    * - B8

@@ -32,8 +32,9 @@ FAR_SHARE = 0.5                # of the load above the vectors' first load, at t
 R_PI_KOHM = 0.001
 TIME_REL, TIME_ABS_NS = 0.05, 0.002
 CALCULATORS = ("ccs_ceff", "prima", "dmp_ceff_elmore")
-# prima is run and recorded but not held to the limits: OpenSTA 3.1.0's prima misses an exact
-# synthetic driver model too (probes/prima_ideal), and its signoff/pending row says so
+# prima is run and recorded but not held to the limits: OpenSTA 3.1.0's prima puts 1e-6 S from the
+# driver node to ground, which outweighs the first microamps of a slow-input vector, and its
+# signoff/pending row says so
 GATED = ("ccs_ceff", "dmp_ceff_elmore")
 COPIES = {"written": (1.0, 1.0), "nldm_x2": (2.0, 1.0), "currents_x0.8": (1.0, 0.8)}
 # what the two copies show of a figure: read from the vectors alone, it stays within STILL on

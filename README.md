@@ -97,8 +97,9 @@ Neither reader can place a missing closing brace, because the groups after it st
     move where it reads the vectors, dmp_ceff_elmore doubles) and every CCS current scaled by
     0.8 (ccs_ceff must move wherever it reads the vectors). A cell whose vectors are never used
     fails. prima is run and recorded but not held to the limit, because OpenSTA 3.1.0's prima
-    misreads these vectors even at their own grid points (its `tool:` row in `signoff/pending`,
-    `probes/prima_ideal/README.md`). Every figure is read with `get_property`, because
+    misreads these vectors even at their own grid points: it places a fixed 1e-6 S from the driver
+    node to ground, which outweighs the first microamps of a slow-input vector (its `tool:` row in
+    `signoff/pending`, `probes/prima_vectors/README.md`). Every figure is read with `get_property`, because
     `report_dcalc` crashes under ccs_ceff and prints the NLDM lookup under prima. The figures of
     the last run are in `reports/dcalc-tt.md` (`python3 -m udtwin report --dcalc`).
 - An arc that misses a gate is left out of the written library by a pending row

@@ -4,7 +4,9 @@ Outcome: prima is not wrong on an exact model. On an ideal constant-current driv
 at slow input with light load and at fast input with light load, and within 0.9 % on the slew and 0.7 % of
 the output ramp on the delay at every point (run of 2026-12-19 22:56:55 UTC). The large prima errors seen
 on the project's libraries therefore come from something in their CCS data that this driver does not
-have, and not from prima failing at slow inputs, light loads or fast inputs as such.
+have, and not from prima failing at slow inputs, light loads or fast inputs as such. That something is
+the size of the first currents: `probes/prima_vectors` finds a fixed 1e-6 S inside prima, which this
+driver's 0.1 mA outweighs and the first microamps of a slow-input vector do not.
 
 On the project's libraries, `set_delay_calculator prima` gives delays and slews far from ngspice for
 a21oi_2 (slow input, light load) and o21ai_4 (falling output, fast input, light load), while `ccs_ceff`
@@ -143,7 +145,8 @@ Run of 2026-12-19 22:57:56 UTC at commit 52719f5 (`runs/ongrid.out`), cell_fall 
 
 At 0.5 fF the near end lies 0.1 aF below the vectors' first load, so ccs_ceff falls back to the table
 there. Everywhere else ccs_ceff reads the vector and agrees with the table within 0.24 ps, while prima,
-reading the same vector at its own point, places the output 93 to 271 ps early. prima therefore does not
-reproduce a valid vector of a real cell's shape (a current that grows while the slow input is still
-rising), though it reproduces a constant current exactly. Which part of prima's driver model causes this
-was not found; OpenSTA 3.1.0's source is not on this machine.
+reading the same vector at its own point, places the output 33 to 271 ps early. prima therefore does not
+reproduce a valid vector of a real cell's shape, though it reproduces a constant current of 0.1 mA
+within 0.9 %. The cause is found in `probes/prima_vectors`: prima places a fixed conductance of 1e-6 S
+from the driver node to ground, which draws 1.8 uA at the rail, twenty times the first current of
+these slow-input vectors.
