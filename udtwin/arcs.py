@@ -141,6 +141,12 @@ def variables(node) -> set[str]:
     return set().union(*(variables(n) for n in node[1:]))
 
 
+def arc_key(related_pin: str, pin: str, when: str, timing_type: str) -> str:
+    """Names an arc in tables, reports and signoff/pending: RELATED-PIN[/when][:timing_type]."""
+    return (f"{related_pin}-{pin}" + (f"/{when}" if when else "")
+            + (f":{timing_type}" if timing_type != "combinational" else ""))
+
+
 @dataclass(frozen=True)
 class Arc:
     related_pin: str
@@ -160,9 +166,7 @@ class Arc:
 
     @property
     def key(self) -> str:
-        """Names the arc in tables, reports and signoff/pending: RELATED-PIN[/when][:timing_type]."""
-        return (f"{self.related_pin}-{self.pin}" + (f"/{self.when}" if self.side else "")
-                + (f":{self.timing_type}" if self.timing_type != "combinational" else ""))
+        return arc_key(self.related_pin, self.pin, self.when, self.timing_type)
 
     @property
     def three_state(self) -> bool:

@@ -25,6 +25,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import checks, jobs, kits, spice
+from .arcs import arc_key
 from .measure import MeasureError, Thresholds, measure_point
 
 FRACTION = 0.6                 # of an interval, into the first, a middle and the last of each axis
@@ -70,8 +71,7 @@ class Arc:
 
     @property
     def key(self) -> str:
-        return f"{self.related_pin}-{self.out}" + (f"/{self.when}" if self.when else "") + \
-            ("" if self.timing_type == "combinational" else f":{self.timing_type}")
+        return arc_key(self.related_pin, self.out, self.when, self.timing_type)
 
     def edge_name(self, inst: str) -> str:
         """OpenSTA's full name of the timing edge, `when` as it prints a conjunction."""
@@ -466,7 +466,8 @@ def run(libraries: list[tuple[str, str, str, Path]], root: Path, build: Path, wo
             tasks.append(("ngspice", (kit, corner, kind, lib_cell.removeprefix(prefix), mine, th, root, build)))
     with mp.Pool(processes=max(1, min(workers, len(tasks)))) as pool:
         done = pool.map(_task, tasks, chunksize=1)
-    failures = [f"{a[0]} {a[1][-1] if a[0] == 'sta' else a[1][3]}: {r}" for a, r in done if isinstance(r, Exception)]
+    failures = [f"{a[0]} {a[1][3] if a[0] == 'sta' else '/'.join(a[1][:4])}: {r}" for a, r in done
+                if isinstance(r, Exception)]
     if failures:
         raise DcalcError("; ".join(failures))
     sta, ng = {}, {}
