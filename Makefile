@@ -2,22 +2,30 @@
 PY ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: lib check signoff pending pytest test netlist report
+.PHONY: lib lib-extracted check signoff pending pytest test netlist report
 
 # the main job on the embedded default: tt, both kits, plain netlists, every cell built so far
 lib:
 	$(PY) -m udtwin run
+
+# the same from the netlists Magic extracted from the kit layouts (netlists/extracted/, written by
+# `udtwin extract`), into libraries of their own
+lib-extracted:
+	$(PY) -m udtwin run --kind extracted
 
 netlist:
 	$(PY) -m udtwin netlist
 
 # the project's own checks on the written Liberty: charge, consistency, arc set, receiver replay, the
 # outputs with their own capacitance at index - C_pin, and OpenSTA's delay calculators off the grid
+# (zload has no three-state output to check in the extracted libraries until extracted ebufn_2 is built)
 check:
-	$(PY) -m udtwin check
-	$(PY) -m udtwin replay
-	$(PY) -m udtwin zload
-	$(PY) -m udtwin dcalc
+	for kind in plain extracted; do \
+	  $(PY) -m udtwin check --kind $$kind && \
+	  $(PY) -m udtwin replay --kind $$kind && \
+	  $(PY) -m udtwin dcalc --kind $$kind || exit 1; \
+	done
+	$(PY) -m udtwin zload --kind plain
 
 pytest:
 	$(PY) -m pytest -q
@@ -26,12 +34,14 @@ pytest:
 signoff:
 	signoff run signoff/hd.toml
 	signoff run signoff/hdll.toml
+	signoff run signoff/hd_ext.toml
+	signoff run signoff/hdll_ext.toml
 
 pending:
 	@echo "== signoff/pending (open items; no release while it holds a row)"
 	@cat signoff/pending
 
-test: lib pytest check signoff pending
+test: lib lib-extracted pytest check signoff pending
 
 # after `make test`: the short reports of that run (committed under reports/)
 report:

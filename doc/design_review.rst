@@ -3,7 +3,7 @@ Design review
 
 The table holds the findings of the design review of the architecture (R1 to R14), the
 cases of the second review of the plan (S1 to S3), and the failing cases found while the six
-twins were built and held to OpenSTA's delay calculators (B1 to B10). Each row gives the failing case, its
+twins were built and held to OpenSTA's delay calculators and their layouts extracted (B1 to B13). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test, run or ``signoff/pending`` row that
 covers it. Severity is ``high`` where a written library would be wrong without any check
 failing, ``medium`` where a check or gate would be blind or fail for the wrong reason, and
@@ -317,3 +317,31 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - None yet, the gate holds. A slew axis with more points in its last interval would give
        margin at the cost of 13 points an arc-edge.
      - ``python3 -m udtwin dcalc`` (in ``make test``) and ``reports/dcalc-tt.md``.
+   * - B11
+     - The kit's hdll CDL joins the two A1-A2 NMOS stacks of a21oi_2 at one node (sndA1, both
+       devices m=2), where its GDS draws two stacks with nodes of their own. netgen reports that the
+       extracted and plain netlists do not match, and the device counts differ once parallel fingers
+       are merged (8 extracted, 6 plain), while ports, models, l and total w agree.
+     - low
+     - None: the CDL is the kit's. The extracted netlist is the layout's and is characterised, and
+       the two failing cases stay in as listed misses.
+     - ``tests/test_extract.py`` (strict xfails for hdll a21oi_2) and the pending row
+       ``udtwin:kit_cdl:hdll/a21oi_2``.
+   * - B12
+     - ebufn_2's Z capacitance with the driver off is 4.749 fF (hd) and 5.056 fF (hdll) from the
+       extracted netlists, above the kit's first load index of 3.254 fF and 3.463 fF, so the deck
+       would place a negative load outside the cell at the first points. The first run of
+       ``python3 -m udtwin run --kind extracted`` sat on that point for minutes and was ended with pkill.
+     - medium
+     - The deck stops right after the capacitance ramps when the capacitance is not below the
+       first load, and the job fails with that message in under a second. ebufn_2 is not built
+       from its extracted netlist until its load axis starts above its own capacitance.
+     - The pending rows ``hd_ext:liberty:sky130_fd_sc_hd__ebufn_2/tt/present`` and
+       ``hdll_ext:liberty:sky130_fd_sc_hdll__ebufn_2/tt/present``.
+   * - B13
+     - Magic writes the capacitors of an extraction in another order from run to run, so a text
+       comparison of a fresh extraction with the committed netlist would fail on an unchanged
+       layout.
+     - low
+     - The fresh extraction is compared as sets of devices and of capacitors.
+     - ``tests/test_extract.py::test_a_fresh_extraction_equals_the_committed_netlists``.

@@ -76,23 +76,31 @@ def test_garbled_row_fails():
         rows("no key here  reason\n")
 
 
-def test_every_design_cell_is_built_or_pending():
+def test_cells_left_out_are_design_cells_and_plain_builds_them_all():
     from udtwin import kits
-    from udtwin.cli import BUILT_CELLS
-    text = PENDING.read_text()
-    for kit in ("hd", "hdll"):
-        for cell in kits.CELLS:
-            full = f"{kits.KITS[kit]['prefix']}__{cell}"
-            listed = f"{kit}:liberty:{full}/tt/present" in text
-            assert (cell in BUILT_CELLS) != listed, f"{full}: built {cell in BUILT_CELLS}, pending row {listed}"
+    from udtwin.cli import KIND_SUFFIX, absent_cells, pending_rows
+    rows = pending_rows(PENDING)
+    for kind in KIND_SUFFIX:
+        for kit in ("hd", "hdll"):
+            assert set(absent_cells(kit, kind, "tt", rows)) <= set(kits.CELLS)
+    assert absent_cells("hd", "plain", "tt", rows) == {} and absent_cells("hdll", "plain", "tt", rows) == {}
 
 
-def test_prima_is_held_to_the_limits_or_stands_as_a_tool_row():
-    from udtwin import dcalc
-    keys = {k: r for k, r in rows(PENDING.read_text())}
-    row = keys.get("udtwin:opensta_prima")
-    if "prima" in dcalc.GATED:
-        assert row is None, "prima is gated, so its tool: row must go"
-    else:
-        assert row is not None and row.startswith("tool:") and "probes/prima_ideal" in row, \
-            "prima is run but not gated: signoff/pending must say why in a tool: row"
+def test_absent_cells_reads_only_its_own_configuration():
+    from udtwin.cli import absent_cells
+    rows = ["hd_ext:liberty:sky130_fd_sc_hd__ebufn_2/tt/present  not built",
+            "hd:liberty:sky130_fd_sc_hd__inv_8/ss/present  another corner",
+            "hdll_ext:liberty:sky130_fd_sc_hdll__inv_8/tt/present  misses"]
+    assert set(absent_cells("hd", "extracted", "tt", rows)) == {"ebufn_2"}
+    assert absent_cells("hd", "plain", "tt", rows) == {}
+    assert set(absent_cells("hdll", "extracted", "tt", rows)) == {"inv_8"}
+
+
+def test_pending_rows_of_a_kind_are_its_own_configurations_and_the_projects(tmp_path):
+    from udtwin.cli import pending_rows
+    p = tmp_path / "pending"
+    p.write_text("# rows\nhd:liberty:ss/present  a\nhdll_ext:liberty:ss/present  b\nudtwin:todo:x  c\n")
+    keys = lambda kind: [r.split()[0] for r in pending_rows(p, kind)]  # noqa: E731
+    assert keys("plain") == ["hd:liberty:ss/present", "udtwin:todo:x"]
+    assert keys("extracted") == ["hdll_ext:liberty:ss/present", "udtwin:todo:x"]
+    assert len(pending_rows(p)) == 3

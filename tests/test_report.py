@@ -103,7 +103,7 @@ def write_dcalc(tmp_path, rows):
     import json
     d = tmp_path / "dcalc"
     d.mkdir(exist_ok=True)
-    (d / "run.json").write_text(json.dumps({"command": "python3 -m udtwin dcalc", "date": "today", "commit": "abc",
+    (d / "run_plain.json").write_text(json.dumps({"command": "python3 -m udtwin dcalc", "date": "today", "commit": "abc",
                                             "library_run": {"command": "python3 -m udtwin run", "date": "today",
                                                             "commit": "abc"}}))
     (d / "hd_tt_plain.json").write_text(json.dumps({"points": rows, "fraction": 0.6, "far_share": 0.5,
@@ -115,7 +115,7 @@ def test_dcalc_report_picks_the_worst_in_both_orders_and_names_its_run(tmp_path)
     for order in ((0, 1), (1, 0)):
         rows = [dcalc_row(0, 104.0, 100.0), dcalc_row(1, 51.0, 50.0)]
         write_dcalc(tmp_path, [rows[k] for k in order])
-        text = report.make_dcalc(tmp_path, "tt", "plain", ["hd"], [])
+        text = report.make_dcalc(tmp_path, "tt", ["plain"], ["hd"], [])
         line = next(l for l in text.splitlines() if l.startswith("| hd | plain | ccs_ceff | delay |"))
         assert "| 2 | 3.00 % | +4.00 % (+4.00 ps) | 0.80 | inv_8 A-Y rise, slew 0.03 ns" in line
         assert "run `python3 -m udtwin dcalc` of today at commit abc" in text
@@ -124,4 +124,52 @@ def test_dcalc_report_picks_the_worst_in_both_orders_and_names_its_run(tmp_path)
 
 def test_dcalc_report_without_its_run_fails(tmp_path):
     with pytest.raises(report.ReportError):
-        report.make_dcalc(tmp_path, "tt", "plain", ["hd"], [])
+        report.make_dcalc(tmp_path, "tt", ["plain"], ["hd"], [])
+
+
+def write_reference(build, name, kind, rows, stated):
+    import json
+    d = build / "signoff" / name / "models"
+    d.mkdir(parents=True)
+    lines = ["cell,arc,timing_type,table,index,own_ps,kit_ps"]
+    lines += [f"sky130_fd_sc_hd__{cell},A-Y,combinational,{table},0 0,{own},{kit}" for cell, table, own, kit in rows]
+    (d / "reference.tt.csv").write_text("\n".join(lines) + "\n")
+    (build / "signoff" / name / "report.json").write_text(
+        json.dumps({"figures": {f"kit_median_error_tt_{kind}_pct": stated}}))
+
+
+def kit_median_build(tmp_path, stated_plain=10.0):
+    import json
+    for name in ("run.json", "run_extracted.json"):
+        (tmp_path / name).write_text(json.dumps({"command": "python3 -m udtwin run", "date": "today", "commit": "abc"}))
+    # plain: |errors| 5, 10, 20 % on delay and 30 % on slew: whole median 15 %
+    write_reference(tmp_path, "hd", "plain", [("inv_8", "cell_rise", 105, 100), ("inv_8", "cell_fall", 90, 100),
+                                              ("inv_8", "rise_transition", 120, 100),
+                                              ("nand3b_1", "fall_transition", 70, 100)], stated_plain)
+    write_reference(tmp_path, "hd_ext", "extracted", [("inv_8", "cell_rise", 102, 100),
+                                                      ("inv_8", "rise_transition", 96, 100)], 3.0)
+
+
+def test_kit_median_report_states_the_medians_by_cell_and_figure(tmp_path):
+    kit_median_build(tmp_path, 15.0)
+    text = report.make_kit_median(tmp_path, "tt", ["hd"], tmp_path / "png")
+    assert "| hd | plain | inv_8 | 7.5 % (2) | 20.0 % (1) |" in text
+    assert "| hd | plain | whole library (15.00 % as signoff states it) | 7.5 % (2) | 25.0 % (2) |" in text
+    assert "| hd | extracted | inv_8 | 2.0 % (1) | 4.0 % (1) |" in text
+    assert "leaves out nand3b_1" in text
+    assert (tmp_path / "png" / "kit-median-tt-hd.png").stat().st_size > 1000
+
+
+def test_kit_median_report_fails_where_signoff_states_another_median(tmp_path):
+    kit_median_build(tmp_path, 10.0)
+    with pytest.raises(report.ReportError, match="signoff states"):
+        report.make_kit_median(tmp_path, "tt", ["hd"], tmp_path / "png")
+
+
+def test_reference_errors_refuse_a_garbled_or_missing_csv(tmp_path):
+    p = tmp_path / "reference.tt.csv"
+    p.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\nsky130_fd_sc_hd__inv_8,A-Y,c,cell_rise,0 0,fast,100\n")
+    with pytest.raises(report.ReportError, match="cannot read"):
+        report.reference_errors(p)
+    with pytest.raises(report.ReportError, match="no "):
+        report.reference_errors(tmp_path / "missing.csv")

@@ -15,7 +15,8 @@ from pathlib import Path
 
 from . import kits
 
-BUILT_CELLS = list(kits.CELLS)          # every twin of the design is built; a cell not built stands in signoff/pending
+BUILT_CELLS = list(kits.CELLS)          # the design's twins; one left out of a library stands in signoff/pending
+KIND_SUFFIX = {"plain": "", "extracted": "_ext"}   # a kind's signoff configurations: hd, hd_ext
 DEFAULT_KITS = ["hd", "hdll"]
 DEFAULT_CORNERS = ["tt"]                # ss and ff stand in signoff/pending until the bench fits CI
 REPORT_OUT = "reports/tt-six-twins.md"
@@ -38,8 +39,9 @@ def _split(s: str) -> list[str]:
 def _common(p: argparse.ArgumentParser):
     p.add_argument("--kits", default=",".join(DEFAULT_KITS), help="comma list (default: hd,hdll)")
     p.add_argument("--corners", default=",".join(DEFAULT_CORNERS), help="comma list (default: tt)")
-    p.add_argument("--kind", default="plain", help="netlist kind (plain)")
-    p.add_argument("--cells", default=",".join(BUILT_CELLS), help="comma list of short cell names")
+    p.add_argument("--kind", default="plain", help="netlist kind: plain or extracted (default plain)")
+    p.add_argument("--cells", default=",".join(BUILT_CELLS), help="comma list of short cell names; a cell that "
+                   "signoff/pending leaves out of a library is not characterised or written")
     p.add_argument("--build", default="build")
 
 
@@ -51,9 +53,41 @@ def cmd_netlist(a) -> int:
     return 0
 
 
+def cmd_extract(a) -> int:
+    from . import extract
+    for kit in _split(a.kits):
+        for cell in _split(a.cells):
+            out, diffs = extract.write(kit, cell, ".", a.build)
+            print(out)
+            for d in diffs:
+                print(f"    differs from the plain copy: {d}")
+    return 0
+
+
+def absent_cells(kit: str, kind: str, corner: str, rows: list[str]) -> dict[str, str]:
+    """{short cell: its row} of the cells that signoff/pending leaves out of the kit's library of
+    this netlist kind and corner (KIT[_ext]:liberty:CELL/CORNER/present)."""
+    name = f"{kit}{KIND_SUFFIX[kind]}"
+    out = {}
+    for cell in kits.CELLS:
+        key = f"{name}:liberty:{kits.lib_cell(kit, cell)}/{corner}/present"
+        for r in rows:
+            if r.split()[0] == key:
+                out[cell] = r
+    return out
+
+
+def _cells(a, kit: str, corner: str) -> list[str]:
+    absent = absent_cells(kit, a.kind, corner, pending_rows())
+    for cell, row in absent.items():
+        if cell in _split(a.cells):
+            print(f"left out of {kit} {corner} {a.kind}: {cell} (signoff/pending: {row.split()[0]})")
+    return [c for c in _split(a.cells) if c not in absent]
+
+
 def _jobs(a):
     from .jobs import Job
-    return [Job(k, c, a.kind, cell) for k in _split(a.kits) for c in _split(a.corners) for cell in _split(a.cells)]
+    return [Job(k, c, a.kind, cell) for k in _split(a.kits) for c in _split(a.corners) for cell in _cells(a, k, c)]
 
 
 def cmd_char(a) -> int:
@@ -84,8 +118,13 @@ def cmd_char(a) -> int:
               "failures": nfail, "wall_s": round(wall, 2), "workers": a.jobs, "cores": usable_cores(),
               "commit": commit}
     Path(a.build).mkdir(parents=True, exist_ok=True)
-    (Path(a.build) / "run.json").write_text(json.dumps(record, indent=1))
+    run_record(Path(a.build), a.kind).write_text(json.dumps(record, indent=1))
     return 1 if bad or gaps else 0
+
+
+def run_record(build: Path, kind: str) -> Path:
+    """The main job's record of a netlist kind: build/run.json (plain) or build/run_KIND.json."""
+    return build / ("run.json" if kind == "plain" else f"run_{kind}.json")
 
 
 def usable_cores() -> int:
@@ -106,10 +145,10 @@ def cmd_lib(a) -> int:
     build = Path(a.build)
     for k in _split(a.kits):
         for c in _split(a.corners):
-            cells = _split(a.cells)
+            cells = _cells(a, k, c)
             out = lib_path(build, k, c, a.kind)
             # an arc that misses a gate stands in signoff/pending and is left out
-            excluded = liberty.excluded_arcs(pending_rows(), c)
+            excluded = liberty.excluded_arcs(pending_rows(kind=a.kind), c)
             liberty.write(build, k, c, a.kind, cells, out,
                           command=f"python3 -m udtwin lib --kits {k} --corners {c} --kind {a.kind} --cells {','.join(cells)}",
                           excluded=excluded)
@@ -122,10 +161,16 @@ def cmd_lib(a) -> int:
     return 0
 
 
-def pending_rows(path: Path = Path("signoff/pending")) -> list[str]:
+def pending_rows(path: Path = Path("signoff/pending"), kind: str | None = None) -> list[str]:
+    """The rows of signoff/pending; with a kind, only those of its own configurations (hd, hdll for
+    plain; hd_ext, hdll_ext for extracted) and the project's own."""
     if not path.is_file():
         raise FileNotFoundError(f"no {path}")
-    return [l for l in path.read_text().splitlines() if l.strip() and not l.lstrip().startswith("#")]
+    rows = [l for l in path.read_text().splitlines() if l.strip() and not l.lstrip().startswith("#")]
+    if kind is None:
+        return rows
+    configs = {f"{k}{suffix}": kd for k in kits.KITS for kd, suffix in KIND_SUFFIX.items()}
+    return [r for r in rows if configs.get(r.split(":", 1)[0], kind) == kind]
 
 
 def expected_arcs(kit_names: list[str], corner: str, build: Path) -> dict:
@@ -148,7 +193,7 @@ def cmd_check(a) -> int:
     libs = a.libs or [str(lib_path(build, k, c, a.kind)) for k in _split(a.kits) for c in corners]
     loaded = [checks.load_library(p) for p in libs]
     results = [checks.check_charge(loaded), checks.check_consistency(loaded)]
-    rows = pending_rows()
+    rows = pending_rows(kind=a.kind)
     for c in corners:
         results.append(checks.check_arcset(loaded, expected_arcs(_split(a.kits), c, build), rows))
     failed = []
@@ -167,8 +212,14 @@ def cmd_report(a) -> int:
     from . import report
     build = Path(a.build)
     corner = _split(a.corners)[0]
+    if a.kit_median:
+        text = report.make_kit_median(build, corner, _split(a.kits), Path("reports"))
+        out = a.out if a.out != REPORT_OUT else f"reports/kit-median-{corner}.md"
+        Path(out).write_text(text)
+        print(out)
+        return 0
     if a.dcalc:
-        text = report.make_dcalc(build, corner, a.kind, _split(a.kits), pending_rows())
+        text = report.make_dcalc(build, corner, _split(a.kinds), _split(a.kits), pending_rows())
         out = a.out if a.out != REPORT_OUT else f"reports/dcalc-{corner}.md"
         Path(out).write_text(text)
         print(out)
@@ -187,7 +238,12 @@ def cmd_replay(a) -> int:
     ok = True
     for k in _split(a.kits):
         for c in _split(a.corners):
-            for o in replay.run(k, c, lib_path(build, k, c, a.kind), Path("."), build):
+            absent = absent_cells(k, a.kind, c, pending_rows())
+            left = [f"{cell} ({absent[cell].split()[0]})" for cell in (replay.DRIVER, replay.RECEIVER) if cell in absent]
+            if left:
+                print(f"N/A replay {k} {c} {a.kind}: {', '.join(left)} not written, as signoff/pending says")
+                continue
+            for o in replay.run(k, c, lib_path(build, k, c, a.kind), Path("."), build, kind=a.kind):
                 print(o.line())
                 ok = ok and o.ok
     print("udtwin replay: PASS" if ok else "udtwin replay: FAIL")
@@ -201,7 +257,13 @@ def cmd_zload(a) -> int:
     ok = True
     for k in _split(a.kits):
         for c in _split(a.corners):
-            items = zload.run(k, c, lib_path(build, k, c, a.kind), Path("."), build)
+            facts = kits.facts(k, c, build=str(build))
+            tri = [cell for cell in kits.CELLS if any(p.get("three_state") for p in facts["cells"][cell]["pins"])]
+            absent = absent_cells(k, a.kind, c, pending_rows())
+            if tri and all(cell in absent for cell in tri):
+                print(f"N/A zload {k} {c} {a.kind}: {', '.join(tri)} not written, as signoff/pending says")
+                continue
+            items = zload.run(k, c, lib_path(build, k, c, a.kind), Path("."), build, a.kind)
             for item in items:
                 if a.verbose or not item.ok:
                     print(item.line())
@@ -222,13 +284,14 @@ def cmd_dcalc(a) -> int:
     t = time.monotonic()
     commit = source_commit()
     items, record = dcalc.run(libs, Path("."), build, a.jobs)
-    main_run = json.loads((build / "run.json").read_text()) if (build / "run.json").is_file() else {}
+    main_record = run_record(build, a.kind)
+    main_run = json.loads(main_record.read_text()) if main_record.is_file() else {}
     run = {"command": "python3 -m udtwin " + " ".join(sys.argv[1:]) if sys.argv[1:] else "python3 -m udtwin dcalc",
            "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "commit": commit,
            "wall_s": round(time.monotonic() - t, 2), "workers": a.jobs, "cores": usable_cores(),
            "libraries": [str(p) for *_, p in libs], "library_run": main_run,
            "items": len(items), "failures": sum(not i.ok for i in items)}
-    dcalc.write_record(record, build, run)
+    dcalc.write_record(record, build, run, a.kind)
     ok = bool(items)
     for item in items:
         if a.verbose or not item.ok or " worst " in item.text:
@@ -251,6 +314,9 @@ def main(argv=None) -> int:
     p = sub.add_parser("netlist", help="write the plain netlist copies under netlists/plain/")
     _common(p)
     p.set_defaults(func=cmd_netlist)
+    p = sub.add_parser("extract", help="extract the kit layouts with Magic into netlists/extracted/")
+    _common(p)
+    p.set_defaults(func=cmd_extract)
     for name, func, helptext in (("char", cmd_char, "characterise: one ngspice process a job"),
                                  ("run", cmd_run, "the main job: char, then lib")):
         p = sub.add_parser(name, help=helptext)
@@ -266,7 +332,11 @@ def main(argv=None) -> int:
     p = sub.add_parser("report", help="write the short report of the last run (needs signoff's reports)")
     _common(p)
     p.add_argument("--out", default=REPORT_OUT)
-    p.add_argument("--dcalc", action="store_true", help="the report of the last `udtwin dcalc` (reports/dcalc-CORNER.md)")
+    p.add_argument("--dcalc", action="store_true", help="the report of the last `udtwin dcalc` of each kind "
+                   "(reports/dcalc-CORNER.md)")
+    p.add_argument("--kinds", default="plain,extracted", help="netlist kinds of the dcalc report")
+    p.add_argument("--kit-median", action="store_true", help="the kit-table median of signoff's plain and extracted "
+                   "runs, with one histogram a kit (reports/kit-median-CORNER.md and its PNGs)")
     p.set_defaults(func=cmd_report)
     p = sub.add_parser("replay", help="receiver replay: real receiver against C1->C2 from the written Liberty")
     _common(p)
@@ -287,13 +357,17 @@ def main(argv=None) -> int:
     p.add_argument("libs", nargs="*")
     p.set_defaults(func=cmd_check)
     a = ap.parse_args(argv)
+    if getattr(a, "kind", "plain") not in KIND_SUFFIX:
+        print(f"udtwin: netlist kind {a.kind!r} is not built; kinds: {', '.join(KIND_SUFFIX)}", file=sys.stderr)
+        return 2
     from .report import ReportError
     from .replay import ReplayError
     from .zload import ZloadError
     from .dcalc import DcalcError
+    from .extract import ExtractError
     try:
         return a.func(a)
-    except (kits.KitError, ReportError, ReplayError, ZloadError, DcalcError) as e:
+    except (kits.KitError, ReportError, ReplayError, ZloadError, DcalcError, ExtractError) as e:
         print(f"udtwin: {e}", file=sys.stderr)
         return 2
 

@@ -535,14 +535,14 @@ def judge(key: tuple, points: list[Point], sta: dict[str, dict], ng: dict[int, d
     return items, {"points": rows}
 
 
-def write_record(record: dict, build: Path, run: dict) -> None:
-    """build/dcalc/KIT_CORNER_KIND.json per library, and build/dcalc/run.json naming the run."""
+def write_record(record: dict, build: Path, run: dict, kind: str) -> None:
+    """build/dcalc/KIT_CORNER_KIND.json per library, and build/dcalc/run_KIND.json naming the run."""
     for name, rec in record.items():
         p = build / "dcalc" / f"{name}.json"
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text(json.dumps({**rec, "fraction": FRACTION, "far_share": FAR_SHARE, "r_pi_kohm": R_PI_KOHM,
                                  "gated": list(GATED)}, indent=0))
-    (build / "dcalc" / "run.json").write_text(json.dumps(run, indent=1))
+    (build / "dcalc" / f"run_{kind}.json").write_text(json.dumps(run, indent=1))
 
 
 def workers() -> int:

@@ -72,12 +72,16 @@ def refine(index: list[float]) -> list[float]:
     return out + [index[-1]]
 
 
+NETLIST_KINDS = {"plain": "netlist", "extracted": "extract"}     # kind: the command that writes it
+
+
 def netlist_path(job: Job, root: Path) -> Path:
-    if job.kind != "plain":
-        raise ValueError(f"netlist kind {job.kind!r} is not built yet")
-    p = root / "netlists" / "plain" / job.kit / f"{job.cell}.spice"
+    if job.kind not in NETLIST_KINDS:
+        raise ValueError(f"netlist kind {job.kind!r} is not built; kinds: {', '.join(NETLIST_KINDS)}")
+    p = root / "netlists" / job.kind / job.kit / f"{job.cell}.spice"
     if not p.is_file():
-        raise FileNotFoundError(f"no netlist copy {p}: run `python3 -m udtwin netlist --kits {job.kit} --cells {job.cell}`")
+        raise FileNotFoundError(f"no netlist {p}: run `python3 -m udtwin {NETLIST_KINDS[job.kind]} --kits {job.kit} "
+                                f"--cells {job.cell}`")
     return p
 
 
@@ -335,7 +339,8 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
                 failures.append(f"leakage state {pid}: unreadable {rest!r} {log}")
 
     deck = spice.render("arc.sp.j2", points=pts, states=states, controls=view["controls"], pincap=pincap,
-                        force_ohm=FORCE_OHM, free_ohm=FREE_OHM, vectors=saved_vectors(view),
+                        force_ohm=FORCE_OHM, free_ohm=FREE_OHM, first_load=view["index_2"][0] * 1e-12,
+                        vectors=saved_vectors(view),
                         **deck_common(job, view, root))
     _, secs, seen = spice.run(deck, folder, "arcs", on_marker)
     if three_state and out_cap is None:

@@ -91,10 +91,10 @@ def lookup(table: tuple[list[float], list[float]], slew: float) -> float:
 
 
 def _simulate(kit: str, corner: str, root: Path, build: Path, folder: Path, name: str, edge: str, slew: float,
-              real: bool, c1: float = 0.0, c2: float = 0.0) -> tuple[float, float]:
+              real: bool, c1: float = 0.0, c2: float = 0.0, kind: str = "plain") -> tuple[float, float]:
     """(driver delay, driver output transition = the receiver's input transition), ns, table convention."""
-    view = jobs.cell_view(jobs.Job(kit, corner, "plain", DRIVER), build, root)
-    rview = jobs.cell_view(jobs.Job(kit, corner, "plain", RECEIVER), build, root)
+    view = jobs.cell_view(jobs.Job(kit, corner, kind, DRIVER), build, root)
+    rview = jobs.cell_view(jobs.Job(kit, corner, kind, RECEIVER), build, root)
     th: Thresholds = view["th"]
     vdd = th.vdd
     rising = edge == "rise"                      # driver output edge; B is negative_unate here
@@ -109,8 +109,8 @@ def _simulate(kit: str, corner: str, root: Path, build: Path, folder: Path, name
     tstop = t0 + T + 3e-9
     deck = spice.render("replay.sp.j2", driver=view["lib_cell"], receiver=rview["lib_cell"], real=real, kit=kit,
                         corner=corner, model_lines=spice.model_lines(corner), temp=view["temp"], vdd=vdd,
-                        driver_netlist=str(jobs.netlist_path(jobs.Job(kit, corner, "plain", DRIVER), root).resolve()),
-                        receiver_netlist=str(jobs.netlist_path(jobs.Job(kit, corner, "plain", RECEIVER), root).resolve()),
+                        driver_netlist=str(jobs.netlist_path(jobs.Job(kit, corner, kind, DRIVER), root).resolve()),
+                        receiver_netlist=str(jobs.netlist_path(jobs.Job(kit, corner, kind, RECEIVER), root).resolve()),
                         driver_inputs=inputs, driver_ports=dports, receiver_ports=rports,
                         receiver_load=rview["index_2"][0] * 1e-12,
                         c_lo=(c1 if rising else c2) * 1e-12, c_hi=(c2 if rising else c1) * 1e-12,
@@ -129,17 +129,17 @@ def _simulate(kit: str, corner: str, root: Path, build: Path, folder: Path, name
 
 
 def run(kit: str, corner: str, lib_path: Path, root: Path = Path("."), build: Path = Path("build"),
-        slew: float | None = None) -> list[Outcome]:
-    folder = build / "runs" / "replay" / kit / corner
+        slew: float | None = None, kind: str = "plain") -> list[Outcome]:
+    folder = build / "runs" / "replay" / kit / corner / kind
     folder.mkdir(parents=True, exist_ok=True)
     rcv = pin_receiver(lib_path, kits.lib_cell(kit, RECEIVER), "A")
-    view = jobs.cell_view(jobs.Job(kit, corner, "plain", DRIVER), build, root)
+    view = jobs.cell_view(jobs.Job(kit, corner, kind, DRIVER), build, root)
     s_in = slew if slew is not None else view["index_1"][len(view["index_1"]) // 2]
     out = []
     for edge in ("rise", "fall"):
-        d_real, s_real = _simulate(kit, corner, root, build, folder, f"real_{edge}", edge, s_in, True)
+        d_real, s_real = _simulate(kit, corner, root, build, folder, f"real_{edge}", edge, s_in, True, kind=kind)
         c1 = lookup(rcv[f"receiver_capacitance1_{edge}"], s_real)
         c2 = lookup(rcv[f"receiver_capacitance2_{edge}"], s_real)
-        d_rep, s_rep = _simulate(kit, corner, root, build, folder, f"replay_{edge}", edge, s_in, False, c1, c2)
+        d_rep, s_rep = _simulate(kit, corner, root, build, folder, f"replay_{edge}", edge, s_in, False, c1, c2, kind)
         out.append(Outcome(kit, edge, s_in, s_real, c1, c2, (d_real, s_real), (d_rep, s_rep)))
     return out

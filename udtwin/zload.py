@@ -88,8 +88,8 @@ def _groups(lib: checks.Library, lib_cell: str) -> tuple[dict, dict]:
 
 
 def run_cell(kit: str, corner: str, cell: str, lib: checks.Library, c_pin_pf: float, root: Path,
-             build: Path) -> list[Item]:
-    job = jobs.Job(kit, corner, "plain", cell)
+             build: Path, kind: str = "plain") -> list[Item]:
+    job = jobs.Job(kit, corner, kind, cell)
     view = jobs.cell_view(job, build, root)
     lu = checks._templates(lib.root, "lu_table_template")
     pw = checks._templates(lib.root, "power_lut_template")
@@ -118,7 +118,7 @@ def run_cell(kit: str, corner: str, cell: str, lib: checks.Library, c_pin_pf: fl
                 p["load_lines"] = [f"alter cload_{view['out'].lower()} = {cext:.6e}"]
                 pts.append(p)
                 wanted.append((arc, edge, kind, s, c, delay, slew, energy))
-    folder = build / "runs" / "zload" / kit / corner / cell
+    folder = build / "runs" / "zload" / kit / corner / kind / cell
     folder.mkdir(parents=True, exist_ok=True)
     deck = spice.render("arc.sp.j2", points=pts, states=[], controls=view["controls"], pincap=[],
                         vectors=jobs.saved_vectors(view), **jobs.deck_common(job, view, root))
@@ -164,7 +164,8 @@ def run_cell(kit: str, corner: str, cell: str, lib: checks.Library, c_pin_pf: fl
     return items
 
 
-def run(kit: str, corner: str, lib_path: Path, root: Path = Path("."), build: Path = Path("build")) -> list[Item]:
+def run(kit: str, corner: str, lib_path: Path, root: Path = Path("."), build: Path = Path("build"),
+        kind: str = "plain") -> list[Item]:
     lib = checks.load_library(lib_path)
     if lib.error:
         raise ZloadError(lib.error)
@@ -174,5 +175,5 @@ def run(kit: str, corner: str, lib_path: Path, root: Path = Path("."), build: Pa
     items = []
     prefix = kits.kit_info(kit)["prefix"] + "__"
     for lib_cell, (_pin, c_pin) in outs.items():
-        items += run_cell(kit, corner, lib_cell.removeprefix(prefix), lib, c_pin, root, build)
+        items += run_cell(kit, corner, lib_cell.removeprefix(prefix), lib, c_pin, root, build, kind)
     return items

@@ -16,6 +16,9 @@ tables serve only for the kit-median comparison.
     make test                 # the test command: main job, pytest, own checks, both signoff runs,
                               # then prints signoff/pending
 
+`make test` also builds the libraries of the extracted netlists (`python3 -m udtwin run --kind
+extracted`, into `build/lib/tt/*_extracted.lib`) and signs them off as `hd_ext` and `hdll_ext`.
+
 `.ci/run` installs what these use (`pip install ".[test]"`, apt where needed), checks the tools
 are on PATH and calls `make test`.
 
@@ -23,8 +26,10 @@ are on PATH and calls `make test`.
 
 - **ngspice 45**, with the sky130A models of `libs.tech/combined` under `$PDK_ROOT`.
 - **OpenSTA** (`sta`) and **Yosys**, which must read every library written.
-- **`signoff`**, the project's sign-off: `signoff run signoff/hd.toml` and
-  `signoff run signoff/hdll.toml`. Only a last line of `SIGNOFF PASS` is signed off.
+- **Magic 8.3** and **netgen** (`udtwin extract` and its tests), with the kit's magicrc and netgen setup.
+- **`signoff`**, the project's sign-off: `signoff run signoff/hd.toml`,
+  `signoff run signoff/hdll.toml`, and for the extracted libraries `signoff/hd_ext.toml` and
+  `signoff/hdll_ext.toml`. Only a last line of `SIGNOFF PASS` is signed off.
   `SIGNOFF OPEN` means every failed item stands in `signoff/pending`, the one list of what is
   not met or not built yet; nothing is released while it holds a row.
 - Python 3.11 with numpy, scipy, pandas, matplotlib, liberty-parser and jinja2.
@@ -52,6 +57,19 @@ Neither reader can place a missing closing brace, because the groups after it st
 - Cells: the six twins `a21oi_2`, `mux2i_1`, `o21ai_4`, `nand3b_1`, `inv_8` and the tri-state
   `ebufn_2` in both kits at `tt_025C_1v80`, plain netlists (the kit's own SPICE for hd, CDL for
   hdll, copied under `netlists/plain/` by `python3 -m udtwin netlist`).
+- Extracted netlists (`python3 -m udtwin extract`, `udtwin/extract.tcl`): Magic reads each twin's
+  layout (hd from the kit's .mag, hdll from its GDS, since hdll ships no .mag), then the kit's CDL,
+  which gives the ports their names and order (read before a GDS, it loses input ports), and
+  extracts device junctions and capacitance with no resistance. `ext2spice lvs` turns the
+  capacitance off, so `ext2spice cthresh 0` follows it. The netlists are committed under
+  `netlists/extracted/{kit}/` with Magic's output unchanged under a header naming the command.
+  `tests/test_extract.py` holds each one to its plain copy (ports in names and order, devices in
+  count, model, w and l once parallel fingers are merged, at least one capacitor, netgen with the
+  kit's setup) and to a fresh Magic run. Their libraries are characterised as kind `extracted`
+  (`udtwin_sky130_fd_sc_{hd,hdll}__tt_025C_1v80_extracted`). ebufn_2 is not built from its
+  extracted netlist yet, because its Z capacitance exceeds the kit's first load index
+  (`signoff/pending`). The kit-table median of both kinds, with one histogram a kit, is in
+  `reports/kit-median-tt.md` (`python3 -m udtwin report --kit-median`).
 - Arcs from the cell function: one arc for every input and every side state that sensitises it,
   each with `when` and `sdf_cond` (a21oi_2 and o21ai_4 B1 have three; mux2i_1 S gives one
   negative_unate and one positive_unate arc). ebufn_2 carries `three_state`, its A to Z arc holds
@@ -123,12 +141,13 @@ Neither reader can place a missing closing brace, because the groups after it st
 
 ## Layout
 
-    udtwin/            kits.py netlist.py arcs.py spice.py measure.py jobs.py liberty.py checks.py
-                       replay.py zload.py dcalc.py report.py cli.py
+    udtwin/            kits.py netlist.py extract.py arcs.py spice.py measure.py jobs.py liberty.py
+                       checks.py replay.py zload.py dcalc.py report.py cli.py; extract.tcl (Magic)
     udtwin/decks/      SPICE deck templates (Jinja2 over plain ngspice)
     udtwin/templates/  Liberty templates
     netlists/plain/    committed netlist copies, each headed by the command that made it
-    signoff/           hd.toml, hdll.toml, the locked *.limits.toml, pending
+    netlists/extracted/  committed Magic extractions, each headed by the command that made it
+    signoff/           hd.toml, hdll.toml, hd_ext.toml, hdll_ext.toml, the locked *.limits.toml, pending
     samples/           inv_8 Liberty of each kit at tt, held to a fresh build by [[rebuilt]]
     tests/             pytest; tests/faults/*.patch (deliberate test bugs)
     doc/               design_review.rst: the design review's findings and what covers each
