@@ -147,8 +147,11 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - medium
      - Each point's pi is split so that its near capacitance lies inside the vectors' load
        axis, checked before the run. Vectors below the kit's first load may be added without
-       new NLDM points (architecture, section 9).
-     - Not built yet (``udtwin:todo:dcalc``).
+       new NLDM points (architecture, section 9). No vectors below the kit's first load are
+       written yet, so lighter nets still fall back.
+     - ``udtwin.dcalc.plan`` refuses a point whose near capacitance lies outside the axis, and
+       ``tests/test_dcalc.py::test_plan_crosses_nine_points_off_the_grid_with_the_near_end_inside_the_vectors``
+       and ``::test_prediction_falls_back_to_the_table`` cover the split and the prediction.
    * - R12
      - With CCS index_1 written in ps, every slew lies outside the vectors' axis and ccs_ceff
        and prima fall back to NLDM within bound. Charge and consistency pass, each fallback is
@@ -156,8 +159,10 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - high
      - Fallbacks are predicted from the axes and the pi before the run. An unpredicted
        fallback, or a cell whose vectors are never used, fails, and the index_1 unit patch
-       becomes a planted fault (architecture, section 9).
-     - Not built yet (``udtwin:todo:dcalc``).
+       becomes a planted fault (architecture, section 9). The consistency check also fails the
+       patched library, because its vectors no longer cover the NLDM grid (B9).
+     - ``python3 -m udtwin dcalc`` (in ``make test``) and the planted fault ``ccs_index1_ps`` in
+       both plain configurations.
    * - R13
      - ebufn_2 TE_B rising with A = 1 only releases Z, which drifts by leakage (10 % takes
        microseconds). The ngspice side of the dcalc gate sees no crossing, the point fails, and
@@ -165,16 +170,18 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - medium
      - Disable arcs get their own case with the characterisation's pull resistor and
        threshold, and ccs_ceff there is a predicted fallback (architecture, section 9).
-     - Not built yet (``udtwin:todo:dcalc``).
+     - ``python3 -m udtwin dcalc`` (the three_state_disable points of ebufn_2) and
+       ``tests/test_dcalc.py::test_a_disable_that_never_moves_says_so``.
    * - R14
      - A plain ``gds read`` and ``extract all`` of the hdll GDS loses input ports (a21oi_2 A1,
        ebufn_2 TE_B, nand3b_1 B, o21ai_4 A1 and A2). hd ebufn_2 extracted with
        ``ext2spice lvs`` has no capacitor. A test of devices alone passes both.
      - high
-     - Magic reads the kit's schematic before extracting, and ``ext2spice cthresh 0`` follows
-       ``lvs``. The tests check ports by name and order, netgen connectivity and at least one
-       capacitor, and sign-off uses ``extracted =`` (architecture, section 4).
-     - Not built yet (``udtwin:todo:extracted``).
+     - Magic reads the kit's schematic after the layout (read before a GDS, it did not keep
+       the ports here), and ``ext2spice cthresh 0`` follows ``lvs``. The tests check ports by
+       name and order, netgen connectivity and at least one capacitor, and sign-off uses
+       ``extracted =`` cell by cell (architecture, section 4).
+     - ``tests/test_extract.py`` and ``signoff run signoff/{hd,hdll}_ext.toml`` in ``make test``.
    * - S1
      - hdll inv_8 drives nand3b_1 B at tt over a 1-ohm SPEF net. ccs_ceff passes on the raw
        20-80 % time (0.09650 ns against ngspice's 0.09583 ns raw and 0.12777 ns by the

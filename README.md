@@ -97,7 +97,8 @@ Neither reader can place a missing closing brace, because the groups after it st
     as OpenSTA integrates it, reproduces its run's NLDM delay and transition) and the arc set
     against the cell function;
   - `python3 -m udtwin replay`: nand3b_1 driving the real inv_8 against a capacitor switching
-    receiver_capacitance1 -> 2 at 50 %, both edges, 5 % or 2 ps;
+    receiver_capacitance1 -> 2 at 50 %, both edges, 5 % or 2 ps, on the driver's delay and
+    transition;
   - `python3 -m udtwin zload`: every ebufn_2 table against fresh ngspice runs at index - C_Z, at
     three grid points and nine points between them per table, 5 % or 2 ps (energy within a factor
     of 1.35). signoff's `arcs` places the whole index outside Z, so its ebufn_2 items that miss
@@ -121,8 +122,10 @@ Neither reader can place a missing closing brace, because the groups after it st
     `report_dcalc` crashes under ccs_ceff and prints the NLDM lookup under prima. The figures of
     the last run are in `reports/dcalc-tt.md` (`python3 -m udtwin report --dcalc`).
 - An arc that misses a gate is left out of the written library by a pending row
-  `KIT:arc:CELL/CORNER/ARC_KEY` with its measured error; `udtwin lib` reads those rows, and the
-  arc-set check holds the library to them.
+  `KIT:arc:CELL/CORNER/ARC_KEY` with its measured error, and a cell by a row
+  `KIT[_ext]:liberty:CELL/CORNER/present`; `udtwin char` and `udtwin lib` read those rows, and the
+  arc-set check holds the library to them. A check whose cells are all left out says N/A and
+  names the rows (replay and zload on the extracted hdll library).
 - Two-stage timing (`tests/test_two_stage.py`): OpenSTA with dmp_ceff_elmore, ccs_ceff and prima
   against ngspice, on the slew passed to the second stage and its delay, 5 % or 2 ps.
 - Figures signoff does not simulate, each held to a second calculation: input pin capacitance
