@@ -18,14 +18,13 @@ netlist:
 
 # the project's own checks on the written Liberty: charge, consistency, arc set, receiver replay, the
 # outputs with their own capacitance at index - C_pin, and OpenSTA's delay calculators off the grid
-# (zload has no three-state output to check in the extracted libraries until extracted ebufn_2 is built)
 check:
 	for kind in plain extracted; do \
 	  $(PY) -m udtwin check --kind $$kind && \
 	  $(PY) -m udtwin replay --kind $$kind && \
+	  $(PY) -m udtwin zload --kind $$kind && \
 	  $(PY) -m udtwin dcalc --kind $$kind || exit 1; \
 	done
-	$(PY) -m udtwin zload --kind plain
 
 pytest:
 	$(PY) -m pytest -q

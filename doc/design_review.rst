@@ -337,14 +337,16 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
    * - B12
      - ebufn_2's Z capacitance with the driver off is 4.749 fF (hd) and 5.056 fF (hdll) from the
        extracted netlists, above the kit's first load index of 3.254 fF and 3.463 fF, so the deck
-       would place a negative load outside the cell at the first points. The first run of
+       placed a negative load outside the cell at the first points. The first run of
        ``python3 -m udtwin run --kind extracted`` sat on that point for minutes and was ended with pkill.
      - medium
-     - The deck stops right after the capacitance ramps when the capacitance is not below the
-       first load, and the job fails with that message in under a second. ebufn_2 is not built
-       from its extracted netlist until its load axis starts above its own capacitance.
-     - The pending rows ``hd_ext:liberty:sky130_fd_sc_hd__ebufn_2/tt/present`` and
-       ``hdll_ext:liberty:sky130_fd_sc_hdll__ebufn_2/tt/present``.
+     - The kit's grid is its own Z capacitance (2.754 fF in hd) plus loads outside the cell. Where
+       our capacitance is not below the kit's first index, the deck moves every load index up by
+       our capacitance less the kit's (1.995 fF hd, 2.093 fF hdll), so the kit's loads outside the
+       cell stay outside it, and the Liberty header states the move. The plain netlists leave a
+       load outside at the kit's first index and are not moved.
+     - ``tests/test_jobs.py::test_load_shift_moves_the_grid_only_where_the_output_fills_its_first_load``,
+       ``python3 -m udtwin zload --kind extracted`` and ``python3 -m udtwin dcalc --kind extracted``.
    * - B13
      - Magic writes the capacitors of an extraction in another order from run to run, so a text
        comparison of a fresh extraction with the committed netlist would fail on an unchanged

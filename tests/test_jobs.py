@@ -226,7 +226,7 @@ def test_three_state_load_measured_in_the_deck_is_set_from_cz():
     assert len(pts) == 1014
     for p in pts:
         assert p["spec"].cext is None      # set when the deck reports cz
-        assert p["load_lines"] == [f"let cext = {p['spec'].load:.6e} - cz", "alter cload_z = $&cext"]
+        assert p["load_lines"] == [f"let cext = {p['spec'].load:.6e} - cz + czshift", "alter cload_z = $&cext"]
     with pytest.raises(ValueError, match="measured in the deck"):
         plan(JOB, view(*NAND3B), None)
 
@@ -346,3 +346,14 @@ def test_output_capacitance_from_the_ramps_charges():
     flipped = {k: -v for k, v in charges.items()}
     with pytest.raises(ValueError, match="not positive"):
         jobs.output_capacitance(st, flipped, VDD, -2.85e-15)
+
+
+# a three-state output whose own capacitance is not below the kit's first load index
+
+def test_load_shift_moves_the_grid_only_where_the_output_fills_its_first_load():
+    view = {"index_2": [0.0032537, 0.005], "kit_out_capacitance": 0.002754}
+    assert jobs.load_shift(3.2536e-15, view) == 0.0                       # just below the first load
+    assert jobs.load_shift(3.2537e-15, view) == pytest.approx(0.4997e-15)  # at it: kit's 0.5 fF stays outside
+    assert jobs.load_shift(4.749e-15, view) == pytest.approx(1.995e-15)
+    with pytest.raises(ValueError, match="gives no capacitance"):
+        jobs.load_shift(4.749e-15, {"index_2": [0.0032537], "kit_out_capacitance": None})

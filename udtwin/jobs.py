@@ -125,6 +125,7 @@ def cell_view(job: Job, build: Path, root: Path = Path(".")) -> dict:
         supplies[pg["name"]] = vdd if pg["pg_type"] in ("primary_power", "nwell") else 0.0
     return {"header": h, "cell": c, "inputs": inputs, "out": out["name"], "function": out["function"],
             "three_state": three_state, "controls": ["gpull", "lpull"] if three_state else [], "arcs": arcs,
+            "kit_out_capacitance": out.get("capacitance"),
             "index_1": refine([float(x) * kit_derate / OWN_DERATE for x in index_1]),
             "index_2": refine([float(x) for x in index_2]), "th": th, "vdd": vdd,
             "temp": float(oc["temperature"]), "supplies": supplies,
@@ -193,7 +194,7 @@ def point(view: dict, a_i: int, edge: str, slew_ns: float, load_pf: float, c_out
     cload = f"cload_{view['out'].lower()}"
     if c_out is None:
         cext = None
-        load_lines = [f"let cext = {load:.6e} - cz", f"alter {cload} = $&cext"]
+        load_lines = [f"let cext = {load:.6e} - cz + czshift", f"alter {cload} = $&cext"]
     else:
         cext = load - c_out
         load_lines = [f"alter {cload} = {cext:.6e}"]
@@ -316,10 +317,14 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
             failures.append(f"output capacitance: {e} {log}")
             return
         c_out = out_cap["capacitance"] * 1e-12
-        if c_out >= view["index_2"][0] * 1e-12:
-            failures.append(f"output capacitance {c_out * 1e15:.4g} fF is not below the first load "
-                            f"{view['index_2'][0] * 1e3:.4g} fF, so no load is left outside the cell {log}")
+        try:
+            shift = load_shift(c_out, view)
+        except ValueError as e:
+            failures.append(f"{e} {log}")
+            return
+        out_cap["load_shift"] = shift * 1e12
         for p in pts:
+            p["spec"].load += shift
             p["spec"].cext = p["spec"].load - c_out
 
     def on_marker(tag: str, pid: str, rest: str):
@@ -340,6 +345,7 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
 
     deck = spice.render("arc.sp.j2", points=pts, states=states, controls=view["controls"], pincap=pincap,
                         force_ohm=FORCE_OHM, free_ohm=FREE_OHM, first_load=view["index_2"][0] * 1e-12,
+                        kit_cz=(view.get("kit_out_capacitance") or 0.0) * 1e-12,
                         vectors=saved_vectors(view),
                         **deck_common(job, view, root))
     _, secs, seen = spice.run(deck, folder, "arcs", on_marker)
@@ -351,6 +357,8 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
     if len(leak) != len(states):
         failures.append(f"leakage: {len(leak)} of {len(states)} states measured {log}")
 
+    if out_cap is not None:
+        view = dict(view, index_2=[x + out_cap["load_shift"] for x in view["index_2"]])
     tables = assemble(job, view, pts, results, states, leak, out_cap) if not failures else None
     doc = {"generator": "udtwin char (udtwin/jobs.py)", "job": job.name, "kit": job.kit, "corner": job.corner,
            "kind": job.kind, "cell": job.cell, "lib_cell": view["lib_cell"], "points": len(pts),
@@ -360,6 +368,21 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(doc, separators=(",", ":")))
     return doc
+
+
+def load_shift(c_out: float, view: dict) -> float:
+    """F added to every load index of a three-state output whose own capacitance is not below the
+    kit's first index: the kit's grid is its own Z capacitance plus loads outside the cell, so the
+    grid moves by our capacitance less the kit's and the same loads stay outside (the deck's
+    czshift). 0 where the kit's grid already leaves a load outside."""
+    first = view["index_2"][0] * 1e-12
+    if c_out < first:
+        return 0.0
+    kit = view.get("kit_out_capacitance")
+    if not kit:
+        raise ValueError(f"output capacitance {c_out * 1e15:.4g} fF is not below the first load "
+                         f"{first * 1e15:.4g} fF and the kit gives no capacitance of its own to shift by")
+    return c_out - kit * 1e-12
 
 
 def output_capacitance(states: list[dict], charges: dict[int, float], vdd: float, cz: float) -> dict:

@@ -154,6 +154,7 @@ def cell_context(doc: dict, facts: dict, excluded: set[str] = frozenset()) -> di
         out["capacitance"] = num(output["capacitance"])
         out["pull_ohm"] = output["pull_ohm"]
         out["disable_pct"] = output["disable_pct"]
+        out["load_shift"] = num(output["load_shift"]) if output.get("load_shift") else ""
     leak = t["leakage"]
     return {"name": doc["lib_cell"], "area": num(cell["area"]),
             "cell_leakage_power": num(sum(x["value"] for x in leak) / len(leak)),
@@ -183,7 +184,8 @@ def render(kit: str, corner: str, kind: str, docs: list[dict], command: str, bui
                 seen.add(t["name"])
                 templates.append(t)
     three_state = [{"name": c["name"], "pin": c["out"]["name"], "capacitance": c["out"]["capacitance"],
-                    "pull_ohm": c["out"]["pull_ohm"], "disable_pct": c["out"]["disable_pct"]}
+                    "pull_ohm": c["out"]["pull_ohm"], "disable_pct": c["out"]["disable_pct"],
+                    "load_shift": c["out"]["load_shift"]}
                    for c in cells if c["out"]["three_state"]]
     vmap = [tuple(v) for v in h["voltage_map"]]
     if "VDD" not in [v[0] for v in vmap]:

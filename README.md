@@ -66,9 +66,11 @@ Neither reader can place a missing closing brace, because the groups after it st
   `tests/test_extract.py` holds each one to its plain copy (ports in names and order, devices in
   count, model, w and l once parallel fingers are merged, at least one capacitor, netgen with the
   kit's setup) and to a fresh Magic run. Their libraries are characterised as kind `extracted`
-  (`udtwin_sky130_fd_sc_{hd,hdll}__tt_025C_1v80_extracted`). ebufn_2 is not built from its
-  extracted netlist yet, because its Z capacitance exceeds the kit's first load index
-  (`signoff/pending`). The kit-table median of both kinds, with one histogram a kit, is in
+  (`udtwin_sky130_fd_sc_{hd,hdll}__tt_025C_1v80_extracted`). Extracted ebufn_2's Z capacitance
+  exceeds the kit's first load index, so its load index is the kit's moved up by its own
+  capacitance less the kit's, and the kit's loads outside the cell stay outside it (the Liberty
+  header says so). The cells whose extraction or model misses stand in `signoff/pending` and are
+  left out. The kit-table median of both kinds, with one histogram a kit, is in
   `reports/kit-median-tt.md` (`python3 -m udtwin report --kit-median`).
 - Arcs from the cell function: one arc for every input and every side state that sensitises it,
   each with `when` and `sdf_cond` (a21oi_2 and o21ai_4 B1 have three; mux2i_1 S gives one
@@ -125,7 +127,7 @@ Neither reader can place a missing closing brace, because the groups after it st
   `KIT:arc:CELL/CORNER/ARC_KEY` with its measured error, and a cell by a row
   `KIT[_ext]:liberty:CELL/CORNER/present`; `udtwin char` and `udtwin lib` read those rows, and the
   arc-set check holds the library to them. A check whose cells are all left out says N/A and
-  names the rows (replay and zload on the extracted hdll library).
+  names the rows (replay on the extracted hdll library).
 - Two-stage timing (`tests/test_two_stage.py`): OpenSTA with dmp_ceff_elmore, ccs_ceff and prima
   against ngspice, on the slew passed to the second stage and its delay, 5 % or 2 ps.
 - Figures signoff does not simulate, each held to a second calculation: input pin capacitance
