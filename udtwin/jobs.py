@@ -357,7 +357,7 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
     if len(leak) != len(states):
         failures.append(f"leakage: {len(leak)} of {len(states)} states measured {log}")
 
-    if out_cap is not None:
+    if out_cap is not None and not failures:
         view = dict(view, index_2=[x + out_cap["load_shift"] for x in view["index_2"]])
     tables = assemble(job, view, pts, results, states, leak, out_cap) if not failures else None
     doc = {"generator": "udtwin char (udtwin/jobs.py)", "job": job.name, "kit": job.kit, "corner": job.corner,
