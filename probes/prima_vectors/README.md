@@ -52,7 +52,7 @@ python3 probes/prima_vectors/debug.py /tmp/prima_vectors/runs/x1000/x1000.lib /t
 ```
 
 All figures below come from one run of these commands, from 2026-12-19 23:05:10 to 23:06:14 UTC
-(`date -u`) at commit 6daec2d (`git -C /work/main rev-parse --short HEAD`), with `sta -version` 3.1.0
+(`date -u`) at commit 6daec2d (`git rev-parse --short HEAD`), with `sta -version` 3.1.0
 and the source library `build/lib/tt/udtwin_sky130_fd_sc_hd__tt_025C_1v80.lib` at md5 7224ea1a…
 (`runs/run_info.out`). The commit moved from 52719f5 to 6daec2d while the probe ran. The library file
 did not change, and the probe reads nothing else of the tree. Delays are cell_fall in ps.
