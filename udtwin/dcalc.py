@@ -24,7 +24,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import checks, jobs, kits, spice
+from . import checks, jobs, kits
 from .arcs import arc_key
 from .measure import MeasureError, Thresholds, measure_point
 
@@ -126,7 +126,7 @@ def predict(point: Point) -> dict[str, str]:
     and the slew, the near capacitance and the whole load lie in the vectors' axes. prima reads
     the vectors under the same terms and the tables besides ('both')."""
     a = point.arc
-    inside = bool(a.vector_slews) and R_PI_KOHM > 0 and point.c_far > 0 and \
+    inside = bool(a.vector_slews) and point.c_far > 0 and \
         a.vector_slews[0] <= point.slew <= a.vector_slews[-1] and \
         a.vector_loads[0] <= point.c_near <= a.vector_loads[-1] and \
         a.vector_loads[0] <= point.load <= a.vector_loads[-1]
@@ -147,8 +147,7 @@ def observed(base: float, nldm_x2: float, currents: float) -> str:
 
 
 def within(sta: float, ngspice: float) -> tuple[bool, float]:
-    limit = max(TIME_REL * abs(ngspice), TIME_ABS_NS)
-    return abs(sta - ngspice) <= limit, limit
+    return checks._close(sta, ngspice, TIME_REL, TIME_ABS_NS)
 
 
 # the written library
@@ -265,7 +264,7 @@ def tcl(points: list[Point], lib: Path, module: str) -> str:
     lines.append(f"read_spef {module}.spef")
     for p in points:
         inst, keep = f"u{p.n}", p.arc.edge_name(f"u{p.n}")
-        lines += [f"set kept 0",
+        lines += ["set kept 0",
                   f"foreach e [get_timing_edges -to {inst}/{p.arc.out}] {{",
                   f"  if {{[get_full_name $e] eq \"{keep}\"}} {{ set edge({p.n}) $e; incr kept }} else {{ set_disable_timing $e }}",
                   "}",
@@ -381,26 +380,8 @@ def run_ngspice(kit: str, corner: str, kind: str, cell: str, points: list[Point]
                            f"alter cfar_{out_node} = {p.c_far * 1e-12:.6e}"]
         pts.append(q)
     folder = build / "runs" / "dcalc" / kit / corner / kind / cell
-    deck = spice.render("arc.sp.j2", points=pts, states=[], controls=view["controls"], pincap=[],
-                        vectors=jobs.saved_vectors(view), pi={"r": R_PI_KOHM * 1e3},
-                        **jobs.deck_common(job, view, root))
-    supplies = {n: v for n, v in view["supplies"].items() if v != 0.0}
-    results: dict[int, dict | str] = {}
-
-    def on_marker(tag: str, pid: str, rest: str):
-        if tag != "UDTWIN_POINT":
-            return
-        p = next(x for x in pts if x["id"] == pid)
-        f = folder / p["file"]
-        arc = view["arcs"][p["arc"]]
-        try:
-            results[int(pid)] = measure(spice.read_wrdata(f), p["spec"], th, arc.related_pin, view["out"], supplies)
-        except spice.SpiceError as e:
-            results[int(pid)] = str(e)
-        f.unlink(missing_ok=True)
-
-    spice.run(deck, folder, "dcalc", on_marker)
-    return results
+    results = jobs.run_points(job, view, pts, folder, "dcalc", root, measure, pi={"r": R_PI_KOHM * 1e3})
+    return {int(pid): r for pid, r in results.items()}
 
 
 def measure(w: dict, spec, th: Thresholds, in_pin: str, out_pin: str, supplies: dict) -> dict | str:

@@ -406,6 +406,36 @@ def output_capacitance(states: list[dict], charges: dict[int, float], vdd: float
                         "capacitance": caps[st["id"]] * 1e12} for st in states]}
 
 
+def run_points(job: Job, view: dict, pts: list[dict], folder: Path, name: str, root: Path, measure=None,
+               **deck) -> dict[str, dict | str]:
+    """One ngspice process over points made by point(), outside a characterisation job (the
+    checks that rerun a written library): {point id: its figures, or why it has none}. Each
+    point's wrdata is measured as ngspice writes it and then deleted. `measure` defaults to
+    measure_point; `deck` adds fields to arc.sp.j2 (a pi net, for one)."""
+    measure = measure or measure_point
+    folder.mkdir(parents=True, exist_ok=True)
+    text = spice.render("arc.sp.j2", points=pts, states=[], controls=view["controls"], pincap=[],
+                        vectors=saved_vectors(view), **deck, **deck_common(job, view, root))
+    supplies = {n: v for n, v in view["supplies"].items() if v != 0.0}
+    by_id = {p["id"]: p for p in pts}
+    results: dict[str, dict | str] = {}
+
+    def on_marker(tag: str, pid: str, rest: str):
+        if tag != "UDTWIN_POINT":
+            return
+        p = by_id[pid]
+        f = folder / p["file"]
+        try:
+            results[pid] = measure(spice.read_wrdata(f), p["spec"], view["th"], view["arcs"][p["arc"]].related_pin,
+                                   view["out"], supplies)
+        except (MeasureError, spice.SpiceError) as e:
+            results[pid] = str(e)
+        f.unlink(missing_ok=True)
+
+    spice.run(text, folder, name, on_marker)
+    return results
+
+
 def deck_common(job: Job, view: dict, root: Path) -> dict:
     """What every deck of a job names: cell, corner, models, netlist, ports, supplies and pins."""
     return dict(lib_cell=view["lib_cell"], corner=job.corner, kit=job.kit, kind=job.kind,

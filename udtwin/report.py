@@ -46,15 +46,8 @@ def worst_arcs_item(report: dict, lib_cell: str, skip=frozenset()) -> tuple[floa
 
 
 def reference_median(csv_path: Path, lib_cell: str) -> tuple[float, int]:
-    if not csv_path.is_file():
-        raise ReportError(f"no {csv_path}")
-    errs = []
-    with open(csv_path) as fh:
-        for r in csv.DictReader(fh):
-            if r["cell"] == lib_cell:
-                kit_ps = float(r["kit_ps"])
-                if kit_ps != 0:
-                    errs.append(abs(float(r["own_ps"]) - kit_ps) / abs(kit_ps) * 100)
+    """Median magnitude of the cell's errors against the kit's tables (%), and their count."""
+    errs = [abs(e) for cell, _, e in reference_errors(csv_path) if cell == lib_cell]
     if not errs:
         raise ReportError(f"{csv_path}: no entry of {lib_cell}")
     return statistics.median(errs), len(errs)

@@ -13,8 +13,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import checks, jobs, kits, spice
-from .measure import MeasureError, measure_point
+from . import checks, jobs, kits
 
 TIME_REL, TIME_ABS_NS = 0.05, 0.002
 ENERGY_FACTOR = 1.35
@@ -47,8 +46,7 @@ def points_of(axis: list[float]) -> tuple[list[float], list[float]]:
 
 def within_time(table: float, ngspice: float) -> tuple[bool, float]:
     """5 % of the ngspice figure or 2 ps, whichever is larger, as signoff's arcs bounds it."""
-    limit = max(TIME_REL * abs(ngspice), TIME_ABS_NS)
-    return abs(table - ngspice) <= limit, limit
+    return checks._close(table, ngspice, TIME_REL, TIME_ABS_NS)
 
 
 def within_factor(table: float, ngspice: float) -> bool:
@@ -119,23 +117,7 @@ def run_cell(kit: str, corner: str, cell: str, lib: checks.Library, c_pin_pf: fl
                 pts.append(p)
                 wanted.append((arc, edge, kind, s, c, delay, slew, energy))
     folder = build / "runs" / "zload" / kit / corner / kind / cell
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = spice.render("arc.sp.j2", points=pts, states=[], controls=view["controls"], pincap=[],
-                        vectors=jobs.saved_vectors(view), **jobs.deck_common(job, view, root))
-    supplies = {n: v for n, v in view["supplies"].items() if v != 0.0}
-    results: dict[str, dict | str] = {}
-
-    def on_marker(tag: str, pid: str, rest: str):
-        p = pts[int(pid.rsplit(".", 1)[1])]
-        f = folder / p["file"]
-        try:
-            results[pid] = measure_point(spice.read_wrdata(f), p["spec"], view["th"],
-                                         view["arcs"][p["arc"]].related_pin, view["out"], supplies)
-        except (MeasureError, spice.SpiceError) as e:
-            results[pid] = str(e)
-        f.unlink(missing_ok=True)
-
-    spice.run(deck, folder, "zload", on_marker)
+    results = jobs.run_points(job, view, pts, folder, "zload", root)
     items = []
     energies: dict[tuple, list] = {}
     for p, (arc, edge, kind, s, c, delay, slew, energy) in zip(pts, wanted):
