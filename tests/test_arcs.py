@@ -5,7 +5,7 @@ import itertools
 
 import pytest
 
-from udtwin.arcs import Arc, FunctionError, arcs_of, evaluate, output_level, parse, pin_arcs
+from udtwin.char.arcs import Arc, FunctionError, arcs_of, evaluate, output_level, parse, pin_arcs
 
 
 def table(fn, names):

@@ -3,7 +3,7 @@ load a job). Reads the build of `python3 -m udtwin run`; a missing build fails."
 import json
 from pathlib import Path
 
-from udtwin import kits
+from udtwin.char import kits
 from udtwin.cli import BUILT_CELLS, DEFAULT_CORNERS, DEFAULT_KITS, KIND_SUFFIX, absent_cells, pending_rows
 
 BUILD = Path(__file__).resolve().parents[1] / "build"

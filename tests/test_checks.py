@@ -17,8 +17,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from udtwin import checks
-from udtwin.arcs import Arc, arcs_of
+from udtwin.verify import checks
+from udtwin.char.arcs import Arc, arcs_of
 
 SLEWS = [0.01, 0.5]  # ns
 LOADS = [0.0005, 0.05]  # pF
@@ -236,7 +236,7 @@ def test_cli_module_exits_1_on_failure(tmp_path):
     lib = make_lib()
     vec(lib, "rise", 0.5, 0.05)["currents"] = [x * 1.5 for x in vec(lib, "rise", 0.5, 0.05)["currents"]]
     p = write(tmp_path, lib)
-    r = subprocess.run([sys.executable, "-m", "udtwin.checks", "charge", str(p)], capture_output=True, text=True)
+    r = subprocess.run([sys.executable, "-m", "udtwin.verify.checks", "charge", str(p)], capture_output=True, text=True)
     assert r.returncode == 1
     assert r.stdout.splitlines()[-1] == "charge: 8 vectors, 1 fail"
     assert r.stdout.startswith("FAIL ") and f"cell={INV}" in r.stdout and "slew=0.5ns load=0.05pF" in r.stdout

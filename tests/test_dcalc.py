@@ -5,9 +5,9 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from udtwin import dcalc
-from udtwin.dcalc import Arc, DcalcError, Point
-from udtwin.measure import PointSpec, Thresholds
+from udtwin.verify import dcalc
+from udtwin.verify.dcalc import Arc, DcalcError, Point
+from udtwin.char.measure import PointSpec, Thresholds
 
 SLEWS = [0.01, 0.05, 0.2, 1.5]
 LOADS = [0.0005, 0.002, 0.01, 0.1]

@@ -10,8 +10,9 @@ import jinja2
 import numpy as np
 import pytest
 
-from udtwin import checks, jobs, spice
-from udtwin.measure import DRIVEN_PCT, MeasureError, crossing
+from udtwin.char import jobs, spice
+from udtwin.verify import checks
+from udtwin.char.measure import DRIVEN_PCT, MeasureError, crossing
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "disable"

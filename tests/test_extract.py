@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from udtwin import extract, kits, netlist
+from udtwin.char import extract, kits, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 PAIRS = [(k, c) for k in ("hd", "hdll") for c in kits.CELLS]

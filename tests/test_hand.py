@@ -12,7 +12,8 @@ from pathlib import Path
 
 import pytest
 
-from udtwin import checks, jobs, netlist
+from udtwin.char import jobs, netlist
+from udtwin.verify import checks
 
 ROOT = Path(__file__).resolve().parents[1]
 EPS_OX = 3.9 * 8.854e-12          # F/m

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from udtwin import checks, kits, netlist
+from udtwin.char import kits, netlist
+from udtwin.verify import checks
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8

@@ -8,7 +8,8 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from udtwin import checks, measure, replay
+from udtwin.char import measure
+from udtwin.verify import checks, replay
 
 SLEWS = [0.01, 0.05, 0.2, 1.5]
 LOADS = [0.0005, 0.002, 0.01, 0.1]

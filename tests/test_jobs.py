@@ -3,10 +3,10 @@ from __future__ import annotations
 
 import pytest
 
-from udtwin import jobs
-from udtwin.arcs import arcs_of
-from udtwin.jobs import T0, Job, leakage_states, plan, refine
-from udtwin.measure import Thresholds
+from udtwin.char import jobs
+from udtwin.char.arcs import arcs_of
+from udtwin.char.jobs import T0, Job, leakage_states, plan, refine
+from udtwin.char.measure import Thresholds
 
 # the hd kit's 7-point grids of nand3b_1 (ns, pF), copied here so that no kit is read
 SLEWS7 = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]

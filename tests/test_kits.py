@@ -3,8 +3,8 @@ import json
 
 import pytest
 
-from udtwin import kits
-from udtwin.kits import KitError
+from udtwin.char import kits
+from udtwin.char.kits import KitError
 
 
 @pytest.fixture(scope="module")

@@ -11,11 +11,11 @@ from pathlib import Path
 
 import pytest
 
-from udtwin import liberty
-from udtwin.arcs import arcs_of
-from udtwin.checks import load_library
-from udtwin.jobs import OWN_DERATE
-from udtwin.liberty import LibertyWriteError, _vectors, cell_context
+from udtwin.liberty import write as liberty
+from udtwin.char.arcs import arcs_of
+from udtwin.verify.checks import load_library
+from udtwin.char.jobs import OWN_DERATE
+from udtwin.liberty.write import LibertyWriteError, _vectors, cell_context
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"

@@ -14,8 +14,8 @@ import math
 import numpy as np
 import pytest
 
-from udtwin.checks import CHARGE_REL
-from udtwin.measure import (CCS_POINTS, DRIVEN_PCT, MeasureError, PointSpec, Thresholds, crossing, integral,
+from udtwin.verify.checks import CHARGE_REL
+from udtwin.char.measure import (CCS_POINTS, DRIVEN_PCT, MeasureError, PointSpec, Thresholds, crossing, integral,
                             measure_point, resample)
 
 VDD = 1.8

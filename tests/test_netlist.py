@@ -4,9 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from udtwin import cli, kits, netlist
-from udtwin.kits import KitError
-from udtwin.netlist import NetlistError
+from udtwin import cli
+from udtwin.char import kits, netlist
+from udtwin.char.kits import KitError
+from udtwin.char.netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = [(kit, cell) for kit in kits.KITS for cell in kits.CELLS]

@@ -77,7 +77,7 @@ def test_garbled_row_fails():
 
 
 def test_cells_left_out_are_design_cells_and_plain_builds_them_all():
-    from udtwin import kits
+    from udtwin.char import kits
     from udtwin.cli import KIND_SUFFIX, absent_cells, pending_rows
     rows = pending_rows(PENDING)
     for kind in KIND_SUFFIX:

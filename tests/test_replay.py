@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from udtwin import jobs, replay
+from udtwin.char import jobs
+from udtwin.verify import replay
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"

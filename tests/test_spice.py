@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from udtwin import spice
-from udtwin.spice import SpiceError, model_lines, read_wrdata
+from udtwin.char import spice
+from udtwin.char.spice import SpiceError, model_lines, read_wrdata
 
 DIVIDER = """* udtwin test deck: a resistor divider
 v1 a 0 1.8

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from udtwin import checks, zload
+from udtwin.verify import checks, zload
 
 ROOT = Path(__file__).resolve().parents[1]
 

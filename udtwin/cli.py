@@ -13,7 +13,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import kits
+from .char import kits
+from .errors import UdtwinError
 
 BUILT_CELLS = list(kits.CELLS)          # the design's twins; one left out of a library stands in signoff/pending
 KIND_SUFFIX = {"plain": "", "extracted": "_ext"}   # a kind's signoff configurations: hd, hd_ext
@@ -24,7 +25,7 @@ SAMPLE_CELL = "inv_8"                   # committed under samples/, held to a fr
 
 
 def lib_path(build: Path, kit: str, corner: str, kind: str) -> Path:
-    from .liberty import library_name
+    from .liberty.write import library_name
     return build / "lib" / corner / f"{library_name(kit, corner, kind)}.lib"
 
 
@@ -46,7 +47,7 @@ def _common(p: argparse.ArgumentParser):
 
 
 def cmd_netlist(a) -> int:
-    from . import netlist
+    from .char import netlist
     for kit in _split(a.kits):
         for cell in _split(a.cells):
             print(netlist.write(kit, cell))
@@ -54,7 +55,7 @@ def cmd_netlist(a) -> int:
 
 
 def cmd_extract(a) -> int:
-    from . import extract
+    from .char import extract
     for kit in _split(a.kits):
         for cell in _split(a.cells):
             out, diffs = extract.write(kit, cell, ".", a.build)
@@ -86,12 +87,12 @@ def _cells(a, kit: str, corner: str) -> list[str]:
 
 
 def _jobs(a):
-    from .jobs import Job
+    from .char.jobs import Job
     return [Job(k, c, a.kind, cell) for k in _split(a.kits) for c in _split(a.corners) for cell in _cells(a, k, c)]
 
 
 def cmd_char(a) -> int:
-    from .jobs import run_all
+    from .char.jobs import run_all
     jobs = _jobs(a)
     for k in _split(a.kits):
         kits.kit_info(k)
@@ -141,7 +142,7 @@ def source_commit() -> str:
 
 
 def cmd_lib(a) -> int:
-    from . import liberty
+    from .liberty import write as liberty
     build = Path(a.build)
     for k in _split(a.kits):
         for c in _split(a.corners):
@@ -175,7 +176,7 @@ def pending_rows(path: Path = Path("signoff/pending"), kind: str | None = None) 
 
 def expected_arcs(kit_names: list[str], corner: str, build: Path) -> dict:
     """Every arc of every cell of the design (all six, built or not), from the kit's function."""
-    from . import arcs
+    from .char import arcs
     out = {}
     for k in kit_names:
         f = kits.facts(k, corner, build=str(build))
@@ -187,7 +188,7 @@ def expected_arcs(kit_names: list[str], corner: str, build: Path) -> dict:
 
 def cmd_check(a) -> int:
     """charge, consistency and arc set on the written Liberty; the last line names what failed."""
-    from . import checks
+    from .verify import checks
     build = Path(a.build)
     corners = _split(a.corners)
     libs = a.libs or [str(lib_path(build, k, c, a.kind)) for k in _split(a.kits) for c in corners]
@@ -233,7 +234,7 @@ def cmd_report(a) -> int:
 
 def cmd_replay(a) -> int:
     """Receiver replay on the written Liberty of each kit: a gate, 5 % or 2 ps."""
-    from . import replay
+    from .verify import replay
     build = Path(a.build)
     ok = True
     for k in _split(a.kits):
@@ -252,7 +253,7 @@ def cmd_replay(a) -> int:
 
 def cmd_zload(a) -> int:
     """Outputs with their own capacitance against ngspice at index - C_pin: 5 % or 2 ps."""
-    from . import zload
+    from .verify import zload
     build = Path(a.build)
     ok = True
     for k in _split(a.kits):
@@ -278,7 +279,7 @@ def cmd_zload(a) -> int:
 
 def cmd_dcalc(a) -> int:
     """OpenSTA's delay calculators against ngspice off the grid, on every written library: a gate."""
-    from . import dcalc
+    from .verify import dcalc
     build = Path(a.build)
     libs = [(k, c, a.kind, lib_path(build, k, c, a.kind)) for k in _split(a.kits) for c in _split(a.corners)]
     t = time.monotonic()
@@ -360,14 +361,9 @@ def main(argv=None) -> int:
     if getattr(a, "kind", "plain") not in KIND_SUFFIX:
         print(f"udtwin: netlist kind {a.kind!r} is not built; kinds: {', '.join(KIND_SUFFIX)}", file=sys.stderr)
         return 2
-    from .report import ReportError
-    from .replay import ReplayError
-    from .zload import ZloadError
-    from .dcalc import DcalcError
-    from .extract import ExtractError
     try:
         return a.func(a)
-    except (kits.KitError, ReportError, ReplayError, ZloadError, DcalcError, ExtractError) as e:
+    except UdtwinError as e:
         print(f"udtwin: {e}", file=sys.stderr)
         return 2
 

@@ -10,12 +10,14 @@ import json
 import statistics
 from pathlib import Path
 
-from . import checks, extract, kits
+from .char import extract, kits
+from .verify import checks
+from .errors import UdtwinError
 
 ARC_PCT, ARC_PS = 5.0, 2.0   # the locked limits arc_error_pct and arc_error_ps
 
 
-class ReportError(RuntimeError):
+class ReportError(UdtwinError):
     """A file the report needs is missing or unreadable."""
 
 

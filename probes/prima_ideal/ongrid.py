@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from udtwin import checks, dcalc  # noqa: E402
+from udtwin.verify import checks, dcalc  # noqa: E402
 
 lib = ROOT / "build/lib/tt/udtwin_sky130_fd_sc_hd__tt_025C_1v80.lib"
 library = checks.load_library(lib)

@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from udtwin import spice  # noqa: E402
+from udtwin.char import spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 RUNS = Path(os.environ.get("TWO_STAGE_RUNS", HERE / "runs")).resolve()  # the gate sets build/two_stage

@@ -22,6 +22,7 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from . import kits
+from ..errors import UdtwinError
 
 MODEL_PREFIX = "sky130_fd_pr__"
 # Instance parameters of the sky130_fd_pr MOS subckts (.param l w nf ad as pd ps nrd nrs sa sb sd mult)
@@ -34,7 +35,7 @@ MODELS = ("nfet_01v8", "pfet_01v8", "pfet_01v8_hvt", "nfet_01v8_lvt", "pfet_01v8
 _NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([A-Za-z]*)")
 
 
-class NetlistError(Exception):
+class NetlistError(UdtwinError):
     """A netlist that is missing, garbled or truncated."""
 
 

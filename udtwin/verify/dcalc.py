@@ -24,9 +24,11 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import checks, jobs, kits
-from .arcs import arc_key
-from .measure import MeasureError, Thresholds, measure_point
+from . import checks
+from ..char import jobs, kits
+from ..char.arcs import arc_key
+from ..char.measure import MeasureError, Thresholds, measure_point
+from ..errors import UdtwinError
 
 FRACTION = 0.6                 # of an interval, into the first, a middle and the last of each axis
 FAR_SHARE = 0.5                # of the load above the vectors' first load, at the far end of the pi
@@ -50,7 +52,7 @@ ROLES = {"combinational": "combinational", "three_state_enable": "tristate enabl
 NLDM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-class DcalcError(RuntimeError):
+class DcalcError(UdtwinError):
     """A gate that cannot be decided: a missing tool, file or figure, or an unreadable one."""
 
 

@@ -18,6 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kits, netlist
+from ..errors import UdtwinError
 
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
 NETGEN_SETUP = "sky130A/libs.tech/netgen/sky130A_setup.tcl"
@@ -30,7 +31,7 @@ _CAP = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([a-zA-Z]*)$")
 _SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
 
 
-class ExtractError(RuntimeError):
+class ExtractError(UdtwinError):
     """An extraction that cannot run or whose netlist cannot be read."""
 
 

@@ -16,8 +16,10 @@ import itertools
 import re
 from dataclasses import dataclass, field
 
+from ..errors import UdtwinError
 
-class FunctionError(ValueError):
+
+class FunctionError(UdtwinError, ValueError):
     """A Liberty function string that cannot be read."""
 
 

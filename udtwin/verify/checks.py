@@ -50,7 +50,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs as arcs_mod
+from ..char import arcs as arcs_mod
+from ..errors import UdtwinError
 
 CHARGE_REL, CHARGE_ABS = 0.02, 1e-3  # 2 %, 1 fC (in pC)
 TIME_REL, TIME_ABS = 0.05, 2e-3  # 5 %, 2 ps (in ns)
@@ -100,7 +101,7 @@ class Result:
         return f"{self.check}: {self.vectors} {noun}, {len(self.failures)} fail"
 
 
-class CheckError(Exception):
+class CheckError(UdtwinError):
     """An input the checks cannot read: the message names file and line."""
 
 
@@ -823,7 +824,7 @@ def check_arcset(lib_paths, expected: dict, pending_rows: list[str]) -> Result:
     res = Result("arcset")
     # signoff's rows name the corner by its configuration name (tt); the Liberty by its
     # operating_conditions (tt_025C_1v80): rows are read with the latter
-    from .kits import CORNERS
+    from ..char.kits import CORNERS
     keys = ["/".join(CORNERS.get(p, p) for p in r.split()[0].split("/")) for r in pending_rows
             if r.strip() and not r.lstrip().startswith("#")]
     arc_rows = {k.rsplit(":arc:", 1)[1]: k for k in keys if ":arc:" in k}

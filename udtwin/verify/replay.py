@@ -14,8 +14,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import checks, jobs, kits, spice
-from .measure import Thresholds, crossing
+from . import checks
+from ..char import jobs, kits, spice
+from ..char.measure import Thresholds, crossing
+from ..errors import UdtwinError
 
 DRIVER, RECEIVER = "nand3b_1", "inv_8"
 DRIVER_PIN, DRIVER_SIDE = "B", {"A_N": 0, "C": 1}
@@ -23,7 +25,7 @@ TIME_REL, TIME_ABS_NS = 0.05, 0.002
 STEPS = 400
 
 
-class ReplayError(RuntimeError):
+class ReplayError(UdtwinError):
     """A replay that cannot be decided."""
 
 

@@ -16,6 +16,8 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
+from ..errors import UdtwinError
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
 DECKS = Path(__file__).parent / "decks"
@@ -23,7 +25,7 @@ DECKS = Path(__file__).parent / "decks"
 HANG_GUARD_S = 1800
 
 
-class SpiceError(RuntimeError):
+class SpiceError(UdtwinError):
     """A run that failed: names the deck and the log."""
 
 

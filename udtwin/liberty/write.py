@@ -11,16 +11,17 @@ from pathlib import Path
 
 import jinja2
 
-from . import kits
-from .jobs import operating_conditions
+from ..char import kits
+from ..char.jobs import operating_conditions
+from ..errors import UdtwinError
 
-TEMPLATES = Path(__file__).parent / "templates" / "liberty"
+TEMPLATES = Path(__file__).parent / "templates"
 REFERENCE_TIME_TOL_NS = 1e-4   # 0.1 ps
 _env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
                           trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
 
 
-class LibertyWriteError(ValueError):
+class LibertyWriteError(UdtwinError, ValueError):
     """Tables that cannot be written as they are."""
 
 

@@ -23,6 +23,8 @@ from decimal import Decimal, InvalidOperation
 from functools import lru_cache
 from pathlib import Path
 
+from ..errors import UdtwinError
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 KITS: dict[str, dict[str, str]] = {
@@ -68,7 +70,7 @@ _HEADER_NUMBERS = (
 _TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-class KitError(Exception):
+class KitError(UdtwinError):
     """A kit, corner, cell or kit file that is missing or cannot be read."""
 
 

@@ -13,14 +13,16 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import checks, jobs, kits
+from . import checks
+from ..char import jobs, kits
+from ..errors import UdtwinError
 
 TIME_REL, TIME_ABS_NS = 0.05, 0.002
 ENERGY_FACTOR = 1.35
 FRACTION = 1 / 3
 
 
-class ZloadError(RuntimeError):
+class ZloadError(UdtwinError):
     """A check that cannot be decided."""
 
 

@@ -14,6 +14,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..errors import UdtwinError
+
 NS, PF, MA, PJ = 1e9, 1e12, 1e3, 1e12
 CCS_POINTS = 40          # at most this many points a vector
 SETTLE_PCT = 0.5         # a vector ends where the output is within 0.5 % of its final rail
@@ -22,7 +24,7 @@ POINT_TOL_PCT = 1.0      # a point's own input transition and load, against the 
 DRIVEN_PCT = 15.0        # a three_state_disable starts with its output this near the driven rail
 
 
-class MeasureError(ValueError):
+class MeasureError(UdtwinError, ValueError):
     """A point that cannot be measured: no default is written in its place."""
 
 
