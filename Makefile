@@ -1,24 +1,42 @@
-# Thin: each target is one command of the project; `make test` is the README's test command.
+# Thin: each target is one command of the project. The README's two commands are `make run` (the
+# main job on the embedded default) and `make test` (the test command); both set up a fresh machine.
 PY ?= python3
 export TMPDIR ?= /tmp
+INSTALLED := build/install.stamp
+TOOLS := ngspice sta yosys magic netgen signoff
 
-.PHONY: lib lib-extracted check signoff pending pytest test netlist report
+.PHONY: install run lib-extracted check signoff pending pytest test netlist report
+
+# set-up, once a checkout: the package with its test extra, Debian's patch and coreutils where missing;
+# the EDA tools come with the machine and a missing one stops here with its name
+install: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml setup.cfg
+	@command -v patch >/dev/null && command -v stdbuf >/dev/null || \
+	  { apt-get update -q && apt-get install -y -q patch coreutils; }
+	$(PY) -m pip install -q --disable-pip-version-check ".[test]"
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || \
+	  { echo "make install: $$tool is not on PATH; udtwin needs ngspice 45, OpenSTA (sta), Yosys, Magic 8.3, netgen and signoff" >&2; exit 1; }; done
+	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined" || \
+	  { echo "make install: no sky130A models under $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined (set PDK_ROOT)" >&2; exit 1; }
+	@ngspice --version | sed -n 2p
+	@mkdir -p build && touch $@
 
 # the main job on the embedded default: tt, both kits, plain netlists, every cell built so far
-lib:
+run: $(INSTALLED)
 	$(PY) -m udtwin run
 
 # the same from the netlists Magic extracted from the kit layouts (netlists/extracted/, written by
 # `udtwin extract`), into libraries of their own
-lib-extracted:
+lib-extracted: $(INSTALLED)
 	$(PY) -m udtwin run --kind extracted
 
-netlist:
+netlist: $(INSTALLED)
 	$(PY) -m udtwin netlist
 
 # the project's own checks on the written Liberty: charge, consistency, arc set, receiver replay, the
 # outputs with their own capacitance at index - C_pin, and OpenSTA's delay calculators off the grid
-check:
+check: $(INSTALLED)
 	for kind in plain extracted; do \
 	  $(PY) -m udtwin check --kind $$kind && \
 	  $(PY) -m udtwin replay --kind $$kind && \
@@ -26,7 +44,7 @@ check:
 	  $(PY) -m udtwin dcalc --kind $$kind || exit 1; \
 	done
 
-pytest:
+pytest: $(INSTALLED)
 	$(PY) -m pytest -q
 
 # only a last line of SIGNOFF PASS is signed off; OPEN means every failed item stands in signoff/pending
@@ -40,9 +58,9 @@ pending:
 	@echo "== signoff/pending (open items; no release while it holds a row)"
 	@cat signoff/pending
 
-test: lib lib-extracted pytest check signoff pending
+test: install run lib-extracted pytest check signoff pending
 
 # after `make test`: the short reports of that run (committed under reports/)
-report:
+report: $(INSTALLED)
 	$(PY) -m udtwin report
 	$(PY) -m udtwin report --dcalc

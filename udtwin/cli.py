@@ -14,7 +14,7 @@ import time
 from pathlib import Path
 
 from .char import kits
-from .errors import UdtwinError
+from .errors import UdtwinError, missing_package, need_tools
 
 BUILT_CELLS = list(kits.CELLS)          # the design's twins; one left out of a library stands in signoff/pending
 KIND_SUFFIX = {"plain": "", "extracted": "_ext"}   # a kind's signoff configurations: hd, hd_ext
@@ -92,6 +92,7 @@ def _jobs(a):
 
 
 def cmd_char(a) -> int:
+    need_tools("ngspice", "stdbuf")
     from .char.jobs import run_all
     jobs = _jobs(a)
     for k in _split(a.kits):
@@ -107,17 +108,12 @@ def cmd_char(a) -> int:
     for k in _split(a.kits):
         for c in _split(a.corners):
             kits.facts(k, c, build=a.build)
-    t = time.monotonic()
-    commit = source_commit()
+    start = run_start()
     res = run_all(jobs, Path("."), Path(a.build), a.jobs, keep=a.keep)
     bad = [r for r in res if r[2]]
-    wall = time.monotonic() - t
     npts, nfail = sum(r[1] for r in res), sum(len(r[2]) for r in res)
-    print(f"char: {len(res)} jobs, {npts} points, {nfail} failures, {wall:.1f} s wall on {a.jobs} workers")
-    record = {"command": "python3 -m udtwin " + " ".join(sys.argv[1:]) if sys.argv[1:] else "python3 -m udtwin run",
-              "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "jobs": len(res), "points": npts,
-              "failures": nfail, "wall_s": round(wall, 2), "workers": a.jobs, "cores": usable_cores(),
-              "commit": commit}
+    record = run_done(start, "run", a.jobs, jobs=len(res), points=npts, failures=nfail)
+    print(f"char: {len(res)} jobs, {npts} points, {nfail} failures, {record['wall_s']:.1f} s wall on {a.jobs} workers")
     Path(a.build).mkdir(parents=True, exist_ok=True)
     run_record(Path(a.build), a.kind).write_text(json.dumps(record, indent=1))
     return 1 if bad or gaps else 0
@@ -126,6 +122,19 @@ def cmd_char(a) -> int:
 def run_record(build: Path, kind: str) -> Path:
     """The main job's record of a netlist kind: build/run.json (plain) or build/run_KIND.json."""
     return build / ("run.json" if kind == "plain" else f"run_{kind}.json")
+
+
+def run_start() -> dict:
+    return {"date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "commit": source_commit(),
+            "clock": time.monotonic()}
+
+
+def run_done(start: dict, default: str, workers: int, **figures) -> dict:
+    """The record of a run: its command as typed, start date, commit, wall time, workers and cores,
+    then the run's own figures."""
+    return {"command": "python3 -m udtwin " + (" ".join(sys.argv[1:]) if sys.argv[1:] else default),
+            "date": start["date"], "commit": start["commit"], "wall_s": round(time.monotonic() - start["clock"], 2),
+            "workers": workers, "cores": usable_cores(), **figures}
 
 
 def usable_cores() -> int:
@@ -282,16 +291,12 @@ def cmd_dcalc(a) -> int:
     from .verify import dcalc
     build = Path(a.build)
     libs = [(k, c, a.kind, lib_path(build, k, c, a.kind)) for k in _split(a.kits) for c in _split(a.corners)]
-    t = time.monotonic()
-    commit = source_commit()
+    start = run_start()
     items, record = dcalc.run(libs, Path("."), build, a.jobs)
     main_record = run_record(build, a.kind)
     main_run = json.loads(main_record.read_text()) if main_record.is_file() else {}
-    run = {"command": "python3 -m udtwin " + " ".join(sys.argv[1:]) if sys.argv[1:] else "python3 -m udtwin dcalc",
-           "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "commit": commit,
-           "wall_s": round(time.monotonic() - t, 2), "workers": a.jobs, "cores": usable_cores(),
-           "libraries": [str(p) for *_, p in libs], "library_run": main_run,
-           "items": len(items), "failures": sum(not i.ok for i in items)}
+    run = run_done(start, "dcalc", a.jobs, libraries=[str(p) for *_, p in libs], library_run=main_run,
+                   items=len(items), failures=sum(not i.ok for i in items))
     dcalc.write_record(record, build, run, a.kind)
     ok = bool(items)
     for item in items:
@@ -365,6 +370,9 @@ def main(argv=None) -> int:
         return a.func(a)
     except UdtwinError as e:
         print(f"udtwin: {e}", file=sys.stderr)
+        return 2
+    except ModuleNotFoundError as e:
+        print(missing_package(e), file=sys.stderr)
         return 2
 
 

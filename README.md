@@ -11,16 +11,22 @@ tables serve only for the kit-median comparison.
 
 ## The two commands
 
-    python3 -m udtwin run     # the main job on the embedded default: tt, both kits, plain
-                              # netlists, every cell built so far -> build/lib/tt/*.lib
-    make test                 # the test command: main job, pytest, own checks, both signoff runs,
-                              # then prints signoff/pending
+    make run     # the main job on the embedded default: tt, both kits, plain netlists,
+                 # every cell built so far -> build/lib/tt/*.lib
+    make test    # the test command: main job, pytest, own checks, both signoff runs,
+                 # then prints signoff/pending
+
+Both do the set-up of a fresh machine first (`make install`, once a checkout): `python3 -m pip
+install ".[test]"` into the Python that `python3` names (a new virtual environment will do, and HOME
+may be empty), Debian's `patch` and `coreutils` where they are missing, and a check that every tool
+below is on PATH and the sky130A models are under `$PDK_ROOT`. A missing tool stops `make install`
+with its name; a Python package that cannot be imported stops `python3 -m udtwin` with one line
+naming the package.
 
 `make test` also builds the libraries of the extracted netlists (`python3 -m udtwin run --kind
 extracted`, into `build/lib/tt/*_extracted.lib`) and signs them off as `hd_ext` and `hdll_ext`.
 
-`.ci/run` installs what these use (`pip install ".[test]"`, apt where needed), checks the tools
-are on PATH and calls `make test`.
+`.ci/run` installs make where it is missing and calls `make test`.
 
 ## Tools the project needs
 
@@ -32,7 +38,7 @@ are on PATH and calls `make test`.
   `signoff/hdll_ext.toml`. Only a last line of `SIGNOFF PASS` is signed off.
   `SIGNOFF OPEN` means every failed item stands in `signoff/pending`, the one list of what is
   not met or not built yet; nothing is released while it holds a row.
-- Python 3.11 with numpy, scipy, pandas, matplotlib, liberty-parser and jinja2.
+- Python 3.11 with numpy, matplotlib, liberty-parser and jinja2; the tests also use pytest and scipy.
 
 The kit Liberty files are read with liberty-parser. The charge and consistency checks read the
 written Liberty with their own reader (`udtwin.checks.load_library`) because it is about three
