@@ -15,6 +15,7 @@ import sys
 
 import numpy as np
 import pytest
+from conftest import case
 from scipy.optimize import brentq
 
 from udtwin.verify import checks
@@ -116,27 +117,7 @@ def nums(xs):
 
 def render(lib) -> str:
     lo, hi, th = lib["thr"]
-    o = [f"library ({lib['name']}) {{",
-         '  delay_model : table_lookup;',
-         f'  time_unit : "{lib["time_unit"]}";',
-         '  capacitive_load_unit (1, pf);',
-         '  current_unit : "1mA";',
-         '  voltage_unit : "1V";']
-    if lib["vdd"] is not None:
-        o.append(f"  nom_voltage : {lib['vdd']!r};")
-    o.append(f"  slew_derate_from_library : {lib['derate']!r};")
-    for e in ("rise", "fall"):
-        o += [f"  slew_lower_threshold_pct_{e} : {lo!r};", f"  slew_upper_threshold_pct_{e} : {hi!r};",
-              f"  input_threshold_pct_{e} : {th!r};", f"  output_threshold_pct_{e} : {th!r};"]
-    o += [f'  operating_conditions ("{CORNER}") {{', f"    voltage : {lib['oc_voltage']!r};",
-          "    process : 1.0;", "    temperature : 25.0;", "  }",
-          f'  default_operating_conditions : "{CORNER}";',
-          "  lu_table_template (del_2x2) {",
-          "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
-          f'    index_1 ("{nums(SLEWS)}");', f'    index_2 ("{nums(LOADS)}");', "  }",
-          "  output_current_template (ccs_2x2) {",
-          "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
-          "    variable_3 : time;", "  }"]
+    o = []
     for cell in lib["cells"]:
         o.append(f"  cell ({cell['name']}) {{")
         for p in cell["inputs"]:
@@ -166,8 +147,13 @@ def render(lib) -> str:
                 o.append("        }")
             o.append("      }")
         o += ["    }", "  }"]
-    o.append("}")
-    return "\n".join(o) + "\n"
+    text = case("liberty/rc_ramp.lib", name=lib["name"], time_unit=lib["time_unit"], vdd=repr(lib["vdd"]),
+                derate=repr(lib["derate"]), lower=repr(lo), upper=repr(hi), threshold=repr(th), corner=CORNER,
+                oc_voltage=repr(lib["oc_voltage"]), slews=nums(SLEWS), loads=nums(LOADS),
+                cells="".join(line + "\n" for line in o))
+    if lib["vdd"] is None:
+        text = text.replace("  nom_voltage : None;\n", "")
+    return text
 
 
 def write(tmp_path, lib, fname="x.lib"):

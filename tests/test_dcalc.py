@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import numpy as np
 import pytest
+from conftest import case
 
 from udtwin.verify import dcalc
 from udtwin.verify.dcalc import Arc, DcalcError, Point
@@ -265,39 +266,7 @@ def test_side_inputs_must_all_be_tied_by_the_when():
 
 # the library copies
 
-LIB = """library (x) {
-    cell (c) {
-        pin (A) {
-            receiver_capacitance () {
-                receiver_capacitance1_rise (t) {
-                    values ("0.001, 0.002");
-                }
-            }
-        }
-        pin (Y) {
-            timing () {
-                cell_rise (t) {
-                    index_1 ("0.01, 0.1");
-                    values ("0.1, 0.2", \\
-                        "0.3, 0.4");
-                }
-                rise_transition (t) {
-                    values ("0.05, 0.06");
-                }
-                receiver_capacitance1_rise (t) {
-                    values ("0.001, 0.002");
-                }
-                output_current_rise () {
-                    vector (ccs) {
-                        index_1 ("0.01");
-                        values ("1.5, 2.5");
-                    }
-                }
-            }
-        }
-    }
-}
-"""
+LIB = case("liberty/scaled_copy.lib")
 
 
 def test_scaled_copy_scales_only_the_nldm_tables_and_the_currents():

@@ -9,6 +9,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 import pytest
+from conftest import case
 
 from udtwin.char import jobs, spice
 from udtwin.verify import checks
@@ -25,8 +26,8 @@ SLEW_REL = 0.01                      # the deck's own TE_B ramp against the inde
 START_ABS = 1e-3                     # V, Z at t = 0 against the operating point
 SUPPLIES = {"vgnd": 0.0, "vnb": 0.0, "vpb": 1.0, "vpwr": 1.0}   # share of the supply
 PORTS = {"a", "te_b", "z", *SUPPLIES}
-DECK = jinja2.Environment(loader=jinja2.FileSystemLoader(str(Path(__file__).parent / "decks")),
-                          undefined=jinja2.StrictUndefined, keep_trailing_newline=True).get_template("disable.sp.j2")
+DECK = jinja2.Environment(undefined=jinja2.StrictUndefined,
+                          keep_trailing_newline=True).from_string(case("spice/disable.sp.j2"))
 
 
 def library_path(kit: str) -> Path:
@@ -361,31 +362,12 @@ def test_figures_fail_without_markers_or_files(tmp_path):
         figures("hd", written, plan, tmp_path, {"A.middle": "1.6 3e-5"}, [("UDTWIN_TRAN", "A.middle")])
 
 
-HEADER = """library (x) {
-    nom_voltage : 1.8;
-    nom_temperature : 25.0;
-    slew_lower_threshold_pct_rise : 20.0;
-    slew_upper_threshold_pct_rise : 80.0;
-    input_threshold_pct_rise : 50.0;
-    slew_derate_from_library : 1.0;
-    lu_table_template (t) {
-        variable_1 : "input_net_transition";
-        variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2");
-        index_2 ("1, 2");
-    }
-    cell (sky130_fd_sc_hd__ebufn_2) {
-        pin (Z) {
-            capacitance : 0.003;
-"""
+HEADER = case("liberty/disable_header.lib")
 FOOTER = "        }\n    }\n}\n"
 
 
 def arc(when: str, kind: str) -> str:
-    return (f'            timing () {{\n                related_pin : "TE_B";\n                timing_type : "three_state_disable";\n'
-            f'                when : "{when}";\n                {kind} (t) {{\n                    index_1 ("0.1, 0.2");\n'
-            f'                    index_2 ("0.01, 0.02");\n                    values ("1, 2", "3, 4");\n'
-            f'                }}\n            }}\n')
+    return case("liberty/disable_arc.lib", when=when, kind=kind)
 
 
 def test_read_written_by_hand(tmp_path):

@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import numpy as np
 import pytest
+from conftest import case
 
 from udtwin.char import measure
 from udtwin.verify import checks, replay
@@ -26,18 +27,8 @@ def render(values_by_slew: bool, slew_var: str = checks.SLEW) -> str:
     rows = []
     for a in first:
         rows.append('"' + ", ".join(f"{(plane(a, b) if values_by_slew else plane(b, a)):.9g}" for b in second) + '"')
-    return f'''library (x) {{
-  lu_table_template (t) {{
-    variable_1 : {var1};
-    variable_2 : {var2};
-    index_1 ("{", ".join(map(str, first))}");
-    index_2 ("{", ".join(map(str, second))}");
-  }}
-  cell_rise (t) {{
-    values ({", ".join(rows)});
-  }}
-}}
-'''
+    return case("liberty/cell_rise_table.lib", var1=var1, var2=var2, index_1=", ".join(map(str, first)),
+                index_2=", ".join(map(str, second)), values=", ".join(rows))
 
 
 def table(tmp_path, values_by_slew=True, slew_var=checks.SLEW) -> checks.Table:

@@ -10,6 +10,7 @@ import json
 from pathlib import Path
 
 import pytest
+from conftest import case
 
 from udtwin.liberty import write as liberty
 from udtwin.char.arcs import arcs_of
@@ -210,26 +211,7 @@ TRI = "sky130_fd_sc_hd__ebufn_2"
 PULL_OHM, DISABLE_PCT = 50e3, 10.0
 # the hd kit's header conventions and ebufn_2's pg_pins in the shape kits.facts gives them; the area
 # is a test value
-TRI_FACTS = {
-    "header": {
-        "library": "sky130_fd_sc_hd__tt_025C_1v80", "time_unit": "1ns", "voltage_unit": "1V",
-        "current_unit": "1mA", "leakage_power_unit": "1nW", "pulling_resistance_unit": "1kohm",
-        "capacitive_load_unit": {"value": 1.0, "unit": "pf"},
-        **{f"{k}_{e}": v for k, v in (("input_threshold_pct", 50.0), ("output_threshold_pct", 50.0),
-                                      ("slew_lower_threshold_pct", 20.0), ("slew_upper_threshold_pct", 80.0))
-           for e in ("rise", "fall")},
-        "slew_derate_from_library": 1.0, "nom_process": 1.0, "nom_temperature": 25.0, "nom_voltage": 1.8,
-        "default_operating_conditions": "tt_025C_1v80",
-        "operating_conditions": [{"name": "tt_025C_1v80", "process": 1.0, "voltage": 1.8, "temperature": 25.0,
-                                  "tree_type": "balanced_tree"}],
-        "voltage_map": [["VGND", 0.0], ["VNB", 0.0], ["VPB", 1.8], ["VPWR", 1.8]],
-    },
-    "cells": {"ebufn_2": {"area": 10.0, "pg_pins": [
-        {"name": "VGND", "pg_type": "primary_ground", "voltage_name": "VGND"},
-        {"name": "VNB", "pg_type": "pwell", "voltage_name": "VNB"},
-        {"name": "VPB", "pg_type": "nwell", "voltage_name": "VPB"},
-        {"name": "VPWR", "pg_type": "primary_power", "voltage_name": "VPWR"}]}},
-}
+TRI_FACTS = json.loads(case("facts/ebufn_2_hd_tt.json"))
 
 
 def grid(base):

@@ -6,21 +6,12 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import case
 
 from udtwin.char import spice
 from udtwin.char.spice import SpiceError, model_lines, read_wrdata
 
-DIVIDER = """* udtwin test deck: a resistor divider
-v1 a 0 1.8
-r1 a b 1k
-r2 b 0 1k
-.control
-op
-echo UDTWIN_POINT 0
-quit
-.endc
-.end
-"""
+DIVIDER = case("spice/divider.sp")
 
 
 def _need_pdk():

@@ -9,6 +9,7 @@ import shutil
 import subprocess
 
 import pytest
+from conftest import case
 
 SLEWS = [0.01, 0.08, 0.6]        # ns, index_1 input_net_transition
 LOADS = [0.002, 0.015, 0.09]     # pF, index_2 total_output_net_capacitance
@@ -27,61 +28,13 @@ def liberty() -> str:
         return ", ".join('"' + ", ".join(f"{x:g}" for x in row) + '"' for row in rows)
 
     timing = "\n".join(f"        {name} (grid) {{ values ({values(rows)}); }}" for name, rows in TABLES.items())
-    return f"""library (synth) {{
-  delay_model : table_lookup;
-  time_unit : "1ns";
-  voltage_unit : "1V";
-  current_unit : "1mA";
-  capacitive_load_unit (1, pf);
-  nom_voltage : 1.8;
-  input_threshold_pct_rise : 50;
-  input_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50;
-  slew_lower_threshold_pct_rise : 20;
-  slew_lower_threshold_pct_fall : 20;
-  slew_upper_threshold_pct_rise : 80;
-  slew_upper_threshold_pct_fall : 80;
-  slew_derate_from_library : 1.0;
-  lu_table_template (grid) {{
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("{", ".join(map(str, SLEWS))}");
-    index_2 ("{", ".join(map(str, LOADS))}");
-  }}
-  cell (inv) {{
-    pin (A) {{ direction : input; capacitance : 0.001; }}
-    pin (Y) {{
-      direction : output;
-      function : "!A";
-      timing () {{
-        related_pin : "A";
-        timing_sense : negative_unate;
-{timing}
-      }}
-    }}
-  }}
-}}
-"""
+    return case("liberty/inv_grid.lib", slews=", ".join(map(str, SLEWS)), loads=", ".join(map(str, LOADS)),
+                timing=timing)
 
 
-VERILOG = """module top (a, y);
-  input a;
-  output y;
-  inv u1 (.A(a), .Y(y));
-endmodule
-"""
+VERILOG = case("verilog/top_inv.v")
 
-SCRIPT = """read_liberty inv.lib
-read_verilog top.v
-link_design top
-set_input_transition {slew} [get_ports a]
-set_load {load} [get_ports y]
-set edge [lindex [get_timing_edges -from u1/A -to u1/Y] 0]
-puts "figures [get_property $edge delay_max_rise] [get_property $edge delay_max_fall]\
- [get_property [get_pins u1/Y] slew_max_rise] [get_property [get_pins u1/Y] slew_max_fall]"
-report_dcalc -from u1/A -to u1/Y -digits 9
-"""
+SCRIPT = case("tcl/lookup.tcl")
 
 
 def run_sta(tmp_path, slew: float, load: float) -> tuple[list[float], str]:

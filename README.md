@@ -154,7 +154,7 @@ Neither reader can place a missing closing brace, because the groups after it st
     netlists/extracted/  committed Magic extractions, each headed by the command that made it
     signoff/           hd.toml, hdll.toml, hd_ext.toml, hdll_ext.toml, the locked *.limits.toml, pending
     samples/           inv_8 Liberty of each kit at tt, held to a fresh build by [[rebuilt]]
-    tests/             pytest; tests/faults/*.patch (deliberate test bugs)
+    tests/             pytest; tests/cases/ (the inputs the tests read), tests/faults/*.patch (deliberate test bugs)
     doc/               design_review.rst: the design review's findings and what covers each
     reports/           short reports; every figure names its run
     probes/            probes that decided a design question, with their figures
