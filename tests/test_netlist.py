@@ -72,14 +72,14 @@ def test_generator_line_remakes_the_copy(tmp_path, monkeypatch, capsys, kit, cel
 
 
 def test_hdll_inv_8_matches_signoff_conversion():
-    signoff = ("* t\n.subckt sky130_fd_sc_hdll__inv_8 A VGND VNB VPB VPWR Y\n"
-               "XMMIP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=8 w=1.0 l=0.18 mult=1 sa=0.265 sb=0.265 sd=0.28\n"
-               ".ends\n")
-    ref = netlist.devices(signoff)[0]
+    signoff = netlist.devices((ROOT / "tests/fixtures/signoff_hdll_inv_8.spice").read_text())
     ours = {d.key: d for d in netlist.devices((ROOT / "netlists/plain/hdll/inv_8.spice").read_text())}
-    got = ours["XMMIP1"]
-    assert (got.nodes, got.model, got.w, got.l, got.m, got.extra) == (ref.nodes, ref.model, ref.w, ref.l, ref.m, ref.extra)
-    assert (got.w, got.l, got.m) == (1.0, 0.18, 8.0)
+    assert sorted(d.key for d in signoff) == sorted(ours) == ["XMMIN1", "XMMIP1"]
+    for ref in signoff:
+        got = ours[ref.key]
+        assert (got.nodes, got.model, got.w, got.l, got.m, got.extra) == (ref.nodes, ref.model, ref.w, ref.l, ref.m,
+                                                                          ref.extra)
+    assert (ours["XMMIP1"].w, ours["XMMIP1"].l, ours["XMMIP1"].m) == (1.0, 0.18, 8.0)
 
 
 def test_kit_formats():
