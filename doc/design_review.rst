@@ -49,7 +49,7 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        the whole index outside the cell (``alter cload_z = 3.4632e-15``).
      - high
      - For an output that carries ``capacitance`` the deck's external capacitor is
-       index - C_Z (``udtwin/jobs.py`` ``point``). The probe ``probes/z_load`` (commit b4f9a4e,
+       index - C_Z (``udtwin/char/plan.py`` ``point``). The probe ``probes/z_load`` (commit b4f9a4e,
        2026-12-19 21:41 UTC) showed OpenSTA 3.1.0 looking ebufn_2 up at 2 fF + C_Z on a 2 fF net
        in both kits, and the library so built within 0.3 ps of ngspice on that net, where a
        library without the subtraction would be 9.5 to 23.5 % slow in delay. The ebufn_2 items

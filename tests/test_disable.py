@@ -10,9 +10,11 @@ import jinja2
 import numpy as np
 import pytest
 
-from udtwin.char import jobs, spice
+from udtwin.char import spice
 from udtwin.verify import checks
 from udtwin.char.measure import DRIVEN_PCT, MeasureError, crossing
+from udtwin.char.plan import DISABLE_PCT, PULL_OHM, T0
+from udtwin.char.view import subckt_ports
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "disable"
@@ -130,7 +132,7 @@ def _pwl(levels: list[tuple[float, float]]) -> str:
 
 def render(kit: str, written: Written, plan: list[Case]) -> str:
     netlist = ROOT / "netlists" / "plain" / kit / "ebufn_2.spice"
-    ports = [p.lower() for p in jobs.subckt_ports(netlist)]
+    ports = [p.lower() for p in subckt_ports(netlist)]
     assert set(ports) == PORTS, f"{netlist}: ports {ports}"
     vdd = written.vdd
     rows = []
@@ -141,14 +143,14 @@ def render(kit: str, written: Written, plan: list[Case]) -> str:
         assert cext > 0, f"{kit} load {load} pF is not above the Z capacitance {written.z_capacitance} pF"
         ramp = written.ramp(slew) * 1e-9
         level = vdd if c.when == "A" else 0.0
-        tstop = jobs.T0 + ramp + 0.2e-9 + jobs.PULL_OHM * load * 1e-12
+        tstop = T0 + ramp + 0.2e-9 + PULL_OHM * load * 1e-12
         rows.append({"id": c.id, "a": _pwl([(0, level), (1, level)]),
-                     "te_b": _pwl([(0, 0.0), (jobs.T0, 0.0), (jobs.T0 + ramp, vdd), (1, vdd)]),
+                     "te_b": _pwl([(0, 0.0), (T0, 0.0), (T0 + ramp, vdd), (1, vdd)]),
                      "cext": cext, "rail": vdd - level, "tstop": tstop, "tstep": tstop / 1000,
                      "tmax": tstop / 200, "file": f"c{n}.txt"})
     return DECK.render(lib_cell=f"sky130_fd_sc_{kit}__ebufn_2", corner="tt", model_lines=spice.model_lines("tt"),
                        temp=written.temp, netlist=str(netlist.resolve()), ports=ports,
-                       supplies={k: v * vdd for k, v in SUPPLIES.items()}, conductance=1 / jobs.PULL_OHM,
+                       supplies={k: v * vdd for k, v in SUPPLIES.items()}, conductance=1 / PULL_OHM,
                        cases=rows)
 
 
@@ -175,7 +177,7 @@ def measure(w: dict, written: Written, slew: float, v0: float, rising: bool) -> 
         - crossing(t, te_b, written.slew_lower_pct / 100 * vdd, True)
     got = ramp / written.derate * 1e9
     assert abs(got - slew) <= SLEW_REL * slew, f"TE_B transition {got:.5g} ns is not the point's {slew:.5g} ns"
-    step = jobs.DISABLE_PCT / 100 * vdd
+    step = DISABLE_PCT / 100 * vdd
     moved = crossing(t, z, v0 + step if rising else v0 - step, rising)
     return (moved - crossing(t, te_b, written.input_pct / 100 * vdd, True)) * 1e9
 
@@ -185,7 +187,7 @@ def correction(v0: float, rail: float, load: float, step: float) -> float:
     R C (ln(a / (a - dV)) - dV / a), a = |V0 - rail|, C the whole load on Z (pF)."""
     a = abs(v0 - rail)
     assert a > step, f"Z at {v0:.4g} V is not {step:.4g} V away from the pull's rail {rail} V"
-    return jobs.PULL_OHM * load * 1e-12 * (math.log(a / (a - step)) - step / a) * 1e9
+    return PULL_OHM * load * 1e-12 * (math.log(a / (a - step)) - step / a) * 1e9
 
 
 @dataclass(frozen=True)
@@ -223,7 +225,7 @@ def figures(kit: str, written: Written, plan: list[Case], folder: Path, ops: dic
         rising = c.when != "A"
         w = spice.read_wrdata(folder / f"c{n}.txt")
         out[c.when, c.point] = Disable(kit, c.when, c.point, slew, load, v0, measure(w, written, slew, v0, rising),
-                                       correction(v0, vdd if rising else 0.0, load, jobs.DISABLE_PCT / 100 * vdd),
+                                       correction(v0, vdd if rising else 0.0, load, DISABLE_PCT / 100 * vdd),
                                        t.rows[c.i][c.j])
     return out
 

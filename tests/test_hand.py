@@ -4,7 +4,7 @@
   "Computing the Capacitances": C_g = C_ox * W * L), with t_ox of the kit's models: 4.148 nm for
   sky130_fd_pr__nfet_01v8 (its nshort models) and 4.23 nm for sky130_fd_pr__pfet_01v8_hvt (phighvt),
   in libs.tech/combined/continuous/models_fet.spice. Tight enough to catch a factor of 2.
-- reference_time of every CCS vector: the input ramp starts at jobs.T0 and its 50 % crossing is half
+- reference_time of every CCS vector: the input ramp starts at plan.T0 and its 50 % crossing is half
   its full-swing time later, s * derate / 0.6 / 2.
 Reads the main job's build."""
 import re
@@ -12,7 +12,8 @@ from pathlib import Path
 
 import pytest
 
-from udtwin.char import jobs, netlist
+from udtwin.char import netlist
+from udtwin.char.plan import T0
 from udtwin.verify import checks
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -65,5 +66,5 @@ def test_reference_time_is_the_input_ramps_50_percent(kit):
     pairs = re.findall(r"reference_time : ([0-9.eE+-]+);\s*index_1 \(\"([0-9.eE+-]+)\"\);", text)
     assert len(pairs) > 100
     for ref, slew in pairs:
-        want = jobs.T0 * 1e9 + float(slew) * derate / 0.6 / 2
+        want = T0 * 1e9 + float(slew) * derate / 0.6 / 2
         assert float(ref) == pytest.approx(want, abs=1e-4), f"slew {slew}: reference_time {ref}, hand {want}"

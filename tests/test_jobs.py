@@ -1,12 +1,16 @@
-"""Tests of udtwin.jobs planning on hand-made views (no kit read, no ngspice run)."""
+"""Tests of a job's points and output capacitance on hand-made views (no kit read, no ngspice run)."""
 from __future__ import annotations
+
+from dataclasses import replace
 
 import pytest
 
-from udtwin.char import jobs
 from udtwin.char.arcs import arcs_of
-from udtwin.char.jobs import T0, Job, leakage_states, plan, refine
 from udtwin.char.measure import Thresholds
+from udtwin.char.outcap import load_shift, output_capacitance
+from udtwin.char.plan import (DISABLE_PCT, HOLD_SIEMENS, PINCAP_RAMP_S, PULL_OHM, T0, leakage_states, pincap_states,
+                              plan)
+from udtwin.char.view import CellView, Job, netlist_path, refine
 
 # the hd kit's 7-point grids of nand3b_1 (ns, pF), copied here so that no kit is read
 SLEWS7 = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
@@ -14,10 +18,17 @@ LOADS7 = [0.0005, 0.00128452, 0.0033, 0.00847785, 0.02178, 0.0559537, 0.143748]
 VDD = 1.8
 
 
+def made_view(**fields) -> CellView:
+    """The fields a test names; the rest empty."""
+    empty = dict(header={}, cell={}, inputs=[], out="Y", function="", three_state=None, controls=[], arcs=[],
+                 kit_out_capacitance=None, index_1=[], index_2=[], th=Thresholds(vdd=VDD), vdd=VDD, temp=25.0,
+                 supplies={}, lib_cell="", ports=[])
+    return CellView(**{**empty, **fields})
+
+
 def view(inputs, function, derate=1.0):
-    return {"th": Thresholds(vdd=VDD, derate=derate), "vdd": VDD, "inputs": inputs, "out": "Y",
-            "function": function, "arcs": arcs_of(inputs, "Y", function),
-            "index_1": refine(SLEWS7), "index_2": refine(LOADS7)}
+    return made_view(th=Thresholds(vdd=VDD, derate=derate), vdd=VDD, inputs=inputs, out="Y", function=function,
+                     arcs=arcs_of(inputs, "Y", function), index_1=refine(SLEWS7), index_2=refine(LOADS7))
 
 
 def pwl(text):
@@ -47,7 +58,7 @@ def test_refine_keeps_every_kit_point_and_inserts_midpoints():
 def test_plan_point_count_is_arcs_x_2_edges_x_13_x_13():
     v = view(*NAND3B)
     pts = plan(JOB, v)
-    assert len(v["arcs"]) == 3
+    assert len(v.arcs) == 3
     assert len(pts) == 3 * 2 * 13 * 13 == 1014
     assert len({p["id"] for p in pts}) == len(pts)
     assert len({p["file"] for p in pts}) == len(pts)
@@ -59,7 +70,7 @@ def test_plan_edge_and_sense_mapping():
     v = view(*NAND3B)
     pts = plan(JOB, v)
     for p in pts:
-        arc = v["arcs"][p["arc"]]
+        arc = v.arcs[p["arc"]]
         out_rise = p["edge"] == "rise"
         assert p["spec"].out_rise == out_rise
         if arc.timing_sense == "negative_unate":        # output rise <- input fall
@@ -70,7 +81,7 @@ def test_plan_edge_and_sense_mapping():
         ramp = pwl(p["pwl"][arc.related_pin])
         a, b = ramp[0][1], ramp[-1][1]
         assert (a, b) == ((0.0, VDD) if p["spec"].in_rise else (VDD, 0.0))
-    senses = {(v["arcs"][p["arc"]].related_pin, p["edge"], p["spec"].in_rise) for p in pts}
+    senses = {(v.arcs[p["arc"]].related_pin, p["edge"], p["spec"].in_rise) for p in pts}
     assert ("A_N", "rise", True) in senses and ("B", "rise", False) in senses and ("C", "fall", True) in senses
 
 
@@ -79,7 +90,7 @@ def test_plan_side_pins_are_held_at_their_when_levels():
                        (["A0", "A1", "S"], "(!A0&!S) | (!A1&S)")):
         v = view(inputs, fn)
         for p in plan(Job("hd", "tt", "plain", "nocell_1"), v):
-            arc = v["arcs"][p["arc"]]
+            arc = v.arcs[p["arc"]]
             levels = {}
             for term in arc.when.split("&"):
                 levels[term.lstrip("!")] = 0.0 if term.startswith("!") else VDD
@@ -92,18 +103,18 @@ def test_plan_side_pins_are_held_at_their_when_levels():
 @pytest.mark.parametrize("derate", [1.0, 0.75])
 def test_plan_ramps_start_at_t0_and_reference_depends_on_the_slew_only(derate):
     v = view(*NAND3B, derate=derate)
-    th = v["th"]
+    th = v.th
     refs = {}
     for p in plan(JOB, v):
-        arc = v["arcs"][p["arc"]]
+        arc = v.arcs[p["arc"]]
         ramp = pwl(p["pwl"][arc.related_pin])
         assert len(ramp) == 4 and ramp[0][0] == 0.0
         assert ramp[1][0] == pytest.approx(T0, rel=1e-6)
         T = ramp[2][0] - ramp[1][0]
-        assert T == pytest.approx(th.ramp_time(v["index_1"][p["i"]] * 1e-9), rel=1e-6)
+        assert T == pytest.approx(th.ramp_time(v.index_1[p["i"]] * 1e-9), rel=1e-6)
         assert p["spec"].t0 == T0
-        assert p["spec"].slew == pytest.approx(v["index_1"][p["i"]] * 1e-9)
-        assert p["spec"].load == pytest.approx(v["index_2"][p["j"]] * 1e-12)
+        assert p["spec"].slew == pytest.approx(v.index_1[p["i"]] * 1e-9)
+        assert p["spec"].load == pytest.approx(v.index_2[p["j"]] * 1e-12)
         refs.setdefault(p["i"], set()).add(round((ramp[1][0] + T / 2) * 1e15, 3))   # fs
     assert all(len(r) == 1 for r in refs.values())            # one reference time a slew row
     assert len({next(iter(r)) for r in refs.values()}) == 13  # and it differs between slews
@@ -115,7 +126,7 @@ def test_plan_tstop_grows_with_load_and_tmax_is_tstop_over_50():
     for p in pts:
         assert p["tmax"] == pytest.approx(p["tstop"] / 50)
         assert p["tstep"] < p["tmax"]
-        T = v["th"].ramp_time(p["spec"].slew)
+        T = v.th.ramp_time(p["spec"].slew)
         assert p["tstop"] > T0 + T          # the ramp ends inside the transient
     for a in range(3):
         for edge in ("rise", "fall"):
@@ -128,7 +139,7 @@ def test_plan_tstop_grows_with_load_and_tmax_is_tstop_over_50():
 
 def test_plan_unknown_side_state_raises():
     v = view(*NAND3B)
-    v["inputs"] = v["inputs"] + ["D"]         # an input that no arc holds a level for
+    v = replace(v, inputs=v.inputs + ["D"])   # an input that no arc holds a level for
     with pytest.raises(KeyError):
         plan(JOB, v)
 
@@ -154,7 +165,7 @@ def test_job_table_path(tmp_path):
 
 def test_netlist_path_of_a_missing_copy_raises(tmp_path):
     with pytest.raises(FileNotFoundError, match="nocell_1"):
-        jobs.netlist_path(Job("hd", "tt", "plain", "nocell_1"), tmp_path)
+        netlist_path(Job("hd", "tt", "plain", "nocell_1"), tmp_path)
 
 
 # ----------------------------------------------------------------------------- three-state output
@@ -167,10 +178,10 @@ C_OUT = 2.5e-15   # F, an output capacitance below the first load
 
 def tri_view():
     inputs = ["A", "TE_B"]
-    return {"th": Thresholds(vdd=VDD), "vdd": VDD, "inputs": inputs, "out": "Z", "function": "(A)",
-            "three_state": "(TE_B)", "controls": ["gpull", "lpull"],
-            "arcs": arcs_of(inputs, "Z", "(A)", "(TE_B)"),
-            "index_1": refine(SLEWS7), "index_2": refine(EBUFN_LOADS7)}
+    return made_view(th=Thresholds(vdd=VDD), vdd=VDD, inputs=inputs, out="Z", function="(A)",
+                     three_state="(TE_B)", controls=["gpull", "lpull"],
+                     arcs=arcs_of(inputs, "Z", "(A)", "(TE_B)"),
+                     index_1=refine(SLEWS7), index_2=refine(EBUFN_LOADS7))
 
 
 def level(text, t):
@@ -180,8 +191,8 @@ def level(text, t):
 
 def test_three_state_plan_point_count():
     v = tri_view()
-    assert v["index_2"][0] == 3.2537e-3
-    assert [(a.timing_type, a.edges) for a in v["arcs"]] == [
+    assert v.index_2[0] == 3.2537e-3
+    assert [(a.timing_type, a.edges) for a in v.arcs] == [
         ("combinational", ("rise", "fall")),
         ("three_state_enable", ("fall",)), ("three_state_disable", ("rise",)),
         ("three_state_enable", ("rise",)), ("three_state_disable", ("fall",))]
@@ -195,7 +206,7 @@ def test_three_state_enable_ramps_te_b_down_and_disable_up_whatever_the_output_e
     v = tri_view()
     seen = set()
     for p in plan(EBUFN, v, C_OUT):
-        arc = v["arcs"][p["arc"]]
+        arc = v.arcs[p["arc"]]
         if not arc.three_state:
             continue
         assert arc.related_pin == "TE_B"
@@ -214,7 +225,7 @@ def test_three_state_enable_ramps_te_b_down_and_disable_up_whatever_the_output_e
 def test_three_state_cext_is_the_index_less_the_output_capacitance():
     v = tri_view()
     for p in plan(EBUFN, v, C_OUT):
-        load = v["index_2"][p["j"]] * 1e-12
+        load = v.index_2[p["j"]] * 1e-12
         assert p["spec"].load == pytest.approx(load, rel=1e-12)
         assert p["spec"].cext == pytest.approx(load - C_OUT, rel=1e-12)
         assert p["load_lines"] == [f"alter cload_z = {p['spec'].cext:.6e}"]
@@ -235,12 +246,12 @@ def test_three_state_enable_holds_z_at_the_other_rail_until_half_t0_then_release
     v = tri_view()
     n = 0
     for p in plan(EBUFN, v, C_OUT):
-        if v["arcs"][p["arc"]].timing_type != "three_state_enable":
+        if v.arcs[p["arc"]].timing_type != "three_state_enable":
             continue
         n += 1
         g = pwl(p["pwl"]["gpull"])
-        assert level(p["pwl"]["gpull"], 0.0) == jobs.HOLD_SIEMENS
-        assert level(p["pwl"]["gpull"], T0 / 2) == jobs.HOLD_SIEMENS
+        assert level(p["pwl"]["gpull"], 0.0) == HOLD_SIEMENS
+        assert level(p["pwl"]["gpull"], T0 / 2) == HOLD_SIEMENS
         assert g[1][0] == pytest.approx(T0 / 2, rel=1e-6)
         assert g[2][0] < T0                         # released before the input ramp starts
         assert [x for _, x in g[2:]] == [0.0, 0.0]  # and exactly 0 from then on
@@ -253,14 +264,14 @@ def test_three_state_disable_pulls_toward_the_other_rail():
     v = tri_view()
     n = 0
     for p in plan(EBUFN, v, C_OUT):
-        if v["arcs"][p["arc"]].timing_type != "three_state_disable":
+        if v.arcs[p["arc"]].timing_type != "three_state_disable":
             continue
         n += 1
         g = pwl(p["pwl"]["gpull"])
-        assert [x for _, x in g] == pytest.approx([1 / jobs.PULL_OHM] * len(g), rel=1e-6)
+        assert [x for _, x in g] == pytest.approx([1 / PULL_OHM] * len(g), rel=1e-6)
         toward = VDD if p["edge"] == "rise" else 0.0   # a release from 0 is cell_rise
         assert pwl(p["pwl"]["lpull"]) == [(0.0, toward), (1.0, toward)]
-        assert p["spec"].disable_pct == jobs.DISABLE_PCT
+        assert p["spec"].disable_pct == DISABLE_PCT
     assert n == 2 * 13 * 13
 
 
@@ -268,7 +279,7 @@ def test_three_state_combinational_points_have_no_pull():
     v = tri_view()
     n = 0
     for p in plan(EBUFN, v, C_OUT):
-        if v["arcs"][p["arc"]].three_state:
+        if v.arcs[p["arc"]].three_state:
             continue
         n += 1
         assert set(p["pwl"]) == {"A", "TE_B", "gpull", "lpull"}
@@ -295,65 +306,65 @@ def test_plan_refuses_an_output_capacitance_for_an_output_without_three_state(c_
 
 @pytest.mark.parametrize("factor", [1.0, 1 + 1e-9])
 def test_three_state_plan_refuses_an_output_capacitance_at_or_above_the_first_load(factor):
-    first = tri_view()["index_2"][0] * 1e-12
+    first = tri_view().index_2[0] * 1e-12
     with pytest.raises(ValueError, match="not below the first load"):
         plan(EBUFN, tri_view(), first * factor)
 
 
 def test_three_state_plan_takes_an_output_capacitance_just_below_the_first_load():
     v = tri_view()
-    first = v["index_2"][0] * 1e-12
+    first = v.index_2[0] * 1e-12
     pts = plan(EBUFN, v, first * (1 - 1e-9))
     assert len(pts) == 1014
     assert min(p["spec"].cext for p in pts) > 0
 
 
 def test_pincap_states_are_the_released_states_both_edges():
-    st = jobs.pincap_states(tri_view())
+    st = pincap_states(tri_view())
     assert [(s["when"], s["rise"]) for s in st] == [("!A&TE_B", True), ("!A&TE_B", False),
                                                     ("A&TE_B", True), ("A&TE_B", False)]
     assert [s["id"] for s in st] == [0, 1, 2, 3]
-    assert all(s["tstop"] > T0 + jobs.PINCAP_RAMP_S and s["tmax"] < s["tstop"] for s in st)
+    assert all(s["tstop"] > T0 + PINCAP_RAMP_S and s["tmax"] < s["tstop"] for s in st)
     for s in st:
         assert s["levels"]["TE_B"] == VDD
         force = pwl(s["force"])
         assert (force[0][1], force[-1][1]) == ((0.0, VDD) if s["rise"] else (VDD, 0.0))
         assert force[1][0] == pytest.approx(T0, rel=1e-6)
-        assert force[2][0] - force[1][0] == pytest.approx(jobs.PINCAP_RAMP_S, rel=1e-6)
+        assert force[2][0] - force[1][0] == pytest.approx(PINCAP_RAMP_S, rel=1e-6)
     assert [s["levels"]["A"] for s in st] == [0.0, 0.0, VDD, VDD]
 
 
 def test_pincap_states_of_an_output_never_released_raises():
     v = tri_view()
-    v["three_state"] = "(TE_B&!TE_B)"
+    v = replace(v, three_state="(TE_B&!TE_B)")
     with pytest.raises(ValueError, match="never releases"):
-        jobs.pincap_states(v)
+        pincap_states(v)
 
 
 def test_output_capacitance_from_the_ramps_charges():
-    st = jobs.pincap_states(tri_view())
+    st = pincap_states(tri_view())
     # rise ramps draw charge out of the force source (negative), fall ramps return it
     caps = [2.5e-15, 2.7e-15, 3.2e-15, 3.0e-15]
     charges = {s["id"]: (-c * VDD if s["rise"] else c * VDD) for s, c in zip(st, caps)}
-    got = jobs.output_capacitance(st, charges, VDD, sum(caps) / 4)
+    got = output_capacitance(st, charges, VDD, sum(caps) / 4)
     assert got["capacitance"] == pytest.approx(2.85e-3, rel=1e-12)
     assert got["rise_capacitance"] == pytest.approx((2.5 + 3.2) / 2 * 1e-3, rel=1e-12)
     assert got["fall_capacitance"] == pytest.approx((2.7 + 3.0) / 2 * 1e-3, rel=1e-12)
     with pytest.raises(ValueError, match="not the ramps"):
-        jobs.output_capacitance(st, charges, VDD, 2.86e-15)
+        output_capacitance(st, charges, VDD, 2.86e-15)
     with pytest.raises(ValueError, match="3 of 4"):
-        jobs.output_capacitance(st, {k: v for k, v in charges.items() if k != 2}, VDD, 2.85e-15)
+        output_capacitance(st, {k: v for k, v in charges.items() if k != 2}, VDD, 2.85e-15)
     flipped = {k: -v for k, v in charges.items()}
     with pytest.raises(ValueError, match="not positive"):
-        jobs.output_capacitance(st, flipped, VDD, -2.85e-15)
+        output_capacitance(st, flipped, VDD, -2.85e-15)
 
 
 # a three-state output whose own capacitance is not below the kit's first load index
 
 def test_load_shift_moves_the_grid_only_where_the_output_fills_its_first_load():
-    view = {"index_2": [0.0032537, 0.005], "kit_out_capacitance": 0.002754}
-    assert jobs.load_shift(3.2536e-15, view) == 0.0                       # just below the first load
-    assert jobs.load_shift(3.2537e-15, view) == pytest.approx(0.4997e-15)  # at it: kit's 0.5 fF stays outside
-    assert jobs.load_shift(4.749e-15, view) == pytest.approx(1.995e-15)
+    view = made_view(index_2=[0.0032537, 0.005], kit_out_capacitance=0.002754)
+    assert load_shift(3.2536e-15, view) == 0.0                       # just below the first load
+    assert load_shift(3.2537e-15, view) == pytest.approx(0.4997e-15)  # at it: kit's 0.5 fF stays outside
+    assert load_shift(4.749e-15, view) == pytest.approx(1.995e-15)
     with pytest.raises(ValueError, match="gives no capacitance"):
-        jobs.load_shift(4.749e-15, {"index_2": [0.0032537], "kit_out_capacitance": None})
+        load_shift(4.749e-15, made_view(index_2=[0.0032537], kit_out_capacitance=None))

@@ -14,7 +14,7 @@ import pytest
 from udtwin.liberty import write as liberty
 from udtwin.char.arcs import arcs_of
 from udtwin.verify.checks import load_library
-from udtwin.char.jobs import OWN_DERATE
+from udtwin.char.view import OWN_DERATE
 from udtwin.liberty.write import LibertyWriteError, _vectors, cell_context
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -165,7 +165,7 @@ def test_rendered_has_one_vdd_voltage_map(rendered):
 
 
 def test_rendered_slew_derate_is_the_written_one_and_names_the_kits(rendered):
-    # since 12b564b every library is written with jobs.OWN_DERATE (1.0); a kit whose own derate
+    # since 12b564b every library is written with view.OWN_DERATE (1.0); a kit whose own derate
     # differs (hdll 0.75) is named in the header comment and its index scaled to the same ramp
     kit, text = rendered
     assert text.count("slew_derate_from_library : ") == 1

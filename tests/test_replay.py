@@ -5,7 +5,6 @@ from pathlib import Path
 
 import pytest
 
-from udtwin.char import jobs
 from udtwin.verify import replay
 
 ROOT = Path(__file__).resolve().parents[1]

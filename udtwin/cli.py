@@ -7,13 +7,13 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import subprocess
 import sys
 import time
 from pathlib import Path
 
 from .char import kits
+from .char.run import usable_cores
 from .errors import UdtwinError
 
 BUILT_CELLS = list(kits.CELLS)          # the design's twins; one left out of a library stands in signoff/pending
@@ -87,12 +87,12 @@ def _cells(a, kit: str, corner: str) -> list[str]:
 
 
 def _jobs(a):
-    from .char.jobs import Job
+    from .char.view import Job
     return [Job(k, c, a.kind, cell) for k in _split(a.kits) for c in _split(a.corners) for cell in _cells(a, k, c)]
 
 
 def cmd_char(a) -> int:
-    from .char.jobs import run_all
+    from .char.run import run_all
     jobs = _jobs(a)
     for k in _split(a.kits):
         kits.kit_info(k)
@@ -126,10 +126,6 @@ def cmd_char(a) -> int:
 def run_record(build: Path, kind: str) -> Path:
     """The main job's record of a netlist kind: build/run.json (plain) or build/run_KIND.json."""
     return build / ("run.json" if kind == "plain" else f"run_{kind}.json")
-
-
-def usable_cores() -> int:
-    return len(os.sched_getaffinity(0)) or 1
 
 
 def source_commit() -> str:

@@ -12,7 +12,7 @@ from pathlib import Path
 import jinja2
 
 from ..char import kits
-from ..char.jobs import operating_conditions
+from ..char.view import operating_conditions
 from ..errors import UdtwinError
 
 TEMPLATES = Path(__file__).parent / "templates"

@@ -17,17 +17,19 @@ from __future__ import annotations
 import json
 import math
 import multiprocessing as mp
-import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import checks
-from ..char import jobs, kits
+from ..char import kits
+from ..char import plan as char_plan
 from ..char.arcs import arc_key
 from ..char.measure import MeasureError, Thresholds, measure_point
+from ..char.run import run_points
+from ..char.view import Job, cell_view
 from ..errors import UdtwinError
 
 FRACTION = 0.6                 # of an interval, into the first, a middle and the last of each axis
@@ -364,25 +366,24 @@ def run_ngspice(kit: str, corner: str, kind: str, cell: str, points: list[Point]
                 build: Path) -> dict[int, dict | str]:
     if shutil.which("ngspice") is None:
         raise DcalcError("ngspice is not on PATH")
-    job = jobs.Job(kit, corner, kind, cell)
-    view = jobs.cell_view(job, build, root)
-    view["th"] = th
-    by_key = {(a.related_pin, a.when, a.timing_type): i for i, a in enumerate(view["arcs"])}
-    out_node = view["out"].lower()
+    job = Job(kit, corner, kind, cell)
+    view = replace(cell_view(job, build, root), th=th)
+    by_key = {(a.related_pin, a.when, a.timing_type): i for i, a in enumerate(view.arcs)}
+    out_node = view.out.lower()
     pts = []
     for p in points:
         a_i = by_key.get((p.arc.related_pin, p.arc.when, p.arc.timing_type))
         if a_i is None:
             raise DcalcError(f"{p.text()}: the kit's function gives no such arc")
-        if dict(view["arcs"][a_i].side) != p.arc.side:
-            raise DcalcError(f"{p.text()}: side inputs {p.arc.side} are not the kit arc's {dict(view['arcs'][a_i].side)}")
-        q = jobs.point(view, a_i, p.arc.edge, p.slew, p.load, p.arc.c_pin * 1e-12, str(p.n), f"d{p.n}.txt")
+        if dict(view.arcs[a_i].side) != p.arc.side:
+            raise DcalcError(f"{p.text()}: side inputs {p.arc.side} are not the kit arc's {dict(view.arcs[a_i].side)}")
+        q = char_plan.point(view, a_i, p.arc.edge, p.slew, p.load, p.arc.c_pin * 1e-12, str(p.n), f"d{p.n}.txt")
         q["spec"].cext = (p.c_near_spef + p.c_far) * 1e-12
         q["load_lines"] = [f"alter cload_{out_node} = {p.c_near_spef * 1e-12:.6e}",
                            f"alter cfar_{out_node} = {p.c_far * 1e-12:.6e}"]
         pts.append(q)
     folder = build / "runs" / "dcalc" / kit / corner / kind / cell
-    results = jobs.run_points(job, view, pts, folder, "dcalc", root, measure, pi={"r": R_PI_KOHM * 1e3})
+    results = run_points(job, view, pts, folder, "dcalc", root, measure, pi={"r": R_PI_KOHM * 1e3})
     return {int(pid): r for pid, r in results.items()}
 
 
@@ -526,7 +527,3 @@ def write_record(record: dict, build: Path, run: dict, kind: str) -> None:
         p.write_text(json.dumps({**rec, "fraction": FRACTION, "far_share": FAR_SHARE, "r_pi_kohm": R_PI_KOHM,
                                  "gated": list(GATED)}, indent=0))
     (build / "dcalc" / f"run_{kind}.json").write_text(json.dumps(run, indent=1))
-
-
-def workers() -> int:
-    return len(os.sched_getaffinity(0)) or 1

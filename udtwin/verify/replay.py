@@ -15,8 +15,10 @@ from pathlib import Path
 import numpy as np
 
 from . import checks
-from ..char import jobs, kits, spice
+from ..char import kits, spice
 from ..char.measure import Thresholds, crossing
+from ..char.plan import T0
+from ..char.view import Job, cell_view, netlist_path
 from ..errors import UdtwinError
 
 DRIVER, RECEIVER = "nand3b_1", "inv_8"
@@ -95,26 +97,26 @@ def lookup(table: tuple[list[float], list[float]], slew: float) -> float:
 def _simulate(kit: str, corner: str, root: Path, build: Path, folder: Path, name: str, edge: str, slew: float,
               real: bool, c1: float = 0.0, c2: float = 0.0, kind: str = "plain") -> tuple[float, float]:
     """(driver delay, driver output transition = the receiver's input transition), ns, table convention."""
-    view = jobs.cell_view(jobs.Job(kit, corner, kind, DRIVER), build, root)
-    rview = jobs.cell_view(jobs.Job(kit, corner, kind, RECEIVER), build, root)
-    th: Thresholds = view["th"]
+    view = cell_view(Job(kit, corner, kind, DRIVER), build, root)
+    rview = cell_view(Job(kit, corner, kind, RECEIVER), build, root)
+    th: Thresholds = view.th
     vdd = th.vdd
     rising = edge == "rise"                      # driver output edge; B is negative_unate here
     T = th.ramp_time(slew * 1e-9)
     a, b = (vdd, 0.0) if rising else (0.0, vdd)
-    t0 = jobs.T0
+    t0 = T0
     inputs = {DRIVER_PIN: f"0 {a} {t0:.6e} {a} {t0 + T:.6e} {b} 1 {b}"}
     for p, lv in DRIVER_SIDE.items():
         inputs[p] = f"0 {vdd * lv} 1 {vdd * lv}"
-    dports = [p.lower() for p in view["ports"]]
-    rports = ["y" if p == "A" else "z" if p == "Y" else p.lower() for p in rview["ports"]]
+    dports = [p.lower() for p in view.ports]
+    rports = ["y" if p == "A" else "z" if p == "Y" else p.lower() for p in rview.ports]
     tstop = t0 + T + 3e-9
-    deck = spice.render("replay.sp.j2", driver=view["lib_cell"], receiver=rview["lib_cell"], real=real, kit=kit,
-                        corner=corner, model_lines=spice.model_lines(corner), temp=view["temp"], vdd=vdd,
-                        driver_netlist=str(jobs.netlist_path(jobs.Job(kit, corner, kind, DRIVER), root).resolve()),
-                        receiver_netlist=str(jobs.netlist_path(jobs.Job(kit, corner, kind, RECEIVER), root).resolve()),
+    deck = spice.render("replay.sp.j2", driver=view.lib_cell, receiver=rview.lib_cell, real=real, kit=kit,
+                        corner=corner, model_lines=spice.model_lines(corner), temp=view.temp, vdd=vdd,
+                        driver_netlist=str(netlist_path(Job(kit, corner, kind, DRIVER), root).resolve()),
+                        receiver_netlist=str(netlist_path(Job(kit, corner, kind, RECEIVER), root).resolve()),
                         driver_inputs=inputs, driver_ports=dports, receiver_ports=rports,
-                        receiver_load=rview["index_2"][0] * 1e-12,
+                        receiver_load=rview.index_2[0] * 1e-12,
                         c_lo=(c1 if rising else c2) * 1e-12, c_hi=(c2 if rising else c1) * 1e-12,
                         tstep=tstop / STEPS, tstop=tstop, tmax=tstop / STEPS, out=f"{name}.txt",
                         related=DRIVER_PIN)
@@ -135,8 +137,8 @@ def run(kit: str, corner: str, lib_path: Path, root: Path = Path("."), build: Pa
     folder = build / "runs" / "replay" / kit / corner / kind
     folder.mkdir(parents=True, exist_ok=True)
     rcv = pin_receiver(lib_path, kits.lib_cell(kit, RECEIVER), "A")
-    view = jobs.cell_view(jobs.Job(kit, corner, kind, DRIVER), build, root)
-    s_in = slew if slew is not None else view["index_1"][len(view["index_1"]) // 2]
+    view = cell_view(Job(kit, corner, kind, DRIVER), build, root)
+    s_in = slew if slew is not None else view.index_1[len(view.index_1) // 2]
     out = []
     for edge in ("rise", "fall"):
         d_real, s_real = _simulate(kit, corner, root, build, folder, f"real_{edge}", edge, s_in, True, kind=kind)

@@ -14,7 +14,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import checks
-from ..char import jobs, kits
+from ..char import kits
+from ..char.plan import point
+from ..char.run import run_points
+from ..char.view import Job, cell_view
 from ..errors import UdtwinError
 
 TIME_REL, TIME_ABS_NS = 0.05, 0.002
@@ -89,16 +92,16 @@ def _groups(lib: checks.Library, lib_cell: str) -> tuple[dict, dict]:
 
 def run_cell(kit: str, corner: str, cell: str, lib: checks.Library, c_pin_pf: float, root: Path,
              build: Path, kind: str = "plain") -> list[Item]:
-    job = jobs.Job(kit, corner, kind, cell)
-    view = jobs.cell_view(job, build, root)
+    job = Job(kit, corner, kind, cell)
+    view = cell_view(job, build, root)
     lu = checks._templates(lib.root, "lu_table_template")
     pw = checks._templates(lib.root, "power_lut_template")
-    timing, power = _groups(lib, view["lib_cell"])
+    timing, power = _groups(lib, view.lib_cell)
     pts, wanted = [], []
-    for a_i, arc in enumerate(view["arcs"]):
+    for a_i, arc in enumerate(view.arcs):
         t = timing.get((arc.related_pin, arc.when, arc.timing_type))
         if t is None:
-            raise ZloadError(f"{lib.path}: {view['lib_cell']} has no timing group for {arc.key}")
+            raise ZloadError(f"{lib.path}: {view.lib_cell} has no timing group for {arc.key}")
         for edge in arc.edges:
             delay = checks.Table(t.sub(f"cell_{edge}")[0], lu)
             slew = checks.Table(t.sub(f"{edge}_transition")[0], lu)
@@ -111,19 +114,19 @@ def run_cell(kit: str, corner: str, cell: str, lib: checks.Library, c_pin_pf: fl
             spots = [("grid", s, c) for s, c in zip(gs, gl)] + [("between", s, c) for s in bs for c in bl]
             for kind, s, c in spots:
                 pid = f"{a_i}.{edge}.{len(pts)}"
-                p = jobs.point(view, a_i, edge, s, c, c_pin_pf * 1e-12, pid, f"z{len(pts)}.txt")
+                p = point(view, a_i, edge, s, c, c_pin_pf * 1e-12, pid, f"z{len(pts)}.txt")
                 # the load outside the cell is set here, not taken from the characterisation's rule
                 cext = (c - c_pin_pf) * 1e-12
                 p["spec"].cext = cext
-                p["load_lines"] = [f"alter cload_{view['out'].lower()} = {cext:.6e}"]
+                p["load_lines"] = [f"alter cload_{view.out.lower()} = {cext:.6e}"]
                 pts.append(p)
                 wanted.append((arc, edge, kind, s, c, delay, slew, energy))
     folder = build / "runs" / "zload" / kit / corner / kind / cell
-    results = jobs.run_points(job, view, pts, folder, "zload", root)
+    results = run_points(job, view, pts, folder, "zload", root)
     items = []
     energies: dict[tuple, list] = {}
     for p, (arc, edge, kind, s, c, delay, slew, energy) in zip(pts, wanted):
-        where = f"zload {kit} {view['lib_cell']} {arc.key}"
+        where = f"zload {kit} {view.lib_cell} {arc.key}"
         spot = f"{kind} slew {s:.5g} ns load {c * 1e3:.4g} fF (deck load {(c - c_pin_pf) * 1e3:.4g} fF)"
         r = results.get(p["id"])
         if not isinstance(r, dict):

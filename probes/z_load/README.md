@@ -9,7 +9,7 @@ Design review claim (finding R3): OpenSTA sums every pin of a net into the load 
 driver's tables up, including the driving pin's own capacitance. For a three-state output, which carries
 a `capacitance` (C_Z, driver off, charge over swing), the table index `total_output_net_capacitance`
 therefore contains C_Z. The deck places index - C_Z outside the cell (the `cext = load - c_out` line of
-`plan` in udtwin/jobs.py). The libraries under test were built that way.
+udtwin/char/plan.py). The libraries under test were built that way.
 
 ## Circuit (both kits, tt, 25 C, 1.8 V)
 
