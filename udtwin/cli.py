@@ -7,13 +7,13 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import subprocess
 import sys
 import time
 from pathlib import Path
 
 from .char import kits
+from .char.run import usable_cores
 from .errors import UdtwinError, missing_package, need_tools
 
 BUILT_CELLS = list(kits.CELLS)          # the design's twins; one left out of a library stands in signoff/pending
@@ -87,13 +87,13 @@ def _cells(a, kit: str, corner: str) -> list[str]:
 
 
 def _jobs(a):
-    from .char.jobs import Job
+    from .char.view import Job
     return [Job(k, c, a.kind, cell) for k in _split(a.kits) for c in _split(a.corners) for cell in _cells(a, k, c)]
 
 
 def cmd_char(a) -> int:
     need_tools("ngspice", "stdbuf")
-    from .char.jobs import run_all
+    from .char.run import run_all
     jobs = _jobs(a)
     for k in _split(a.kits):
         kits.kit_info(k)
@@ -135,10 +135,6 @@ def run_done(start: dict, default: str, workers: int, **figures) -> dict:
     return {"command": "python3 -m udtwin " + (" ".join(sys.argv[1:]) if sys.argv[1:] else default),
             "date": start["date"], "commit": start["commit"], "wall_s": round(time.monotonic() - start["clock"], 2),
             "workers": workers, "cores": usable_cores(), **figures}
-
-
-def usable_cores() -> int:
-    return len(os.sched_getaffinity(0)) or 1
 
 
 def source_commit() -> str:
