@@ -203,7 +203,7 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        index.
      - high
      - The CCS current is written as index x dV/dt (the deck capacitor's current times
-       index over deck load, ``udtwin/measure.py``), and the full index is C_load in both gates
+       index over deck load, ``udtwin/char/measure.py``), and the full index is C_load in both gates
        and in the C*V^2 taken from internal power.
      - ``tests/test_measure.py`` (an enable point with a deck load of 0.7 x index writes a vector
        whose charge is index x VDD, and internal power takes out index x VDD^2), the charge and

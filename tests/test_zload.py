@@ -1,4 +1,4 @@
-"""The stand-in check for outputs with their own capacitance (udtwin/zload.py): its rules on their
+"""The stand-in check for outputs with their own capacitance (udtwin/verify/zload.py): its rules on their
 own, and the check on the main job's libraries (both kits' ebufn_2 at index - C_Z)."""
 from __future__ import annotations
 

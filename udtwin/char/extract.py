@@ -1,4 +1,4 @@
-"""Extracted netlists: each kit cell's layout through Magic (udtwin/extract.tcl), device junctions
+"""Extracted netlists: each kit cell's layout through Magic (udtwin/char/extract.tcl), device junctions
 (ad, as, pd, ps) and capacitance, no resistance, flat, ports in the schematic's order, written to
 netlists/extracted/{kit}/{cell}.spice under a header naming the command that made it. Magic's own
 ext2spice output follows the header unchanged.

@@ -1,5 +1,5 @@
 # udtwin extract: one kit cell's layout to an ngspice subckt, run by Magic in batch as
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc udtwin/extract.tcl
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc udtwin/char/extract.tcl
 # with UDTWIN_CELL, UDTWIN_LAYOUT (.mag or .gds), UDTWIN_SCHEMATIC (the kit's CDL), UDTWIN_WORK
 # (folder for the .ext files) and UDTWIN_OUT (the netlist) in the environment.
 set cell $::env(UDTWIN_CELL)

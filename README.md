@@ -63,7 +63,7 @@ Neither reader can place a missing closing brace, because the groups after it st
 - Cells: the six twins `a21oi_2`, `mux2i_1`, `o21ai_4`, `nand3b_1`, `inv_8` and the tri-state
   `ebufn_2` in both kits at `tt_025C_1v80`, plain netlists (the kit's own SPICE for hd, CDL for
   hdll, copied under `netlists/plain/` by `python3 -m udtwin netlist`).
-- Extracted netlists (`python3 -m udtwin extract`, `udtwin/extract.tcl`): Magic reads each twin's
+- Extracted netlists (`python3 -m udtwin extract`, `udtwin/char/extract.tcl`): Magic reads each twin's
   layout (hd from the kit's .mag, hdll from its GDS, since hdll ships no .mag), then the kit's CDL,
   which gives the ports their names and order (read before a GDS, it loses input ports), and
   extracts device junctions and capacitance with no resistance. `ext2spice lvs` turns the
