@@ -226,7 +226,7 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        attributes they need.
      - medium
      - A vector may hold only ``reference_time``, ``index_1`` to ``index_3`` and ``values``; any
-       other group or attribute fails with its file and line (``udtwin/checks.py``).
+       other group or attribute fails with its file and line (``udtwin/liberty/read.py``).
      - ``tests/test_checks.py::test_garbled_line_in_the_middle_names_file_and_line`` and the
        stray group and stray attribute tests there.
    * - B2

@@ -1,9 +1,9 @@
-"""Tests of udtwin.checks on tiny synthetic Liberty files.
+"""Tests of the charge, consistency and arc-set checks on tiny synthetic Liberty files.
 
 The helper renders cells with a 2x2 (slew, load) grid; every CCS vector is the current of an ideal
 ramp through R = 2 kOhm into C_load (an analytic RC ramp response), sampled at <= 40 points and
 scaled so that its trapezoid charge is exactly C_load*VDD. The NLDM tables are what that sampled
-current gives when integrated (an oracle written here, independently of checks.py), so a correct
+current gives when integrated (an oracle written here, independently of the checks), so a correct
 library passes; the tests then mutate one thing at a time.
 """
 from __future__ import annotations
@@ -12,14 +12,21 @@ import copy
 import math
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from udtwin.verify import checks
+from udtwin import cli
+from udtwin.char import measure
 from udtwin.char.arcs import Arc, arcs_of
+from udtwin.verify.arcset import check_arcset
+from udtwin.verify.charge import check_charge
+from udtwin.verify.consistency import check_consistency, integrate, sample_past
+from udtwin.verify.result import Result
 
+ROOT = Path(__file__).resolve().parents[1]
 SLEWS = [0.01, 0.5]  # ns
 LOADS = [0.0005, 0.05]  # pF
 R_NS_PER_PF = 2.0  # 2 kOhm: tau[ns] = 2 * C[pF]
@@ -186,13 +193,23 @@ def vec(lib, edge, slew, load, cell=0, timing=0):
 def fails(res, text=""):
     """The result fails, and some failing line contains `text`."""
     assert not res.ok, [i.line() for i in res.items]
-    assert any(text in i.message for i in res.failures), [i.line() for i in res.failures]
+    assert any(text in i.text for i in res.failures), [i.line() for i in res.failures]
     return True
 
 
 def passes(res):
     assert res.ok, [i.line() for i in res.failures]
     return True
+
+
+@pytest.fixture
+def udtwin_check(monkeypatch):
+    """`udtwin check ARGS` in this process, its arc set expected from `expected` and no pending row."""
+    def run(args, expected):
+        monkeypatch.setattr(cli, "expected_arcs", lambda kit_names, corner, build: expected)
+        monkeypatch.setattr(cli, "pending_rows", lambda *args, **kwargs: [])
+        return cli.main(["check", *args])
+    return run
 
 
 # ----------------------------------------------------------------------------- the helper itself
@@ -219,28 +236,35 @@ def test_synthetic_library_is_liberty_and_physical(tmp_path):
             assert tables["rise_transition"][a][b] == pytest.approx(cross[2] - cross[0], rel=0.03, abs=1e-3)
 
 
-def test_correct_library_passes_both_and_cli(tmp_path, capsys):
+def test_correct_library_passes_both_and_cli(tmp_path, capsys, udtwin_check):
     nand = (NAND, ["A", "B"], "(!A) | (!B)", arcs_of(["A", "B"], "Y", "(!A) | (!B)"))
     p = write(tmp_path, make_lib(cells=[nand]))
-    for res in (checks.check_charge(p), checks.check_consistency(p)):
+    for res in (check_charge(p), check_consistency(p)):
         assert passes(res) and res.vectors == 2 * 2 * 4
-    assert "when=\"B\"" in checks.check_charge(p).items[0].message
-    assert checks.main(["all", str(p)]) == 0
+    assert "when=\"B\"" in check_charge(p).items[0].text
+    assert udtwin_check([str(p)], {NAND: nand[3]}) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out == ["charge: 16 vectors, 0 fail", "consistency: 16 vectors, 0 fail"]
-    assert checks.main(["charge", "-v", str(p)]) == 0
-    assert sum(line.startswith("PASS ") for line in capsys.readouterr().out.splitlines()) == 16
+    assert out == ["charge: 16 vectors, 0 fail", "consistency: 16 vectors, 0 fail", "arcset: 1 cells, 0 fail",
+                   "udtwin check: PASS"]
+    assert udtwin_check(["-v", str(p)], {NAND: nand[3]}) == 0
+    out = capsys.readouterr().out.splitlines()
+    charge = out[:out.index("charge: 16 vectors, 0 fail")]
+    assert len(charge) == 16 and all(line.startswith("PASS ") for line in charge)
 
 
-def test_cli_module_exits_1_on_failure(tmp_path):
+def test_udtwin_check_exits_1_on_failure(tmp_path):
     lib = make_lib()
     vec(lib, "rise", 0.5, 0.05)["currents"] = [x * 1.5 for x in vec(lib, "rise", 0.5, 0.05)["currents"]]
     p = write(tmp_path, lib)
-    r = subprocess.run([sys.executable, "-m", "udtwin.verify.checks", "charge", str(p)], capture_output=True, text=True)
-    assert r.returncode == 1
-    assert r.stdout.splitlines()[-1] == "charge: 8 vectors, 1 fail"
-    assert r.stdout.startswith("FAIL ") and f"cell={INV}" in r.stdout and "slew=0.5ns load=0.05pF" in r.stdout
-    assert checks.main(["nocheck", str(p)]) == 2
+    r = subprocess.run([sys.executable, "-m", "udtwin", "check", "--kits", "hd", str(p)], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert r.returncode == 1, r.stderr
+    out = r.stdout.splitlines()
+    assert out[0].startswith("FAIL ") and f"cell={INV}" in out[0] and "slew=0.5ns load=0.05pF" in out[0]
+    assert out[1] == "charge: 8 vectors, 1 fail"
+    assert out[-1].startswith("udtwin check: FAIL charge")
+    r = subprocess.run([sys.executable, "-m", "udtwin", "nocheck", str(p)], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 2
 
 
 # ----------------------------------------------------------------------------- charge
@@ -254,10 +278,10 @@ def test_charge_two_percent_at_large_load(tmp_path, factor, ok):
     for edge in ("rise", "fall"):
         v = vec(lib, edge, 0.5, 0.05)
         v["currents"] = [x * factor for x in v["currents"]]
-    res = checks.check_charge(write(tmp_path, lib))
+    res = check_charge(write(tmp_path, lib))
     assert passes(res) if ok else fails(res, "slew=0.5ns load=0.05pF")
     if not ok:
-        assert len(res.failures) == 2 and {"edge=rise" in f.message for f in res.failures} == {True, False}
+        assert len(res.failures) == 2 and {"edge=rise" in f.text for f in res.failures} == {True, False}
 
 
 @pytest.mark.parametrize("extra_fc, ok", [(1.01, False), (0.99, True)])
@@ -267,7 +291,7 @@ def test_charge_one_fc_floor_at_small_load(tmp_path, extra_fc, ok):
     v = vec(lib, "rise", 0.01, 0.0005)
     factor = (0.9 + extra_fc) / 0.9
     v["currents"] = [x * factor for x in v["currents"]]
-    res = checks.check_charge(write(tmp_path, lib))
+    res = check_charge(write(tmp_path, lib))
     assert passes(res) if ok else fails(res, "slew=0.01ns load=0.0005pF")
 
 
@@ -276,8 +300,8 @@ def test_fall_vector_with_positive_sign_fails(tmp_path):
     v = vec(lib, "fall", 0.5, 0.05)
     v["currents"] = [-x for x in v["currents"]]
     p = write(tmp_path, lib)
-    assert fails(checks.check_charge(p), "edge=fall slew=0.5ns load=0.05pF")
-    assert fails(checks.check_consistency(p), "edge=fall slew=0.5ns load=0.05pF")
+    assert fails(check_charge(p), "edge=fall slew=0.5ns load=0.05pF")
+    assert fails(check_consistency(p), "edge=fall slew=0.5ns load=0.05pF")
 
 
 def test_small_positive_fall_charge_fails_on_sign_inside_the_floor(tmp_path):
@@ -285,7 +309,7 @@ def test_small_positive_fall_charge_fails_on_sign_inside_the_floor(tmp_path):
     lib = make_lib()
     v = vec(lib, "fall", 0.01, 0.0005)
     v["currents"] = [x * -0.05 / 0.9 for x in v["currents"]]
-    assert fails(checks.check_charge(write(tmp_path, lib)), "sign opposite to a fall")
+    assert fails(check_charge(write(tmp_path, lib)), "sign opposite to a fall")
 
 
 # ----------------------------------------------------------------------------- consistency
@@ -296,8 +320,8 @@ def test_all_zero_vector_at_half_ff_passes_charge_fails_consistency(tmp_path):
     v = vec(lib, "rise", 0.01, 0.0005)
     v["currents"] = [0.0] * len(v["currents"])
     p = write(tmp_path, lib)
-    assert passes(checks.check_charge(p))
-    assert fails(checks.check_consistency(p), "never passes the 80 % slew threshold")
+    assert passes(check_charge(p))
+    assert fails(check_consistency(p), "never passes the 80 % slew threshold")
 
 
 def cut(v: dict, share: float, load: float, vdd: float) -> float:
@@ -316,8 +340,8 @@ def test_vector_cut_at_60_percent_fails(tmp_path, vdd, edge):
     cut(vec(lib, edge, 0.5, 0.05), 0.6, 0.05, vdd)
     p = write(tmp_path, lib)
     far = "80 %" if edge == "rise" else "20 %"
-    assert fails(checks.check_consistency(p), f"never passes the {far} slew threshold")
-    assert fails(checks.check_charge(p), f"edge={edge} slew=0.5ns load=0.05pF")
+    assert fails(check_consistency(p), f"never passes the {far} slew threshold")
+    assert fails(check_charge(p), f"edge={edge} slew=0.5ns load=0.05pF")
 
 
 @pytest.mark.parametrize("vdd", [1.44, 1.8, 1.95])
@@ -329,10 +353,10 @@ def test_light_vector_cut_at_55_percent_inside_the_charge_floor_fails_consistenc
     kept = cut(vec(lib, edge, 0.5, 0.00114), 0.55, 0.00114, vdd)
     p = write(tmp_path, lib)
     far = "80 %" if edge == "rise" else "20 %"
-    assert fails(checks.check_consistency(p), f"never passes the {far} slew threshold")
+    assert fails(check_consistency(p), f"never passes the {far} slew threshold")
     missing = 0.00114 * vdd - kept
     if missing < 0.99e-3:
-        assert passes(checks.check_charge(p)), f"{missing * 1e3:.3f} fC missing"
+        assert passes(check_charge(p)), f"{missing * 1e3:.3f} fC missing"
 
 
 def test_threshold_passed_only_at_last_sample_fails(tmp_path):
@@ -342,7 +366,7 @@ def test_threshold_passed_only_at_last_sample_fails(tmp_path):
     q = np.concatenate(([0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
     keep = int(np.nonzero(q >= 0.8 * 0.05 * 1.8)[0][0]) + 1
     v["times"], v["currents"] = v["times"][:keep], v["currents"][:keep]
-    assert fails(checks.check_consistency(write(tmp_path, lib)), "passes only at its last sample")
+    assert fails(check_consistency(write(tmp_path, lib)), "passes only at its last sample")
 
 
 @pytest.mark.parametrize("which", [0, 1])
@@ -351,7 +375,7 @@ def test_reference_time_of_a_slew_row(tmp_path, which, shift_ps, ok):
     """One reference_time per slew row: either vector of the row moved, 0.2 ps fails, 0.05 ps passes."""
     lib = make_lib()
     vec(lib, "rise", 0.01, LOADS[which])["ref"] += shift_ps * 1e-3
-    res = checks.check_consistency(write(tmp_path, lib))
+    res = check_consistency(write(tmp_path, lib))
     assert passes(res) if ok else fails(res, "reference_time spread 0.2 ps")
 
 
@@ -365,7 +389,7 @@ def test_nldm_off_by_five_percent_at_large_point(tmp_path, kind, edge, table_of,
     rows = lib["cells"][0]["timings"][0]["tables"][kind]
     assert 0.05 * rows[1][1] > 0.0025
     rows[1][1] = table_of(rows[1][1])
-    res = checks.check_consistency(write(tmp_path, lib))
+    res = check_consistency(write(tmp_path, lib))
     assert passes(res) if ok else fails(res, f"edge={edge} slew=0.5ns load=0.05pF")
 
 
@@ -377,7 +401,7 @@ def test_nldm_off_by_two_ps_at_small_point(tmp_path, kind, delta_ps, ok):
     rows = lib["cells"][0]["timings"][0]["tables"][kind]
     rows[0][0] += delta_ps * 1e-3
     assert 0.05 * rows[0][0] < 0.0019
-    res = checks.check_consistency(write(tmp_path, lib))
+    res = check_consistency(write(tmp_path, lib))
     assert passes(res) if ok else fails(res, "slew=0.01ns load=0.0005pF")
 
 
@@ -388,26 +412,26 @@ def test_time_axis_scaled_by_1000_fails_both(tmp_path):
             v["times"] = [t * 1000 for t in v["times"]]
             v["ref"] *= 1000
     p = write(tmp_path, lib)
-    assert len(checks.check_charge(p).failures) == 8
-    assert len([f for f in checks.check_consistency(p).failures if "cell_" in f.message]) == 8
+    assert len(check_charge(p).failures) == 8
+    assert len([f for f in check_consistency(p).failures if "cell_" in f.text]) == 8
 
 
 def test_slew_derate(tmp_path):
     """hdll style: derate 0.75, table transition = (t80 - t20)/0.75 passes; the same tables at 1.0 fail."""
     lib = make_lib(derate=0.75)
-    assert passes(checks.check_consistency(write(tmp_path, lib)))
+    assert passes(check_consistency(write(tmp_path, lib)))
     lib["derate"] = 1.0
-    assert fails(checks.check_consistency(write(tmp_path, lib)), "derate 1, FAIL")
+    assert fails(check_consistency(write(tmp_path, lib)), "derate 1, FAIL")
 
 
 def test_other_thresholds(tmp_path):
-    assert passes(checks.check_consistency(write(tmp_path, make_lib(lo=10, hi=90, th=50, derate=0.8))))
+    assert passes(check_consistency(write(tmp_path, make_lib(lo=10, hi=90, th=50, derate=0.8))))
 
 
 def test_vector_off_the_nldm_grid_is_undecided(tmp_path):
     lib = make_lib()
     vec(lib, "rise", 0.5, 0.05)["raw"]["index_2"] = 'index_2 ("0.04");'
-    res = checks.check_consistency(write(tmp_path, lib))
+    res = check_consistency(write(tmp_path, lib))
     assert fails(res, "is not a grid point")
     assert fails(res, "missing (slew, load) [(0.5, 0.05)]")
 
@@ -415,13 +439,13 @@ def test_vector_off_the_nldm_grid_is_undecided(tmp_path):
 def test_missing_vector_of_the_grid_fails(tmp_path):
     lib = make_lib()
     lib["cells"][0]["timings"][0]["ccs"]["fall"].pop()
-    assert fails(checks.check_consistency(write(tmp_path, lib)), "missing (slew, load) [(0.5, 0.05)]")
+    assert fails(check_consistency(write(tmp_path, lib)), "missing (slew, load) [(0.5, 0.05)]")
 
 
 def test_missing_nldm_table_is_undecided(tmp_path):
     lib = make_lib()
     del lib["cells"][0]["timings"][0]["tables"]["fall_transition"]
-    assert fails(checks.check_consistency(write(tmp_path, lib)), "0 fall_transition tables")
+    assert fails(check_consistency(write(tmp_path, lib)), "0 fall_transition tables")
 
 
 # ----------------------------------------------------------------------------- unreadable input
@@ -438,42 +462,43 @@ def test_garbled_or_missing_vector_line_fails(tmp_path, key, line, text):
     lib = make_lib()
     vec(lib, "rise", 0.01, 0.05)["raw"][key] = line
     p = write(tmp_path, lib)
-    for res in (checks.check_charge(p), checks.check_consistency(p)):
+    for res in (check_charge(p), check_consistency(p)):
         assert fails(res, text)
-        assert any(f"{p}:" in f.message for f in res.failures)  # names file and line
+        assert any(f"{p}:" in f.text for f in res.failures)  # names file and line
     lineno = next(n for n, s in enumerate(p.read_text().splitlines(), 1) if "0.2x" in s) if "0.2x" in text else None
     if lineno:
-        assert fails(checks.check_charge(p), f"{p}:{lineno}:")
+        assert fails(check_charge(p), f"{p}:{lineno}:")
 
 
 def test_missing_reference_time_fails_consistency(tmp_path):
     lib = make_lib()
     vec(lib, "fall", 0.5, 0.0005)["raw"]["reference_time"] = None
-    assert fails(checks.check_consistency(write(tmp_path, lib)), "reference_time missing")
+    assert fails(check_consistency(write(tmp_path, lib)), "reference_time missing")
 
 
-def test_zero_vectors_fails(tmp_path):
+def test_zero_vectors_fails(tmp_path, capsys, udtwin_check):
     p = write(tmp_path, make_lib(ccs=False))
-    assert fails(checks.check_charge(p), "saw no vector")
-    assert fails(checks.check_consistency(p), "saw no vector")
-    assert checks.main(["all", str(p)]) == 1
+    assert fails(check_charge(p), "saw no vector")
+    assert fails(check_consistency(p), "saw no vector")
+    assert udtwin_check([str(p)], {INV: arcs_of(["A"], "Y", "(!A)")}) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "udtwin check: FAIL charge, consistency"
 
 
-def test_missing_file_fails(tmp_path, capsys):
+def test_missing_file_fails(tmp_path, capsys, udtwin_check):
     p = tmp_path / "nokit__nocell_1.lib"
-    for res in (checks.check_charge(p), checks.check_consistency(p)):
+    for res in (check_charge(p), check_consistency(p)):
         assert fails(res, "cannot read file")
         assert fails(res, "saw no vector")
-    assert checks.main(["all", str(p)]) == 1
+    assert udtwin_check([str(p)], {}) == 1
     assert "cannot read file" in capsys.readouterr().out
 
 
 def test_parse_error_names_the_file(tmp_path):
     p = tmp_path / "broken.lib"
     p.write_text(render(make_lib())[:-3])  # the library's closing brace cut off
-    assert fails(checks.check_charge(p), f"{p}: Liberty parse error")
+    assert fails(check_charge(p), f"{p}: Liberty parse error")
     p.write_text(render(make_lib()).replace('index_3 ("', 'index_3 ("x', 1))
-    assert fails(checks.check_charge(p), "cannot read number")
+    assert fails(check_charge(p), "cannot read number")
 
 
 def _middle_vector(lines):
@@ -514,7 +539,7 @@ def test_garbled_line_in_the_middle_names_file_and_line(tmp_path, how, text):
     nand = (NAND, ["A", "B"], "(!A) | (!B)", arcs_of(["A", "B"], "Y", "(!A) | (!B)"))
     inv = (INV, ["A"], "(!A)", arcs_of(["A"], "Y", "(!A)"))
     good = write(tmp_path, make_lib(cells=[inv, nand]), "good.lib")
-    assert passes(checks.check_charge(good)) and passes(checks.check_consistency(good))
+    assert passes(check_charge(good)) and passes(check_consistency(good))
     lines, lineno = _garble(good.read_text().splitlines(keepends=True), how)
     p = tmp_path / "garbled.lib"
     p.write_text("".join(lines))
@@ -522,9 +547,9 @@ def test_garbled_line_in_the_middle_names_file_and_line(tmp_path, how, text):
     # line of the group left open
     where = (f"{p}:{len(lines) + 1}: group library opened at {p}:{lineno} is not closed" if how == "brace"
              else f"{p}:{lineno}:")
-    for res in (checks.check_charge(p), checks.check_consistency(p)):
+    for res in (check_charge(p), check_consistency(p)):
         assert fails(res, text)
-        assert any(where in f.message and text in f.message for f in res.failures), [f.line() for f in res.failures]
+        assert any(where in f.text and text in f.text for f in res.failures), [f.line() for f in res.failures]
 
 
 @pytest.mark.parametrize("edit, text", [
@@ -536,22 +561,26 @@ def test_library_setup_problems_fail(tmp_path, edit, text):
     lib = make_lib()
     edit(lib)
     p = write(tmp_path, lib)
-    assert fails(checks.check_charge(p), text)
-    assert fails(checks.check_consistency(p), text)
+    assert fails(check_charge(p), text)
+    assert fails(check_consistency(p), text)
 
 
 def test_derate_missing_fails_consistency(tmp_path):
     p = write(tmp_path, make_lib())
     p.write_text(p.read_text().replace("  slew_derate_from_library : 1.0;\n", ""))
-    assert fails(checks.check_consistency(p), "slew_derate_from_library missing")
+    assert fails(check_consistency(p), "slew_derate_from_library missing")
 
 
 def test_integrate_and_crossing():
-    v = checks.integrate([0, 1, 2], [1.0, 1.0, 1.0], 2.0, 0.0)
+    t = np.array([0.0, 1.0, 2.0])
+    v = integrate(t, [1.0, 1.0, 1.0], 2.0, 0.0)
     assert list(v) == [0.0, 0.5, 1.0]
-    assert checks.crossing([0, 1, 2], v, 0.75, True) == (1.5, 2)
-    assert checks.crossing([0, 1, 2], v, 1.5, True) is None
-    assert checks.crossing([0, 1, 2], [1.8, 0.9, 0.0], 0.36, False) == pytest.approx((1.6, 2))
+    got = measure.crossing(t, v, 0.75, True)
+    assert (got, sample_past(t, got)) == (1.5, 2)
+    with pytest.raises(measure.MeasureError, match="never crosses"):
+        measure.crossing(t, v, 1.5, True)
+    got = measure.crossing(t, np.array([1.8, 0.9, 0.0]), 0.36, False)
+    assert (got, sample_past(t, got)) == pytest.approx((1.6, 2))
 
 
 # ----------------------------------------------------------------------------- arc set
@@ -576,24 +605,24 @@ def expected():
 
 
 def test_arcset_as_written_passes(tmp_path):
-    res = checks.check_arcset(arc_lib(tmp_path), expected(), [])
+    res = check_arcset(arc_lib(tmp_path), expected(), [])
     assert passes(res) and res.vectors == 2 and len(res.items) == 5
 
 
 def test_arcset_missing_arc_fails(tmp_path):
-    assert fails(checks.check_arcset(arc_lib(tmp_path, drop=1), expected(), []), "is expected but not written")
+    assert fails(check_arcset(arc_lib(tmp_path, drop=1), expected(), []), "is expected but not written")
 
 
 def test_arcset_extra_arc_fails(tmp_path):
     exp = expected()
     exp[XOR] = exp[XOR][:-1]
-    assert fails(checks.check_arcset(arc_lib(tmp_path), exp, []), "is written but not expected")
+    assert fails(check_arcset(arc_lib(tmp_path), exp, []), "is written but not expected")
 
 
 def test_arcset_flipped_sense_fails(tmp_path):
     def flip(tgs):
         tgs[0]["sense"] = "negative_unate" if tgs[0]["sense"] == "positive_unate" else "positive_unate"
-    res = checks.check_arcset(arc_lib(tmp_path, edit=flip), expected(), [])
+    res = check_arcset(arc_lib(tmp_path, edit=flip), expected(), [])
     assert fails(res, "is expected but not written") and fails(res, "is written but not expected")
 
 
@@ -601,62 +630,62 @@ def test_arcset_when_compared_as_function(tmp_path):
     def rewrite(tgs):
         for tg in tgs:
             tg["when"] = f"({tg['when']})"
-    assert passes(checks.check_arcset(arc_lib(tmp_path, edit=rewrite), expected(), []))
+    assert passes(check_arcset(arc_lib(tmp_path, edit=rewrite), expected(), []))
 
     def wrong(tgs):
         tgs[0]["when"] = "A"  # the related pin itself: another function
-    assert fails(checks.check_arcset(arc_lib(tmp_path, edit=wrong), expected(), []), "not written")
+    assert fails(check_arcset(arc_lib(tmp_path, edit=wrong), expected(), []), "not written")
 
     def garbled(tgs):
         tgs[0]["when"] = "B&&"
-    assert fails(checks.check_arcset(arc_lib(tmp_path, edit=garbled), expected(), []), "cannot be read")
+    assert fails(check_arcset(arc_lib(tmp_path, edit=garbled), expected(), []), "cannot be read")
 
 
 def test_arcset_pending_exclusion(tmp_path):
     dropped = expected()[XOR][1]
     row = f"hd:arc:{XOR}/{CORNER}/{dropped.key}"
     assert dropped.key == "A-Y/B"
-    assert passes(checks.check_arcset(arc_lib(tmp_path, drop=1), expected(), [row + "  ngspice did not converge"]))
+    assert passes(check_arcset(arc_lib(tmp_path, drop=1), expected(), [row + "  ngspice did not converge"]))
     # excluded but written anyway: stale
-    assert fails(checks.check_arcset(arc_lib(tmp_path), expected(), [row]), "excluded by pending row")
+    assert fails(check_arcset(arc_lib(tmp_path), expected(), [row]), "excluded by pending row")
     # another corner's row excludes nothing here
     other = f"hd:arc:{XOR}/ss_100C_1v60/{dropped.key}"
-    assert fails(checks.check_arcset(arc_lib(tmp_path, drop=1), expected(), [other]), "not written")
+    assert fails(check_arcset(arc_lib(tmp_path, drop=1), expected(), [other]), "not written")
     # a row naming no expected arc of a checked cell, and a row that cannot be read
-    assert fails(checks.check_arcset(arc_lib(tmp_path), expected(), [f"hd:arc:{XOR}/{CORNER}/C-Y"]),
+    assert fails(check_arcset(arc_lib(tmp_path), expected(), [f"hd:arc:{XOR}/{CORNER}/C-Y"]),
                  "names no expected arc")
-    assert fails(checks.check_arcset(arc_lib(tmp_path), expected(), ["hd:arc:nocell_1"]), "cannot read")
+    assert fails(check_arcset(arc_lib(tmp_path), expected(), ["hd:arc:nocell_1"]), "cannot read")
 
 
 def test_arcset_absent_cell(tmp_path):
     p = arc_lib(tmp_path, cells=[(INV, ["A"], "(!A)", arcs_of(["A"], "Y", "(!A)"))])
-    assert fails(checks.check_arcset(p, expected(), []), f"cell={XOR}: cell is not written")
-    assert passes(checks.check_arcset(p, expected(), [f"hd:cell:{XOR}/{CORNER}/present"]))
-    assert fails(checks.check_arcset(p, expected(), [f"hd:cell:{XOR}/ss_100C_1v60/present"]), "not written")
+    assert fails(check_arcset(p, expected(), []), f"cell={XOR}: cell is not written")
+    assert passes(check_arcset(p, expected(), [f"hd:cell:{XOR}/{CORNER}/present"]))
+    assert fails(check_arcset(p, expected(), [f"hd:cell:{XOR}/ss_100C_1v60/present"]), "not written")
     # the row says absent, but the cell is written
-    assert fails(checks.check_arcset(arc_lib(tmp_path), expected(), [f"hd:cell:{XOR}/{CORNER}/present"]),
+    assert fails(check_arcset(arc_lib(tmp_path), expected(), [f"hd:cell:{XOR}/{CORNER}/present"]),
                  "says the cell is absent")
 
 
 def test_arcset_unexpected_cell_other_kit_and_nothing(tmp_path):
     exp = expected()
     del exp[INV]
-    assert fails(checks.check_arcset(arc_lib(tmp_path), exp, []), f"cell={INV}: cell is written but not expected")
+    assert fails(check_arcset(arc_lib(tmp_path), exp, []), f"cell={INV}: cell is written but not expected")
     # an hdll cell is not looked for in an hd library
     exp = expected()
     exp["sky130_fd_sc_hdll__inv_1"] = arcs_of(["A"], "Y", "(!A)")
-    assert passes(checks.check_arcset(arc_lib(tmp_path), exp, []))
+    assert passes(check_arcset(arc_lib(tmp_path), exp, []))
     # nothing to check, missing file
     empty = make_lib(cells=[], ccs=False)
-    assert fails(checks.check_arcset(write(tmp_path, empty, "e.lib"), {}, []), "saw no cell")
-    assert fails(checks.check_arcset(tmp_path / "nokit.lib", expected(), []), "cannot read file")
+    assert fails(check_arcset(write(tmp_path, empty, "e.lib"), {}, []), "saw no cell")
+    assert fails(check_arcset(tmp_path / "nokit.lib", expected(), []), "cannot read file")
 
 
 def test_arcset_duplicate_arc_fails(tmp_path):
     def twice(tgs):
         tgs.append(copy.deepcopy(tgs[0]))
     p = arc_lib(tmp_path, edit=twice)
-    assert fails(checks.check_arcset(p, expected(), []), "written 2 times")
+    assert fails(check_arcset(p, expected(), []), "written 2 times")
 
 
 def test_arc_key_matches_arcs_module():
@@ -676,7 +705,7 @@ def test_vector_with_a_stray_group_or_attribute_fails_with_file_and_line(tmp_pat
     vec(lib, "fall", 0.5, 0.0005)["raw"]["stray"] = stray
     p = write(tmp_path, lib)
     lineno = next(n for n, s in enumerate(p.read_text().splitlines(), 1) if s.strip() == stray)
-    for res in (checks.check_charge(p), checks.check_consistency(p)):
+    for res in (check_charge(p), check_consistency(p)):
         assert fails(res, f"{p}:{lineno}: {text}")
 
 
@@ -698,7 +727,7 @@ def test_three_state_library_as_written_passes(tmp_path):
     lib = ebufn_lib()
     assert [len(three_state_groups(lib, t)) for t in ("three_state_enable", "three_state_disable")] == [2, 2]
     p = write(tmp_path, lib)
-    for res in (checks.check_charge(p), checks.check_consistency(p)):
+    for res in (check_charge(p), check_consistency(p)):
         assert passes(res) and res.vectors == (2 + 4 * 1) * 4
 
 
@@ -707,9 +736,9 @@ def test_three_state_enable_with_cell_rise_and_no_output_current_rise_fails(tmp_
     enable = next(tg for tg in three_state_groups(lib, "three_state_enable") if "rise" in tg["ccs"])
     del enable["ccs"]["rise"]
     assert "cell_rise" in enable["tables"]
-    res = checks.check_consistency(write(tmp_path, lib))
+    res = check_consistency(write(tmp_path, lib))
     assert fails(res, "cell_rise is written but no output_current_rise")
-    assert len(res.failures) == 1 and "when=\"A\"" in res.failures[0].message
+    assert len(res.failures) == 1 and "when=\"A\"" in res.failures[0].text
 
 
 def test_three_state_disable_without_vectors_is_not_asked_for_any(tmp_path):
@@ -718,7 +747,7 @@ def test_three_state_disable_without_vectors_is_not_asked_for_any(tmp_path):
         tg["ccs"] = {}
         assert set(tg["tables"]) in ({"cell_rise", "rise_transition"}, {"cell_fall", "fall_transition"})
     p = write(tmp_path, lib)
-    for res in (checks.check_charge(p), checks.check_consistency(p)):
+    for res in (check_charge(p), check_consistency(p)):
         assert passes(res) and res.vectors == (2 + 2 * 1) * 4
 
 
@@ -728,7 +757,7 @@ def test_three_state_disable_without_vectors_is_not_asked_for_any(tmp_path):
 def test_result_worst_in_both_orders_and_by_cell():
     entries = [(0.4, INV), (0.9, NAND), (None, NAND), (0.6, INV)]
     for order in (entries, entries[::-1]):
-        res = checks.Result("charge")
+        res = Result("charge")
         for use, cell in order:
             res.add(True, f"{cell} {use}", use=use, cell=cell)
         assert res.worst().use == 0.9 and res.worst().cell == NAND
@@ -738,7 +767,7 @@ def test_result_worst_in_both_orders_and_by_cell():
 
 
 def test_result_worst_of_items_without_a_figure_is_none():
-    res = checks.Result("charge")
+    res = Result("charge")
     assert res.worst() is None
     res.add(False, "library cannot be read")
     assert res.worst() is None

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from udtwin.char import jobs, spice
-from udtwin.verify import checks
+from udtwin.liberty import read
 from udtwin.char.measure import DRIVEN_PCT, MeasureError, crossing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -56,7 +56,7 @@ class Written:
         return slew * self.derate / ((self.slew_upper_pct - self.slew_lower_pct) / 100)
 
 
-def read_table(g: checks.Group, templates: dict) -> Table:
+def read_table(g: read.Group, templates: dict) -> Table:
     tpl = templates.get(g.args[0] if g.args else None)
     assert tpl is not None, f"{g.where()}: {g.kind} names no lu_table_template"
     axes = (tpl.text("variable_1"), tpl.text("variable_2"))
@@ -72,7 +72,7 @@ def read_table(g: checks.Group, templates: dict) -> Table:
 @functools.cache
 def read_written(path: Path, kit: str) -> Written:
     """Header, Z capacitance and the disable delay tables of ebufn_2, with the project's own reader."""
-    lib = checks.load_library(path)
+    lib = read.load_library(path)
     assert lib.error is None, lib.error
     root = lib.root
     cell = f"sky130_fd_sc_{kit}__ebufn_2"
@@ -418,5 +418,5 @@ def test_read_written_fails_on_a_missing_garbled_or_swapped_library(tmp_path):
             read_written(p, "hd")
     p = tmp_path / "no_voltage.lib"
     p.write_text(HEADER.replace("    nom_voltage : 1.8;\n", "") + arc("A", "cell_fall") + arc("!A", "cell_rise") + FOOTER)
-    with pytest.raises(checks.CheckError, match="nom_voltage missing"):
+    with pytest.raises(read.LibertyReadError, match="nom_voltage missing"):
         read_written(p, "hd")

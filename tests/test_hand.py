@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 
 from udtwin.char import jobs, netlist
-from udtwin.verify import checks
+from udtwin.liberty import read
 
 ROOT = Path(__file__).resolve().parents[1]
 EPS_OX = 3.9 * 8.854e-12          # F/m
@@ -33,7 +33,7 @@ def gate_area_cap(kit: str, cell: str, pin: str) -> float:
 
 def lib_pin_cap(kit: str, cell: str, pin: str) -> float:
     p = ROOT / "build" / "lib" / "tt" / f"udtwin_sky130_fd_sc_{kit}__tt_025C_1v80.lib"
-    lib = checks.load_library(p)
+    lib = read.load_library(p)
     assert lib.error is None, lib.error
     for c in lib.root.sub("cell"):
         if c.args[0] == f"sky130_fd_sc_{kit}__{cell}":

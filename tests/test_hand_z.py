@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from udtwin.char import kits, netlist
-from udtwin.verify import checks
+from udtwin.liberty import read
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
@@ -123,7 +123,7 @@ def hand_z_cap(kit: str, states=(0, 1)) -> float:
 
 
 def lib_z_cap(path: Path, kit: str, name: str) -> float:
-    lib = checks.load_library(path)
+    lib = read.load_library(path)
     assert lib.error is None, lib.error
     for c in lib.root.sub("cell"):
         if c.args[0] == f"sky130_fd_sc_{kit}__ebufn_2":

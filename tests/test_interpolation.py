@@ -1,15 +1,16 @@
 """Every interpolation of the project, off the grid in both axes and in the last interval, on
-tables and waveforms whose corners and steps all differ: checks.Table.between (NLDM and power
+tables and waveforms whose corners and steps all differ: read.Table.between (NLDM and power
 tables, both axis orders), replay.lookup (the pin-level receiver capacitance by slew),
-measure.crossing, measure.integral, measure.resample, and checks.integrate with checks.crossing
-(the integrated CCS voltage)."""
+measure.crossing, measure.integral, measure.resample, and consistency.integrate with
+measure.crossing and consistency.sample_past (the integrated CCS voltage)."""
 from __future__ import annotations
 
 import numpy as np
 import pytest
 
 from udtwin.char import measure
-from udtwin.verify import checks, replay
+from udtwin.liberty import read
+from udtwin.verify import consistency, replay
 
 SLEWS = [0.01, 0.05, 0.2, 1.5]
 LOADS = [0.0005, 0.002, 0.01, 0.1]
@@ -20,9 +21,9 @@ def plane(s: float, c: float) -> float:
     return 0.02 + 0.3 * s + 4.0 * c + 7.0 * s * c
 
 
-def render(values_by_slew: bool, slew_var: str = checks.SLEW) -> str:
+def render(values_by_slew: bool, slew_var: str = read.SLEW) -> str:
     first, second = (SLEWS, LOADS) if values_by_slew else (LOADS, SLEWS)
-    var1, var2 = (slew_var, checks.LOAD) if values_by_slew else (checks.LOAD, slew_var)
+    var1, var2 = (slew_var, read.LOAD) if values_by_slew else (read.LOAD, slew_var)
     rows = []
     for a in first:
         rows.append('"' + ", ".join(f"{(plane(a, b) if values_by_slew else plane(b, a)):.9g}" for b in second) + '"')
@@ -40,12 +41,12 @@ def render(values_by_slew: bool, slew_var: str = checks.SLEW) -> str:
 '''
 
 
-def table(tmp_path, values_by_slew=True, slew_var=checks.SLEW) -> checks.Table:
+def table(tmp_path, values_by_slew=True, slew_var=read.SLEW) -> read.Table:
     p = tmp_path / "t.lib"
     p.write_text(render(values_by_slew, slew_var))
-    lib = checks.load_library(p)
+    lib = read.load_library(p)
     assert lib.error is None, lib.error
-    return checks.Table(lib.root.sub("cell_rise")[0], checks._templates(lib.root, "lu_table_template"), slew_var)
+    return read.Table(lib.root.sub("cell_rise")[0], read.templates(lib.root, "lu_table_template"), slew_var)
 
 
 @pytest.mark.parametrize("values_by_slew", [True, False])
@@ -80,24 +81,24 @@ def test_between_on_the_ends_of_the_axes(tmp_path):
 
 @pytest.mark.parametrize("slew,load", [(1.5001, 0.01), (0.0099, 0.01), (0.2, 0.1001), (0.2, 0.00049)])
 def test_between_refuses_a_point_just_outside_the_axes(tmp_path, slew, load):
-    with pytest.raises(checks.CheckError, match="outside"):
+    with pytest.raises(read.LibertyReadError, match="outside"):
         table(tmp_path).between(slew, load)
 
 
 def test_power_table_reads_its_own_slew_variable(tmp_path):
-    t = table(tmp_path, slew_var=checks.POWER_SLEW)
+    t = table(tmp_path, slew_var=read.POWER_SLEW)
     assert t.between(0.12, 0.004) == pytest.approx(plane(0.12, 0.004), rel=1e-7)
-    lib = checks.load_library(tmp_path / "t.lib")
-    with pytest.raises(checks.CheckError, match="variables"):
-        checks.Table(lib.root.sub("cell_rise")[0], checks._templates(lib.root, "lu_table_template"))
+    lib = read.load_library(tmp_path / "t.lib")
+    with pytest.raises(read.LibertyReadError, match="variables"):
+        read.Table(lib.root.sub("cell_rise")[0], read.templates(lib.root, "lu_table_template"))
 
 
 def test_axis_that_does_not_increase_fails(tmp_path):
     p = tmp_path / "t.lib"
     p.write_text(render(True).replace('index_1 ("0.01, 0.05, 0.2, 1.5")', 'index_1 ("0.01, 0.2, 0.05, 1.5")'))
-    lib = checks.load_library(p)
-    with pytest.raises(checks.CheckError, match="strictly increase"):
-        checks.Table(lib.root.sub("cell_rise")[0], checks._templates(lib.root, "lu_table_template"))
+    lib = read.load_library(p)
+    with pytest.raises(read.LibertyReadError, match="strictly increase"):
+        read.Table(lib.root.sub("cell_rise")[0], read.templates(lib.root, "lu_table_template"))
 
 
 # replay.lookup: linear in the slew axis
@@ -226,10 +227,10 @@ def test_resample_reads_back_a_piecewise_linear_vector(n, at, want):
     assert np.interp(at, RT[kept], RY[kept]) == pytest.approx(want, rel=1e-12)
 
 
-# checks.integrate and checks.crossing: OpenSTA's integrated CCS voltage
+# consistency.integrate, measure.crossing and consistency.sample_past: OpenSTA's integrated CCS voltage
 
-def test_checks_integrate_by_hand():
-    v = checks.integrate([0.0, 1.0, 3.0, 3.5], [0.2, 0.6, 0.1, 0.4], 2.0, 0.3)
+def test_consistency_integrate_by_hand():
+    v = consistency.integrate([0.0, 1.0, 3.0, 3.5], [0.2, 0.6, 0.1, 0.4], 2.0, 0.3)
     want = [0.3, 0.3 + 1.0 * 0.8 / 2 / 2.0, 0.3 + (0.4 + 2.0 * 0.7 / 2) / 2.0,
             0.3 + (0.4 + 0.7 + 0.5 * 0.5 / 2) / 2.0]
     assert v == pytest.approx(want, rel=1e-12)
@@ -243,13 +244,17 @@ def test_checks_integrate_by_hand():
     (M, 0.8, False, (1.0 + 2.0 * (0.8 - 1.3) / (0.4 - 1.3), 2)),
     (M, 0.15, False, (6.8 + 0.7 * (0.15 - 0.9) / (0.1 - 0.9), 6)),
 ])
-def test_checks_crossing_off_the_samples(wave, level, rising, want):
-    got = checks.crossing(T, wave, level, rising)
-    assert got[1] == want[1] and got[0] == pytest.approx(want[0], rel=1e-12)
+def test_crossing_and_the_sample_past_it(wave, level, rising, want):
+    got = measure.crossing(T, wave, level, rising)
+    assert consistency.sample_past(T, got) == want[1] and got == pytest.approx(want[0], rel=1e-12)
 
 
-def test_checks_crossing_from_the_start_or_never():
-    # a waveform already past the level at its first sample crosses there
-    assert checks.crossing(T, V, 0.05, True) == (0.0, 0)
-    assert checks.crossing(T, V, 1.8, True) is None
-    assert checks.crossing(T, M, 0.05, False) is None
+def test_crossing_from_the_start_or_never():
+    # a waveform already past the level at its first sample has no crossing; the integrated
+    # voltage of the consistency check starts at its rail, so it never meets this case
+    with pytest.raises(measure.MeasureError, match="never crosses"):
+        measure.crossing(T, V, 0.05, True)
+    with pytest.raises(measure.MeasureError, match="never crosses"):
+        measure.crossing(T, V, 1.8, True)
+    with pytest.raises(measure.MeasureError, match="never crosses"):
+        measure.crossing(T, M, 0.05, False)

@@ -13,7 +13,7 @@ import pytest
 
 from udtwin.liberty import write as liberty
 from udtwin.char.arcs import arcs_of
-from udtwin.verify.checks import load_library
+from udtwin.liberty.read import load_library
 from udtwin.char.jobs import OWN_DERATE
 from udtwin.liberty.write import LibertyWriteError, _vectors, cell_context
 

@@ -14,7 +14,7 @@ import math
 import numpy as np
 import pytest
 
-from udtwin.verify.checks import CHARGE_REL
+from udtwin.verify.charge import CHARGE_REL
 from udtwin.char.measure import (CCS_POINTS, DRIVEN_PCT, MeasureError, PointSpec, Thresholds, crossing, integral,
                             measure_point, resample)
 

@@ -23,7 +23,7 @@ def test_replay_passes_and_catches_wrong_receivers(kit, tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     out = replay.run(kit, "tt", lib(kit), ROOT, BUILD)
     assert [o.edge for o in out] == ["rise", "fall"]
-    assert all(o.ok for o in out), [o.line() for o in out]
+    assert all(o.ok for o in out), [o.item().line() for o in out]
     rcv = replay.pin_receiver(lib(kit), f"sky130_fd_sc_{kit}__inv_8", "A")
     for o in out:
         other = "fall" if o.edge == "rise" else "rise"
@@ -36,7 +36,7 @@ def test_replay_passes_and_catches_wrong_receivers(kit, tmp_path, monkeypatch):
         for what, (c1, c2) in wrong.items():
             d, s = replay._simulate(kit, "tt", ROOT, BUILD, tmp_path, f"w_{o.edge}", o.edge, o.slew_in, False, c1, c2)
             bad = replay.Outcome(kit, o.edge, o.slew_in, o.slew_rcv, c1, c2, o.real, (d, s))
-            assert not bad.ok, f"{what} not caught: {bad.line()}"
+            assert not bad.ok, f"{what} not caught: {bad.item().line()}"
 
 
 def test_limits_just_past_and_inside():

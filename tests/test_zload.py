@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from udtwin.verify import checks, zload
+from udtwin.liberty import read
+from udtwin.verify import zload
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -52,6 +53,6 @@ def test_a_library_without_such_an_output_fails(tmp_path):
 def test_a_three_state_output_without_capacitance_fails(tmp_path):
     p = tmp_path / "nocap.lib"
     p.write_text('library (x) { cell (c) { pin (Z) { direction : output; three_state : "TE_B"; } } }\n')
-    lib = checks.load_library(p)
+    lib = read.load_library(p)
     with pytest.raises(zload.ZloadError, match="no capacitance"):
         zload.pin_capacitance_outputs(lib)

@@ -188,15 +188,18 @@ def expected_arcs(kit_names: list[str], corner: str, build: Path) -> dict:
 
 def cmd_check(a) -> int:
     """charge, consistency and arc set on the written Liberty; the last line names what failed."""
-    from .verify import checks
+    from .liberty.read import load_library
+    from .verify.arcset import check_arcset
+    from .verify.charge import check_charge
+    from .verify.consistency import check_consistency
     build = Path(a.build)
     corners = _split(a.corners)
     libs = a.libs or [str(lib_path(build, k, c, a.kind)) for k in _split(a.kits) for c in corners]
-    loaded = [checks.load_library(p) for p in libs]
-    results = [checks.check_charge(loaded), checks.check_consistency(loaded)]
+    loaded = [load_library(p) for p in libs]
+    results = [check_charge(loaded), check_consistency(loaded)]
     rows = pending_rows(kind=a.kind)
     for c in corners:
-        results.append(checks.check_arcset(loaded, expected_arcs(_split(a.kits), c, build), rows))
+        results.append(check_arcset(loaded, expected_arcs(_split(a.kits), c, build), rows))
     failed = []
     for res in results:
         for item in res.items:
@@ -245,7 +248,7 @@ def cmd_replay(a) -> int:
                 print(f"N/A replay {k} {c} {a.kind}: {', '.join(left)} not written, as signoff/pending says")
                 continue
             for o in replay.run(k, c, lib_path(build, k, c, a.kind), Path("."), build, kind=a.kind):
-                print(o.line())
+                print(o.item().line())
                 ok = ok and o.ok
     print("udtwin replay: PASS" if ok else "udtwin replay: FAIL")
     return 0 if ok else 1

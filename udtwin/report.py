@@ -11,8 +11,10 @@ import statistics
 from pathlib import Path
 
 from .char import extract, kits
-from .verify import checks
 from .errors import UdtwinError
+from .liberty.read import load_library
+from .verify.charge import check_charge
+from .verify.consistency import check_consistency
 
 ARC_PCT, ARC_PS = 5.0, 2.0   # the locked limits arc_error_pct and arc_error_ps
 
@@ -101,8 +103,8 @@ def make(build: Path, corner: str, kind: str, cells: list[str], kit_names: list[
     for k in kit_names:
         rep = _read_json(build / "signoff" / k / "report.json")
         skip = tool_items(pending, k)
-        lib = checks.load_library(lib_paths[k])
-        ch, co = checks.check_charge([lib]), checks.check_consistency([lib])
+        lib = load_library(lib_paths[k])
+        ch, co = check_charge([lib]), check_consistency([lib])
         for cell in cells:
             doc = _read_json(build / "tables" / corner / kind / k / f"{cell}.json")
             lc = kits.lib_cell(k, cell)

@@ -9,14 +9,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from udtwin.verify import checks, dcalc  # noqa: E402
+from udtwin.liberty.read import Table, load_library, templates, timing_groups  # noqa: E402
+from udtwin.verify import dcalc  # noqa: E402
 
 lib = ROOT / "build/lib/tt/udtwin_sky130_fd_sc_hd__tt_025C_1v80.lib"
-library = checks.load_library(lib)
+library = load_library(lib)
 arcs, _ = dcalc.library_arcs(library)
 arc = next(a for a in arcs if a.lib_cell.endswith("a21oi_2") and a.related_pin == "A1" and a.edge == "fall")
-lu = checks._templates(library.root, "lu_table_template")
-cell_fall = next(checks.Table(t.sub("cell_fall")[0], lu) for *_, t, ref in checks._timing_groups(library)
+lu = templates(library.root, "lu_table_template")
+cell_fall = next(Table(t.sub("cell_fall")[0], lu) for *_, t, ref in timing_groups(library)
                  if ref.cell == arc.lib_cell and ref.related_pin == "A1")
 points = []
 for slew in arc.slews[-3:]:

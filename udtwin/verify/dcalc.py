@@ -24,11 +24,13 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import checks
 from ..char import jobs, kits
 from ..char.arcs import arc_key
 from ..char.measure import MeasureError, Thresholds, measure_point
 from ..errors import UdtwinError
+from ..liberty.read import Library, LibertyReadError, Table, find, library_setup, load_library, templates
+from . import result
+from .result import Item
 
 FRACTION = 0.6                 # of an interval, into the first, a middle and the last of each axis
 FAR_SHARE = 0.5                # of the load above the vectors' first load, at the far end of the pi
@@ -149,15 +151,15 @@ def observed(base: float, nldm_x2: float, currents: float) -> str:
 
 
 def within(sta: float, ngspice: float) -> tuple[bool, float]:
-    return checks._close(sta, ngspice, TIME_REL, TIME_ABS_NS)
+    return result.within(sta, ngspice, TIME_REL, TIME_ABS_NS)
 
 
 # the written library
 
-def library_arcs(lib: checks.Library) -> tuple[list[Arc], Thresholds]:
+def library_arcs(lib: Library) -> tuple[list[Arc], Thresholds]:
     """Every timing arc and output edge written, with its axes, and the library's thresholds."""
     root = lib.root
-    setup = checks._setup(root, thresholds=True)
+    setup = library_setup(root, thresholds=True)
     for e in ("rise", "fall"):
         for k in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
                   "slew_upper_threshold_pct"):
@@ -167,7 +169,7 @@ def library_arcs(lib: checks.Library) -> tuple[list[Arc], Thresholds]:
                     slew_upper_pct=root.number("slew_upper_threshold_pct_rise"),
                     input_pct=root.number("input_threshold_pct_rise"),
                     output_pct=root.number("output_threshold_pct_rise"), derate=setup.derate)
-    lu = checks._templates(root, "lu_table_template")
+    lu = templates(root, "lu_table_template")
     out = []
     for cell in root.sub("cell"):
         inputs = [p.args[0] for p in cell.sub("pin") if p.text("direction") == "input"]
@@ -183,7 +185,7 @@ def library_arcs(lib: checks.Library) -> tuple[list[Arc], Thresholds]:
                 for edge in ("rise", "fall"):
                     if not t.sub(f"cell_{edge}"):
                         continue
-                    table = checks.Table(t.sub(f"cell_{edge}")[0], lu)
+                    table = Table(t.sub(f"cell_{edge}")[0], lu)
                     vs, vl = [], []
                     for g in t.sub(f"output_current_{edge}"):
                         for v in g.sub("vector"):
@@ -217,7 +219,7 @@ def plan(arcs: list[Arc]) -> list[Point]:
         for sname, s in off_grid(a.slews):
             for lname, c in off_grid(a.loads):
                 p = Point(len(points), a, s, c, split(c, first), f"{sname}/{lname}")
-                if checks._find(a.slews, s) is not None or checks._find(a.loads, c) is not None:
+                if find(a.slews, s) is not None or find(a.loads, c) is not None:
                     raise DcalcError(f"{p.text()} lies on the grid")
                 if a.vector_loads and not a.vector_loads[0] <= p.c_near <= a.vector_loads[-1]:
                     raise DcalcError(f"{p.text()}: the near capacitance lies outside the vectors' load axis")
@@ -399,15 +401,6 @@ def measure(w: dict, spec, th: Thresholds, in_pin: str, out_pin: str, supplies: 
 
 # the gate
 
-@dataclass
-class Item:
-    ok: bool
-    text: str
-
-    def line(self) -> str:
-        return ("PASS " if self.ok else "FAIL ") + self.text
-
-
 def _task(args):
     kind_of, payload = args
     try:
@@ -424,12 +417,12 @@ def run(libraries: list[tuple[str, str, str, Path]], root: Path, build: Path, wo
     """libraries: (kit, corner, kind, path). Returns the gate's items and the record of every figure."""
     tasks, plans = [], {}
     for kit, corner, kind, path in libraries:
-        lib = checks.load_library(path)
+        lib = load_library(path)
         if lib.error:
             raise DcalcError(lib.error)
         try:
             arcs, th = library_arcs(lib)
-        except checks.CheckError as e:
+        except LibertyReadError as e:
             raise DcalcError(str(e)) from None
         points = plan(arcs)
         inputs = {c.args[0]: [p.args[0] for p in c.sub("pin") if p.text("direction") == "input"]

@@ -14,10 +14,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import checks
 from ..char import jobs, kits, spice
 from ..char.measure import Thresholds, crossing
 from ..errors import UdtwinError
+from ..liberty.read import load_library
+from .result import Item, within
 
 DRIVER, RECEIVER = "nand3b_1", "inv_8"
 DRIVER_PIN, DRIVER_SIDE = "B", {"A_N": 0, "C": 1}
@@ -40,27 +41,22 @@ class Outcome:
     real: tuple[float, float]    # driver delay, transition (ns)
     replay: tuple[float, float]
 
-    def errors(self) -> tuple[float, float]:
-        return tuple(abs(r - q) for r, q in zip(self.real, self.replay))
-
-    def limits(self) -> tuple[float, float]:
-        return tuple(max(TIME_REL * abs(r), TIME_ABS_NS) for r in self.real)
-
     @property
     def ok(self) -> bool:
-        return all(e <= lim for e, lim in zip(self.errors(), self.limits()))
+        return all(within(q, r, TIME_REL, TIME_ABS_NS)[0] for r, q in zip(self.real, self.replay))
 
-    def line(self) -> str:
+    def item(self) -> Item:
         (dr, sr), (dq, sq) = self.real, self.replay
-        return (f"{'PASS' if self.ok else 'FAIL'} replay {self.kit} {DRIVER} {DRIVER_PIN}->Y into {RECEIVER}.A "
-                f"{self.edge}: receiver slew {self.slew_rcv * 1e3:.2f} ps, C1 {self.c1 * 1e3:.3f} fF, "
-                f"C2 {self.c2 * 1e3:.3f} fF; driver delay real {dr * 1e3:.2f} ps, replay {dq * 1e3:.2f} ps; "
-                f"transition real {sr * 1e3:.2f} ps, replay {sq * 1e3:.2f} ps (limit 5 % or 2 ps)")
+        return Item(self.ok, f"replay {self.kit} {DRIVER} {DRIVER_PIN}->Y into {RECEIVER}.A {self.edge}: "
+                             f"receiver slew {self.slew_rcv * 1e3:.2f} ps, C1 {self.c1 * 1e3:.3f} fF, "
+                             f"C2 {self.c2 * 1e3:.3f} fF; driver delay real {dr * 1e3:.2f} ps, "
+                             f"replay {dq * 1e3:.2f} ps; transition real {sr * 1e3:.2f} ps, "
+                             f"replay {sq * 1e3:.2f} ps (limit 5 % or 2 ps)")
 
 
 def pin_receiver(lib_path: Path, lib_cell: str, pin: str) -> dict[str, tuple[list[float], list[float]]]:
     """receiver_capacitance{1,2}_{rise,fall} of a pin as written: name -> (index_1, values)."""
-    lib = checks.load_library(lib_path)
+    lib = load_library(lib_path)
     if lib.error:
         raise ReplayError(lib.error)
     cells = [c for c in lib.root.sub("cell") if c.args and c.args[0] == lib_cell]

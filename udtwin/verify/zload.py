@@ -10,12 +10,12 @@ and transition within 5 % or 2 ps; internal power, where the library writes it, 
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
 from pathlib import Path
 
-from . import checks
 from ..char import jobs, kits
 from ..errors import UdtwinError
+from ..liberty.read import POWER_SLEW, Library, Table, load_library, templates
+from .result import Item, within
 
 TIME_REL, TIME_ABS_NS = 0.05, 0.002
 ENERGY_FACTOR = 1.35
@@ -24,16 +24,6 @@ FRACTION = 1 / 3
 
 class ZloadError(UdtwinError):
     """A check that cannot be decided."""
-
-
-@dataclass
-class Item:
-    ok: bool
-    text: str
-    use: float | None = None    # the figure's share of its limit (1.0 = at the limit)
-
-    def line(self) -> str:
-        return ("PASS " if self.ok else "FAIL ") + self.text
 
 
 def points_of(axis: list[float]) -> tuple[list[float], list[float]]:
@@ -48,7 +38,7 @@ def points_of(axis: list[float]) -> tuple[list[float], list[float]]:
 
 def within_time(table: float, ngspice: float) -> tuple[bool, float]:
     """5 % of the ngspice figure or 2 ps, whichever is larger, as signoff's arcs bounds it."""
-    return checks._close(table, ngspice, TIME_REL, TIME_ABS_NS)
+    return within(table, ngspice, TIME_REL, TIME_ABS_NS)
 
 
 def within_factor(table: float, ngspice: float) -> bool:
@@ -57,7 +47,7 @@ def within_factor(table: float, ngspice: float) -> bool:
     return max(table / ngspice, ngspice / table) <= ENERGY_FACTOR
 
 
-def pin_capacitance_outputs(lib: checks.Library) -> dict[str, tuple[str, float]]:
+def pin_capacitance_outputs(lib: Library) -> dict[str, tuple[str, float]]:
     """{cell: (output pin, capacitance pF)} for every output written with three_state and capacitance."""
     out = {}
     for cell in lib.root.sub("cell"):
@@ -69,7 +59,7 @@ def pin_capacitance_outputs(lib: checks.Library) -> dict[str, tuple[str, float]]
     return out
 
 
-def _groups(lib: checks.Library, lib_cell: str) -> tuple[dict, dict]:
+def _groups(lib: Library, lib_cell: str) -> tuple[dict, dict]:
     """Timing groups by (related_pin, when, timing_type) and internal_power groups by (related_pin, when)."""
     timing, power = {}, {}
     cells = [c for c in lib.root.sub("cell") if c.args and c.args[0] == lib_cell]
@@ -87,12 +77,12 @@ def _groups(lib: checks.Library, lib_cell: str) -> tuple[dict, dict]:
     return timing, power
 
 
-def run_cell(kit: str, corner: str, cell: str, lib: checks.Library, c_pin_pf: float, root: Path,
+def run_cell(kit: str, corner: str, cell: str, lib: Library, c_pin_pf: float, root: Path,
              build: Path, kind: str = "plain") -> list[Item]:
     job = jobs.Job(kit, corner, kind, cell)
     view = jobs.cell_view(job, build, root)
-    lu = checks._templates(lib.root, "lu_table_template")
-    pw = checks._templates(lib.root, "power_lut_template")
+    lu = templates(lib.root, "lu_table_template")
+    pw = templates(lib.root, "power_lut_template")
     timing, power = _groups(lib, view["lib_cell"])
     pts, wanted = [], []
     for a_i, arc in enumerate(view["arcs"]):
@@ -100,12 +90,12 @@ def run_cell(kit: str, corner: str, cell: str, lib: checks.Library, c_pin_pf: fl
         if t is None:
             raise ZloadError(f"{lib.path}: {view['lib_cell']} has no timing group for {arc.key}")
         for edge in arc.edges:
-            delay = checks.Table(t.sub(f"cell_{edge}")[0], lu)
-            slew = checks.Table(t.sub(f"{edge}_transition")[0], lu)
+            delay = Table(t.sub(f"cell_{edge}")[0], lu)
+            slew = Table(t.sub(f"{edge}_transition")[0], lu)
             energy = None
             g = power.get((arc.related_pin, arc.when))
             if g is not None and g.sub(f"{edge}_power"):
-                energy = checks.Table(g.sub(f"{edge}_power")[0], pw, checks.POWER_SLEW)
+                energy = Table(g.sub(f"{edge}_power")[0], pw, POWER_SLEW)
             gs, bs = points_of(delay.slews)
             gl, bl = points_of(delay.loads)
             spots = [("grid", s, c) for s, c in zip(gs, gl)] + [("between", s, c) for s in bs for c in bl]
@@ -150,7 +140,7 @@ def run_cell(kit: str, corner: str, cell: str, lib: checks.Library, c_pin_pf: fl
 
 def run(kit: str, corner: str, lib_path: Path, root: Path = Path("."), build: Path = Path("build"),
         kind: str = "plain") -> list[Item]:
-    lib = checks.load_library(lib_path)
+    lib = load_library(lib_path)
     if lib.error:
         raise ZloadError(lib.error)
     outs = pin_capacitance_outputs(lib)
