@@ -14,7 +14,7 @@ from conftest import case
 
 from udtwin.liberty import write as liberty
 from udtwin.char.arcs import arcs_of
-from udtwin.verify.checks import load_library
+from udtwin.liberty.read import load_library
 from udtwin.char.view import OWN_DERATE
 from udtwin.liberty.write import LibertyWriteError, _vectors, cell_context
 
