@@ -33,7 +33,7 @@ def plain_path(kit, cell):
 @pytest.mark.parametrize("kit,cell", PAIRS)
 def test_ports_and_capacitance(kit, cell):
     ext = extract.read(ext_path(kit, cell))
-    plain = netlist._one_subckt(plain_path(kit, cell).read_text(), "plain", "spice", None)
+    plain = netlist.one_subckt(plain_path(kit, cell).read_text(), "plain", "spice", None)
     assert ext.ports == plain.ports
     assert ext.caps and ext.capacitance > 0
     assert ext_path(kit, cell).read_text().splitlines()[1] == \
@@ -91,7 +91,7 @@ def no_caps(text):
 @pytest.mark.parametrize("edit,found", [
     (drop_device, "only extracted [('sky130_fd_pr__pfet_01v8_hvt', 0.15, 7.0)]"),
     (longer, "only extracted [('sky130_fd_pr__"),
-    (drop_port, "ports VGND VNB VPB VPWR Y, plain A VGND VNB VPB VPWR Y"),
+    (drop_port, "ports: VGND VNB VPB VPWR Y, plain A VGND VNB VPB VPWR Y"),
     (no_caps, "no capacitance extracted"),
 ])
 def test_compare_finds(tmp_path, edit, found):

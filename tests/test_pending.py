@@ -104,3 +104,29 @@ def test_pending_rows_of_a_kind_are_its_own_configurations_and_the_projects(tmp_
     assert keys("plain") == ["hd:liberty:ss/present", "udtwin:todo:x"]
     assert keys("extracted") == ["hdll_ext:liberty:ss/present", "udtwin:todo:x"]
     assert len(pending_rows(p)) == 3
+
+
+def test_a_check_runs_on_the_libraries_whose_cells_are_written(monkeypatch, capsys):
+    import argparse
+    from udtwin import cli
+    row = "hd:liberty:sky130_fd_sc_hd__inv_8/tt/present  left out"
+    monkeypatch.setattr(cli, "pending_rows", lambda *args, **kw: [row])
+    a = argparse.Namespace(kits="hd,hdll", corners="tt", kind="plain", build="build")
+    both = lambda k, c: ["nand3b_1", "inv_8"]          # noqa: E731
+    assert [k for k, *_ in cli.libraries(a, "replay", both, every=True)] == ["hdll"]
+    assert capsys.readouterr().out == ("N/A replay hd tt plain: inv_8 (hd:liberty:sky130_fd_sc_hd__inv_8/tt/present) "
+                                       "not written, as signoff/pending says\n")
+    assert [k for k, *_ in cli.libraries(a, "zload", both, every=False)] == ["hd", "hdll"]
+    assert [k for k, *_ in cli.libraries(a, "zload", lambda k, c: ["inv_8"], every=False)] == ["hdll"]
+    assert "N/A zload hd tt plain: inv_8" in capsys.readouterr().out
+
+
+def test_verdict_is_fail_on_one_failing_item_and_on_no_item_where_items_are_needed(capsys):
+    from udtwin import cli
+    from udtwin.verify.result import Item
+    good, bad = Item(True, "good"), Item(False, "bad")
+    assert cli.verdict("x", [good, bad]) == 1 and cli.verdict("x", [bad, good]) == 1
+    assert cli.verdict("x", [good]) == 0
+    assert cli.verdict("x", []) == 0 and cli.verdict("x", [], need_items=True) == 1
+    assert capsys.readouterr().out.splitlines() == ["FAIL bad", "udtwin x: FAIL", "FAIL bad", "udtwin x: FAIL",
+                                                    "udtwin x: PASS", "udtwin x: PASS", "udtwin x: FAIL"]

@@ -223,66 +223,76 @@ def cmd_report(a) -> int:
     corner = _split(a.corners)[0]
     if a.kit_median:
         text = report.make_kit_median(build, corner, _split(a.kits), Path("reports"))
-        out = a.out if a.out != REPORT_OUT else f"reports/kit-median-{corner}.md"
-        Path(out).write_text(text)
-        print(out)
-        return 0
-    if a.dcalc:
+        out = f"reports/kit-median-{corner}.md"
+    elif a.dcalc:
         text = report.make_dcalc(build, corner, _split(a.kinds), _split(a.kits), pending_rows())
-        out = a.out if a.out != REPORT_OUT else f"reports/dcalc-{corner}.md"
-        Path(out).write_text(text)
-        print(out)
-        return 0
-    text = report.make(build, corner, a.kind, _split(a.cells), _split(a.kits),
-                       {k: lib_path(build, k, corner, a.kind) for k in _split(a.kits)}, pending_rows())
-    Path(a.out).write_text(text)
-    print(a.out)
+        out = f"reports/dcalc-{corner}.md"
+    else:
+        text = report.make(build, corner, a.kind, _split(a.cells), _split(a.kits),
+                           {k: lib_path(build, k, corner, a.kind) for k in _split(a.kits)}, pending_rows())
+        out = REPORT_OUT
+    out = a.out or out
+    Path(out).write_text(text)
+    print(out)
     return 0
+
+
+def verdict(name: str, items: list, show=lambda item: not item.ok, need_items: bool = False) -> int:
+    """Print the items `show` picks, then the last line `udtwin NAME: PASS` or `FAIL`."""
+    for item in items:
+        if show(item):
+            print(item.line())
+    ok = all(item.ok for item in items) and (bool(items) or not need_items)
+    print(f"udtwin {name}: PASS" if ok else f"udtwin {name}: FAIL")
+    return 0 if ok else 1
+
+
+def libraries(a, check: str, needs, every: bool) -> list[tuple[str, str, Path]]:
+    """(kit, corner, written library) of each library the check runs on. `needs(kit, corner)` names the
+    cells it runs on: with `every` it needs each of them, else one is enough. A library that
+    signoff/pending leaves without them is named N/A with the rows that leave them out."""
+    out = []
+    for k in _split(a.kits):
+        for c in _split(a.corners):
+            absent = absent_cells(k, a.kind, c, pending_rows())
+            cells = needs(k, c)
+            left = [cell for cell in cells if cell in absent]
+            if left and (every or len(left) == len(cells)):
+                rows = ", ".join(f"{cell} ({absent[cell].split()[0]})" for cell in left)
+                print(f"N/A {check} {k} {c} {a.kind}: {rows} not written, as signoff/pending says")
+                continue
+            out.append((k, c, lib_path(Path(a.build), k, c, a.kind)))
+    return out
 
 
 def cmd_replay(a) -> int:
     """Receiver replay on the written Liberty of each kit: a gate, 5 % or 2 ps."""
     from .verify import replay
     build = Path(a.build)
-    ok = True
-    for k in _split(a.kits):
-        for c in _split(a.corners):
-            absent = absent_cells(k, a.kind, c, pending_rows())
-            left = [f"{cell} ({absent[cell].split()[0]})" for cell in (replay.DRIVER, replay.RECEIVER) if cell in absent]
-            if left:
-                print(f"N/A replay {k} {c} {a.kind}: {', '.join(left)} not written, as signoff/pending says")
-                continue
-            for o in replay.run(k, c, lib_path(build, k, c, a.kind), Path("."), build, kind=a.kind):
-                print(o.item().line())
-                ok = ok and o.ok
-    print("udtwin replay: PASS" if ok else "udtwin replay: FAIL")
-    return 0 if ok else 1
+    items = []
+    for k, c, lib in libraries(a, "replay", lambda k, c: [replay.DRIVER, replay.RECEIVER], every=True):
+        items += [o.item() for o in replay.run(k, c, lib, Path("."), build, kind=a.kind)]
+    return verdict("replay", items, show=lambda item: True)
 
 
 def cmd_zload(a) -> int:
     """Outputs with their own capacitance against ngspice at index - C_pin: 5 % or 2 ps."""
     from .verify import zload
     build = Path(a.build)
-    ok = True
-    for k in _split(a.kits):
-        for c in _split(a.corners):
-            facts = kits.facts(k, c, build=str(build))
-            tri = [cell for cell in kits.CELLS if any(p.get("three_state") for p in facts["cells"][cell]["pins"])]
-            absent = absent_cells(k, a.kind, c, pending_rows())
-            if tri and all(cell in absent for cell in tri):
-                print(f"N/A zload {k} {c} {a.kind}: {', '.join(tri)} not written, as signoff/pending says")
-                continue
-            items = zload.run(k, c, lib_path(build, k, c, a.kind), Path("."), build, a.kind)
-            for item in items:
-                if a.verbose or not item.ok:
-                    print(item.line())
-                ok = ok and item.ok
-            record = build / "zload" / f"{k}_{c}_{a.kind}.json"
-            record.parent.mkdir(parents=True, exist_ok=True)
-            record.write_text(json.dumps([{"ok": bool(i.ok), "text": i.text,
-                                           "use": None if i.use is None else float(i.use)} for i in items], indent=1))
-    print("udtwin zload: PASS" if ok else "udtwin zload: FAIL")
-    return 0 if ok else 1
+
+    def three_state(k, c):
+        facts = kits.facts(k, c, build=str(build))
+        return [cell for cell in kits.CELLS if any(p.get("three_state") for p in facts["cells"][cell]["pins"])]
+
+    items = []
+    for k, c, lib in libraries(a, "zload", three_state, every=False):
+        found = zload.run(k, c, lib, Path("."), build, a.kind)
+        record = build / "zload" / f"{k}_{c}_{a.kind}.json"
+        record.parent.mkdir(parents=True, exist_ok=True)
+        record.write_text(json.dumps([{"ok": bool(i.ok), "text": i.text,
+                                       "use": None if i.use is None else float(i.use)} for i in found], indent=1))
+        items += found
+    return verdict("zload", items, show=lambda item: a.verbose or not item.ok)
 
 
 def cmd_dcalc(a) -> int:
@@ -297,13 +307,8 @@ def cmd_dcalc(a) -> int:
     run = run_done(start, "dcalc", a.jobs, libraries=[str(p) for *_, p in libs], library_run=main_run,
                    items=len(items), failures=sum(not i.ok for i in items))
     dcalc.write_record(record, build, run, a.kind)
-    ok = bool(items)
-    for item in items:
-        if a.verbose or not item.ok or " worst " in item.text:
-            print(item.line())
-        ok = ok and item.ok
-    print("udtwin dcalc: PASS" if ok else "udtwin dcalc: FAIL")
-    return 0 if ok else 1
+    return verdict("dcalc", items, show=lambda item: a.verbose or not item.ok or " worst " in item.text,
+                   need_items=True)
 
 
 def cmd_run(a) -> int:
@@ -336,7 +341,7 @@ def main(argv=None) -> int:
     p.set_defaults(func=cmd_lib)
     p = sub.add_parser("report", help="write the short report of the last run (needs signoff's reports)")
     _common(p)
-    p.add_argument("--out", default=REPORT_OUT)
+    p.add_argument("--out", help="the report's path (default: reports/tt-six-twins.md, or the dcalc or kit-median report's own)")
     p.add_argument("--dcalc", action="store_true", help="the report of the last `udtwin dcalc` of each kind "
                    "(reports/dcalc-CORNER.md)")
     p.add_argument("--kinds", default="plain,extracted", help="netlist kinds of the dcalc report")

@@ -174,12 +174,8 @@ def merged(devices: list) -> Counter:
 def compare(extracted_path: str | Path, plain_path: str | Path) -> list[str]:
     """Differences between an extracted netlist and the plain copy of the same cell; [] when they agree."""
     ext = read(extracted_path)
-    plain = netlist._one_subckt(Path(plain_path).read_text(), str(plain_path), "spice", None)
-    diffs = []
-    if ext.name != plain.name:
-        diffs.append(f"subckt {ext.name}, plain {plain.name}")
-    if ext.ports != plain.ports:
-        diffs.append(f"ports {' '.join(ext.ports)}, plain {' '.join(plain.ports)}")
+    plain = netlist.one_subckt(Path(plain_path).read_text(), str(plain_path), "spice", None)
+    diffs = netlist.heading_diffs(ext, plain, "{}, plain {}")
     a, b = merged(ext.devices), merged(plain.devices)
     if a != b:
         only_ext = sorted((a - b).elements())

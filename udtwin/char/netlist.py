@@ -215,7 +215,7 @@ def _subckts(text: str, source: str, fmt: str, only: str | None = None) -> list[
     return out
 
 
-def _one_subckt(text: str, source: str, fmt: str, name: str | None) -> Subckt:
+def one_subckt(text: str, source: str, fmt: str, name: str | None) -> Subckt:
     found = _subckts(text, source, fmt, only=name)
     if name is not None and not found:
         raise NetlistError(f"{source}: no .subckt {name}")
@@ -232,14 +232,14 @@ def devices(text: str, source: str = "<text>", cell: str | None = None, fmt: str
     """
     if fmt not in ("spice", "cdl"):
         raise NetlistError(f"unknown netlist format {fmt!r}; formats: spice, cdl")
-    return _one_subckt(text, source, fmt, cell).devices
+    return one_subckt(text, source, fmt, cell).devices
 
 
 def kit_subckt(kit: str, cell: str) -> Subckt:
     """The cell's subckt as read from the kit source."""
     full = kits.lib_cell(kit, cell)
     path = kits.netlist_path(kit)
-    return _one_subckt(path.read_text(encoding="utf-8"), str(path), kits.kit_info(kit)["netlist_format"], full)
+    return one_subckt(path.read_text(encoding="utf-8"), str(path), kits.kit_info(kit)["netlist_format"], full)
 
 
 def _pdk_relative(source: str) -> str:
@@ -295,6 +295,16 @@ def _same(a: float, b: float) -> bool:
     return math.isclose(a, b, rel_tol=1e-9, abs_tol=0.0)
 
 
+def heading_diffs(ours: Subckt, theirs: Subckt, pair: str) -> list[str]:
+    """Differences of subckt name and port order, each value pair written by `pair` ("{} in copy, {} in kit")."""
+    diffs = []
+    if ours.name != theirs.name:
+        diffs.append("subckt: " + pair.format(ours.name, theirs.name))
+    if ours.ports != theirs.ports:
+        diffs.append("ports: " + pair.format(" ".join(ours.ports), " ".join(theirs.ports)))
+    return diffs
+
+
 def compare(kit: str, cell: str, copy_path: str | Path) -> list[str]:
     """Differences, device by device, between a copy and the kit source; [] when equal.
 
@@ -306,12 +316,8 @@ def compare(kit: str, cell: str, copy_path: str | Path) -> list[str]:
     path = Path(copy_path)
     if not path.is_file():
         raise NetlistError(f"copy {path} is not on this machine")
-    copy_sc = _one_subckt(path.read_text(encoding="utf-8"), str(path), "spice", None)
-    diffs = []
-    if copy_sc.name != kit_sc.name:
-        diffs.append(f"subckt: {copy_sc.name} in copy, {kit_sc.name} in kit")
-    if copy_sc.ports != kit_sc.ports:
-        diffs.append(f"ports: {' '.join(copy_sc.ports)} in copy, {' '.join(kit_sc.ports)} in kit")
+    copy_sc = one_subckt(path.read_text(encoding="utf-8"), str(path), "spice", None)
+    diffs = heading_diffs(copy_sc, kit_sc, "{} in copy, {} in kit")
     kit_devs = {d.key: d for d in kit_sc.devices}
     copy_devs = {d.key: d for d in copy_sc.devices}
     for name in kit_devs.keys() - copy_devs.keys():
