@@ -130,3 +130,14 @@ def test_verdict_is_fail_on_one_failing_item_and_on_no_item_where_items_are_need
     assert cli.verdict("x", []) == 0 and cli.verdict("x", [], need_items=True) == 1
     assert capsys.readouterr().out.splitlines() == ["FAIL bad", "udtwin x: FAIL", "FAIL bad", "udtwin x: FAIL",
                                                     "udtwin x: PASS", "udtwin x: PASS", "udtwin x: FAIL"]
+
+
+def test_prima_is_held_to_the_limits_or_stands_as_a_tool_row():
+    from udtwin.verify import dcalc
+    reasons = dict(rows(PENDING.read_text()))
+    assert "prima" in dcalc.CALCULATORS
+    if "prima" in dcalc.GATED:
+        assert "udtwin:opensta_prima" not in reasons, "prima is gated, so its tool row must go"
+    else:
+        assert reasons.get("udtwin:opensta_prima", "").startswith("tool:"), \
+            "prima is run but not held to the limits, so the tool row udtwin:opensta_prima must say why"

@@ -41,7 +41,8 @@ extracted`, into `build/lib/tt/*_extracted.lib`) and signs them off as `hd_ext` 
 - Python 3.11 with numpy, matplotlib, liberty-parser and jinja2; the tests also use pytest and scipy.
 
 The kit Liberty files are read with liberty-parser. The charge and consistency checks read the
-written Liberty with their own reader (`udtwin.checks.load_library`) because it is about three
+written Liberty with their own reader (`udtwin.liberty.read.load_library`, at the commit of the figures
+below `udtwin.checks.load_library`) because it is about three
 times faster on a written library and numbers lines as an editor does, while liberty-parser
 counts them from 0. The figures below were measured on 2026-12-19 at 21:32 UTC at commit 44afe3c
 on the hd library of `python3 -m udtwin run` (2026-12-19 21:26 UTC, 1,746,652 bytes, 10,487
@@ -152,15 +153,25 @@ Neither reader can place a missing closing brace, because the groups after it st
 
 ## Layout
 
-    udtwin/            kits.py netlist.py extract.py arcs.py spice.py measure.py jobs.py liberty.py
-                       checks.py replay.py zload.py dcalc.py report.py cli.py; extract.tcl (Magic)
-    udtwin/decks/      SPICE deck templates (Jinja2 over plain ngspice)
-    udtwin/templates/  Liberty templates
+One subpackage a stage. Imports run down the list only: `verify` reads what `liberty` and `char`
+wrote, and `liberty` reads what `char` wrote.
+
+    udtwin/cli.py      the command line; errors.py (the one error base, UdtwinError); report.py
+    udtwin/char/       characterisation: kits.py (kit facts), netlist.py, extract.py with extract.tcl
+                       (Magic), arcs.py, view.py (a job's view of the kit), plan.py (a job's points),
+                       run.py (ngspice processes, the worker pool), spice.py (deck render, ngspice,
+                       wrdata), measure.py, outcap.py (a released output's own capacitance), tables.py;
+                       decks/ (SPICE deck templates, Jinja2 over plain ngspice, one options include)
+    udtwin/liberty/    read.py (the one reader of written Liberty), write.py, templates/
+    udtwin/verify/     result.py (PASS/FAIL items, the 5 % or 2 ps rule), charge.py, consistency.py,
+                       arcset.py, replay.py, zload.py, dcalc.py
     netlists/plain/    committed netlist copies, each headed by the command that made it
     netlists/extracted/  committed Magic extractions, each headed by the command that made it
     signoff/           hd.toml, hdll.toml, hd_ext.toml, hdll_ext.toml, the locked *.limits.toml, pending
     samples/           inv_8 Liberty of each kit at tt, held to a fresh build by [[rebuilt]]
-    tests/             pytest; tests/cases/ (the inputs the tests read), tests/faults/*.patch (deliberate test bugs)
+    tests/             pytest; tests/cases/ (inputs the project wrote for the tests), tests/fixtures/
+                       (files taken from elsewhere, each naming its source in its first line),
+                       tests/faults/*.patch (deliberate test bugs)
     doc/               design_review.rst: the design review's findings and what covers each
     reports/           short reports; every figure names its run
     probes/            probes that decided a design question, with their figures
