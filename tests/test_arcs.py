@@ -17,7 +17,7 @@ def truth(py, names):
     return [int(bool(py(*v))) for v in itertools.product((0, 1), repeat=len(names))]
 
 
-# ----------------------------------------------------------------------------- parse / evaluate
+# parse / evaluate
 
 
 @pytest.mark.parametrize("fn,py", [
@@ -85,7 +85,7 @@ def test_arcs_of_a_garbled_function_raises():
         arcs_of(["A"], "Y", "(!A")
 
 
-# ----------------------------------------------------------------------------- arcs_of
+# arcs_of
 
 
 def test_inv():
@@ -141,7 +141,7 @@ def test_o21ai_b1_has_three_states():
     assert all(a.edges == ("rise", "fall") and a.timing_type == "combinational" for a in arcs)
 
 
-# ----------------------------------------------------------------------------- three-state outputs
+# three-state outputs
 
 
 def test_ebufn_arcs_enable_disable_with_when_on_a():

@@ -39,7 +39,7 @@ XOR = "sky130_fd_sc_hd__xor2_1"
 CORNER = "tt_025C_1v80"
 
 
-# ----------------------------------------------------------------------------- the RC ramp
+# the RC ramp
 
 
 def rc_current(u, T, tau, c, vdd):
@@ -85,7 +85,7 @@ def oracle(times, currents, load, vdd, edge, ref, lo, hi, th, derate):
     return cross(th * vdd) - ref, abs(cross(hi * vdd) - cross(lo * vdd)) / derate
 
 
-# ----------------------------------------------------------------------------- library model + render
+# library model + render
 
 
 def make_lib(vdd=1.8, derate=1.0, lo=20.0, hi=80.0, th=50.0, cells=None, ccs=True, name=None):
@@ -198,7 +198,7 @@ def udtwin_check(monkeypatch):
     return run
 
 
-# ----------------------------------------------------------------------------- the helper itself
+# the helper itself
 
 
 def test_synthetic_library_is_liberty_and_physical(tmp_path):
@@ -253,7 +253,7 @@ def test_udtwin_check_exits_1_on_failure(tmp_path):
     assert r.returncode == 2
 
 
-# ----------------------------------------------------------------------------- charge
+# charge
 
 
 @pytest.mark.parametrize("factor, ok", [(1.021, False), (1.019, True), (0.979, False), (0.981, True),
@@ -298,7 +298,7 @@ def test_small_positive_fall_charge_fails_on_sign_inside_the_floor(tmp_path):
     assert fails(check_charge(write(tmp_path, lib)), "sign opposite to a fall")
 
 
-# ----------------------------------------------------------------------------- consistency
+# consistency
 
 
 def test_all_zero_vector_at_half_ff_passes_charge_fails_consistency(tmp_path):
@@ -434,7 +434,7 @@ def test_missing_nldm_table_is_undecided(tmp_path):
     assert fails(check_consistency(write(tmp_path, lib)), "0 fall_transition tables")
 
 
-# ----------------------------------------------------------------------------- unreadable input
+# unreadable input
 
 
 @pytest.mark.parametrize("key, line, text", [
@@ -569,7 +569,7 @@ def test_integrate_and_crossing():
     assert (got, sample_past(t, got)) == pytest.approx((1.6, 2))
 
 
-# ----------------------------------------------------------------------------- arc set
+# arc set
 
 XOR_F = "(A&!B) | (!A&B)"
 
@@ -679,7 +679,7 @@ def test_arc_key_matches_arcs_module():
     assert a.key == "A-Y/!B"
 
 
-# ----------------------------------------------------------------------------- vector contents
+# vector contents
 
 
 @pytest.mark.parametrize("stray, text", [
@@ -695,7 +695,7 @@ def test_vector_with_a_stray_group_or_attribute_fails_with_file_and_line(tmp_pat
         assert fails(res, f"{p}:{lineno}: {text}")
 
 
-# ----------------------------------------------------------------------------- three-state timing groups
+# three-state timing groups
 
 EBUFN = "sky130_fd_sc_hd__ebufn_2"
 
@@ -737,7 +737,7 @@ def test_three_state_disable_without_vectors_is_not_asked_for_any(tmp_path):
         assert passes(res) and res.vectors == (2 + 2 * 1) * 4
 
 
-# ----------------------------------------------------------------------------- Result.worst
+# Result.worst
 
 
 def test_result_worst_in_both_orders_and_by_cell():

@@ -42,7 +42,7 @@ def _facts(kit: str) -> dict:
     return json.loads(p.read_text())
 
 
-# ----------------------------------------------------------------------------- _vectors, hand-made
+# _vectors, hand-made
 
 I1 = [0.01, 0.1]
 I2 = [0.0005, 0.005, 0.05]
@@ -114,7 +114,7 @@ def test_load_docs_of_a_missing_job_raises(tmp_path):
         liberty.load_docs(tmp_path, "hd", "tt", "plain", ["nocell_1"])
 
 
-# ----------------------------------------------------------------------------- real job tables (build/)
+# real job tables (build/)
 
 
 def test_real_doc_with_a_spread_reference_time_row_raises():
@@ -205,7 +205,7 @@ def test_rendered_parses_with_liberty_parser(rendered):
     assert len(vec.get_array("index_3")[0]) == len(vec.get_array("values")[0]) <= 40
 
 
-# ----------------------------------------------------------------------------- three-state output, hand-made
+# three-state output, hand-made
 
 TRI = "sky130_fd_sc_hd__ebufn_2"
 PULL_OHM, DISABLE_PCT = 50e3, 10.0
@@ -301,11 +301,11 @@ def test_three_state_disable_has_no_internal_power(tri_text, tmp_path):
     assert got == [("A", "!TE_B", ["fall_power", "rise_power"]), ("TE_B", "A", ["rise_power"])]
 
 
-def test_three_state_header_names_the_pull_and_the_ten_percent_rule(tri_text):
+def test_three_state_header_counts_the_output_capacitance_in_the_index(tri_text):
     head = tri_text[:tri_text.index("library (")]
-    assert f"{TRI} Z: capacitance 0.0025 pF with the driver off" in head
-    assert "pulled toward the other rail through 50 kOhm" in head
-    assert "to where Z has moved 10 % of the supply from its driven level" in head
+    assert "total_output_net_capacitance includes the driving pin's own capacitance" in head
+    assert f"({TRI} Z: 0.0025 pF with the driver off)" in head
+    assert len(head.splitlines()) <= 10
 
 
 def test_three_state_render_parses_with_liberty_parser(tri_text):

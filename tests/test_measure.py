@@ -32,7 +32,7 @@ HD = Thresholds(vdd=VDD)                 # 20/80, 50/50, derate 1.0
 HDLL = Thresholds(vdd=VDD, derate=0.75)  # the hdll header's derate
 
 
-# ----------------------------------------------------------------------------- crossing
+# crossing
 
 
 def test_crossing_rising_and_falling_interpolate_linearly():
@@ -78,7 +78,7 @@ def test_crossing_in_the_last_interval_is_interpolated_at_the_right_time():
     assert crossing(t, 1.1 - v, 1.1 - 0.85, False) == pytest.approx(6.0)
 
 
-# ----------------------------------------------------------------------------- integral
+# integral
 
 
 def test_integral_reversed_window_raises():
@@ -102,7 +102,7 @@ def test_integral_window_past_the_samples_raises():
         integral(t, np.ones_like(t), 0.5, 2.0)
 
 
-# ----------------------------------------------------------------------------- resample
+# resample
 
 
 def test_resample_short_vector_is_kept_whole():
@@ -163,7 +163,7 @@ def test_resample_running_charge_within_1pct_on_a_smooth_pulse():
     assert np.max(np.abs(qc - q)) <= 0.01 * q[-1]
 
 
-# ----------------------------------------------------------------------------- Thresholds
+# Thresholds
 
 
 def test_ramp_time_hd_and_hdll():
@@ -172,7 +172,7 @@ def test_ramp_time_hd_and_hdll():
     assert HDLL.ramp_time(s) == pytest.approx(1.25 * s)
 
 
-# ----------------------------------------------------------------------------- measure_point
+# measure_point
 
 
 def synth(in_rise=False, out_rise=True, th=HD, slew=SLEW, c_actual=C, miller_in=0.0, bump=0.0,
@@ -359,7 +359,7 @@ def test_missing_column_raises(column):
         run(w, spec)
 
 
-# ----------------------------------------------------------------------------- three-state points
+# three-state points
 
 PULL_SLOPE = VDD / 200e-12   # V/s, the released output moves in a straight line at this rate
 DISABLE_PCT = 10.0

@@ -20,7 +20,7 @@ def _need_pdk():
         pytest.fail(f"no device models at {lib}: set PDK_ROOT to the sky130 PDK")
 
 
-# ----------------------------------------------------------------------------- model_lines
+# model_lines
 
 
 def test_model_lines_tt_are_params_and_absolute_includes_that_exist():
@@ -41,7 +41,7 @@ def test_model_lines_unknown_section_raises():
         model_lines("nokit")
 
 
-# ----------------------------------------------------------------------------- read_wrdata
+# read_wrdata
 
 
 def test_read_wrdata_reads_columns_by_lowercase_name(tmp_path):
@@ -88,7 +88,7 @@ def test_read_wrdata_ragged_or_short_or_empty_raises(tmp_path):
         read_wrdata(f)
 
 
-# ----------------------------------------------------------------------------- run
+# run
 
 
 def test_run_calls_back_with_each_marker(tmp_path):

@@ -1,8 +1,4 @@
-"""`udtwin netlist|char|lib|run|check|replay|zload|report`: the thin command line.
-
-The embedded default is the main job: tt, both kits, plain netlists, every cell built so far,
-characterised into build/tables/ and written as Liberty into build/lib/.
-"""
+"""udtwin: CCS Liberty models of sky130 hd and hdll twin cells, characterised with ngspice."""
 from __future__ import annotations
 
 import argparse

@@ -1,8 +1,4 @@
-"""`udtwin report`: the short report of a run (reports/tt-six-twins.md), made from the run's
-own files: the job tables (build/tables), the main job's record (build/run.json), the own
-checks on the written Liberty, the zload record (build/zload), signoff's report.json and
-reference CSV of each kit, and signoff/pending. Every figure in it names the run that made it
-(the header line)."""
+"""The short reports of a run, each figure named with the run that made it."""
 from __future__ import annotations
 
 import csv
@@ -222,9 +218,10 @@ def make_dcalc(build: Path, corner: str, kinds: list[str], kit_names: list[str],
             total = sum(pred.values())
             lines.append(f"| {k} | {kind} | {calc} | {pred['vectors'] + pred['both']} | {pred['table']} | {agree} of {total} | "
                          f"{min(ratios):.3f} to {max(ratios):.3f} | {min(moves):.3g} to {max(moves):.4g} ps |")
-    tool = [r for r in pending if r.split()[0] == "udtwin:opensta_prima"]
-    if tool:
-        lines += ["", "prima stands in signoff/pending as a `tool:` row: " + tool[0].split(None, 1)[1]]
+    rows = [r.split()[0] for r in pending if r.split()[0] == "udtwin:opensta_prima"]
+    if rows:
+        lines += ["", "Rows of signoff/pending named above, each with the reason and the run of its own figures there:", ""]
+        lines += [f"- `{key}`: prima is run and recorded, not held to the limit." for key in rows]
     return "\n".join(lines) + "\n"
 
 

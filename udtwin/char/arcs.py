@@ -1,15 +1,5 @@
-"""Timing arcs from a cell's Liberty `function` by Boolean difference.
-
-For each input and each state of the other inputs that sensitises it, one arc with `when`
-and `sdf_cond`; `timing_sense` is the sign of the difference in that state, so `non_unate`
-never appears. An arc whose cell has no other input carries no `when`.
-
-A three-state output (Liberty `three_state`, true where the output is off) takes combinational
-arcs only in the states that enable it. Each input of the `three_state` function gets, for
-every state of the other inputs, one `three_state_enable` and one `three_state_disable` arc,
-each with the one output edge it makes: an enable ends at the function's value, a disable
-leaves the other level (Liberty times a release from 0 as cell_rise, from 1 as cell_fall).
-"""
+"""Timing arcs from a cell's Liberty `function` by Boolean difference, one arc for each sensitising
+state of the other inputs."""
 from __future__ import annotations
 
 import itertools

@@ -1,12 +1,5 @@
-"""Extracted netlists: each kit cell's layout through Magic (udtwin/char/extract.tcl), device junctions
-(ad, as, pd, ps) and capacitance, no resistance, flat, ports in the schematic's order, written to
-netlists/extracted/{kit}/{cell}.spice under a header naming the command that made it. Magic's own
-ext2spice output follows the header unchanged.
-
-hd is read from the kit's .mag, hdll from its GDS (the kit ships no .mag for hdll). compare() holds
-an extracted netlist to its plain copy: ports in names and order, the devices in count, model, w
-and l once parallel fingers are merged, and at least one capacitor; netgen() matches the two
-netlists' connectivity with the kit's netgen setup."""
+"""Extracted netlists: each kit cell's layout through Magic (udtwin/char/extract.tcl), held to its
+plain copy and matched by netgen."""
 from __future__ import annotations
 
 import os

@@ -1,17 +1,5 @@
-"""The two SkyWater kits on this machine, their corners, and the facts udtwin takes from them.
-
-What is taken from a kit's Liberty is its *conventions*: units, thresholds, slew derate,
-operating conditions, voltage map, the pins of each cell and the index grids of its delay
-tables. No table values (delays, transitions, capacitances) are taken into the facts —
-they are what udtwin measures itself. The one exception is the output `capacitance` of a
-three-state pin, which is a pin fact. Input `capacitance` is kept as `kit_capacitance`,
-for comparison only.
-
-Both kits go through one code path. They are known to differ in the header
-(`slew_derate_from_library`: hd 1.0, hdll 0.75) — the value is read, never assumed.
-
-Every reader here raises `KitError` on missing or garbled input; nothing defaults.
-"""
+"""The two SkyWater kits on this machine, their corners, and the conventions udtwin takes from them;
+no table value of a kit enters the facts."""
 from __future__ import annotations
 
 import gzip
@@ -74,7 +62,7 @@ class KitError(UdtwinError):
     """A kit, corner, cell or kit file that is missing or cannot be read."""
 
 
-# --------------------------------------------------------------------------- names
+# names
 
 def kit_info(kit: str) -> dict[str, str]:
     """The KITS entry of `kit`; KitError if there is no such kit on this machine."""
@@ -244,7 +232,7 @@ def area(kit: str, cell: str) -> float:
     return float(dx * dy)
 
 
-# --------------------------------------------------------------------------- Liberty
+# Liberty
 
 @lru_cache(maxsize=8)
 def _parse(stamp: tuple[str, int, int], full_names: tuple[str, ...]):

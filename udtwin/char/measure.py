@@ -1,13 +1,4 @@
-"""Measurements of one characterisation point, all from one transient.
-
-Names follow Liberty: cell_rise/cell_fall (50 % in to 50 % out), rise_transition/
-fall_transition (slew thresholds divided by slew_derate_from_library), output_current_rise/
-output_current_fall (current into the load, rise positive), receiver_capacitance1/2 (input
-charge per segment in time order over its voltage step), internal_power (energy from the
-supplies, less leakage and the load's C*V^2 where they charge it).
-
-Units in, SI (s, V, A, F); units out, the kit's: ns, pF, mA, pJ.
-"""
+"""Measurements of one characterisation point from one transient: SI units in, the kit's units out."""
 from __future__ import annotations
 
 from dataclasses import dataclass

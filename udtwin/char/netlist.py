@@ -1,18 +1,4 @@
-"""Plain netlist copies: a kit cell's subckt written as an ngspice subckt.
-
-Sources: hd — the kit SPICE (`X0 d g s b sky130_fd_pr__nfet_01v8 w=650000u l=150000u`);
-hdll — the kit CDL (`MMP0 d g s b pfet_01v8_hvt m=1 w=1.0 l=0.18 mult=1 sa=0.265` with `+`
-continuation lines). The copy (netlists/plain/{kit}/{cell}.spice):
-
-* every device is an `X` instance (CDL `MMP0` -> `XMMP0`), model with `sky130_fd_pr__`;
-* `w`/`l` in microns as plain numbers (hd `w=650000u` -> `w=0.65`; CDL `w=1.0` stays);
-* every key the sky130_fd_pr device subckt takes is kept (m, mult, nf, sa, sb, sd, ...);
-  the CDL-only keys `topography`, `area`, `perim` are dropped; any other key raises;
-* `*.PININFO` and other comments dropped, continuation lines joined, port order kept.
-
-`devices()` reads all three formats; a garbled or truncated line raises `NetlistError`
-naming file and line.
-"""
+"""Plain netlist copies: a kit cell's subckt (hd SPICE, hdll CDL) written as an ngspice subckt."""
 from __future__ import annotations
 
 import math

@@ -1,9 +1,4 @@
-"""Runs ngspice -b, one thread, in one run folder a worker.
-
-Decks are Jinja2 templates of plain ngspice (udtwin/char/decks/*.sp.j2). The device models are
-libs.tech/combined at the corner's process, loaded by `.include` of the files that the
-`.lib` section of sky130.lib.spice names, as the sign-off decks do.
-"""
+"""ngspice processes: deck templates rendered, one thread a run, markers read as ngspice prints them."""
 from __future__ import annotations
 
 import os

@@ -1,9 +1,4 @@
-"""Liberty writer: NLDM tables, CCS output currents and receiver capacitances from the job
-tables (build/tables/...json), with the kit's header facts.
-
-It reads the JSON of each job and the cached kit facts, nothing else, and refuses a slew row
-whose reference_time values differ by more than 0.1 ps (OpenSTA keeps one per slew row).
-"""
+"""Liberty from the job tables and the kit's header facts."""
 from __future__ import annotations
 
 import json

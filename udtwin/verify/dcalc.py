@@ -1,17 +1,5 @@
-"""OpenSTA's delay calculators on the written Liberty against ngspice of the same cell and net,
-off the characterised grid: a gate, 5 % or 2 ps on the worst delay and slew of every calculator.
-
-Every timing arc and output edge of a library is placed at nine (slew, load) points: a fixed
-share into the first, a middle and the last interval of each axis, crossed. Each point is one
-instance with its own input port and output net, its side inputs tied in the Verilog to the
-arc's `when`, every other timing edge into its output disabled, and its net read from a SPEF as
-a pi (near C, 1 ohm, far C). ngspice runs the same netlist, ramp, thresholds and pi.
-
-Before the run, the points are classed by where each calculator can use the CCS vectors and
-where it must fall back to the NLDM tables. Two copies of the library prove the class: every
-NLDM delay and transition doubled (a figure read from the vectors stays, a table figure
-doubles) and every CCS current scaled by 0.8 (a figure read from the vectors moves, a table
-figure stays). A class that is not seen, and a cell whose vectors are never used, fail."""
+"""OpenSTA's delay calculators on the written Liberty against ngspice of the same cell and net, off
+the characterised grid."""
 from __future__ import annotations
 
 import json

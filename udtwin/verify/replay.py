@@ -1,12 +1,5 @@
-"""Receiver replay: a real driver gate drives the real receiver
-gate, then drives a capacitor that switches from receiver_capacitance1 to
-receiver_capacitance2 at the 50 % crossing, the values read from the WRITTEN Liberty at the
-slew the receiver saw. The driver's delay and output transition must agree within 5 % or 2 ps.
-
-The case: nand3b_1 (B -> Y, A_N low, C high) drives inv_8's A, whose Y carries the first load
-of its grid (the pin-level receiver capacitance is characterised at that load). Both edges:
-the falling one is the strong-Miller case (a large inverter whose output rises fast as its
-input falls)."""
+"""Receiver replay: a driver into the real receiver, then into a capacitor switching from
+receiver_capacitance1 to receiver_capacitance2 at the 50 % crossing."""
 from __future__ import annotations
 
 from dataclasses import dataclass

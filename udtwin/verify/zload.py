@@ -1,12 +1,4 @@
-"""Outputs that carry their own capacitance (ebufn_2 Z): the written tables against fresh ngspice
-runs at index - C_pin, the load that OpenSTA means by the index, since it sums the driving pin's
-own capacitance into the net. signoff's arcs places the whole index outside the cell, so its
-ebufn_2 items stand in signoff/pending as `tool:` rows and this check stands in for them.
-
-Every arc and edge, at three grid points (first, middle and last of each axis) and at nine points
-between them (a third into the first, a middle and the last interval of each axis, crossed): delay
-and transition within 5 % or 2 ps; internal power, where the library writes it, within a factor of
-1.35 (signoff's bound for energy)."""
+"""Outputs with their own capacitance (ebufn_2 Z): the written tables against ngspice at index - C_pin."""
 from __future__ import annotations
 
 import math
