@@ -1,8 +1,8 @@
 Design review
 =============
 
-The table holds the findings of the design review of the architecture (R1 to R14), the
-cases of the second review of the plan (S1 to S3), and the failing cases found while the six
+The table holds the findings of the design review (R1 to R14), the
+cases of its second review (S1 to S3), and the failing cases found while the six
 twins were built and held to OpenSTA's delay calculators and their layouts extracted (B1 to B13). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test, run or ``signoff/pending`` row that
 covers it. Severity is ``high`` where a written library would be wrong without any check
@@ -25,7 +25,7 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - One ngspice process per kit, corner, netlist kind and cell loads the models once and
        runs every point with ``alter``. The largest step is the transient's length over 50,
        and the length is the input ramp plus a fixed count of output time constants. ss and ff enter CI when the bench
-       fits the budget (architecture, sections 7 and 13).
+       fits the budget (manual, sections 6.1, 6.3 and 11).
      - ``tests/test_build.py::test_every_job_wrote_its_tables_and_no_waveform_is_left`` (one
        process and one model load a job) and
        ``tests/test_jobs.py::test_plan_tstop_grows_with_load_and_tmax_is_tstop_over_50``.
@@ -39,8 +39,8 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - medium
      - Each point's ``wrdata`` is measured as soon as ngspice writes it and is then deleted
        (kept with ``--keep``), and a job leaves one JSON of tables. The faults that patch the
-       Liberty writer are built by ``python3 -m udtwin lib`` from that JSON (architecture,
-       sections 7 and 10).
+       Liberty writer are built by ``python3 -m udtwin lib`` from that JSON (manual,
+       sections 6.1 and 9.12).
      - ``tests/test_build.py::test_every_job_wrote_its_tables_and_no_waveform_is_left`` (no
        ``wrdata`` file left under ``build/runs``, each job's JSON under 3 MB).
    * - R3
@@ -66,7 +66,7 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - medium
      - The project sets each stage's side inputs from the ``when`` of the arc STA used,
        rebuilds the ramp by the library rule and fails on any stage whose edge differs
-       (architecture, section 9).
+       (manual, section 12).
      - Not built yet (``udtwin:todo:path_spice``).
    * - R5
      - a21oi_2 A1 to Y is written as ``(COND A2&!B1 (IOPATH ...))``. Icarus 13 drops it,
@@ -74,7 +74,7 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - medium
      - Icarus reads a COND-free SDF (the worst state per pin pair, as OpenSTA timed it) and
        ``read_sdf`` the COND SDF. vvp runs with ``-sdf-warn``, and any "not supported" line
-       fails (architecture, section 9).
+       fails (manual, section 12).
      - Not built yet (``udtwin:todo:sdf``, ``udtwin:todo:icarus``).
    * - R6
      - The CCS time axis scaled by 1000 fails every vector. A build that dropped failing arcs
@@ -84,7 +84,7 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - Exclusions are read only from the committed ``signoff/pending``, and the writer refuses
        a job with a failed point. The arc-set check compares the written arcs with those of
        the cell function less the pending rows, and a check that saw zero vectors fails
-       (architecture, sections 9 and 10).
+       (manual, sections 8 and 9).
      - ``tests/test_checks.py``: ``test_time_axis_scaled_by_1000_fails_both``,
        ``test_zero_vectors_fails``, ``test_arcset_missing_arc_fails``,
        ``test_arcset_extra_arc_fails``, ``test_arcset_duplicate_arc_fails``,
@@ -97,7 +97,7 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - high
      - The consistency gate integrates each vector as OpenSTA does. The voltage must pass the
        upper slew threshold before the last sample and give its run's NLDM delay and
-       transition within 5 % or 2 ps (architecture, section 8). On the built libraries it found
+       transition within 5 % or 2 ps (manual, section 9.3). On the built libraries it found
        resampling gaps of up to 57 ps that crossed 20 % about 5 ps early on nand3b_1 B rise
        (``python3 -m udtwin check`` on the build of commit efbc0bd, 28 and then 52 vectors
        failed, and a one-point rerun of hd nand3b_1 B rise at slew 0.2823 ns and load 0.5 fF
@@ -112,7 +112,7 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        half, so receiver_capacitance1_fall would carry the receiver's Miller term.
      - high
      - Segments are taken in time order, 20 to 50 to 80 % for a rising input and 80 to 50 to
-       20 % for a falling one (architecture, section 8).
+       20 % for a falling one (manual, section 7.3).
      - ``tests/test_measure.py::test_receiver_capacitance_segments_in_time_order``.
        ``tests/test_replay.py::test_replay_passes_and_catches_wrong_receivers`` (nand3b_1
        drives the real inv_8, then a capacitor switching C1 to C2 at 50 %, both kits and
@@ -123,7 +123,7 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        ``write_path_spice`` drives a ramp of 1.67 s instead of 1.25 s.
      - high
      - Every library is written with ``slew_derate_from_library : 1.0``, and each hdll kit
-       index s is written as the same physical ramp, 0.75 s (architecture, section 5). The
+       index s is written as the same physical ramp, 0.75 s (manual, section 3). The
        path rerun rebuilds its ramps by the library rule.
      - ``tests/test_two_stage.py::test_second_stage_in_sta_matches_ngspice``,
        ``tests/test_build.py::test_libraries_carry_vdd_and_derate_one`` and
@@ -135,7 +135,7 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - high
      - Every input ramp starts at the same time, so ``reference_time`` depends on the slew
        alone. The writer refuses a row whose values differ by more than 0.1 ps, and the
-       consistency gate fails such a row (architecture, section 8).
+       consistency gate fails such a row (manual, sections 7.2, 8 and 9.3).
      - ``tests/test_jobs.py::test_plan_ramps_start_at_t0_and_reference_depends_on_the_slew_only``,
        ``tests/test_liberty.py::test_slew_row_reference_time_spread_past_0_1_ps_raises`` and
        ``tests/test_checks.py::test_reference_time_of_a_slew_row`` (0.2 ps fails, 0.05 ps
@@ -147,7 +147,7 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - medium
      - Each point's pi is split so that its near capacitance lies inside the vectors' load
        axis, checked before the run. Vectors below the kit's first load may be added without
-       new NLDM points (architecture, section 9). No vectors below the kit's first load are
+       new NLDM points (manual, section 9.7). No vectors below the kit's first load are
        written yet, so lighter nets still fall back.
      - ``udtwin.dcalc.plan`` refuses a point whose near capacitance lies outside the axis, and
        ``tests/test_dcalc.py::test_plan_crosses_nine_points_off_the_grid_with_the_near_end_inside_the_vectors``
@@ -159,7 +159,7 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - high
      - Fallbacks are predicted from the axes and the pi before the run. An unpredicted
        fallback, or a cell whose vectors are never used, fails, and the index_1 unit patch
-       becomes a planted fault (architecture, section 9). The consistency check also fails the
+       becomes a planted fault (manual, sections 9.7 and 9.12). The consistency check also fails the
        patched library, because its vectors no longer cover the NLDM grid (B9).
      - ``python3 -m udtwin dcalc`` (in ``make test``) and the planted fault ``ccs_index1_ps`` in
        both plain configurations.
@@ -169,7 +169,7 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        CI is red with nothing it may list.
      - medium
      - Disable arcs get their own case with the characterisation's pull resistor and
-       threshold, and ccs_ceff there is a predicted fallback (architecture, section 9).
+       threshold, and ccs_ceff there is a predicted fallback (manual, section 9.7).
      - ``python3 -m udtwin dcalc`` (the three_state_disable points of ebufn_2) and
        ``tests/test_dcalc.py::test_a_disable_that_never_moves_says_so``.
    * - R14
@@ -180,7 +180,7 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - Magic reads the kit's schematic after the layout (read before a GDS, it did not keep
        the ports here), and ``ext2spice cthresh 0`` follows ``lvs``. The tests check ports by
        name and order, netgen connectivity and at least one capacitor, and sign-off uses
-       ``extracted =`` cell by cell (architecture, section 4).
+       ``extracted =`` cell by cell (manual, sections 2.2, 9.9 and 10.1).
      - ``tests/test_extract.py`` and ``signoff run signoff/{hd,hdll}_ext.toml`` in ``make test``.
    * - S1
      - hdll inv_8 drives nand3b_1 B at tt over a 1-ohm SPEF net. ccs_ceff passes on the raw

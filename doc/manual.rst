@@ -1,0 +1,1195 @@
+=======================
+udtwin reference manual
+=======================
+
+udtwin characterises twin cells of ``sky130_fd_sc_hd`` and ``sky130_fd_sc_hdll`` with ngspice and
+writes one Liberty library for each kit, corner and netlist kind. A library holds NLDM delay and
+transition tables, CCS output currents, receiver capacitances at pin and arc level, pin
+capacitances, internal power, leakage power in each input state, and the three-state enable and
+disable arcs. Every value in a library comes from the project's ngspice runs. The kits give their
+conventions (units, thresholds, operating conditions, pins, functions and index grids), and their
+tables enter only signoff's comparison with the kit.
+
+The cells are the six twins below, each in both kits, at the corner ``tt_025C_1v80``. Each cell is
+characterised from two netlist kinds. A ``plain`` netlist is a copy of the kit's transistor
+netlist, and an ``extracted`` netlist is what Magic extracts from the kit's layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 10 60
+
+   * - Cell
+     - Inputs
+     - Output
+     - Function, as the hd kit writes it
+   * - a21oi_2
+     - A1, A2, B1
+     - Y
+     - ``(!A1&!B1) | (!A2&!B1)``
+   * - mux2i_1
+     - A0, A1, S
+     - Y
+     - ``(!A0&!S) | (!A1&S)``
+   * - o21ai_4
+     - A1, A2, B1
+     - Y
+     - ``(!A1&!A2) | (!B1)``
+   * - nand3b_1
+     - A_N, B, C
+     - Y
+     - ``(A_N) | (!B) | (!C)``
+   * - inv_8
+     - A
+     - Y
+     - ``(!A)``
+   * - ebufn_2
+     - A, TE_B
+     - Z
+     - ``(A)``, with ``three_state : "(TE_B)"``
+
+Data flows in one direction. The kit's netlist or layout becomes a committed netlist. The kit's
+Liberty header, pins and grids become cached kit facts, from which each cell's arcs and index grid
+follow. One ngspice process a job (kit, corner, netlist kind, cell) runs all points of the cell, and
+the points are measured into one JSON file of tables a job. The Liberty writer reads those files,
+the kit facts and ``signoff/pending`` and nothing else. The project's checks, its tests and
+``signoff`` then judge the written libraries. The package is laid out by the same stages:
+``udtwin/char`` characterises, ``udtwin/liberty`` reads and writes Liberty, and ``udtwin/verify``
+holds the checks. Imports run from ``verify`` to ``liberty`` to ``char`` only.
+
+
+1. Commands
+===========
+
+1.1 Make targets
+----------------
+
+The two commands of the project are ``make run`` and ``make test``. Each target is one command of
+the project, and both of the two commands run ``make install`` first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Target
+     - What it runs
+   * - ``install``
+     - Once a checkout (the stamp ``build/install.stamp`` is remade when ``pyproject.toml`` or
+       ``setup.cfg`` changes). Debian's ``patch`` and ``coreutils`` are installed where ``patch``
+       or ``stdbuf`` is missing, then ``python3 -m pip install ".[test]"`` into the Python that
+       ``python3`` names. A missing ``ngspice``, ``sta``, ``yosys``, ``magic``, ``netgen`` or
+       ``signoff`` stops it with the tool's name, and so does a missing
+       ``$PDK_ROOT/sky130A/libs.tech/combined`` (``PDK_ROOT`` defaults to ``/opt/pdk``).
+   * - ``run``
+     - ``python3 -m udtwin run``, the main job on the embedded default: tt, both kits, plain
+       netlists, each cell that ``signoff/pending`` does not leave out.
+   * - ``lib-extracted``
+     - ``python3 -m udtwin run --kind extracted``.
+   * - ``netlist``
+     - ``python3 -m udtwin netlist``.
+   * - ``check``
+     - For the kinds ``plain`` and then ``extracted``: ``udtwin check``, ``replay``, ``zload`` and
+       ``dcalc``. The first that fails stops the target.
+   * - ``pytest``
+     - ``python3 -m pytest -q`` on the working tree (``pythonpath = ["."]``), so the package as
+       checked out is tested and not an installed copy.
+   * - ``signoff``
+     - ``signoff run`` on ``signoff/hd.toml``, ``hdll.toml``, ``hd_ext.toml`` and ``hdll_ext.toml``.
+   * - ``pending``
+     - Prints ``signoff/pending``.
+   * - ``test``
+     - ``install``, ``run``, ``lib-extracted``, ``pytest``, ``check``, ``signoff`` and
+       ``pending``, in that order.
+   * - ``report``
+     - ``python3 -m udtwin report`` and ``python3 -m udtwin report --dcalc``, after a ``make test``.
+
+1.2 Subcommands
+---------------
+
+``python3 -m udtwin`` (or the installed ``udtwin``) takes one subcommand. Paths are relative to the
+project's root. ``KIT`` is ``hd`` or ``hdll``, ``CORNER`` is ``tt``, ``KIND`` is ``plain`` or
+``extracted``, and ``CELL`` is the short name (``inv_8``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 50
+
+   * - Subcommand
+     - Reads
+     - Writes
+   * - ``netlist``
+     - The kit's SPICE (hd) or CDL (hdll), and its LEF to confirm the cell.
+     - ``netlists/plain/KIT/CELL.spice``, compared with the kit at once (section 2.1).
+   * - ``extract``
+     - The kit's layout and CDL, run through Magic with ``udtwin/char/extract.tcl``.
+     - ``netlists/extracted/KIT/CELL.spice`` and Magic's work files under
+       ``build/extract/KIT/CELL/``. It prints how each netlist differs from its plain copy
+       (section 2.2).
+   * - ``char``
+     - The kit's Liberty, LEF and netlist (for the facts), the netlists of the kind,
+       ``signoff/pending`` and the device models.
+     - ``build/kit/KIT_CORNER.json`` (the kit facts), ``build/tables/CORNER/KIND/KIT/CELL.json``
+       (one a job), the decks and logs under ``build/runs/wN/``, and the run record
+       ``build/run.json`` (plain) or ``build/run_extracted.json``.
+   * - ``lib``
+     - The job tables, the kit facts and ``signoff/pending``.
+     - ``build/lib/CORNER/LIBRARY.lib`` for each kit (section 8), and for the plain kind the
+       sample ``build/samples/KIT/sky130_fd_sc_KIT__inv_8.CORNER.lib``.
+   * - ``run``
+     - As ``char`` and then ``lib``.
+     - As ``char`` and then ``lib``. ``lib`` is not run when ``char`` fails.
+   * - ``check``
+     - The written libraries (or the paths given), the kit facts and ``signoff/pending``.
+     - Nothing. Prints the failing items (all items with ``-v``), one summary line a check and
+       the last line ``udtwin check: PASS`` or ``udtwin check: FAIL`` with the checks that failed.
+   * - ``replay``
+     - The written library, the netlists and the device models.
+     - Decks and logs under ``build/runs/replay/KIT/CORNER/KIND/``.
+   * - ``zload``
+     - The written library, the netlists and the device models.
+     - Decks and logs under ``build/runs/zload/``, and the items in
+       ``build/zload/KIT_CORNER_KIND.json``.
+   * - ``dcalc``
+     - The written libraries, the netlists, the device models and the main job's run record.
+     - The library copies, Verilog, SPEF, Tcl and OpenSTA logs under
+       ``build/dcalc/KIT_CORNER_KIND/``, the decks under ``build/runs/dcalc/``, the figures in
+       ``build/dcalc/KIT_CORNER_KIND.json``, and the run in ``build/dcalc/run_KIND.json``.
+   * - ``report``
+     - The run records, the job tables, the zload records, ``signoff/pending`` and signoff's
+       ``build/signoff/NAME/report.json`` and ``models/reference.tt.csv``.
+     - ``reports/tt-six-twins.md``. With ``--dcalc``, ``reports/dcalc-tt.md`` from the records
+       of the last ``udtwin dcalc`` of each kind. With ``--kit-median``,
+       ``reports/kit-median-tt.md`` and one histogram a kit (``reports/kit-median-tt-KIT.png``).
+
+Each check prints its items as ``PASS ...`` or ``FAIL ...`` lines and ends with the line
+``udtwin NAME: PASS`` or ``udtwin NAME: FAIL``. A check exits 0 on a pass and 1 on a failure. An
+input, tool or run that a command cannot use raises the project's one error class
+(``UdtwinError``), which prints one line starting ``udtwin:`` and exits 2. A Python package that
+cannot be imported does the same, and the line names the package and ``make install``. A run
+record holds the command as typed, its start date, the commit (marked ``+changes`` where the tree
+differs from it), the wall time, the workers, the usable cores and the run's figures.
+
+1.3 Options
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 58
+
+   * - Option
+     - Subcommands
+     - Meaning
+   * - ``--kits``
+     - all
+     - Comma list of kits, default ``hd,hdll``.
+   * - ``--corners``
+     - all
+     - Comma list of corners, default ``tt``, the only corner built (section 12).
+   * - ``--kind``
+     - all
+     - ``plain`` (default) or ``extracted``. Any other kind exits 2.
+   * - ``--cells``
+     - all
+     - Comma list of short cell names, default all six. ``char``, ``lib`` and ``run`` skip a cell
+       that ``signoff/pending`` leaves out of the library, and say so.
+   * - ``--build``
+     - all
+     - The build folder, default ``build``.
+   * - ``-j``, ``--jobs``
+     - ``char``, ``run``, ``dcalc``
+     - Workers, default the cores this process may run on (as ``nproc`` counts them).
+   * - ``--keep``
+     - ``char``, ``run``
+     - Keep each point's ``wrdata`` file.
+   * - ``--list-jobs``
+     - ``char``, ``run``
+     - Print one ``udtwin char`` command a job and stop.
+   * - ``-v``, ``--verbose``
+     - ``check``, ``zload``, ``dcalc``
+     - Print the passing items too.
+   * - ``LIBS``
+     - ``check``
+     - Liberty files to check in place of the written libraries.
+   * - ``--dcalc``, ``--kinds``, ``--kit-median``, ``--out``
+     - ``report``
+     - Which report, the netlist kinds of the dcalc report (default ``plain,extracted``), and the
+       report's path.
+
+
+2. Netlists
+===========
+
+Both kinds of netlist are committed, each headed by the command that made it, and a job reads
+``netlists/KIND/KIT/CELL.spice``. signoff's plain configurations simulate the kit's netlist,
+so a copy that drifts from the kit fails there. The extracted configurations name each extracted
+netlist, so signoff simulates what was characterised.
+
+2.1 Plain copies
+----------------
+
+``udtwin netlist`` reads the cell's subcircuit from the kit's SPICE (hd) or CDL (hdll) and writes
+it as an ngspice subcircuit. The copy keeps the port order and the devices of the source, by these
+rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Source
+     - Copy
+   * - Device name
+     - Each device is an ``X`` instance. A CDL ``MMP0`` becomes ``XMMP0``.
+   * - Model
+     - Prefixed with ``sky130_fd_pr__``. A model that is not a sky130_fd_pr MOS model fails.
+   * - ``w`` and ``l``
+     - Microns as plain numbers. The hd SPICE's ``650000u`` becomes ``0.65``, and a CDL ``1.0``
+       stays. CDL takes no suffix.
+   * - Keys the device model takes (``m``, ``mult``, ``nf``, ``sa``, ``sb``, ``sd`` and the other
+       instance parameters)
+     - Kept as written, in the source's order.
+   * - CDL-only keys (``topography``, ``area``, ``perim``)
+     - Dropped. Any other key fails.
+   * - Comments, ``*.PININFO``, ``+`` continuation lines
+     - Comments dropped, continuation lines joined.
+
+The copy starts with four comment lines: its title, ``generated by: python3 -m udtwin netlist
+--kits KIT --cells CELL``, the source as a path under ``$PDK_ROOT`` with the line of its
+``.subckt``, and a note not to edit it. Right after writing, the copy is compared with the kit
+source device by device, and a difference fails the command. A garbled or truncated netlist fails
+with its file and line. The kit netlists carry no ``ad``, ``as``, ``pd`` or ``ps``, so the drain
+junctions of a plain copy are not the layout's. The extracted netlists carry them.
+
+2.2 Extracted netlists
+----------------------
+
+``udtwin extract`` runs Magic in batch on one cell at a time::
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc udtwin/char/extract.tcl
+
+with ``UDTWIN_CELL``, ``UDTWIN_LAYOUT``, ``UDTWIN_SCHEMATIC``, ``UDTWIN_WORK`` and ``UDTWIN_OUT`` in
+the environment. The script takes these steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Step
+     - Magic commands
+     - Reason
+   * - 1
+     - ``load`` of the hd cell's ``.mag``, or ``gds read`` of the hdll GDS
+     - hdll ships no ``.mag``.
+   * - 2
+     - ``readspice`` of the kit's CDL, then ``load`` of the cell
+     - The schematic gives the ports their names and order. Read before a GDS, it loses input
+       ports, so it is read after the layout.
+   * - 3
+     - ``extract do capacitance``, ``extract do coupling``, ``extract no resistance``,
+       ``extract all``
+     - Device junctions and capacitance, no resistance.
+   * - 4
+     - ``ext2spice lvs``, then ``ext2spice cthresh 0``, then ``ext2spice``
+     - ``ext2spice lvs`` turns the capacitance off, so ``cthresh 0`` follows it. The netlist is
+       flat, with the ports in the schematic's order.
+
+The netlist is written to ``netlists/extracted/KIT/CELL.spice`` under four comment lines naming
+Magic's version, the command ``python3 -m udtwin extract --kits KIT --cells CELL``, the layout and
+the schematic, and a note not to edit it. Magic's ``ext2spice`` output follows unchanged. Libraries
+built from these netlists are of kind ``extracted``. A cell whose extraction or model misses
+stands in ``signoff/pending`` as a cell left out of the extracted library (section 10.2). The tests
+of both kinds of netlist are in section 9.9.
+
+
+3. Kit conventions
+==================
+
+``udtwin/char/kits.py`` reads each kit's Liberty for the corner with liberty-parser, keeping only
+the six cells, and caches the facts in ``build/kit/KIT_CORNER.json``. The cache records the path,
+modification time and size of the Liberty and the LEF, the cell list and a schema number, and is
+rebuilt when any of them changes. A missing or garbled kit file fails with its name. No table value
+is taken into the facts. The kit's input ``capacitance`` is kept for comparison only, and the
+``capacitance`` of a three-state output is kept as a pin fact (section 5). A cell's ``area`` is
+its ``SIZE`` in the kit's LEF.
+
+The header facts below are read from each kit and repeated in each library written, except the
+derate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 20 20 22
+
+   * - Attribute
+     - hd kit
+     - hdll kit
+     - Written
+   * - ``time_unit``, ``voltage_unit``, ``current_unit``
+     - 1ns, 1V, 1mA
+     - 1ns, 1V, 1mA
+     - as the kit
+   * - ``leakage_power_unit``, ``pulling_resistance_unit``, ``capacitive_load_unit``
+     - 1nW, 1kohm, (1, pf)
+     - 1nW, 1kohm, (1, pf)
+     - as the kit
+   * - ``input_threshold_pct_*``, ``output_threshold_pct_*``
+     - 50
+     - 50
+     - as the kit
+   * - ``slew_lower_threshold_pct_*``, ``slew_upper_threshold_pct_*``
+     - 20, 80
+     - 20, 80
+     - as the kit
+   * - ``slew_derate_from_library``
+     - 1.0
+     - 0.75
+     - 1.0
+   * - ``nom_process``, ``nom_temperature``, ``nom_voltage``, ``operating_conditions``
+     - ``tt_025C_1v80``: process 1.0, 25 C, 1.8 V, ``balanced_tree``
+     - the same
+     - as the kit
+   * - ``voltage_map``
+     - the kit's names
+     - the kit's names
+     - the kit's names, and ``VDD`` at the corner's voltage where the kit has none
+
+The derate is written as 1.0 in all libraries, so a table transition is the time between the 20 %
+and 80 % crossings. The kit's derate is read to convert its slew index. hdll declares 0.75, so its
+kit index value s names a straight ramp whose 20 to 80 % time is 0.75 s, and that value is written
+as 0.75 s, the same physical ramp. hd's index is unchanged. OpenSTA's ``ccs_ceff`` and ``prima``
+pass the raw threshold time to the next stage whatever the library's derate, which with hdll's 0.75
+made the second stage come out fast (``probes/two_stage/README.md``). The rising and falling
+thresholds must be equal, and a kit where they differ fails.
+
+``total_output_net_capacitance``, the load index, includes the driving pin's own ``capacitance``,
+because OpenSTA sums all pins of the net into the load at which it looks a table up
+(``probes/z_load/README.md``). For an output that carries a ``capacitance`` (ebufn_2 Z) the deck
+therefore places the index less that capacitance outside the cell. The capacitance is measured in
+the same deck (section 7.5), the CCS current is written for the whole index (section 7.2), and
+internal power takes out the whole index's C·V² (section 7.4). The Liberty header states the rule.
+
+``voltage_map`` gains ``VDD`` because OpenSTA's ``ccs_ceff`` and ``prima`` look the supply up by
+that name. In a deck, a ``pg_pin`` of type ``primary_power`` or ``nwell`` is at the corner's
+voltage and the others at 0 V. The corner's voltage and temperature are those of the kit's
+default operating conditions.
+
+
+4. Arcs
+=======
+
+``udtwin/char/arcs.py`` derives the arcs from the output's ``function`` by Boolean difference. For
+each input, each state of the other inputs in which the output changes with that input gives one
+arc. Its ``timing_sense`` is ``positive_unate`` where the output follows the input in that state
+and ``negative_unate`` where it inverts it, so ``non_unate`` never appears. The state is written as
+``when`` (``A2&!B1``) and as ``sdf_cond`` (``A2 == 1'b1 && B1 == 1'b0``), and a cell with one input
+carries neither. So a21oi_2 B1 and o21ai_4 B1 have three arcs each, and mux2i_1 S gives one
+``negative_unate`` and one ``positive_unate`` arc. The kits' own arcs give only the index grid
+(section 5).
+
+A three-state output (Liberty ``three_state``, true where the output is released) takes
+combinational arcs only in the states that drive it, so ebufn_2's A to Z arc holds
+``when : "!TE_B"``. Each input of the ``three_state`` function gets, in each state of the other
+inputs, one ``three_state_enable`` and one ``three_state_disable`` arc, each with the one output
+edge it makes. An enable ends at the function's value. A disable leaves the other level, and
+Liberty times a release from 0 as ``cell_rise`` and from 1 as ``cell_fall``. ebufn_2's TE_B thus
+has four arcs, an enable and a disable for each level of A.
+
+An arc is named in tables, reports and ``signoff/pending`` by its key
+``RELATED-PIN[/when][:timing_type]``, with the type left out for a combinational arc
+(``A1-Y/A2&!B1``, ``TE_B-Z/A:three_state_disable``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Cell
+     - Arcs
+     - Output edges
+   * - a21oi_2
+     - A1 and A2 one each, B1 three
+     - rise and fall on each
+   * - mux2i_1
+     - A0 and A1 two each, S two (one of each sense)
+     - rise and fall on each
+   * - o21ai_4
+     - A1 and A2 one each, B1 three
+     - rise and fall on each
+   * - nand3b_1
+     - A_N, B and C one each
+     - rise and fall on each
+   * - inv_8
+     - A one, without ``when``
+     - rise and fall
+   * - ebufn_2
+     - A one (``!TE_B``), TE_B four (enable and disable, when ``A`` and when ``!A``)
+     - rise and fall on A, one edge on each TE_B arc
+
+
+5. Index grids
+==============
+
+All arcs of a cell are characterised on one grid of input slew (``index_1``) and load
+(``index_2``). It is the kit's grid for the cell, which must be the same for all the cell's delay
+tables, with the slew index converted as section 3 states. The midpoint of each interval is
+added, so all kit points stay and a kit axis of 7 points becomes one of 13. Further points are
+added where a table's between-point error needs them.
+
+Where a three-state output's own capacitance, measured in the deck, is not below the kit's first
+load index, no load would be left outside the cell at that index. This happens for the extracted
+ebufn_2. The kit's load grid is the kit's Z capacitance plus loads outside the cell, so each load
+index is then moved up by the measured capacitance less the kit's, and the kit's loads outside the cell
+stay outside it. The Liberty header states the move. The plain netlists leave a load outside at
+the kit's first index and are not moved.
+
+The inputs' ``max_transition`` is the last slew index and the output's ``max_capacitance`` the
+last load index.
+
+
+6. Decks and jobs
+=================
+
+6.1 Jobs and workers
+--------------------
+
+A job is one (kit, corner, netlist kind, cell). It is one ngspice process that loads the models
+once and runs each arc, output edge and (slew, load) point of the cell, changing the sources and
+the load with ``alter`` between ``tran`` runs, and then each leakage state. Points are run in a
+fixed order: arc, output edge, slew, load. The job's tables go to
+``build/tables/CORNER/KIND/KIT/CELL.json``, which also records the point count, the failures, one
+process, one model load and the ngspice time.
+
+ngspice writes each point's waveform with ``wrdata`` and then echoes a marker line. The job reads
+ngspice's output as it comes, and on each marker it measures that point's file and deletes it, so
+no waveform is left in ``build/`` (``--keep`` keeps them). A job's JSON holds tables and vectors of
+at most 40 points.
+
+Jobs run in a local process pool of ``-j`` workers (no more than there are jobs). Each worker
+runs ngspice as ``stdbuf -oL ngspice -b`` with one thread (``OMP_NUM_THREADS=1`` and
+``set num_threads=1``) and writes only in its folder
+``build/runs/wN/KIT/CORNER/KIND/CELL/`` (``arcs.sp`` and ``arcs.log``). The kit facts are parsed
+once, before the pool starts. ``--list-jobs`` prints the job list as one command a line.
+
+6.2 The arc deck
+----------------
+
+Decks are Jinja2 templates of plain ngspice in ``udtwin/char/decks/``, which share one options
+include. The arc deck (``arc.sp.j2``) is made of these parts, in order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Part
+     - Contents
+   * - Title
+     - The cell, corner, kit, netlist kind, the count of points and leakage states, and the
+       template that made it.
+   * - Models
+     - The ``.param`` and ``.include`` lines of the ``.lib tt`` section of
+       ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, with absolute paths, as the
+       sign-off decks load them.
+   * - Set-up
+     - ``.option seed=1``, ``.temp``, the netlist by ``.include`` and the cell as ``xdut`` with the
+       ports in the subcircuit's order.
+   * - Sources
+     - A DC source on each ``pg_pin`` (section 3), a PWL source on each input, and the load, a
+       0 V source ``vload_OUT`` in series with the capacitor ``cload_OUT``. The source measures
+       the current into the load.
+   * - Three-state output
+     - A behavioural current from the output to ground of ``v(gpull) * (v(OUT) - v(lpull))``, a
+       conductance toward a level, both set by PWL sources. A force source behind ``rforce_OUT``
+       (1 ohm while the output capacitance is measured, 1e15 ohm after).
+   * - Options
+     - ``.option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09``,
+       one thread, ``wr_singlescale`` and ``wr_vecnames``.
+   * - Output capacitance
+     - For a three-state output only, before the points (section 7.5).
+   * - Points
+     - For each point, ``alter`` of each input's and control's PWL and of the load, ``tran``,
+       ``wrdata``, the marker ``UDTWIN_POINT ID`` and ``destroy all``.
+   * - Leakage
+     - ``option abstol=1e-9 vntol=1e-5 itl1=1000``, the pull set to zero, then for each input
+       state the levels, ``op``, the power of all sources and the marker ``UDTWIN_LEAKAGE``.
+
+Every input ramp starts at T0 = 50 ps and is a straight full-swing ramp whose 20 to 80 % time is
+the slew index (its full length is the index over 0.6). The side inputs are held at the levels of
+the arc's ``when``. The receiver replay has a separate deck (``replay.sp.j2``, section 9.5), and
+the checks that rerun points of a written library (``zload``, ``dcalc``) use the arc deck through
+the same runner.
+
+6.3 Transient limits
+--------------------
+
+Each transient's length and step follow from the point by count, so no limit is set in time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Rule
+   * - Stop time
+     - T0 + the ramp's full length + 0.5 ns + 8 × R × (load + 5 fF), where R is 20 kOhm, or
+       50 kOhm for a ``three_state_disable`` point. The settle rule of section 7.1 checks it.
+   * - Largest step
+     - The stop time over 50.
+   * - Print step
+     - The stop time over 1000.
+   * - Hang guard
+     - A run silent or busy past 1800 s is ended and fails. It is not a limit of the work.
+
+6.4 Failures
+------------
+
+ngspice exiting non-zero, or printing an error line (``error``, ``doAnalyses``, ``timestep too
+small``, ``simulation(s) aborted``, ``no such vector``, ``unknown parameter``), fails the run with
+its deck and log. A point that cannot be measured fails with its arc, edge, slew, load, the reason
+and the deck and log. A point, leakage state or output capacitance that was not reported fails
+too. No default, neighbour or extrapolated value is written in place of a failed point. A job with
+any failure writes its JSON without tables, ``udtwin char`` exits 1, and ``udtwin lib`` refuses to
+write a library from it. ``udtwin char`` also exits 1 when a cell is missing from either kit's LEF,
+netlist or Liberty (a twin gap), and nothing is substituted for it.
+
+
+7. Measurement
+==============
+
+All figures of a point come from its one transient. Figures are in SI inside the measurement and
+in the kit's units in the tables (ns, pF, mA, pJ, nW).
+
+7.1 Delay and transition
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Rule
+   * - ``cell_rise``, ``cell_fall``
+     - From the input's 50 % crossing to the output's 50 % crossing, the kit's input and output
+       thresholds. This is the propagation delay of *CMOS Digital Integrated Circuits, Lecture 7:
+       CMOS Inverters, Dynamic Analysis and Design*, section "Delay-Time Definitions".
+   * - ``rise_transition``, ``fall_transition``
+     - The time between the output's 20 % and 80 % crossings after T0, divided by the written
+       derate 1.0.
+   * - 10 to 90 % transition
+     - The time between the output's 10 % and 90 % crossings, the rise and fall times of the same
+       section. It is kept in the job tables and not written in the Liberty.
+   * - The point itself
+     - The input's measured 20 to 80 % time must lie within 1 % of the slew index, and the load, as
+       the charge into it over the output's swing, within 1 % of the capacitor placed in the deck.
+       A loop that repeats one point is caught here.
+   * - Settling
+     - The output must start within 0.5 % of the supply of its initial rail (a disable has the
+       rule of section 7.5) and end within 0.5 % of its final rail, or the transient stopped too
+       early.
+
+7.2 CCS vectors
+---------------
+
+``output_current_rise`` and ``output_current_fall`` hold one vector a grid point, the current into
+the load (rise positive, fall negative) against absolute time. A vector starts where the output
+leaves its initial rail by 0.1 % of the supply for the last time before its 50 % crossing, after
+any Miller bump, whose reverse current would make the integrated voltage non-monotonic. It ends
+where the output is within 0.5 % of its final rail. For an output with its own capacitance the
+current is scaled by the index over the deck's load, so the vector charges the whole index as
+OpenSTA reads it.
+
+A vector is resampled to at most 40 points. Both ends and the peak are kept, and the sample that
+the chosen ones miss most is added in turn, judged by three measures each against its full value:
+the current (against its peak), the charge of the segment it lies in, and the running charge,
+which is the output voltage as OpenSTA interpolates it between samples.
+
+``reference_time`` is the input's 50 % crossing. The ramps start at T0 (section 6.2), so
+``reference_time`` depends on the slew alone, and all vectors of a slew row carry the same one.
+OpenSTA keeps one ``reference_time`` a slew row.
+
+7.3 Receiver and pin capacitance
+--------------------------------
+
+The receiver capacitances are the input pin's charge in two segments taken in time order, each over
+its voltage step. For a rising input they are 20 to 50 % (``receiver_capacitance1``) and 50 to 80 %
+(``receiver_capacitance2``), and for a falling input 80 to 50 % and 50 to 20 %. Once the cell's
+output swings the other way, each gate-drain overlap on the pin is charged by both swings and counts
+twice (*The Inverters*, section "The Miller Effect"). Taken in time order, that term lies in the
+later segment, ``receiver_capacitance2``, for both input edges. Split by voltage instead, the 20 to
+50 % segment of a falling input would be its later half and ``receiver_capacitance1_fall`` would
+carry the term.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Figure
+     - Rule
+   * - Arc-level ``receiver_capacitance1_EDGE``, ``receiver_capacitance2_EDGE``
+     - One slew × load table in each timing group, named by the input's edge. The receiver's
+       Miller term follows its output, so the values move along the load axis.
+   * - Pin-level ``receiver_capacitance`` group
+     - For each slew, the value at the first load, averaged over the arcs and edges that move the
+       pin in that direction.
+   * - ``rise_capacitance``, ``fall_capacitance``
+     - The median, over all points with a rising (falling) input on the pin, of the input's whole
+       charge over the supply.
+   * - ``capacitance``
+     - The mean of ``rise_capacitance`` and ``fall_capacitance``.
+
+7.4 Power and leakage
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - Rule
+   * - ``rise_power``, ``fall_power``
+     - The energy from the supplies over the transient, less the leakage power (the supplies'
+       power at the last sample) over its length, and less the load's C·V² where the supplies
+       charge it (a rising output). C is the whole index. No internal power is written for a
+       ``three_state_disable``, whose pull resistor draws a steady current.
+   * - ``leakage_power``
+     - The power of all sources (supplies and inputs) at the operating point of each input state,
+       with its ``when``, at the arc deck's gmin and the leakage options of section 6.2.
+   * - ``cell_leakage_power``
+     - The mean over the input states.
+
+7.5 Three-state outputs
+-----------------------
+
+ebufn_2's deck first measures Z's capacitance with the driver off. In each input state that
+releases Z (TE_B high, A low or high), Z is forced up and down by a 100 ps ramp through 1 ohm with
+the load capacitor set to 1e-21 F. The charge of the force source over each ramp, over the supply,
+is one value. ``capacitance`` is the mean of the four, and the deck sets each point's load from it
+(index less capacitance, with the move of section 5). The job recomputes the mean from the echoed
+charges and fails if it differs from the deck's by more than 1e-5 of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Arc
+     - Rule
+   * - Combinational (A to Z)
+     - As any combinational arc, with TE_B low and no pull on Z.
+   * - ``three_state_enable``
+     - Z is held at the other rail through 100 ohm until 25 ps (T0 / 2) and then released within
+       1 ps, so an enable starts from the other rail. Its figures are those of sections 7.1 to 7.4.
+   * - ``three_state_disable``
+     - Z is pulled toward the other rail through 50 kOhm, and the point fails if Z starts more
+       than 15 % of the supply from its driven rail. The delay runs from the input's 50 % crossing
+       to where Z has moved 10 % of the supply from its driven level. The transition is the pulled
+       output's time between the slew thresholds. No CCS vector, arc-level receiver
+       capacitance or internal power is written for it.
+
+
+8. The Liberty written
+======================
+
+``udtwin lib`` writes one library for each kit, corner and netlist kind from the job tables of its
+cells, the cached kit facts and ``signoff/pending``. The header comment names the command and the
+job tables it was made from, states the delay and transition rules, the derate conversion where the
+kit's derate is not 1.0, the three-state rules of section 7.5 with each Z capacitance and any load
+move, and how the CCS, receiver, internal power and leakage figures were taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Kind
+     - Library name
+     - File
+   * - plain
+     - ``udtwin_sky130_fd_sc_KIT__tt_025C_1v80``
+     - ``build/lib/tt/LIBRARY.lib``
+   * - extracted
+     - ``udtwin_sky130_fd_sc_KIT__tt_025C_1v80_extracted``
+     - ``build/lib/tt/LIBRARY.lib``
+
+The library group holds the header of section 3 and these templates, sized by the grid (13 × 13
+on the midpoint grid): ``delay_template_N1xN2`` (``input_net_transition``,
+``total_output_net_capacitance``), ``power_template_N1xN2`` (``input_transition_time``,
+``total_output_net_capacitance``), ``ccs_template`` (the two and ``time``),
+``receiver_cap_template_N1`` and ``receiver_cap_template_N1xN2``. Each cell holds these groups.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Group
+     - Contents
+   * - ``cell``
+     - ``area``, ``cell_leakage_power``, one ``leakage_power`` a state and the kit's ``pg_pin``
+       groups with ``pg_type`` and ``voltage_name``.
+   * - Input ``pin``
+     - ``direction``, ``related_power_pin``, ``related_ground_pin``, ``capacitance``,
+       ``rise_capacitance``, ``fall_capacitance``, ``max_transition`` and the pin-level
+       ``receiver_capacitance`` group.
+   * - Output ``pin``
+     - ``function``, for a three-state output ``three_state`` and ``capacitance``, the related
+       power and ground pins, ``max_capacitance``, one ``internal_power`` group an arc (not a
+       disable) and one ``timing`` group an arc.
+   * - ``timing``
+     - ``related_pin``, ``timing_sense``, ``timing_type``, ``when`` and ``sdf_cond``, then
+       ``cell_EDGE`` and ``EDGE_transition`` for each output edge, the arc-level receiver
+       capacitances and ``output_current_EDGE`` with one ``vector`` a grid point (not for a
+       disable).
+
+The writer refuses a job that failed, job tables measured with different derates, a vector whose
+times and currents differ in count, and a slew row whose ``reference_time`` values spread by more
+than 0.1 ps. An arc that a pending row ``KIT:arc:CELL/CORNER/ARC_KEY`` names is left out of the
+library, and a cell that a row ``NAME:liberty:CELL/CORNER/present`` names is not written at all
+(section 10.2).
+
+For the plain kind, ``udtwin lib`` also writes inv_8 alone as a sample. The committed samples
+``samples/KIT/sky130_fd_sc_KIT__inv_8.tt.lib`` are held to a fresh build by signoff's
+``[[rebuilt]]`` (section 10.1).
+
+
+9. Checks the project owns
+==========================
+
+The project's checks run on the written libraries in ``make check`` and ``make test``. Each check
+fails when an item fails and when it cannot run (a missing tool or file, an unreadable line, a
+crash). The charge, consistency, arc-set and dcalc checks also fail when they saw nothing to judge,
+while replay and zload report a library whose cells ``signoff/pending`` leaves out as N/A. Time
+figures are held to 5 % of the reference or 2 ps, whichever is larger, the limit signoff's ``arcs``
+uses. The pytest tests of sections 9.8 to 9.11 hold what the checks do not.
+
+9.1 The Liberty reader
+----------------------
+
+The checks read a written library with ``udtwin.liberty.read.load_library``, not with
+liberty-parser, which reads the kit Liberty (``reports/reader-tt.md``). It reads strictly, and a
+fault of the writer fails the reading with the file and the line, counted from 1. The units must be
+1ns, 1mA and (1, pf), ``nom_voltage`` must equal the operating conditions' voltage, and a vector
+may hold only ``reference_time``, ``index_1`` to ``index_3`` and ``values``, with 2 to 40 strictly
+increasing times. Any other group or attribute in a vector fails.
+
+9.2 Charge
+----------
+
+``udtwin check`` integrates each CCS vector by trapezoids over its times. The charge must equal
+the vector's load index times the supply (positive for a rise, negative for a fall) within 2 % or
+1 fC, whichever is larger, and never have the opposite sign.
+
+9.3 Consistency
+---------------
+
+The 1 fC floor exceeds the whole charge at the kits' lightest loads, so a vector that is all zeros
+or cut short can pass the charge check. ``udtwin check`` therefore also integrates each vector as
+OpenSTA does, starting at the rail and dividing the trapezoid charge by the load index, but without
+OpenSTA's clamp at the end. The integrated voltage must pass the far slew threshold before the last
+sample, and its 50 % and slew-threshold crossings must give the NLDM ``cell_EDGE`` and
+``EDGE_transition`` of the same grid point within 5 % or 2 ps. The vectors of a timing group must
+cover the NLDM grid once, with one ``reference_time`` a slew row (a spread of 0.1 ps at most), and
+each combinational or enable timing group with ``cell_EDGE`` must carry ``output_current_EDGE``.
+
+9.4 Arc set
+-----------
+
+``udtwin check`` compares the arcs written in each library with the arcs of the kit's functions
+(section 4) for all six cells, less those that ``signoff/pending`` excludes. An arc is compared by
+related pin, pin, sense, type, and ``when`` as a Boolean function of the inputs. A missing, extra or
+duplicated arc fails. A cell that is not written needs its ``.../CELL/CORNER/present`` row, a cell
+that such a row names must not be written, and an arc row that names no expected arc fails as
+stale. Exclusions are read only from the committed ``signoff/pending``, so a build cannot drop a
+failing arc and leave a check nothing to fail on.
+
+9.5 Receiver replay
+-------------------
+
+``udtwin replay`` holds the receiver model of inv_8's pin A. nand3b_1 (B to Y, A_N low, C high)
+drives it with the middle slew of its grid, and inv_8's Y carries the first load of its grid, where
+the pin-level values were taken. The run is repeated with inv_8 replaced by a capacitor that
+switches from ``receiver_capacitance1`` to ``receiver_capacitance2`` when its node crosses 50 % in
+the edge's direction, both read from the written pin-level tables at the slew the real receiver saw.
+The driver's delay and transition must agree within 5 % or 2 ps, on both edges. A library whose
+nand3b_1 or inv_8 is left out by ``signoff/pending`` is reported as N/A with the row that leaves it
+out.
+
+9.6 Outputs with their own capacitance
+--------------------------------------
+
+signoff's ``arcs`` places the whole index outside the cell, while the library counts Z's own
+capacitance in it. ``udtwin zload`` stands in for those items. For each ebufn_2 arc and edge it
+reruns ngspice at the written index less the written ``capacitance`` outside Z, at three grid
+points (the first, middle and last of both axes, paired) and at nine points between them (a third
+of the way into the first, a middle and the last interval of each axis, crossed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Bound against ngspice
+   * - ``cell_EDGE``, ``EDGE_transition`` (bilinear lookup)
+     - 5 % or 2 ps
+   * - ``rise_power`` plus ``fall_power`` of an arc, at each point
+     - Within a factor of 1.35 (signoff's bound for energy). One edge alone can lie near zero.
+
+9.7 Delay calculators
+---------------------
+
+``udtwin dcalc`` times each written library with OpenSTA's delay calculators and compares them with
+ngspice of the same cell and net, off the characterised grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Part
+     - Rule
+   * - Points
+     - Each timing arc and output edge at nine points, 0.6 of the way into the first, the middle
+       and the last interval of each axis, crossed. A point on the grid is refused.
+   * - Design
+     - One instance a point, with a separate input port and output net. Its side inputs are tied in
+       the Verilog to the arc's ``when``. All other timing edges into its output are disabled,
+       because a pin's slew is the largest over all arcs into it.
+   * - Net
+     - A SPEF pi: near capacitance at the driver, 1 ohm, far capacitance. The far capacitance is
+       half of the load above the vectors' first load, so the near end, which OpenSTA counts with a
+       three-state pin's own capacitance, lies inside the vectors' load axis. A point whose near
+       capacitance lies outside that axis is refused.
+   * - OpenSTA
+     - ``set_input_transition``, ``read_spef``, then for ``ccs_ceff``, ``prima`` and
+       ``dmp_ceff_elmore`` the edge's ``delay_max_EDGE`` and the pin's ``slew_max_EDGE`` by
+       ``get_property``. ``report_dcalc`` is not used, because in OpenSTA 3.1.0 it ends OpenSTA
+       under ``ccs_ceff`` and prints the NLDM lookup under ``prima`` (row
+       ``udtwin:opensta_report_dcalc_ccs``).
+   * - ngspice
+     - The netlist the library was built from, with the same ramp rule, thresholds and pi, run
+       through the arc deck. A disable point has the characterisation's pull and 10 % rule
+       (section 7.5), and one whose output never moves that far says so.
+   * - Bound
+     - ``ccs_ceff`` and ``dmp_ceff_elmore`` within 5 % or 2 ps at each point. ``prima`` is run
+       and recorded but not held to the bound while the ``tool:`` row ``udtwin:opensta_prima``
+       stands, because OpenSTA 3.1.0's prima places a fixed conductance from the driver node to
+       ground, which outweighs the first microamps of a slow-input vector
+       (``probes/prima_vectors/README.md``).
+   * - Fallback prediction
+     - Before the run each figure is predicted to come from the vectors or from the NLDM tables.
+       ``dmp_ceff_elmore`` reads the tables. ``ccs_ceff`` reads the vectors where the arc has
+       them, the pi has a far capacitance, and the slew, the near capacitance and the whole load
+       lie inside the vectors' axes, and the tables elsewhere. A disable arc has no vectors, so it
+       is a predicted fallback.
+   * - Proof of the prediction
+     - Two copies of the library are timed too, with all NLDM delays and transitions doubled,
+       and with all CCS currents scaled by 0.8. A figure read from the vectors stays within 1 % on
+       the first copy and moves on the second. A table figure doubles (within 0.1) on the first
+       and stays on the second. A gated figure whose class differs from its prediction fails, and
+       so does a cell whose vectors ``ccs_ceff`` never reads.
+
+The worst figure of each gated calculator is printed with its share of the bound. The last run's
+figures are in ``reports/dcalc-tt.md`` (``udtwin report --dcalc``).
+
+9.8 Two-stage timing
+--------------------
+
+``tests/test_two_stage.py`` reruns the probe ``probes/two_stage`` on the built libraries. inv_8
+drives nand3b_1 B in both kits, on a lumped net and on a 1-ohm SPEF net. OpenSTA with
+``dmp_ceff_elmore``, ``ccs_ceff`` and ``prima`` must give the slew passed to the second stage and
+the second stage's delay within 5 % or 2 ps of ngspice. This is where a library written with the
+kit's derate would fail.
+
+9.9 Netlist-copy and extraction tests
+-------------------------------------
+
+``tests/test_netlist.py`` holds each plain copy to the kit source device by device (nodes, model,
+w, l, total multiplicity and each other kept key, the subcircuit's name and port order). It checks
+that the generator line remakes the copy exactly, that no copy names a path of the machine, that
+hdll inv_8 equals signoff's conversion of the CDL (``tests/fixtures/signoff_hdll_inv_8.spice``),
+and that a doubled PMOS length, a missing or extra device and a garbled netlist are found.
+
+``tests/test_extract.py`` holds each extracted netlist to its plain copy and to a fresh Magic run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Test
+     - What must hold
+   * - Ports and capacitance
+     - Port names and order equal the plain copy's, there is at least one capacitor, and the
+       second line is the generator line.
+   * - Devices
+     - Once parallel fingers are merged (same model, l, gate, bulk and diffusion nets), the
+       devices equal the plain copy's in count, model, l and total w.
+   * - netgen
+     - netgen with the kit's setup, the capacitors ignored, matches the two uniquely and without
+       property errors.
+   * - Fresh extraction
+     - A new Magic run equals the committed netlists, devices and capacitors compared as sets,
+       because Magic writes the capacitors in another order from run to run.
+   * - Failures
+     - An edited netlist, a garbled or truncated one, a missing layout, an unknown cell and a
+       missing Magic or netgen fail.
+
+hdll a21oi_2 fails the device and netgen tests as a strict expected failure. The kit's hdll CDL
+joins the two A1-A2 NMOS stacks at one node, where its GDS draws two, and the extracted netlist is
+the layout's (row ``udtwin:kit_cdl:hdll/a21oi_2``).
+
+9.10 Hand calculations and second simulations
+---------------------------------------------
+
+The figures that signoff does not simulate are each held to a second calculation, tightly enough to
+catch a factor of two or a swapped edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 50 24
+
+   * - Test
+     - Comparison
+     - Bound
+   * - ``tests/test_hand.py``
+     - Input pin ``capacitance`` of inv_8 A and nand3b_1 B and C against C_ox·W·L summed over the
+       devices whose gate is the pin (*The Inverters*, section "Computing the Capacitances"), with
+       the oxide thickness of the kit's models. Each ``reference_time`` against T0 plus half the
+       ramp.
+     - Ratio 0.75 to 1.25. Within 0.1 ps.
+   * - ``tests/test_hand_z.py``
+     - ebufn_2's Z ``capacitance`` against the overlap, junction and channel terms of its devices
+       with the driver off, from the plain copy and the kit's model parameters.
+     - Ratio 0.7 to 1.4.
+   * - ``tests/test_disable.py``
+     - Each ``three_state_disable`` table of both kits, at the middle slew and load, the middle slew
+       and first load, and the fastest slew and first load, against a second ngspice run with a
+       current source equal to the pull's initial current in place of the 50 kOhm resistor, with
+       the RC correction. Doubled and exchanged disable values must be caught.
+     - 5 % or 2 ps.
+
+hd ebufn_2 TE_B to Z when A, at the middle slew and the first load, is a strict expected failure of
+the disable test, listed as ``udtwin:disable_second_way:hd/A/first_load``. With Z released from 1
+the pull-up turns off along the TE_B ramp, where a resistor and a current source pull Z differently.
+
+9.11 Other tests
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Test
+     - What it holds
+   * - ``tests/test_interpolation.py``, ``tests/test_sta_lookup.py``
+     - Each interpolation routine of the project, off the grid in both axes and in the last
+       interval, on a table whose four corners differ. OpenSTA's NLDM lookup is bilinear.
+   * - ``tests/test_build.py``
+     - Each job of both kinds wrote its tables with one process and one model load and under
+       3 MB, no waveform is left, and both plain libraries carry one ``VDD`` voltage map and the
+       derate 1.0.
+   * - ``tests/test_pending.py``
+     - The rules of ``signoff/pending`` in section 10.2.
+   * - ``tests/test_faults.py``
+     - Each planted fault starts with "Deliberate test bug", applies to the tree without offset or
+       fuzz, and is planted by a signoff configuration.
+   * - The unit tests
+     - Arcs, kit facts, netlists, jobs, decks, measurement, the writer, the checks and the reports,
+       on hand-made inputs (those written as files are in ``tests/cases/``).
+
+9.12 Planted faults
+-------------------
+
+Each fault is a patch in ``tests/faults/`` whose first line says it is a deliberate test bug.
+signoff applies it to a copy of the project, runs its build, which remakes only what the patch
+touches, and requires the named check to turn from passing to failing. The faults that patch the
+Liberty writer are built by ``udtwin lib`` from the job tables, with no new simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 26 18
+
+   * - Fault
+     - Patch
+     - Caught by
+     - Configurations
+   * - ``ccs_time_x1000``
+     - The writer scales the CCS time axes by 1000.
+     - ``udtwin check`` (``FAIL charge``)
+     - hd, hdll
+   * - ``mux2i_currents_swapped``
+     - The writer swaps the rise and fall currents of mux2i_1's first arc.
+     - ``udtwin check`` (``FAIL charge``)
+     - hd, hdll
+   * - ``nand3b_sense_flipped``
+     - The writer gives nand3b_1 B to Y the sense ``positive_unate``.
+     - signoff ``liberty``
+     - hd, hdll
+   * - ``receiver_segments_swapped``
+     - The measurement swaps the two receiver segments.
+     - ``udtwin replay``
+     - hd, hdll
+   * - ``a21oi_pmos_l_doubled``
+     - One PMOS length of the a21oi_2 copy doubled.
+     - signoff ``arcs``
+     - hd, hdll
+   * - ``a21oi_pmos_l_doubled_copy_test``
+     - The same patch.
+     - ``tests/test_netlist.py``
+     - hd, hdll
+   * - ``ebufn_z_whole_index``
+     - The characterisation places the whole index outside Z.
+     - ``udtwin zload``
+     - hd, hdll
+   * - ``ccs_index1_ps``
+     - The writer writes the CCS ``index_1`` in ps.
+     - ``udtwin dcalc``
+     - hd, hdll
+   * - ``hdll_kit_derate``
+     - The job measures and the writer writes hdll's kit derate 0.75 at the kit's index.
+     - ``tests/test_two_stage.py``
+     - hdll
+
+With ``ccs_index1_ps`` OpenSTA finds all slews outside the vectors' axis and falls back to the
+tables, so no cell's vectors are read. The consistency check also fails that copy, because its
+vectors no longer cover the NLDM grid. The netlist fault sits in a21oi_2, whose signoff ``arcs``
+items carry no ``tool:`` row.
+
+
+10. Sign-off
+============
+
+10.1 Configurations
+-------------------
+
+signoff judges each library in one of four configurations, each of kind ``models``. Each includes
+its locked ``signoff/NAME.limits.toml``, which holds the kit, the three corners tt, ss and ff, and
+the limits. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that each
+failed item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 38 26 24
+
+   * - Name
+     - Library (corner tt)
+     - Netlist signoff simulates
+     - Limits
+   * - ``hd``
+     - ``build/lib/tt/udtwin_sky130_fd_sc_hd__tt_025C_1v80.lib``
+     - the kit's SPICE
+     - 5 % or 2 ps, kit median 25 %
+   * - ``hdll``
+     - ``build/lib/tt/udtwin_sky130_fd_sc_hdll__tt_025C_1v80.lib``
+     - the kit's CDL, as signoff converts it
+     - 5 % or 2 ps, kit median 25 %
+   * - ``hd_ext``
+     - ``build/lib/tt/udtwin_sky130_fd_sc_hd__tt_025C_1v80_extracted.lib``
+     - ``netlists/extracted/hd/``, cell by cell (``parasitics = "c"``)
+     - 5 % or 2 ps, kit median 10 %
+   * - ``hdll_ext``
+     - ``build/lib/tt/udtwin_sky130_fd_sc_hdll__tt_025C_1v80_extracted.lib``
+     - ``netlists/extracted/hdll/``, cell by cell (``parasitics = "c"``)
+     - 5 % or 2 ps, kit median 10 %
+
+``library.cells`` lists all six cells in each configuration. The plain configurations hold the
+committed inv_8 samples to a fresh build (``[[rebuilt]]``) and plant the faults of section 9.12.
+signoff's ``liberty`` check reads each library with OpenSTA and Yosys, its ``arcs`` check simulates
+each table at grid points and between them, and its ``reference`` check bounds the median error
+against the kit's tables. The kit medians by cell are in ``reports/kit-median-tt.md``
+(``udtwin report --kit-median``).
+
+10.2 signoff/pending
+--------------------
+
+``signoff/pending`` is the one list of what is not met or not built, one row each: a key, then the
+reason. Nothing is released while it holds a row, and CI prints it. A row under which nothing fails
+must be removed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Row
+     - Meaning
+   * - ``NAME:liberty:CORNER/present``
+     - A corner not built in configuration NAME (ss and ff in all four).
+   * - ``NAME:liberty:CELL/CORNER/present``
+     - A cell left out of NAME's library, with its measured miss. ``udtwin char`` and
+       ``udtwin lib`` read these rows and skip the cell, and the checks that need it say N/A.
+   * - ``KIT:arc:CELL/CORNER/ARC_KEY``
+     - An arc left out of the library, with its measured error. The writer and the arc-set check
+       read these rows.
+   * - ``NAME:arcs:ITEM`` with a reason starting ``tool:``
+     - A signoff ``arcs`` item of ebufn_2 that misses only because signoff places the whole index
+       outside Z, with its measured difference. The reason must name ``udtwin zload``, which
+       stands in with the same limits (section 9.6).
+   * - ``udtwin:todo:PART``
+     - A part of the project not built yet (section 12).
+   * - ``udtwin:NAME`` with a reason starting ``tool:``
+     - A fault of a tool the project uses (``udtwin:opensta_prima``,
+       ``udtwin:opensta_report_dcalc_ccs``) and what stands in for it.
+   * - Other ``udtwin:`` rows
+     - A find in the kit (``udtwin:kit_cdl:hdll/a21oi_2``) or a listed miss of a project test
+       (``udtwin:disable_second_way:hd/A/first_load``), each with the strict expected failure that
+       holds it.
+
+No accuracy check may stand in the list. ``tests/test_pending.py`` fails when a row of a
+configuration names signoff's ``arcs`` or ``reference``, except a ``tool:`` row of an ebufn_2
+``arcs`` item that names ``udtwin zload``, and when a project row names ``charge``, ``consistency``,
+``arcset``, ``dcalc``, ``replay``, ``zload``, ``path`` or ``path_spice``. It also requires the row
+``udtwin:opensta_prima`` while ``prima`` is not held to the bound, and its removal once it is. The
+plain libraries must leave no cell out.
+
+
+11. CI and budgets
+==================
+
+``.ci/run`` is the CI entry. It installs ``make`` where it is missing, gives an empty ``HOME`` a
+temporary folder, sets ``TMPDIR`` to ``/tmp`` and runs ``make test`` (section 1.1), which does the
+set-up of a fresh machine itself. Committed are the sources, the netlists, the samples, the short
+reports and the probes. ``build/``, waveforms and bulk libraries are not committed.
+
+The budget of ``make test`` is 60 minutes on 2 cores, and CI's limit is 120 minutes. Only tt is
+built. The corners ss and ff enter CI when ``udtwin char --bench`` shows all three corners within
+the budget, and until then they stand in ``signoff/pending``. The main job figures below come from
+the run ``python3 -m udtwin run`` of 2026-12-19 22:15 UTC at commit 2b46a4f
+(``reports/tt-six-twins.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 22 36
+
+   * - Jobs
+     - Points
+     - Failures
+     - Wall time
+     - Longest job (ngspice time)
+   * - 12
+     - 15548
+     - 0
+     - 312.4 s on 2 workers (2 cores)
+     - hd o21ai_4, 112.8 s
+
+
+12. Parts not built
+===================
+
+These parts are not built. Each stands in ``signoff/pending`` under the row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Row
+     - Part
+   * - ``NAME:liberty:ss/present``, ``NAME:liberty:ff/present``
+     - The corners ss_n40C_1v44 and ff_100C_1v95, in all four configurations.
+   * - ``udtwin:todo:bench``
+     - ``udtwin char --bench``, end-to-end time over bare ngspice time and the model loads, and its
+       report.
+   * - ``udtwin:todo:datasheet``
+     - The datasheet of each twin pair and corner (tables at equal physical ramps, the hdll less hd
+       delta and ratio, CCS plots, the receiver split and analytic columns).
+   * - ``udtwin:todo:specify``
+     - Verilog functional models with ``specify`` blocks from the job tables.
+   * - ``udtwin:todo:design``
+     - The small test design mapped by Yosys to each written library and timed by OpenSTA.
+   * - ``udtwin:todo:sdf``, ``udtwin:todo:icarus``
+     - The SDF of the test design (with ``COND`` for OpenSTA's ``read_sdf``, without it for
+       Icarus, the worst state of each pin pair as OpenSTA timed it) and the Icarus run with
+       ``-sdf-warn``, which must reproduce each timed path within 1 ps and print no "not
+       supported" line.
+   * - ``udtwin:todo:path_spice``
+     - ``write_path_spice`` of the worst path, each stage's side inputs set from the ``when`` of
+       the arc STA used and each ramp rebuilt by the library rule, rerun in ngspice.

@@ -9,6 +9,8 @@ each hdll twin costs in delay against its hd twin. No table is copied from a shi
 kits' headers give the conventions (units, thresholds, `slew_derate_from_library`) and their
 tables serve only for the kit-median comparison.
 
+The method, as built, is in `doc/manual.rst`.
+
 ## The two commands
 
     make run     # the main job on the embedded default: tt, both kits, plain netlists,
@@ -40,24 +42,8 @@ extracted`, into `build/lib/tt/*_extracted.lib`) and signs them off as `hd_ext` 
   not met or not built yet; nothing is released while it holds a row.
 - Python 3.11 with numpy, matplotlib, liberty-parser and jinja2; the tests also use pytest and scipy.
 
-The kit Liberty files are read with liberty-parser. The charge and consistency checks read the
-written Liberty with their own reader (`udtwin.liberty.read.load_library`, at the commit of the figures
-below `udtwin.checks.load_library`) because it is about three
-times faster on a written library and numbers lines as an editor does, while liberty-parser
-counts them from 0. The figures below were measured on 2026-12-19 at 21:32 UTC at commit 44afe3c
-on the hd library of `python3 -m udtwin run` (2026-12-19 21:26 UTC, 1,746,652 bytes, 10,487
-lines). Each reader was timed with `python3 -m timeit -n 1 -r 3` (best of 3) and then given the
-same library with one edit in the middle.
-
-    python3 -m timeit -n 1 -r 3 -s "from liberty.parser import parse_liberty; p = 'build/lib/tt/udtwin_sky130_fd_sc_hd__tt_025C_1v80.lib'" "parse_liberty(open(p).read())"
-    python3 -m timeit -n 1 -r 3 -s "from udtwin.checks import load_library; p = 'build/lib/tt/udtwin_sky130_fd_sc_hd__tt_025C_1v80.lib'" "assert load_library(p).error is None"
-
-| Reader | Best of 3 | Line 5240 inserted as `@@ garbled ;;` | Closing brace of a vector (line 5239) deleted |
-|---|---|---|---|
-| liberty-parser `parse_liberty` | 1.45 s | error on line 5239 | error on line 10486 (end of file) |
-| `udtwin.checks.load_library` | 0.437 s | line 5240 | line 10487 (end of file), library group opened at line 17 not closed |
-
-Neither reader can place a missing closing brace, because the groups after it still nest legally.
+The written Liberty is read by the project's own reader (`udtwin.liberty.read.load_library`), the
+kit Liberty by liberty-parser (`reports/reader-tt.md` compares the two).
 
 ## What is built (see `signoff/pending` for what is not)
 
