@@ -149,7 +149,7 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        axis, checked before the run. Vectors below the kit's first load may be added without
        new NLDM points (manual, section 9.7). No vectors below the kit's first load are
        written yet, so lighter nets still fall back.
-     - ``udtwin.dcalc.plan`` refuses a point whose near capacitance lies outside the axis, and
+     - ``udtwin.verify.dcalc.plan`` refuses a point whose near capacitance lies outside the axis, and
        ``tests/test_dcalc.py::test_plan_crosses_nine_points_off_the_grid_with_the_near_end_inside_the_vectors``
        and ``::test_prediction_falls_back_to_the_table`` cover the split and the prediction.
    * - R12

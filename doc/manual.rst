@@ -363,7 +363,8 @@ because OpenSTA sums all pins of the net into the load at which it looks a table
 (``probes/z_load/README.md``). For an output that carries a ``capacitance`` (ebufn_2 Z) the deck
 therefore places the index less that capacitance outside the cell. The capacitance is measured in
 the same deck (section 7.5), the CCS current is written for the whole index (section 7.2), and
-internal power takes out the whole index's C·V² (section 7.4). The Liberty header states the rule.
+internal power takes out the whole index's C·V² (section 7.4). The Liberty header states the rule
+and each output's capacitance.
 
 ``voltage_map`` gains ``VDD`` because OpenSTA's ``ccs_ceff`` and ``prima`` look the supply up by
 that name. In a deck, a ``pg_pin`` of type ``primary_power`` or ``nwell`` is at the corner's
@@ -435,7 +436,7 @@ Where a three-state output's own capacitance, measured in the deck, is not below
 load index, no load would be left outside the cell at that index. This happens for the extracted
 ebufn_2. The kit's load grid is the kit's Z capacitance plus loads outside the cell, so each load
 index is then moved up by the measured capacitance less the kit's, and the kit's loads outside the cell
-stay outside it. The Liberty header states the move. The plain netlists leave a load outside at
+stay outside it. The plain netlists leave a load outside at
 the kit's first index and are not moved.
 
 The inputs' ``max_transition`` is the last slew index and the output's ``max_capacitance`` the
@@ -686,9 +687,10 @@ charges and fails if it differs from the deck's by more than 1e-5 of it.
 
 ``udtwin lib`` writes one library for each kit, corner and netlist kind from the job tables of its
 cells, the cached kit facts and ``signoff/pending``. The header comment names the command and the
-job tables it was made from, states the delay and transition rules, the derate conversion where the
-kit's derate is not 1.0, the three-state rules of section 7.5 with each Z capacitance and any load
-move, and how the CCS, receiver, internal power and leakage figures were taken.
+job tables it was made from and points at this manual. It states, one sentence each, the two
+departures from the kit's conventions: the derate written as 1.0 with the kit's slew index converted
+where the kit's derate is not 1.0 (section 3), and each output's own capacitance counted inside the
+load index, with the capacitance of each three-state output (section 3).
 
 .. list-table::
    :header-rows: 1

@@ -128,7 +128,7 @@ def make(build: Path, corner: str, kind: str, cells: list[str], kit_names: list[
     gaps = kits.twin_gaps(cells)
     lines += ["", "Twin gaps: " + ("; ".join(gaps) if gaps else
                                    f"none, each of {', '.join(cells)} is in both kits' LEF, netlist and Liberty")
-              + " (udtwin.kits.twin_gaps)."]
+              + " (udtwin.char.kits.twin_gaps)."]
     lines += ["", "Kit medians over the whole library, as signoff states them: " + ", ".join(
         f"{k} {float(_read_json(build / 'signoff' / k / 'report.json')['figures'][f'kit_median_error_{corner}_plain_pct']):.2f} %"
         for k in kit_names) + f" [{run_name}, signoff reference].", ""]

@@ -15,7 +15,7 @@ The method, as built, is in `doc/manual.rst`.
 
     make run     # the main job on the embedded default: tt, both kits, plain netlists,
                  # every cell built so far -> build/lib/tt/*.lib
-    make test    # the test command: main job, pytest, own checks, both signoff runs,
+    make test    # the test command: main job, pytest, own checks, the four signoff runs,
                  # then prints signoff/pending
 
 Both do the set-up of a fresh machine first (`make install`, once a checkout): `python3 -m pip
@@ -158,6 +158,7 @@ wrote, and `liberty` reads what `char` wrote.
     tests/             pytest; tests/cases/ (inputs the project wrote for the tests), tests/fixtures/
                        (files taken from elsewhere, each naming its source in its first line),
                        tests/faults/*.patch (deliberate test bugs)
-    doc/               design_review.rst: the design review's findings and what covers each
+    doc/               manual.rst (the method as built), design_review.rst (the design review's findings
+                       and what covers each)
     reports/           short reports; every figure names its run
     probes/            probes that decided a design question, with their figures

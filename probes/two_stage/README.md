@@ -117,7 +117,7 @@ affected.
 ## After the change: libraries written with slew_derate_from_library 1.0
 
 Run: the same three commands (`run_ngspice.py`, `run_sta.sh`, `compare.py`) on the libraries of
-`python3 -m udtwin run --kits hdll` with `OWN_DERATE = 1.0` (udtwin/jobs.py), 2026-12-19. s1 = 0.2 ns now
+`python3 -m udtwin run --kits hdll` with `OWN_DERATE = 1.0` (udtwin/jobs.py, now udtwin/char/view.py), 2026-12-19. s1 = 0.2 ns now
 means a 0.3333 ns full-swing ramp in both kits (derate 1.0), so the hdll circuit is not the one above;
 ngspice and STA see the same one. Whole table: `runs/compare.md`.
 

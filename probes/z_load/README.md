@@ -31,7 +31,7 @@ straight ramp whose 20-80 % time is 0.1 ns. Both libraries are written with
   `report_dcalc -from u1/A -to u1/Z` prints the load at which each table is looked up. The timing-edge
   delays and the pin slew at u1/Z come from `get_property`.
 - **ngspice 45** runs the plain netlist copy `netlists/plain/{kit}/ebufn_2.spice` with the models as
-  udtwin loads them (`udtwin.spice.model_lines("tt")`), one thread, TE_B at 0 V. Case (a) places 2 fF on
+  udtwin loads them (`udtwin.spice.model_lines("tt")`, now `udtwin.char.spice.model_lines`), one thread, TE_B at 0 V. Case (a) places 2 fF on
   Z, which is the real net. Case (b) places 2 fF + C_Z on Z. A library characterised without the
   subtraction would hold case (b)'s figures at index 2 fF + C_Z, which is where OpenSTA looks up.
 
