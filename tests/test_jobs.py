@@ -5,11 +5,12 @@ from dataclasses import replace
 
 import pytest
 
+from udtwin.char import grid
 from udtwin.char.arcs import arcs_of
 from udtwin.char.measure import Thresholds
 from udtwin.char.outcap import load_shift, output_capacitance
-from udtwin.char.plan import (DISABLE_PCT, HOLD_SIEMENS, PINCAP_RAMP_S, PULL_OHM, T0, leakage_states, pincap_states,
-                              plan)
+from udtwin.char.plan import (DISABLE_PCT, HOLD_SIEMENS, PINCAP_RAMP_S, PULL_OHM, T0, added_points, leakage_states,
+                              pincap_states, plan)
 from udtwin.char.view import CellView, Job, netlist_path, refine
 
 # the hd kit's 7-point grids of nand3b_1 (ns, pF), copied here so that no kit is read
@@ -368,3 +369,162 @@ def test_load_shift_moves_the_grid_only_where_the_output_fills_its_first_load():
     assert load_shift(4.749e-15, view) == pytest.approx(1.995e-15)
     with pytest.raises(ValueError, match="gives no capacitance"):
         load_shift(4.749e-15, made_view(index_2=[0.0032537], kit_out_capacitance=None))
+
+
+# the grid rule: linear interpolation between grid points against 0.8 of 5 % or 2 ps
+
+def test_grid_estimate_on_a_parabola_is_h_squared_over_8_times_its_second_derivative():
+    axis = [0.01, 0.03, 0.04, 0.1, 0.25, 0.26]
+    values = [0.2 + 3 * x + 40 * x * x for x in axis]          # f'' = 80 everywhere
+    got = grid.estimates(axis, values)
+    assert got == pytest.approx([(b - a) ** 2 / 8 * 80 for a, b in zip(axis, axis[1:])], rel=1e-9)
+    assert got[3] == pytest.approx(0.0225 / 8 * 80, rel=1e-9)   # by hand: h = 0.15 ns, 0.225 ns of error
+    assert grid.shares(axis, values)[3] == pytest.approx(0.225 / (0.05 * (values[3] + values[4]) / 2), rel=1e-9)
+
+
+# a tested axis whose first interval is the widest (h = 2) and an other axis; along the tested
+# axis the values curve as q (a - 1)(a - 3), which leaves the first interval's ends and so its
+# bound alone, along the other axis as p (b - 1)(b - 2), which leaves the rows b = 1 and 2 alone
+TESTED = [1.0, 3.0, 4.0, 4.5]
+OTHER = [1.0, 2.0, 4.0]
+PARTS = {"pct": (1.0, 0.125, 0.5), "ps": (0.010, 0.0005, 0.001)}    # base, slope a, slope b (ns)
+
+
+def curved(part, q, p):
+    base, la, lb = PARTS[part]
+    return lambda a, b: base + la * a + lb * b + q * (a - 1) * (a - 3) + p * (b - 1) * (b - 2)
+
+
+def one_arc_tables(axis, f, target):
+    """Two arcs (rise and fall, then fall alone) whose tables are all flat but for `target`
+    (arc, edge, table), which is f along `axis`."""
+    index_1, index_2 = (TESTED, OTHER) if axis == "index_1" else (OTHER, TESTED)
+    at = (lambda i, j: f(index_1[i], index_2[j])) if axis == "index_1" else (lambda i, j: f(index_2[j], index_1[i]))
+    flat = [[0.1 + 0.01 * i + 0.001 * j for j in range(len(index_2))] for i in range(len(index_1))]
+    arcs = []
+    for key, edges in (("A-Y", ("rise", "fall")), ("B-Y", ("fall",))):
+        arc = {"key": key, "edges": list(edges)}
+        for edge in edges:
+            arc[edge] = {name: [list(row) for row in flat] for name in grid.TABLES}
+        arcs.append(arc)
+    key, edge, name = target
+    arc = next(a for a in arcs if a["key"] == key)
+    arc[edge][name] = [[at(i, j) for j in range(len(index_2))] for i in range(len(index_1))]
+    return {"index_1": index_1, "index_2": index_2, "arcs": arcs}
+
+
+@pytest.mark.parametrize("axis", grid.AXES)
+@pytest.mark.parametrize("part", PARTS)
+@pytest.mark.parametrize("target", [("A-Y", "rise", "cell"), ("B-Y", "fall", "transition")])
+def test_grid_flags_an_interval_just_past_08_of_the_bound_and_not_just_below(axis, part, target):
+    base, la, lb = PARTS[part]
+    middle = base + 2 * la + lb                       # the first interval's midpoint value in row b = 1
+    limit = 0.05 * middle if part == "pct" else 0.002
+    assert (0.05 * middle > 0.002) == (part == "pct")
+    for factor, want in ((1 + 1e-6, True), (1 - 1e-6, False)):
+        q = grid.SHARE * limit * factor              # the first interval's estimate: 2 q h^2 / 8 = q
+        f = curved(part, q, 0.2 * limit)
+        corners = [f(a, b) for a in (TESTED[0], TESTED[-1]) for b in (OTHER[0], OTHER[-1])]
+        assert len(set(corners)) == 4
+        got = grid.flagged(one_arc_tables(axis, f, target))
+        if not want:
+            assert got == []
+            continue
+        assert len(got) == 1
+        flag = got[0]
+        assert (flag.axis, flag.interval, flag.low, flag.high) == (axis, 0, 1.0, 3.0)
+        # under 2 ps every row has the same bound and the same estimate
+        assert flag.at == 1.0 if part == "pct" else flag.at in OTHER
+        assert (flag.arc, flag.edge, flag.table) == target
+        assert flag.share == pytest.approx(grid.SHARE * factor, rel=1e-9)
+        assert flag.record()["interval"] == [1.0, 3.0]
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_grid_takes_the_larger_curvature_of_an_intervals_two_ends_in_both_orders(mirror):
+    axis = [0.1, 0.2, 0.3, 0.4]
+    values = [0.5, 0.6, 0.8, 1.3]        # curvature 10 at 0.2 and 30 at 0.3 (ns per ns^2)
+    if mirror:
+        values = values[::-1]            # 30 at 0.2 and 10 at 0.3
+    got = grid.estimates(axis, values)
+    ends = [10, 30] if not mirror else [30, 10]
+    assert got == pytest.approx([ends[0] * 0.01 / 8, 30 * 0.01 / 8, ends[1] * 0.01 / 8], rel=1e-9)
+    # 0.0375 ns against 5 % of 0.7 ns passes; the smaller curvature's 0.0125 ns would not
+    tables = {"index_1": [0.01, 0.02, 0.04], "index_2": axis,
+              "arcs": [{"key": "A-Y", "edges": ["fall"],
+                        "fall": {"cell": [list(values)] * 3, "transition": [[0.1, 0.1, 0.1, 0.1]] * 3}}]}
+    flags = grid.flagged(tables)
+    assert [(f.axis, f.interval) for f in flags] == [("index_2", 1)]
+    assert flags[0].share == pytest.approx(0.0375 / 0.035, rel=1e-9)
+
+
+def garbled(change):
+    tables = {"index_1": [0.01, 0.02, 0.04], "index_2": [0.001, 0.002, 0.004, 0.008],
+              "arcs": [{"key": "A-Y", "edges": ["rise"],
+                        "rise": {name: [[0.1 * (i + 1) + j for j in range(4)] for i in range(3)]
+                                 for name in grid.TABLES}}]}
+    change(tables)
+    return tables
+
+
+@pytest.mark.parametrize("change", [
+    lambda t: t["arcs"][0]["rise"]["cell"][1].pop(),                      # ragged
+    lambda t: t["arcs"][0]["rise"]["transition"].pop(),                   # a row short
+    lambda t: t["index_1"].reverse(),                                     # not increasing
+    lambda t: t["index_2"].__setitem__(2, 0.002),                         # a repeated value
+    lambda t: t["arcs"][0]["rise"]["cell"][0].__setitem__(2, float("nan")),
+    lambda t: t["arcs"][0]["rise"]["transition"][2].__setitem__(0, None),
+    lambda t: t["index_2"].__setitem__(3, float("inf")),
+    lambda t: t.__setitem__("index_1", [0.01, 0.02]),                     # too short for a curvature
+])
+def test_grid_refuses_a_garbled_table(change):
+    grid.flagged(garbled(lambda t: None))
+    with pytest.raises(grid.GridError):
+        grid.flagged(garbled(change))
+
+
+def test_grid_estimates_refuse_values_that_do_not_match_the_axis():
+    with pytest.raises(grid.GridError):
+        grid.estimates([0.1, 0.2, 0.3], [1.0, 2.0])
+    with pytest.raises(grid.GridError):
+        grid.estimates([0.1, 0.3, 0.2], [1.0, 2.0, 3.0])
+
+
+def test_grid_grow_keeps_every_value_and_inserts_each_midpoint_once():
+    assert grid.grow([1.0, 2.0, 4.0, 8.0], [2, 0, 2]) == [1.0, 1.5, 2.0, 4.0, 6.0, 8.0]
+    assert grid.grow([1.0, 2.0, 4.0], []) == [1.0, 2.0, 4.0]
+    with pytest.raises(grid.GridError):
+        grid.grow([1.0, 2.0, 4.0], [2])
+
+
+def test_added_points_are_the_new_pairs_only_with_ids_and_files_of_their_own():
+    v = view(*NAND3B)
+    first = plan(JOB, v)
+    grown = replace(v, index_1=grid.grow(v.index_1, [10]), index_2=grid.grow(v.index_2, [4, 6]))
+    new = added_points(grown, v.index_1, v.index_2, 0.0, "r1", len(first))
+    assert len(new) == 3 * 2 * (14 * 15 - 13 * 13)
+    assert {(p["i"], p["j"]) for p in new} == {(i, j) for i in range(14) for j in range(15)
+                                              if i == 11 or j in (5, 8)}
+    assert not {p["id"] for p in new} & {p["id"] for p in first}
+    assert len({p["id"] for p in new}) == len(new)
+    assert [p["file"] for p in new] == [f"p{n}.txt" for n in range(len(first), len(first) + len(new))]
+    for p in new:
+        arc = v.arcs[p["arc"]]
+        ramp = pwl(p["pwl"][arc.related_pin])
+        assert ramp[1][0] == pytest.approx(T0, rel=1e-6) and p["spec"].t0 == T0
+        assert p["spec"].slew == pytest.approx(grown.index_1[p["i"]] * 1e-9)
+        assert p["spec"].load == p["spec"].cext == pytest.approx(grown.index_2[p["j"]] * 1e-12)
+
+
+def test_added_points_of_a_three_state_output_place_the_index_less_its_capacitance():
+    v = tri_view()
+    grown = replace(v, index_2=grid.grow(v.index_2, [0]))
+    new = added_points(grown, v.index_1, v.index_2, C_OUT, "r1", 1014)
+    assert len(new) == (2 + 4 * 1) * 13
+    for p in new:
+        load = grown.index_2[1] * 1e-12
+        assert p["j"] == 1 and p["spec"].load == pytest.approx(load, rel=1e-12)
+        assert p["spec"].cext == pytest.approx(load - C_OUT, rel=1e-12)
+        assert p["load_lines"] == [f"alter cload_z = {p['spec'].cext:.6e}"]
+    with pytest.raises(ValueError, match="not below the first load"):
+        added_points(grown, v.index_1, v.index_2, grown.index_2[0] * 1e-12, "r1", 1014)

@@ -108,6 +108,14 @@ def write_dcalc(tmp_path, rows):
                                                             "commit": "abc"}}))
     (d / "hd_tt_plain.json").write_text(json.dumps({"points": rows, "fraction": 0.6, "far_share": 0.5,
                                                     "r_pi_kohm": 0.001, "gated": ["ccs_ceff", "dmp_ceff_elmore"]}))
+    write_job(tmp_path, "hd", "plain", "inv_8", {"index_1": [], "index_2": []})
+
+
+def write_job(build, kit, kind, cell, added, still=()):
+    import json
+    p = build / "tables" / "tt" / kind / kit / f"{cell}.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps({"cell": cell, "grid_added": added, "grid_still_flagged": list(still)}))
 
 
 def test_dcalc_report_picks_the_worst_in_both_orders_and_names_its_run(tmp_path):
@@ -125,6 +133,39 @@ def test_dcalc_report_picks_the_worst_in_both_orders_and_names_its_run(tmp_path)
 def test_dcalc_report_without_its_run_fails(tmp_path):
     with pytest.raises(report.ReportError):
         report.make_dcalc(tmp_path, "tt", ["plain"], ["hd"], [])
+
+
+def test_grid_points_added_names_each_point_and_none_where_a_library_gained_none(tmp_path):
+    flag = {"arc": "A-Y", "edge": "fall", "table": "cell", "at": 1.5}
+    write_job(tmp_path, "hd", "plain", "inv_8",
+              {"index_1": [], "index_2": [{"value": 0.03737435, "round": 1, "interval": [0.0227538, 0.0519949],
+                                           "share": 1.712, **flag}]})
+    write_job(tmp_path, "hd", "plain", "o21ai_4",
+              {"index_1": [{"value": 0.86305725, "round": 2, "interval": [0.650743, 1.0753715], "share": 0.821,
+                            **flag, "table": "transition", "at": 0.0026}], "index_2": []},
+              [{"axis": "index_2", "interval": [0.29, 0.66], "share": 0.85, **flag}])
+    write_job(tmp_path, "hdll", "plain", "inv_8", {"index_1": [], "index_2": []})
+    lines = report.grid_points_added(tmp_path, "tt", ["plain"], ["hd", "hdll"])
+    assert "## Grid points added" in lines
+    assert ("| hd | plain | inv_8 | load | 37.37 fF | 1 | 22.75 fF to 51.99 fF | 1.71 | A-Y cell_fall at 1.5 ns |"
+            in lines)
+    assert ("| hd | plain | o21ai_4 | slew | 0.8631 ns | 2 | 0.6507 ns to 1.075 ns | 0.82 | "
+            "A-Y fall_transition at 2.6 fF |" in lines)
+    assert "| hdll | plain | none | | | | | | |" in lines
+    assert "| hd | plain | o21ai_4 | load | 290 fF to 660 fF | 0.85 | A-Y cell_fall at 1.5 ns |" in lines
+    write_job(tmp_path, "hd", "plain", "o21ai_4", {"index_1": [], "index_2": []})
+    lines = report.grid_points_added(tmp_path, "tt", ["plain"], ["hd", "hdll"])
+    assert "No interval is past 0.8 of the bound after the last round." in lines
+
+
+def test_grid_points_added_refuses_job_tables_without_their_record(tmp_path):
+    with pytest.raises(report.ReportError, match="no job tables"):
+        report.grid_points_added(tmp_path, "tt", ["plain"], ["hd"])
+    p = tmp_path / "tables" / "tt" / "plain" / "hd" / "inv_8.json"
+    p.parent.mkdir(parents=True)
+    p.write_text('{"cell": "inv_8"}')
+    with pytest.raises(report.ReportError, match="grid_added"):
+        report.grid_points_added(tmp_path, "tt", ["plain"], ["hd"])
 
 
 def write_reference(build, name, kind, rows, stated):

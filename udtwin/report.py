@@ -225,7 +225,64 @@ def make_dcalc(build: Path, corner: str, kinds: list[str], kit_names: list[str],
     tool = [r for r in pending if r.split()[0] == "udtwin:opensta_prima"]
     if tool:
         lines += ["", "prima stands in signoff/pending as a `tool:` row: " + tool[0].split(None, 1)[1]]
+    lines += grid_points_added(build, corner, kinds, kit_names)
     return "\n".join(lines) + "\n"
+
+
+def _grid_value(axis: str, x: float) -> str:
+    return f"{x:.4g} ns" if axis == "index_1" else f"{x * 1e3:.4g} fF"
+
+
+def _grid_flag(axis: str, flag: dict) -> tuple[str, str]:
+    """The interval a flag names and what flagged it: arc, Liberty table and the other axis's row."""
+    low, high = flag["interval"]
+    table = f"cell_{flag['edge']}" if flag["table"] == "cell" else f"{flag['edge']}_{flag['table']}"
+    other = "index_2" if axis == "index_1" else "index_1"
+    return (f"{_grid_value(axis, low)} to {_grid_value(axis, high)}",
+            f"{flag['arc']} {table} at {_grid_value(other, flag['at'])}")
+
+
+def grid_points_added(build: Path, corner: str, kinds: list[str], kit_names: list[str]) -> list[str]:
+    """The section "Grid points added" of the dcalc report: from the job tables of each kit and
+    netlist kind, the points each cell's grid gained and the intervals still flagged."""
+    axes = {"index_1": "slew", "index_2": "load"}
+    rows, left = [], []
+    for kind in kinds:
+        for k in kit_names:
+            paths = sorted((build / "tables" / corner / kind / k).glob("*.json"))
+            if not paths:
+                raise ReportError(f"no job tables in {build / 'tables' / corner / kind / k}: run the main job first")
+            gained = 0
+            for p in paths:
+                doc = _read_json(p)
+                if "grid_added" not in doc:
+                    raise ReportError(f"{p} names no grid_added: run the main job again")
+                for axis, name in axes.items():
+                    for added in doc["grid_added"][axis]:
+                        split, flagged_by = _grid_flag(axis, added)
+                        rows.append(f"| {k} | {kind} | {doc['cell']} | {name} | {_grid_value(axis, added['value'])} | "
+                                    f"{added['round']} | {split} | {added['share']:.2f} | {flagged_by} |")
+                        gained += 1
+                for flag in doc["grid_still_flagged"]:
+                    split, flagged_by = _grid_flag(flag["axis"], flag)
+                    left.append(f"| {k} | {kind} | {doc['cell']} | {axes[flag['axis']]} | {split} | "
+                                f"{flag['share']:.2f} | {flagged_by} |")
+            if not gained:
+                rows.append(f"| {k} | {kind} | none | | | | | | |")
+    lines = ["", "## Grid points added", "",
+             "A job adds the midpoint of every interval where the estimated error of linear interpolation passes "
+             "0.8 of 5 % or 2 ps in any row of a cell delay or transition table, and measures the new points in one "
+             "more ngspice process a round. The estimate is the larger curvature at the interval's two ends times "
+             "h^2 / 8, against the bound at the interval's midpoint value. The points below come from the job "
+             "tables of the libraries named above.", "",
+             "| kit | netlist | cell | axis | value | round | interval split | share | flagged by |",
+             "|---|---|---|---|---|---|---|---|---|"] + rows
+    if left:
+        lines += ["", "Intervals still past 0.8 of the bound after the last round:", "",
+                  "| kit | netlist | cell | axis | interval | share | flagged by |", "|---|---|---|---|---|---|---|"] + left
+    else:
+        lines += ["", "No interval is past 0.8 of the bound after the last round."]
+    return lines
 
 
 KINDS = {"plain": "", "extracted": "_ext"}          # netlist kind: suffix of its signoff configuration

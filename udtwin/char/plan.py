@@ -99,6 +99,30 @@ def point(view: CellView, a_i: int, edge: str, slew_ns: float, load_pf: float, c
                               DISABLE_PCT if arc.timing_type == "three_state_disable" else None)}
 
 
+def added_points(view: CellView, known_1: list[float], known_2: list[float], c_out: float, tag: str,
+                 first: int) -> list[dict]:
+    """Every arc and edge at each (slew, load) pair of the view's grid that the known axes do not
+    both hold: the points of a grid grown after the job's first pass. c_out (F) is the output's
+    own capacitance as that pass measured it (0 without three_state) and the loads are the
+    written ones, so each point places its index less c_out outside the cell. Ids carry `tag`;
+    files are numbered on from `first`."""
+    if c_out >= view.index_2[0] * 1e-12:
+        raise ValueError(f"output capacitance {c_out * 1e15:.4g} fF is not below the first load "
+                         f"{view.index_2[0] * 1e3:.4g} fF")
+    slews, loads = set(known_1), set(known_2)
+    points = []
+    for a_i, arc in enumerate(view.arcs):
+        for edge in arc.edges:
+            for s_i, slew in enumerate(view.index_1):
+                for l_i, load in enumerate(view.index_2):
+                    if slew in slews and load in loads:
+                        continue
+                    made = point(view, a_i, edge, slew, load, c_out, f"{tag}.{a_i}.{edge}.{s_i}.{l_i}",
+                                 f"p{first + len(points)}.txt")
+                    points.append({**made, "i": s_i, "j": l_i})
+    return points
+
+
 def _controls(timing_type: str, out_rise: bool, vdd: float) -> dict[str, str]:
     """The pull element on a three-state output: conductance gpull (S, as volts) toward level lpull.
     An enable starts from the other rail, held there until T0 / 2; a disable is pulled toward the

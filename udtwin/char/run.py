@@ -14,10 +14,10 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
-from . import spice
+from . import grid, spice
 from .measure import MeasureError, measure_point
 from .outcap import load_shift, output_capacitance
-from .plan import FORCE_OHM, FREE_OHM, leakage_states, pincap_states, plan
+from .plan import FORCE_OHM, FREE_OHM, added_points, leakage_states, pincap_states, plan
 from .tables import assemble
 from .view import CellView, Job, cell_view, netlist_path
 
@@ -118,10 +118,46 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
     if out_cap is not None and not failures:
         view = replace(view, index_2=[x + out_cap["load_shift"] for x in view.index_2])
     tables = assemble(job, view, points, results, states, leak, out_cap) if not failures else None
+
+    # added grid points: one more process a round, over the new points alone
+    c_out = out_cap["capacitance"] * 1e-12 if out_cap is not None else 0.0
+    added: dict[str, list] = {axis: [] for axis in grid.AXES}
+    still: list[dict] = []
+    rounds = 0
+    while tables is not None:
+        flags = grid.flagged(tables)
+        if not flags or rounds == grid.MAX_ROUNDS:
+            still = [{"axis": flag.axis, **flag.record()} for flag in flags]
+            break
+        rounds += 1
+        old = {axis: getattr(view, axis) for axis in grid.AXES}
+        for flag in flags:
+            added[flag.axis].append({"value": (flag.low + flag.high) / 2, "round": rounds, **flag.record()})
+        view = replace(view, **{axis: grid.grow(old[axis], [flag.interval for flag in flags if flag.axis == axis])
+                                for axis in grid.AXES})
+        place = {axis: {x: n for n, x in enumerate(getattr(view, axis))} for axis in grid.AXES}
+        for point in points:
+            point["i"] = place["index_1"][old["index_1"][point["i"]]]
+            point["j"] = place["index_2"][old["index_2"][point["j"]]]
+        new = added_points(view, old["index_1"], old["index_2"], c_out, f"r{rounds}", len(points))
+        points += new
+        by_id.update((point["id"], point) for point in new)
+        name = f"arcs_r{rounds}"
+        log = f"(deck {folder / (name + '.sp')}, log {folder / (name + '.log')})"
+        # no output-capacitance ramps and no leakage states: both stand from the first pass
+        deck = spice.render("arc.sp.j2", points=new, states=[], controls=view.controls, pincap=[],
+                            vectors=saved_vectors(view), **deck_common(job, view, root))
+        _, more, seen = spice.run(deck, folder, name, on_marker)
+        seconds += more
+        missing = [point["id"] for point in new if ("UDTWIN_POINT", point["id"]) not in seen]
+        if missing:
+            failures.append(f"{len(missing)} points never reported {log}")
+        tables = assemble(job, view, points, results, states, leak, out_cap) if not failures else None
+
     doc = {"generator": "udtwin char (udtwin/char/run.py)", "job": job.name, "kit": job.kit, "corner": job.corner,
            "kind": job.kind, "cell": job.cell, "lib_cell": view.lib_cell, "points": len(points),
-           "failures": failures, "processes": 1, "model_loads": 1, "ngspice_s": round(seconds, 3),
-           "tables": tables}
+           "failures": failures, "processes": 1 + rounds, "model_loads": 1 + rounds, "ngspice_s": round(seconds, 3),
+           "rounds": rounds, "grid_added": added, "grid_still_flagged": still, "tables": tables}
     path = job.table_path(build)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(doc, separators=(",", ":")))
