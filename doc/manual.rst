@@ -429,8 +429,20 @@ An arc is named in tables, reports and ``signoff/pending`` by its key
 All arcs of a cell are characterised on one grid of input slew (``index_1``) and load
 (``index_2``). It is the kit's grid for the cell, which must be the same for all the cell's delay
 tables, with the slew index converted as section 3 states. The midpoint of each interval is
-added, so all kit points stay and a kit axis of 7 points becomes one of 13. Further points are
-added where a table's between-point error needs them.
+added, so all kit points stay and a kit axis of 7 points becomes one of 13.
+
+Further points are added where a table's error between grid points needs them. After a job has
+measured its grid, the error of linear interpolation inside each interval of each axis is
+estimated from the job's own ``cell_rise``, ``cell_fall`` and transition tables, at every row of the
+other axis: the larger curvature at the interval's two ends (twice the second divided difference
+over the end point and its two neighbours, one end only at either end of the axis) times h²/8, h
+being the interval's width. This is exact for a quadratic. The estimate is held against the bound
+between points, 5 % of the interval's midpoint value or 2 ps, whichever is larger. Every interval
+whose estimate passes 0.8 of that bound in any arc, edge, table or row gains its midpoint, for all
+arcs of the cell, and the new points are run in one more ngspice process. The rule is then applied
+to the grown grid, for at most two such rounds a job. The job's JSON records each point added
+(axis, value, round, the interval it split, the share and what flagged it) and any interval still
+past 0.8 after the last round, and ``reports/dcalc-tt.md`` lists them.
 
 Where a three-state output's own capacitance, measured in the deck, is not below the kit's first
 load index, no load would be left outside the cell at that index. This happens for the extracted
@@ -451,10 +463,12 @@ last load index.
 
 A job is one (kit, corner, netlist kind, cell). It is one ngspice process that loads the models
 once and runs each arc, output edge and (slew, load) point of the cell, changing the sources and
-the load with ``alter`` between ``tran`` runs, and then each leakage state. Points are run in a
+the load with ``alter`` between ``tran`` runs, and then each leakage state. A job whose grid gains
+points (section 5) runs them in one more process a round, with no output-capacitance ramps and no
+leakage states, and a three-state output there keeps the capacitance and load shift of the first. Points are run in a
 fixed order: arc, output edge, slew, load. The job's tables go to
-``build/tables/CORNER/KIND/KIT/CELL.json``, which also records the point count, the failures, one
-process, one model load and the ngspice time.
+``build/tables/CORNER/KIND/KIT/CELL.json``, which also records the point count, the failures, the
+processes and model loads (one, and one more a grid round), the grid rounds and the ngspice time.
 
 ngspice writes each point's waveform with ``wrdata`` and then echoes a marker line. The job reads
 ngspice's output as it comes, and on each marker it measures that point's file and deletes it, so
@@ -707,7 +721,7 @@ load index, with the capacitance of each three-state output (section 3).
      - ``build/lib/tt/LIBRARY.lib``
 
 The library group holds the header of section 3 and these templates, sized by the grid (13 × 13
-on the midpoint grid): ``delay_template_N1xN2`` (``input_net_transition``,
+on the midpoint grid, more where the grid gained points): ``delay_template_N1xN2`` (``input_net_transition``,
 ``total_output_net_capacitance``), ``power_template_N1xN2`` (``input_transition_time``,
 ``total_output_net_capacitance``), ``ccs_template`` (the two and ``time``),
 ``receiver_cap_template_N1`` and ``receiver_cap_template_N1xN2``. Each cell holds these groups.
@@ -977,8 +991,8 @@ the pull-up turns off along the TE_B ramp, where a resistor and a current source
      - Each interpolation routine of the project, off the grid in both axes and in the last
        interval, on a table whose four corners differ. OpenSTA's NLDM lookup is bilinear.
    * - ``tests/test_build.py``
-     - Each job of both kinds wrote its tables with one process and one model load and under
-       3 MB, no waveform is left, and both plain libraries carry one ``VDD`` voltage map and the
+     - Each job of both kinds wrote its tables with one process and one model load a grid round
+       (at most two more rounds), its grown grid holds the base grid, its JSON is under 3 MB, no waveform is left, and both plain libraries carry one ``VDD`` voltage map and the
        derate 1.0.
    * - ``tests/test_pending.py``
      - The rules of ``signoff/pending`` in section 10.2.

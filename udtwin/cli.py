@@ -323,7 +323,7 @@ def main(argv=None) -> int:
     p = sub.add_parser("extract", help="extract the kit layouts with Magic into netlists/extracted/")
     _common(p)
     p.set_defaults(func=cmd_extract)
-    for name, func, helptext in (("char", cmd_char, "characterise: one ngspice process a job"),
+    for name, func, helptext in (("char", cmd_char, "characterise: one ngspice process a job, one more a grid round"),
                                  ("run", cmd_run, "the main job: char, then lib")):
         p = sub.add_parser(name, help=helptext)
         _common(p)

@@ -1,9 +1,5 @@
-"""The jobs and their pool: one (kit, corner, netlist kind, cell) a job, one ngspice process a
-job that loads the models once and loops over every arc, edge and (slew, load) point.
-
-A job writes build/tables/CORNER/KIND/KIT/CELL.json and nothing large: each point's wrdata is
-measured as soon as ngspice has written it and then deleted (kept with --keep).
-"""
+"""The jobs and their pool: one (kit, corner, netlist kind, cell) a job, run in one ngspice process
+and one more a round of grid points added."""
 from __future__ import annotations
 
 import json
