@@ -41,7 +41,7 @@ NAND3B = (["A_N", "B", "C"], "(A_N) | (!B) | (!C)")
 JOB = Job("hd", "tt", "plain", "nand3b_1")
 
 
-# ----------------------------------------------------------------------------- refine
+# refine
 
 
 def test_refine_keeps_every_kit_point_and_inserts_midpoints():
@@ -53,7 +53,7 @@ def test_refine_keeps_every_kit_point_and_inserts_midpoints():
     assert r == sorted(r)
 
 
-# ----------------------------------------------------------------------------- plan
+# plan
 
 
 def test_plan_point_count_is_arcs_x_2_edges_x_13_x_13():
@@ -145,7 +145,7 @@ def test_plan_unknown_side_state_raises():
         plan(JOB, v)
 
 
-# ----------------------------------------------------------------------------- leakage_states
+# leakage_states
 
 
 def test_leakage_states_are_every_input_state_with_its_when():
@@ -169,7 +169,7 @@ def test_netlist_path_of_a_missing_copy_raises(tmp_path):
         netlist_path(Job("hd", "tt", "plain", "nocell_1"), tmp_path)
 
 
-# ----------------------------------------------------------------------------- three-state output
+# three-state output
 
 # the hd kit's 7-point load grid of ebufn_2 (pF), copied here so that no kit is read
 EBUFN_LOADS7 = [0.0032537, 0.00400938, 0.00590717, 0.0106732, 0.0226425, 0.0527016, 0.128191]
