@@ -243,13 +243,15 @@ def test_three_state_load_measured_in_the_deck_is_set_from_cz():
         plan(JOB, view(*NAND3B), None)
 
 
+def tri_points(timing_type: str) -> list[dict]:
+    view = tri_view()
+    return [p for p in plan(EBUFN, view, C_OUT) if view.arcs[p["arc"]].timing_type == timing_type]
+
+
 def test_three_state_enable_holds_z_at_the_other_rail_until_half_t0_then_releases_it():
-    v = tri_view()
-    n = 0
-    for p in plan(EBUFN, v, C_OUT):
-        if v.arcs[p["arc"]].timing_type != "three_state_enable":
-            continue
-        n += 1
+    points = tri_points("three_state_enable")
+    assert len(points) == 2 * 13 * 13
+    for p in points:
         g = pwl(p["pwl"]["gpull"])
         assert level(p["pwl"]["gpull"], 0.0) == HOLD_SIEMENS
         assert level(p["pwl"]["gpull"], T0 / 2) == HOLD_SIEMENS
@@ -258,22 +260,17 @@ def test_three_state_enable_holds_z_at_the_other_rail_until_half_t0_then_release
         assert [x for _, x in g[2:]] == [0.0, 0.0]  # and exactly 0 from then on
         other = 0.0 if p["edge"] == "rise" else VDD
         assert pwl(p["pwl"]["lpull"]) == [(0.0, other), (1.0, other)]
-    assert n == 2 * 13 * 13
 
 
 def test_three_state_disable_pulls_toward_the_other_rail():
-    v = tri_view()
-    n = 0
-    for p in plan(EBUFN, v, C_OUT):
-        if v.arcs[p["arc"]].timing_type != "three_state_disable":
-            continue
-        n += 1
+    points = tri_points("three_state_disable")
+    assert len(points) == 2 * 13 * 13
+    for p in points:
         g = pwl(p["pwl"]["gpull"])
         assert [x for _, x in g] == pytest.approx([1 / PULL_OHM] * len(g), rel=1e-6)
         toward = VDD if p["edge"] == "rise" else 0.0   # a release from 0 is cell_rise
         assert pwl(p["pwl"]["lpull"]) == [(0.0, toward), (1.0, toward)]
         assert p["spec"].disable_pct == DISABLE_PCT
-    assert n == 2 * 13 * 13
 
 
 def test_three_state_combinational_points_have_no_pull():

@@ -38,6 +38,10 @@ def _tokens(text: str) -> list[str]:
     return out
 
 
+# binary operators, loosest first
+BINARY = ((("|", "+"), "or"), (("&", "*"), "and"), (("^",), "xor"))
+
+
 class _Parser:
     """Recursive descent in Liberty's precedence (inversion, then XOR, then AND, then OR):
     or := and ('|' and)*; and := xor ('&' xor)*; xor := unary ('^' unary)*."""
@@ -58,30 +62,19 @@ class _Parser:
         return t
 
     def parse(self):
-        node = self.or_()
+        node = self.binary()
         if self.peek() is not None:
             raise FunctionError(f"cannot read function {self.text!r}: stray {self.peek()!r}")
         return node
 
-    def or_(self):
-        node = self.and_()
-        while self.peek() in ("|", "+"):
+    def binary(self, level: int = 0):
+        if level == len(BINARY):
+            return self.unary()
+        ops, name = BINARY[level]
+        node = self.binary(level + 1)
+        while self.peek() in ops:
             self.take()
-            node = ("or", node, self.and_())
-        return node
-
-    def and_(self):
-        node = self.xor()
-        while self.peek() in ("&", "*"):
-            self.take()
-            node = ("and", node, self.xor())
-        return node
-
-    def xor(self):
-        node = self.unary()
-        while self.peek() == "^":
-            self.take()
-            node = ("xor", node, self.unary())
+            node = (name, node, self.binary(level + 1))
         return node
 
     def unary(self):
@@ -91,7 +84,7 @@ class _Parser:
             node = ("not", self.unary())
         elif t == "(":
             self.take()
-            node = self.or_()
+            node = self.binary()
             self.take(")")
         elif t in ("0", "1"):
             self.take()

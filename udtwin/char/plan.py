@@ -50,13 +50,23 @@ def plan(job: Job, view: CellView, c_out: float | None = 0.0) -> list[dict]:
     elif c_out >= view.index_2[0] * 1e-12:
         raise ValueError(f"{job.cell}: output capacitance {c_out * 1e15:.4g} fF is not below the first load "
                          f"{view.index_2[0] * 1e3:.4g} fF, so no load is left outside the cell")
+    return grid_points(view, c_out)
+
+
+def grid_points(view: CellView, c_out: float | None, known: tuple = ((), ()), tag: str = "",
+                first: int = 0) -> list[dict]:
+    """Every arc, edge, slew and load of the view's grid but the (slew, load) pairs of `known`, in
+    that order; ids start with `tag` and files are numbered on from `first`."""
+    slews, loads = set(known[0]), set(known[1])
     points = []
     for a_i, arc in enumerate(view.arcs):
         for edge in arc.edges:
             for s_i, slew in enumerate(view.index_1):
                 for l_i, load in enumerate(view.index_2):
-                    made = point(view, a_i, edge, slew, load, c_out, f"{a_i}.{edge}.{s_i}.{l_i}",
-                                 f"p{len(points)}.txt")
+                    if slew in slews and load in loads:
+                        continue
+                    made = point(view, a_i, edge, slew, load, c_out, f"{tag}{a_i}.{edge}.{s_i}.{l_i}",
+                                 f"p{first + len(points)}.txt")
                     points.append({**made, "i": s_i, "j": l_i})
     return points
 
@@ -109,18 +119,7 @@ def added_points(view: CellView, known_1: list[float], known_2: list[float], c_o
     if c_out >= view.index_2[0] * 1e-12:
         raise ValueError(f"output capacitance {c_out * 1e15:.4g} fF is not below the first load "
                          f"{view.index_2[0] * 1e3:.4g} fF")
-    slews, loads = set(known_1), set(known_2)
-    points = []
-    for a_i, arc in enumerate(view.arcs):
-        for edge in arc.edges:
-            for s_i, slew in enumerate(view.index_1):
-                for l_i, load in enumerate(view.index_2):
-                    if slew in slews and load in loads:
-                        continue
-                    made = point(view, a_i, edge, slew, load, c_out, f"{tag}.{a_i}.{edge}.{s_i}.{l_i}",
-                                 f"p{first + len(points)}.txt")
-                    points.append({**made, "i": s_i, "j": l_i})
-    return points
+    return grid_points(view, c_out, (known_1, known_2), f"{tag}.", first)
 
 
 def _controls(timing_type: str, out_rise: bool, vdd: float) -> dict[str, str]:
