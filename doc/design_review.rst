@@ -317,13 +317,21 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - The planted fault ``ccs_index1_ps`` in both plain configurations.
    * - B10
      - The NLDM tables of hd inv_8 leave dmp_ceff_elmore's delay at -5.00 % of ngspice (0.9993 of
-       the limit) at slew 1.33 ns and load 40.3 fF, output fall, in the last slew interval
-       (1.075 to 1.5 ns), on the run ``python3 -m udtwin dcalc`` of 2026-12-19 22:57 UTC. The
-       bilinear lookup misses the curvature of the delay in slew there.
+       the limit, and ccs_ceff at 0.88) at slew 1.33 ns and load 40.3 fF, output fall, on the run
+       ``python3 -m udtwin dcalc`` of 2026-12-19 22:57 UTC. The bilinear lookup misses the
+       curvature of the delay there: along the load axis at the slowest ramps, where the estimate
+       of manual, section 5 gives 1.71 of the bound in the interval 22.75 to 51.99 fF.
      - medium
-     - None yet, the gate holds. A slew axis with more points in its last interval would give
-       margin at the cost of 13 points an arc-edge.
-     - ``python3 -m udtwin dcalc`` (in ``make test``) and ``reports/dcalc-tt.md``.
+     - A job's grid gains the midpoint of every interval whose estimated between-point error
+       passes 0.8 of 5 % or 2 ps, in up to two more ngspice rounds (manual, section 5). On the
+       clean-clone run of ``.ci/run`` at commit eb08b3d (2026-12-20, 2 cores) hd plain inv_8 gained
+       four loads, hd plain o21ai_4 one slew and hd extracted inv_8 two loads, and the worst share
+       of a gated calculator in any library is 0.70 (dmp_ceff_elmore slew, hd extracted o21ai_4);
+       hd plain's worst dmp_ceff_elmore delay is 0.61, at o21ai_4 (``reports/dcalc-tt.md``).
+     - ``tests/test_jobs.py`` (``test_grid_*``: the estimate on a parabola, each side of 0.8 on the
+       5 % and the 2 ps part, the larger of two curvatures in both orders, a garbled table),
+       ``tests/test_build.py::test_every_job_wrote_its_tables_and_no_waveform_is_left`` (rounds and
+       grown grid), ``python3 -m udtwin dcalc`` (in ``make test``) and ``reports/dcalc-tt.md``.
    * - B11
      - The kit's hdll CDL joins the two A1-A2 NMOS stacks of a21oi_2 at one node (sndA1, both
        devices m=2), where its GDS draws two stacks with nodes of their own. netgen reports that the
