@@ -1158,24 +1158,30 @@ reports and the probes. ``build/``, waveforms and bulk libraries are not committ
 
 The budget of ``make test`` is 60 minutes on 2 cores, and CI's limit is 120 minutes. Only tt is
 built. The corners ss and ff enter CI when ``udtwin char --bench`` shows all three corners within
-the budget, and until then they stand in ``signoff/pending``. The main job figures below come from
-the run ``python3 -m udtwin run`` of 2026-12-19 22:15 UTC at commit 2b46a4f
-(``reports/tt-six-twins.md``).
+the budget, and until then they stand in ``signoff/pending``. The figures below come from the
+clean-clone run of ``.ci/run`` at commit eb08b3d on 2 cores (``taskset -c 0,1``, empty ``HOME``,
+2026-12-20), whose main job record is in ``reports/tt-six-twins.md``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 14 22 36
+   :widths: 30 14 14 42
 
-   * - Jobs
+   * - Step
+     - Jobs
      - Points
-     - Failures
      - Wall time
-     - Longest job (ngspice time)
-   * - 12
-     - 15548
-     - 0
-     - 312.4 s on 2 workers (2 cores)
-     - hd o21ai_4, 112.8 s
+   * - main job, plain
+     - 12
+     - 15782
+     - 300.5 s on 2 workers
+   * - main job, extracted
+     - 10
+     - 13572
+     - 348.1 s on 2 workers
+   * - all of ``.ci/run``
+     -
+     -
+     - 1348 s (22.5 min)
 
 
 12. Parts not built
