@@ -310,7 +310,7 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - The planted fault that writes every CCS index_1 in ps is caught by the consistency check as
        well as by the fallback prediction, because its vectors no longer cover the NLDM grid (a
        copy patched with it gave 7480 failing consistency items in hd, ``python3 -m udtwin check
-       --kits hd``, 2026-12-19 at commit 52719f5 with this issue's edits).
+       --kits hd``, 2026-12-19 at commit 52719f5 with edits not yet committed).
      - low
      - None. The fault's ``[[fault]]`` runs ``python3 -m udtwin dcalc``, which fails it because
        no cell's vectors are read by ccs_ceff.
