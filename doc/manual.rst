@@ -1061,6 +1061,66 @@ tables, so no cell's vectors are read. The consistency check also fails that cop
 vectors no longer cover the NLDM grid. The netlist fault sits in a21oi_2, whose signoff ``arcs``
 items carry no ``tool:`` row.
 
+9.13 Receiver split
+-------------------
+
+``python3 -m udtwin split`` splits the input charge of every input pin and edge where the node
+that the pin's devices drive crosses 50 % of the supply, as *The Inverters* does in the sections
+"The Miller Effect" and "Computing the Capacitances". Before that crossing the input sees its gate
+and overlap terms, and after it each gate-drain overlap on the node counts twice. The figures are
+printed, and ``python3 -m udtwin report --split`` writes them to ``reports/receiver-split-tt.md``.
+No check or gate holds them. Each cell of a library is one ngspice process of the arc deck, with the
+points made by ``plan.point`` and the node's voltage saved as well (``-j`` workers, default 1), and
+the records are written to ``build/split/KIT_CORNER_KIND.json``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Part
+     - Rule
+   * - Node
+     - A pin whose devices form an inverter (an nfet from a ground rail and a pfet from a power rail
+       on one drain other than the output) drives that inner node. These are nand3b_1 A_N, ebufn_2
+       A and TE_B, and mux2i_1 S. Every other pin drives the output.
+   * - Arc
+     - The pin's first combinational arc, with the side inputs of its ``when``. ebufn_2 TE_B has
+       none and takes its first ``three_state_enable`` arc for the falling edge and its first
+       ``three_state_disable`` arc for the rising edge.
+   * - Ramp
+     - The smallest index slew of the written ``cell_rise`` and ``cell_fall`` of the arc whose
+       full-swing ramp T still runs for 0.1 T after the output's 50 % crossing on both edges, that
+       is T/2 − d ≥ 0.1 T for the written cell delay d at the first load. The load is the first
+       of the axis. An inner node crosses before the output, so the rule holds there too. A point
+       whose input has reached its rail before the node crossed is refused.
+   * - Parts
+     - The input's charge up to the node's crossing (before) and after it, each over the full
+       swing, so that the two add up to the pin's capacitance at that point. The input's voltage
+       step in each part is printed beside it.
+   * - Hand terms
+     - Over the devices whose gate is the pin, the gate C_ox·W·L with C_ox = EPSROX·ε0/TOXE and the
+       overlaps (CGDO + CGSO)·W, each times the multiplicity. After the crossing the overlap of each
+       terminal on the node counts once more (CGDO on the instance's drain, CGSO on its source).
+       Junction terms belong to the driving output and are left out. A part is set against its
+       hand term times the input's step in the part over the supply, and the ratio is printed.
+   * - Parameters
+     - TOXE, EPSROX, CGDO and CGSO come from ``continuous/models_fet.spice`` of the ``.lib tt``
+       section, in the bin whose LMIN, LMAX, WMIN and WMAX hold the device (LMIN ≤ L < LMAX), with
+       their expressions evaluated from the section's own ``.param`` values. A missing parameter
+       fails the run.
+   * - Kit figure
+     - For hd, the ``miller_cap_rise`` or ``miller_cap_fall`` of each input's ``ccsn_first_stage``
+       groups in the kit's CCS-noise libraries at ss_n40C_1v60 and ff_n40C_1v95, for the edge the
+       stage's output takes, is printed beside the hand Miller term. It is read with
+       liberty-parser and cached under ``build/split/``, and no library takes a value from it.
+
+``tests/test_split.py`` holds hd inv_8 A of the plain library, on both edges, to a window from the
+physics. Each part must hold at least the gate terms of the devices that have a channel over its
+step (``|V_GS|`` past ``|VTH0|`` of the bin), the overlaps, and the overlap on Y over the half
+swing Y makes in the part. It may hold at most that plus the gate terms without a channel and half
+the gate term of each device on Y over that half swing. Doubled hand terms and swapped edges fall
+outside the window.
+
 
 10. Sign-off
 ============

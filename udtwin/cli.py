@@ -220,6 +220,9 @@ def cmd_report(a) -> int:
     if a.kit_median:
         text = report.make_kit_median(build, corner, _split(a.kits), Path("reports"))
         out = f"reports/kit-median-{corner}.md"
+    elif a.split:
+        text = report.make_split(build, corner, _split(a.kinds), _split(a.kits))
+        out = report.SPLIT_OUT
     elif a.dcalc:
         text = report.make_dcalc(build, corner, _split(a.kinds), _split(a.kits), pending_rows())
         out = f"reports/dcalc-{corner}.md"
@@ -231,6 +234,19 @@ def cmd_report(a) -> int:
     Path(out).write_text(text)
     print(out)
     return 0
+
+
+def cmd_split(a) -> int:
+    """The receiver split at the driven node's midpoint, with hand terms: printed, not gated."""
+    from .verify import split
+    build, start, missing = Path(a.build), run_start(), 0
+    for k in _split(a.kits):
+        for c in _split(a.corners):
+            record = split.run(k, c, a.kind, lib_path(build, k, c, a.kind), _cells(a, k, c), Path("."), build, a.jobs)
+            print("\n".join(split.line(row) for row in record["rows"]))
+            missing += split.write_record(record, build, run_done(start, "split", a.jobs, rows=len(record["rows"])))
+    print(f"udtwin split: {missing} rows without a figure" if missing else "udtwin split: every row measured")
+    return 1 if missing else 0
 
 
 def verdict(name: str, items: list, show=lambda item: not item.ok, need_items: bool = False) -> int:
@@ -340,7 +356,9 @@ def main(argv=None) -> int:
     p.add_argument("--out", help="the report's path (default: reports/tt-six-twins.md, or the dcalc or kit-median report's own)")
     p.add_argument("--dcalc", action="store_true", help="the report of the last `udtwin dcalc` of each kind "
                    "(reports/dcalc-CORNER.md)")
-    p.add_argument("--kinds", default="plain,extracted", help="netlist kinds of the dcalc report")
+    p.add_argument("--kinds", default="plain,extracted", help="netlist kinds of the dcalc and split reports")
+    p.add_argument("--split", action="store_true", help="the receiver split of the last `udtwin split` of each kind "
+                   "(reports/receiver-split-tt.md)")
     p.add_argument("--kit-median", action="store_true", help="the kit-table median of signoff's plain and extracted "
                    "runs, with one histogram a kit (reports/kit-median-CORNER.md and its PNGs)")
     p.set_defaults(func=cmd_report)
@@ -357,6 +375,10 @@ def main(argv=None) -> int:
     p.add_argument("-j", "--jobs", type=int, default=usable_cores())
     p.add_argument("-v", "--verbose", action="store_true")
     p.set_defaults(func=cmd_dcalc)
+    p = sub.add_parser("split", help="the receiver split at the driven node's midpoint, with hand terms (printed)")
+    _common(p)
+    p.add_argument("-j", "--jobs", type=int, default=1, help="workers, one ngspice process a cell (default 1)")
+    p.set_defaults(func=cmd_split)
     p = sub.add_parser("check", help="the charge, consistency and arc-set checks on written Liberty")
     _common(p)
     p.add_argument("-v", "--verbose", action="store_true")
