@@ -2,7 +2,7 @@ Design review
 =============
 
 The table holds the findings of the design review (R1 to R14), the
-cases of its second review (S1 to S3), and the failing cases found while the six
+cases of its second review (S1 to S3), row R19 of its third review, and the failing cases found while the six
 twins were built and held to OpenSTA's delay calculators and their layouts extracted (B1 to B13). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test, run or ``signoff/pending`` row that
 covers it. Severity is ``high`` where a written library would be wrong without any check
@@ -182,6 +182,24 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        name and order, netgen connectivity and at least one capacitor, and sign-off uses
        ``extracted =`` cell by cell (manual, sections 2.2, 9.9 and 10.1).
      - ``tests/test_extract.py`` and ``signoff run signoff/{hd,hdll}_ext.toml`` in ``make test``.
+   * - R19
+     - The split at the output's midpoint divides by zero at fast ramps. At hd's 10 ps ramp the
+       input reaches its rail 8.3 ps after 50 %, while nand3b_1 B->Y crosses at 32.1 ps. Two-stage
+       inputs drive an internal node, so the hand terms hold no Miller term for the output.
+     - medium
+     - Each part's charge is taken over the full swing. The ramp is chosen per arc from the written
+       cell delay, the smallest index slew whose ramp still runs for a tenth of its full swing after
+       the output's 50 % crossing, and a point whose input has reached its rail before the node
+       crossed is refused. A pin that drives an inverter (nand3b_1 A_N, ebufn_2 A and TE_B, mux2i_1
+       S) is split where that inner node crosses, and the overlaps on that node carry its Miller
+       term (manual, section 9.13).
+     - ``tests/test_split.py``: ``test_inv_8_split_lies_within_the_hand_terms_window``,
+       ``test_doubled_hand_terms_or_swapped_edges_fail``, ``test_the_parts_add_up_to_the_pins_charge``,
+       ``test_a_ramp_that_has_ended_before_the_crossing_is_refused`` and
+       ``test_the_driven_node_comes_from_the_netlist``. The runs ``python3 -m udtwin split --kind
+       plain -j 2`` and ``python3 -m udtwin split --kind extracted -j 2`` of 2026-12-20 06:12 UTC at
+       commit fd6a38f measured every pin and edge of the four libraries
+       (``reports/receiver-split-tt.md``).
    * - S1
      - hdll inv_8 drives nand3b_1 B at tt over a 1-ohm SPEF net. ccs_ceff passes on the raw
        20-80 % time (0.09650 ns against ngspice's 0.09583 ns raw and 0.12777 ns by the

@@ -431,13 +431,14 @@ def make_split(build: Path, corner: str, kinds: list[str], kit_names: list[str])
              "Each input pin and edge was run once in ngspice, on the arc named, at the first load of the arc's axis "
              "and at the smallest index slew whose full-swing ramp still has "
              f"{first['tail_share']:g} of its time to run when the output crosses 50 % by the written cell delay. "
-             "The input's charge is split where the node that the pin's devices drive crosses 50 % of the supply: "
-             "the output, or the inner node of a pin that drives an inverter. Each part is its charge over the full "
-             "swing, so the two add up to the pin's capacitance at that point, and the input's voltage step in the "
-             "part is given beside it. The hand terms are those of the devices whose gate is the pin: C_ox·W·L for "
-             "the gate and (CGDO + CGSO)·W for the overlaps before the crossing, and the gate-drain overlap on the "
-             "switching node once more after it. Each is set against its part as the hand capacitance times the "
-             "input's step in the part over the supply, and the ratio is measured over hand.", ""]
+             "The input's charge is split where the node that the pin's devices drive crosses 50 % of the supply, "
+             "which is the output or, for a pin that drives an inverter, that inverter's output. Each part is its "
+             "charge over the full swing, so the two add up to the pin's capacitance at that point, and the input's "
+             "voltage step in the part is given beside it. The hand terms are those of the devices whose gate is the "
+             "pin. Before the crossing they are C_ox·W·L for the gate and (CGDO + CGSO)·W for the overlaps, and after "
+             "it the gate-drain overlap on the switching node counts once more. Each is set against its part as the "
+             "hand capacitance times the input's step in the part over the supply, and the ratio is measured over "
+             "hand.", ""]
     for (k, kind), rec in recs.items():
         hd_kit = bool(rec["kit_miller"])
         lines += [f"## {k}, {kind} netlists", "",
@@ -476,7 +477,7 @@ def make_split(build: Path, corner: str, kinds: list[str], kit_names: list[str])
               "| model | bin | file and line | TOXE | EPSROX | CGDO | CGSO |", "|---|---|---|---|---|---|---|"]
     for (model, name), p in sorted(params.items()):
         lines.append(f"| {model} | {name} | `{p['source']}`:{p['line']} | {p['toxe']:.4g} m | {p['epsrox']:g} | "
-                     f"{p['cgdo']:.6g} F/m | {p['cgso']:.6g} F/m |")
+                     f"{p['cgdo']:.7g} F/m | {p['cgso']:.7g} F/m |")
     kit_files = sorted({name for rec in recs.values() for name in rec["kit_miller"]})
     if kit_files:
         lines += ["", "The kit's miller_cap comes from the `ccsn_first_stage` groups of "
