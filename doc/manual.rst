@@ -822,6 +822,14 @@ The driver's delay and transition must agree within 5 % or 2 ps, on both edges. 
 nand3b_1 or inv_8 is left out by ``signoff/pending`` is reported as N/A with the row that leaves it
 out.
 
+The replay in ngspice is what proves a receiver model here, because OpenSTA 3.1.0 reads
+``receiver_capacitance1/2`` but none of its delay calculators uses them: a library copy with every
+receiver value doubled gives every delay and slew of a two-stage design to the last digit printed
+under dmp_ceff_elmore, ccs_ceff, prima and arnoldi, while a copy with the receiver pin's
+``capacitance`` doubled moves them all (``probes/receiver_use/README.md``, run of 2026-12-20 05:43
+UTC). The replay covers one pin so far; the replay of every input of every written cell is not
+built (``udtwin:todo:receiver_replay`` in ``signoff/pending``).
+
 9.6 Outputs with their own capacitance
 --------------------------------------
 
