@@ -161,15 +161,16 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
 
 
 def run_points(job: Job, view: CellView, points: list[dict], folder: Path, name: str, root: Path, measure=None,
-               **deck) -> dict[str, dict | str]:
+               vectors: list[str] | None = None, **deck) -> dict[str, dict | str]:
     """One ngspice process over points made by plan.point(), outside a characterisation job (the
     checks that rerun a written library): {point id: its figures, or why it has none}. Each
     point's wrdata is measured as ngspice writes it and then deleted. `measure` defaults to
-    measure_point; `deck` adds fields to arc.sp.j2 (a pi net, for one)."""
+    measure_point and takes a point's own "measure_args" as keywords; `vectors` defaults to the
+    job's saved vectors; `deck` adds fields to arc.sp.j2 (a pi net, for one)."""
     measure = measure or measure_point
     folder.mkdir(parents=True, exist_ok=True)
     text = spice.render("arc.sp.j2", points=points, states=[], controls=view.controls, pincap=[],
-                        vectors=saved_vectors(view), **deck, **deck_common(job, view, root))
+                        vectors=vectors or saved_vectors(view), **deck, **deck_common(job, view, root))
     supplies = {supply: volts for supply, volts in view.supplies.items() if volts != 0.0}
     by_id = {point["id"]: point for point in points}
     results: dict[str, dict | str] = {}
@@ -181,7 +182,8 @@ def run_points(job: Job, view: CellView, points: list[dict], folder: Path, name:
         path = folder / point["file"]
         try:
             results[point_id] = measure(spice.read_wrdata(path), point["spec"], view.th,
-                                        view.arcs[point["arc"]].related_pin, view.out, supplies)
+                                        view.arcs[point["arc"]].related_pin, view.out, supplies,
+                                        **point.get("measure_args", {}))
         except (MeasureError, spice.SpiceError) as e:
             results[point_id] = str(e)
         path.unlink(missing_ok=True)

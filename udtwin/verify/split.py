@@ -19,7 +19,7 @@ import numpy as np
 from ..char import extract, kits, netlist, spice
 from ..char.measure import MeasureError, Thresholds, crossing, integral, measure_point
 from ..char.plan import point
-from ..char.run import deck_common, saved_vectors
+from ..char.run import run_points, saved_vectors
 from ..char.view import CellView, Job, cell_view, netlist_path
 from ..errors import UdtwinError
 from ..liberty.read import Group, Library, Table, load_library, templates
@@ -460,7 +460,8 @@ def run_cell(kit: str, corner: str, kind: str, cell: str, lib: Library, root: Pa
             for edge in arc.edges:
                 rise = input_rise(arc, edge)
                 made = point(view, a_i, edge, slew, load, c_out, f"{pin}.{a_i}.{edge}", f"s{len(pts)}.txt")
-                made["node_vector"], made["node_rise"] = node_vector, (not rise) if inner else edge == "rise"
+                made["measure_args"] = {"node_vector": node_vector,
+                                        "node_rise": (not rise) if inner else edge == "rise"}
                 pts.append(made)
                 rows.append({"kit": kit, "kind": kind, "corner": corner, "cell": cell, "lib_cell": view.lib_cell,
                              "pin": pin, "edge": "rise" if rise else "fall", "input_rise": rise, "arc": arc.key,
@@ -468,11 +469,11 @@ def run_cell(kit: str, corner: str, kind: str, cell: str, lib: Library, root: Pa
                              "ramp_full": view.th.ramp_time(slew * 1e-9) * 1e9,
                              "ramp_10_90": view.th.ramp_time(slew * 1e-9) * 0.8 * 1e9, "load": load,
                              "table_delay": tables[edge].value(s_i, 0), "node": node, "inner": inner,
-                             "node_edge": "rise" if made["node_rise"] else "fall", "vdd": view.vdd,
+                             "node_edge": "rise" if made["measure_args"]["node_rise"] else "fall", "vdd": view.vdd,
                              "written": caps.number(f"{'rise' if rise else 'fall'}_capacitance") * 1e3,
                              "hand": hand, "id": made["id"]})
     folder = build / "runs" / "split" / kit / corner / kind / cell
-    results = run_deck(job, view, pts, vectors, folder, root)
+    results = run_points(job, view, pts, folder, "split", root, split_point, vectors)
     for row in rows:
         got = results.get(row["id"], "never reported")
         if isinstance(got, dict):
@@ -482,34 +483,6 @@ def run_cell(kit: str, corner: str, kind: str, cell: str, lib: Library, root: Pa
         else:
             row["error"] = f"{got} (deck {folder / 'split.sp'})"
     return rows
-
-
-def run_deck(job: Job, view: CellView, pts: list[dict], vectors: list[str], folder: Path,
-             root: Path) -> dict[str, dict | str]:
-    """One ngspice process over the points with the node vectors saved too, each point measured as
-    ngspice writes it, as run.run_points does."""
-    folder.mkdir(parents=True, exist_ok=True)
-    text = spice.render("arc.sp.j2", points=pts, states=[], controls=view.controls, pincap=[], vectors=vectors,
-                        **deck_common(job, view, root))
-    supplies = {name: volts for name, volts in view.supplies.items() if volts != 0.0}
-    by_id = {p["id"]: p for p in pts}
-    results: dict[str, dict | str] = {}
-
-    def on_marker(tag: str, point_id: str, rest: str):
-        if tag != "UDTWIN_POINT":
-            return
-        p = by_id[point_id]
-        path = folder / p["file"]
-        try:
-            results[point_id] = split_point(spice.read_wrdata(path), p["spec"], view.th,
-                                            view.arcs[p["arc"]].related_pin, view.out, supplies,
-                                            p["node_vector"], p["node_rise"])
-        except (MeasureError, spice.SpiceError) as e:
-            results[point_id] = str(e)
-        path.unlink(missing_ok=True)
-
-    spice.run(text, folder, "split", on_marker)
-    return results
 
 
 # the kit's miller_cap, hd only
