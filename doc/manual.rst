@@ -153,12 +153,19 @@ project's root. ``KIT`` is ``hd`` or ``hdll``, ``CORNER`` is ``tt``, ``KIND`` is
      - The library copies, Verilog, SPEF, Tcl and OpenSTA logs under
        ``build/dcalc/KIT_CORNER_KIND/``, the decks under ``build/runs/dcalc/``, the figures in
        ``build/dcalc/KIT_CORNER_KIND.json``, and the run in ``build/dcalc/run_KIND.json``.
+   * - ``split``
+     - The written library, the netlists, the device models and, for hd, the kit's CCS-noise
+       libraries.
+     - Decks and logs under ``build/runs/split/``, the records in
+       ``build/split/KIT_CORNER_KIND.json`` and the kit's ``miller_cap`` cached under
+       ``build/split/`` (section 9.13).
    * - ``report``
      - The run records, the job tables, the zload records, ``signoff/pending`` and signoff's
        ``build/signoff/NAME/report.json`` and ``models/reference.tt.csv``.
      - ``reports/tt-six-twins.md``. With ``--dcalc``, ``reports/dcalc-tt.md`` from the records
        of the last ``udtwin dcalc`` of each kind. With ``--kit-median``,
        ``reports/kit-median-tt.md`` and one histogram a kit (``reports/kit-median-tt-KIT.png``).
+       With ``--split``, ``reports/receiver-split-tt.md`` from the records of ``udtwin split``.
 
 Each check prints its items as ``PASS ...`` or ``FAIL ...`` lines and ends with the line
 ``udtwin NAME: PASS`` or ``udtwin NAME: FAIL``. A check exits 0 on a pass and 1 on a failure. An
