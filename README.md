@@ -58,7 +58,7 @@ kit Liberty by liberty-parser (`reports/reader-tt.md` compares the two).
 | Own checks (`make check`) | charge, consistency and arc set (`udtwin check`), receiver replay (`udtwin replay`), outputs with their own capacitance at index - C_Z (`udtwin zload`), OpenSTA's delay calculators against ngspice off the grid (`udtwin dcalc`) | 9 |
 | Tests | netlist copies and extractions, two-stage timing, hand calculations and second simulations, planted faults in `tests/faults/` | 9 |
 | Sign-off | four `signoff` configurations, the cells and arcs left out by `signoff/pending` rows | 10 |
-| Reports | `reports/dcalc-tt.md`, `reports/kit-median-tt.md`, `reports/tt-six-twins.md` (`make report`, `udtwin report --kit-median`), `reports/reader-tt.md` | |
+| Reports | `reports/dcalc-tt.md`, `reports/kit-median-tt.md`, `reports/tt-six-twins.md` (`make report`, `udtwin report --kit-median`), `reports/receiver-split-tt.md` (`udtwin split`, then `udtwin report --split`), `reports/reader-tt.md` | 9.13 |
 
 ## Layout
 
@@ -73,7 +73,7 @@ wrote, and `liberty` reads what `char` wrote.
                        decks/ (SPICE deck templates, Jinja2 over plain ngspice, one options include)
     udtwin/liberty/    read.py (the one reader of written Liberty), write.py, templates/
     udtwin/verify/     result.py (PASS/FAIL items, the 5 % or 2 ps rule), charge.py, consistency.py,
-                       arcset.py, replay.py, zload.py, dcalc.py
+                       arcset.py, replay.py, zload.py, dcalc.py, split.py (the receiver split, printed)
     netlists/plain/    committed netlist copies, each headed by the command that made it
     netlists/extracted/  committed Magic extractions, each headed by the command that made it
     signoff/           hd.toml, hdll.toml, hd_ext.toml, hdll_ext.toml, the locked *.limits.toml, pending
