@@ -106,7 +106,7 @@ def _consistency_one(setup: Setup, t: Group, vec: Vector, lu: dict, cache: dict,
     try:
         t_near = crossing(vec.times, v, near * vdd, rising)
         t_mid = crossing(vec.times, v, setup.out_th[e] * vdd, rising)
-    except MeasureError:  # cannot happen once the far threshold is passed from the rail
+    except MeasureError:
         res.add(False, f"{head}: undecided: no {near * 100:g} % or output threshold crossing, {end}")
         return
 
