@@ -2,7 +2,8 @@ Design review
 =============
 
 The table holds the findings of the design review (R1 to R14), the
-cases of its second review (S1 to S3), row R19 of its third review, and the failing cases found while the six
+cases of its second review (S1 to S3), row R19 of its third review, rows R22 and R24 to R26 and the
+interval-rule half of R27 of its fourth review, and the failing cases found while the six
 twins were built and held to OpenSTA's delay calculators and their layouts extracted (B1 to B13). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test, run or ``signoff/pending`` row that
 covers it. Severity is ``high`` where a written library would be wrong without any check
@@ -200,6 +201,74 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        plain -j 2`` and ``python3 -m udtwin split --kind extracted -j 2`` of 2026-12-20 06:12 UTC at
        commit fd6a38f measured every pin and edge of the four libraries
        (``reports/receiver-split-tt.md``).
+   * - R22
+     - An ideal ramp's charge gives C2 too small for a resistive driver. hd mux2i_1 A0 falling at
+       5.86 fF behind a step through 388.5 kOhm: the ideal-ramp pair 1.695 / 2.210 fF leaves the
+       pin's transition at 1096.0 ps against the real 1405.5 ps (-22.0 %); the driver needs
+       1.659 / 3.097 fF (``probes/receiver_fit``, run of 2026-12-20 10:38 UTC).
+     - high
+     - C1 and C2 are fitted by time on a reference driver, a ramp of half the index slew through a
+       resistor: C1 on the pin's 50 % time, C2 on its 20-80 % transition, both in closed form. The
+       ideal-ramp pair is kept in the job tables only, as the first guess and for the pin
+       capacitances. The written arc-level values give 1371.5 ps (-2.4 %) in the probe's case
+       (manual, section 7.3).
+     - ``tests/test_receiver.py``: ``test_known_capacitors_fit_back_to_themselves_in_ngspice``
+       (a linear and a two-segment capacitor behind the reference driver in ngspice fit back
+       within 0.5 %), ``test_swapped_segments_do_not_fit_to_the_pair``,
+       ``test_crossing_time_against_euler``. The replay of nand3b_1 into inv_8 on the fitted values
+       (``python3 -m udtwin replay``, both kinds, in ``make check``; ``reports/receiver-tt.md``).
+       The replay behind the three ramp splits is issue 24's (``udtwin:todo:receiver_replay``).
+   * - R24
+     - A secant to 1 % on the resistor takes about three rounds a point, about 21 min on 2
+       cores (the reviewers' estimate, not run).
+     - low
+     - The receiver stands twice in one deck, behind two resistors placed by the closed form at
+       0.8 and 1.25 of the index slew, and C1 and C2 are interpolated between the copies in the
+       pin's transition. A point whose copies miss the slew, or straddle a jump, runs once more
+       in one further process; each arc and edge has its own receiver grid (manual, sections 5
+       and 7.3).
+     - ``tests/test_receiver.py``: ``test_bracket_just_inside_and_just_outside``,
+       ``test_settle_interpolates_in_transition_between_the_bracketing_copies`` (both orders),
+       ``test_no_interpolation_across_a_jump_the_nearest_copy_gives_the_pair``,
+       ``test_measure_fails_on_a_missing_or_garbled_copy``.
+       ``tests/test_build.py::test_every_job_wrote_its_tables_and_no_waveform_is_left`` holds each
+       job to one process a round and its rerun. The points, CPU and wall time of the characterisation
+       before and after are in manual section 11, from clean-clone runs on 2 cores.
+   * - R25
+     - One input edge gives opposite output swings on different arcs (mux2i_1 S rise with
+       A0/A1 = 1/0 and 0/1; ebufn_2 TE_B with A = 1 and A = 0), so an average over arcs is wrong
+       for both.
+     - high
+     - Arc-level values are fitted on each arc with its own side inputs. The pin-level value is
+       one named arc's first-load row (the arc whose C1 plus C2 there, over the kit's slews, is
+       largest), and the Liberty header names the arc, its output edge and the load for each pin
+       and edge (manual, sections 7.3 and 8).
+     - ``tests/test_receiver.py::test_pin_pick_takes_the_arc_with_the_larger_c1_plus_c2_in_both_orders``,
+       ``tests/test_liberty.py::test_header_names_the_arc_and_load_of_each_pin_level_value``. The
+       replay on every arc of a pin is issue 24's (``udtwin:todo:receiver_replay``).
+   * - R26
+     - Three-state disable arcs write no arc-level receiver table, so ebufn_2 TE_B rise would have
+       no values and its cell would be left out.
+     - medium
+     - TE_B rise is fitted on the disable arcs at their first load only and written at pin level
+       from the one whose C1 plus C2 is largest; arc level is N/A by rule (manual, section 7.3).
+     - ``tests/test_receiver.py::test_input_edge_of_each_arc_kind``,
+       ``tests/test_liberty.py::test_receiver_tables_on_their_own_grid`` (TE_B rise from the
+       disable arc at its first load) and
+       ``tests/test_build.py::test_every_job_wrote_its_tables_and_no_waveform_is_left`` (a disable
+       table holds one load).
+   * - R27
+     - The interval rule looked only at delay and transition, while C moves 30-70 % along the load
+       axis, so a receiver value between grid points was never held to anything.
+     - medium
+     - C1 and C2 join the interval rule on their own grids at 5 % (no floor), each at 0.8 of the
+       bound, for up to two rounds (manual, section 5). The replay's loads 0.6 into the first, a
+       middle and the last interval are issue 24's half of this row.
+     - ``tests/test_receiver.py::test_interval_rule_on_c1_and_c2_each_side_of_the_share`` (a
+       table whose corners all differ, each of C1 and C2 each side of 0.8),
+       ``test_bilinear_off_the_grid_in_both_axes_and_the_last_interval``, and
+       ``tests/test_build.py::test_every_job_wrote_its_tables_and_no_waveform_is_left`` (each
+       receiver grid is the kit's points and midpoints that passed 0.8). The points added in each library are in ``reports/receiver-tt.md``.
    * - S1
      - hdll inv_8 drives nand3b_1 B at tt over a 1-ohm SPEF net. ccs_ceff passes on the raw
        20-80 % time (0.09650 ns against ngspice's 0.09583 ns raw and 0.12777 ns by the

@@ -142,8 +142,9 @@ project's root. ``KIT`` is ``hd`` or ``hdll``, ``CORNER`` is ``tt``, ``KIND`` is
      - Nothing. Prints the failing items (all items with ``-v``), one summary line a check and
        the last line ``udtwin check: PASS`` or ``udtwin check: FAIL`` with the checks that failed.
    * - ``replay``
-     - The written library, the netlists and the device models.
-     - Decks and logs under ``build/runs/replay/KIT/CORNER/KIND/``.
+     - The written library, the netlists, the device models and the main job's run record.
+     - Decks and logs under ``build/runs/replay/KIT/CORNER/KIND/``, and the items with the run in
+       ``build/replay/KIND.json``.
    * - ``zload``
      - The written library, the netlists and the device models.
      - Decks and logs under ``build/runs/zload/``, and the items in
@@ -166,6 +167,8 @@ project's root. ``KIT`` is ``hd`` or ``hdll``, ``CORNER`` is ``tt``, ``KIND`` is
        of the last ``udtwin dcalc`` of each kind. With ``--kit-median``,
        ``reports/kit-median-tt.md`` and one histogram a kit (``reports/kit-median-tt-KIT.png``).
        With ``--split``, ``reports/receiver-split-tt.md`` from the records of ``udtwin split``.
+       With ``--receiver``, ``reports/receiver-tt.md`` from the job tables and the records of
+       ``udtwin replay`` of each kind.
 
 Each check prints its items as ``PASS ...`` or ``FAIL ...`` lines and ends with the line
 ``udtwin NAME: PASS`` or ``udtwin NAME: FAIL``. A check exits 0 on a pass and 1 on a failure. An
@@ -458,6 +461,11 @@ index is then moved up by the measured capacitance less the kit's, and the kit's
 stay outside it. The plain netlists leave a load outside at
 the kit's first index and are not moved.
 
+The receiver tables have grids of their own, one for each arc and output edge (section 7.3). Each
+starts from the kit's points of the cell's grid and grows by the same rule, held against 5 % of
+C1 or C2 between points with no floor, and only that table gains the midpoint. A receiver point
+costs two cells in one transient, so a flag raised by one arc does not add points to the others.
+
 The inputs' ``max_transition`` is the last slew index and the output's ``max_capacitance`` the
 last load index.
 
@@ -532,9 +540,10 @@ include. The arc deck (``arc.sp.j2``) is made of these parts, in order.
 
 Every input ramp starts at T0 = 50 ps and is a straight full-swing ramp whose 20 to 80 % time is
 the slew index (its full length is the index over 0.6). The side inputs are held at the levels of
-the arc's ``when``. The receiver replay has a separate deck (``replay.sp.j2``, section 9.5), and
-the checks that rerun points of a written library (``zload``, ``dcalc``) use the arc deck through
-the same runner.
+the arc's ``when``. The receiver points have a deck of their own (``receiver.sp.j2``, section
+7.3), run by the job in the same way with the marker ``UDTWIN_RECEIVER``. The receiver replay has
+a separate deck (``replay.sp.j2``, section 9.5), and the checks that rerun points of a written
+library (``zload``, ``dcalc``) use the arc deck through the same runner.
 
 6.3 Transient limits
 --------------------
@@ -627,14 +636,11 @@ OpenSTA keeps one ``reference_time`` a slew row.
 7.3 Receiver and pin capacitance
 --------------------------------
 
-The receiver capacitances are the input pin's charge in two segments taken in time order, each over
-its voltage step. For a rising input they are 20 to 50 % (``receiver_capacitance1``) and 50 to 80 %
-(``receiver_capacitance2``), and for a falling input 80 to 50 % and 50 to 20 %. Once the cell's
-output swings the other way, each gate-drain overlap on the pin is charged by both swings and counts
-twice (*The Inverters*, section "The Miller Effect"). Taken in time order, that term lies in the
-later segment, ``receiver_capacitance2``, for both input edges. Split by voltage instead, the 20 to
-50 % segment of a falling input would be its later half and ``receiver_capacitance1_fall`` would
-carry the term.
+Each delay point also gives the input pin's charge under its ideal ramp, in two segments taken in
+time order, each over its voltage step: 20 to 50 % and 50 to 80 % for a rising input, 80 to 50 %
+and 50 to 20 % for a falling one. These ideal-ramp pairs are kept in the job tables
+(``ideal_capacitance1``, ``ideal_capacitance2``) and are not written to the Liberty. They give the
+pin capacitances and the first guess of the receiver fit below.
 
 .. list-table::
    :header-rows: 1
@@ -642,17 +648,72 @@ carry the term.
 
    * - Figure
      - Rule
-   * - Arc-level ``receiver_capacitance1_EDGE``, ``receiver_capacitance2_EDGE``
-     - One slew × load table in each timing group, named by the input's edge. The receiver's
-       Miller term follows its output, so the values move along the load axis.
-   * - Pin-level ``receiver_capacitance`` group
-     - For each slew, the value at the first load, averaged over the arcs and edges that move the
-       pin in that direction.
    * - ``rise_capacitance``, ``fall_capacitance``
      - The median, over all points with a rising (falling) input on the pin, of the input's whole
        charge over the supply.
    * - ``capacitance``
      - The mean of ``rise_capacitance`` and ``fall_capacitance``.
+   * - Arc-level ``receiver_capacitance1_EDGE``, ``receiver_capacitance2_EDGE``
+     - Fitted on the reference driver (below), one slew × load table on the arc's own receiver grid
+       in each timing group, named by the input's edge. Three-state disable arcs carry none.
+   * - Pin-level ``receiver_capacitance`` group
+     - For each input edge, the first-load row of one arc: among the arcs and output edges that
+       move the pin that way, the one whose C1 plus C2 at its first load, summed over the kit's
+       slews, is largest (the first in arc order where two are equal). ebufn_2's TE_B rise is
+       taken from its three-state disable arcs, fitted at the first load only. The header of the
+       library names the arc and the load of each pin and edge.
+
+The charge of an ideal ramp gives the C2 that an ideal ramp needs, not what a driver needs. Behind
+a resistive driver the pin lingers in its second segment, the receiver's output completes its swing
+there, and the Miller charge of its gate-drain overlaps lands in that segment (*The Inverters*,
+section "The Miller Effect"). On hd mux2i_1 A0 falling at 5.86 fF behind a step through 388.5 kOhm
+the ideal-ramp pair (1.695 and 2.210 fF) leaves the pin's transition at 1096.0 ps against the real
+pin's 1405.5 ps (-22.0 %); the pair that driver needs is 1.659 and 3.097 fF, and the written
+arc-level values, fitted as below, give 1371.5 ps (-2.4 %) (``probes/receiver_fit``, run of
+2026-12-20 10:38 UTC).
+
+The receiver values are therefore fitted by time. A receiver point is one arc, output edge, index
+slew s and load. Its deck (``udtwin/char/decks/receiver.sp.j2``) holds the cell twice. Each copy's
+pin is driven by a straight ramp whose own 20 to 80 % time is s / 2, through its own resistor, with
+the side inputs and the three-state controls of the arc's delay point, and each copy's output
+carries the load (less an output's own capacitance, as in section 3). For a linear capacitor behind
+such a driver the node's time to any threshold has a closed form, and so does a two-segment
+capacitor that holds C1 below the input threshold and C2 above it in the edge's direction. The two
+resistors are placed by the closed form with the ideal-ramp pair, so that the pin's transition would
+be 0.8 s and 1.25 s. On each copy, C1 is the capacitance that crosses the input threshold at the
+real pin's time from the ramp's start, and C2 the one that, after C1 up to that threshold, gives
+the real pin's 20 to 80 % transition. Both are found by bisection on the closed form. C1 and C2 are
+then interpolated between the two copies, linearly in the pin's transition, to s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Rule
+   * - The copies do not bracket s
+     - The point runs once more, its resistors placed by the nearer copy's own pair at 0.6 s and
+       1.6 s. The four copies are then settled together, and a point that is still not bracketed
+       fails its job with the copies' transitions.
+   * - The copies straddle a jump
+     - A copy whose pin turns back by more than 0.05 % of the supply before its far threshold has
+       its far crossing wait for the turn, so the transition jumps between a copy that turned and
+       one that did not (hdll mux2i_1 A0 falling: 991.9 ps at 265 kOhm, 1259.1 ps at 275 kOhm,
+       ``probes/receiver_jump``). Nothing is interpolated across a jump. The point runs once more
+       with two copies between the two, and the neighbours in resistor that bracket s are used.
+       Where s still lies in the jump, the copy nearest s gives the pair, and the point is listed
+       as fitted on one side of a jump.
+   * - A transition that does not grow with the resistor, a pin ahead of its source, no C2 that
+       gives the transition
+     - The point fails its job with its figures.
+
+All receiver points of a job run in one more ngspice process (with ``alter``, one thread, seed 1),
+the reruns in one more. Each arc and output edge has its own receiver grid. It starts from the
+kit's points of the cell's grid (the even positions of the delay grid before any round, with the
+load shift of section 5), and the interval rule of section 5 adds the midpoint of every interval
+where C1 or C2 between points passes 0.8 of 5 % (no floor in time), for at most two rounds, one
+process each. A disable arc is fitted at its first load only, so only its slew axis grows.
+``reports/receiver-tt.md`` gives the points, reruns, jumps and added points of every library.
 
 7.4 Power and leakage
 ---------------------
@@ -730,8 +791,11 @@ load index, with the capacitance of each three-state output (section 3).
 The library group holds the header of section 3 and these templates, sized by the grid (13 × 13
 on the midpoint grid, more where the grid gained points): ``delay_template_N1xN2`` (``input_net_transition``,
 ``total_output_net_capacitance``), ``power_template_N1xN2`` (``input_transition_time``,
-``total_output_net_capacitance``), ``ccs_template`` (the two and ``time``),
-``receiver_cap_template_N1`` and ``receiver_cap_template_N1xN2``. Each cell holds these groups.
+``total_output_net_capacitance``), ``ccs_template`` (the two and ``time``), and one
+``receiver_cap_template_R1`` (pin level) or ``receiver_cap_template_R1xR2`` (arc level) for each
+size of receiver table written, each table giving its own ``index_1`` and ``index_2`` (the receiver
+grids of section 7.3). The header also names, for each input pin and edge, the arc, the output edge
+and the load of its pin-level receiver values. Each cell holds these groups.
 
 .. list-table::
    :header-rows: 1
@@ -1047,7 +1111,7 @@ Liberty writer are built by ``udtwin lib`` from the job tables, with no new simu
      - signoff ``liberty``
      - hd, hdll
    * - ``receiver_segments_swapped``
-     - The measurement swaps the two receiver segments.
+     - The receiver fit returns its two capacitances in the wrong order.
      - ``udtwin replay``
      - hd, hdll
    * - ``a21oi_pmos_l_doubled``

@@ -31,10 +31,15 @@ def check_job(p, job):
     assert doc["failures"] == [], doc["failures"][:3]
     rounds = doc["rounds"]
     assert 0 <= rounds <= grid.MAX_ROUNDS
-    assert doc["processes"] == doc["model_loads"] == 1 + rounds
+    # a receiver round and its rerun are a process each
+    receiver = doc["tables"]["receiver"]
+    assert receiver["rounds"] + 1 <= doc["receiver_processes"] <= 2 * (receiver["rounds"] + 1)
+    assert doc["processes"] == doc["model_loads"] == 1 + rounds + doc["receiver_processes"]
     assert doc["points"] > 0 and p.stat().st_size < MAX_JOB_JSON
     assert doc["lib_cell"] == kits.lib_cell(job.kit, job.cell)
-    check_grid(doc, cell_view(job, BUILD, BUILD.parent))
+    view = cell_view(job, BUILD, BUILD.parent)
+    check_grid(doc, view)
+    check_receiver_grid(doc, view)
 
 
 def check_grid(doc, base):
@@ -53,6 +58,29 @@ def check_grid(doc, base):
             low, high = a["interval"]
             assert a["value"] == (low + high) / 2 and a["share"] > grid.SHARE
     assert doc["grid_still_flagged"] == [] or doc["rounds"] == grid.MAX_ROUNDS
+
+
+def check_receiver_grid(doc, base):
+    """Each receiver table's grid is the kit's points and the midpoints its own rounds added."""
+    tables = doc["tables"]
+    receiver = tables["receiver"]
+    shift = tables["output"].get("load_shift", 0.0)
+    kit_1 = base.index_1[::2]
+    kit_2 = [x + shift for x in base.index_2[::2]]
+    assert receiver["kit_index_1"] == kit_1 and receiver["kit_index_2"] == kit_2
+    assert receiver["rounds"] <= grid.MAX_ROUNDS
+    assert receiver["still"] == [] or receiver["rounds"] == grid.MAX_ROUNDS
+    for a_i, arc in enumerate(tables["arcs"]):
+        for edge in arc["edges"]:
+            entry = receiver["arcs"][f"{a_i}.{edge}"]
+            added = [a for a in receiver["added"] if a["arc"] == arc["key"] and a["edge"] == edge]
+            assert entry["slews"] == sorted(kit_1 + [a["value"] for a in added if a["axis"] == "index_1"])
+            loads = sorted(kit_2 + [a["value"] for a in added if a["axis"] == "index_2"])
+            assert entry["loads"] == (loads[:1] if arc["timing_type"] == "three_state_disable" else loads)
+            for a in added:
+                assert a["value"] == sum(a["interval"]) / 2 and a["share"] > grid.SHARE
+            for n in "12":
+                assert all(c > 0 for row in entry[f"receiver_capacitance{n}"] for c in row)
 
 
 def test_libraries_carry_vdd_and_derate_one():

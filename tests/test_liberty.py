@@ -219,13 +219,43 @@ def grid(base):
 
 
 def edge_tables(input_edge, disable=False):
-    t = {"cell": grid(0.1), "transition": grid(0.05), "receiver_capacitance1": grid(0.002),
-         "receiver_capacitance2": grid(0.003), "input_edge": input_edge}
+    t = {"cell": grid(0.1), "transition": grid(0.05), "ideal_capacitance1": grid(0.002),
+         "ideal_capacitance2": grid(0.003), "input_edge": input_edge}
     if disable:
         t.update(driven_level=grid(1.7), current=None)
     else:
         t.update(internal_power=grid(0.004), t10_90=grid(0.07), current=edge()["current"])
     return t
+
+
+R1 = [0.01, 0.04, 0.1]        # a receiver grid of its own: one slew more than the delay grid
+R2 = [0.0005, 0.05]
+
+
+def receiver_block(chosen):
+    """The receiver block of the job tables: each arc and edge on its own grid (a disable at its
+    first load alone), and the pin-level pick of each pin and edge."""
+    arcs = {}
+    for a_i, a in enumerate(chosen):
+        for e in a.edges:
+            loads = R2[:1] if a.timing_type == "three_state_disable" else R2
+            arcs[f"{a_i}.{e}"] = {"slews": R1, "loads": loads, "jumps": [],
+                                  **{f"receiver_capacitance{n}": [[0.001 * n + 0.0001 * a_i + 0.00001 * i + 0.000001 * j
+                                                                   for j in range(len(loads))] for i in range(len(R1))]
+                                     for n in (1, 2)}}
+    picks = {"A": {}, "TE_B": {}}
+    for e, (a_i, out_edge) in (("rise", (0, "rise")), ("fall", (0, "fall"))):
+        entry = arcs[f"{a_i}.{out_edge}"]
+        picks["A"][e] = {"arc": chosen[a_i].key, "edge": out_edge, "load": R2[0], "slews": R1,
+                         "c1": [row[0] for row in entry["receiver_capacitance1"]],
+                         "c2": [row[0] for row in entry["receiver_capacitance2"]]}
+    for e, (a_i, out_edge) in (("rise", (2, "fall")), ("fall", (1, "rise"))):
+        entry = arcs[f"{a_i}.{out_edge}"]
+        picks["TE_B"][e] = {"arc": chosen[a_i].key, "edge": out_edge, "load": R2[0], "slews": R1,
+                            "c1": [row[0] for row in entry["receiver_capacitance1"]],
+                            "c2": [row[0] for row in entry["receiver_capacitance2"]]}
+    return {"kit_index_1": R1, "kit_index_2": R2, "rounds": 0, "added": [], "still": [], "arcs": arcs,
+            "pins": picks, "copies": {}}
 
 
 def tri_doc():
@@ -243,10 +273,15 @@ def tri_doc():
         for e in a.edges:
             entry[e] = edge_tables(inputs[a.timing_type][e], a.timing_type == "three_state_disable")
         out.append(entry)
-    pin = {"capacitance": 0.002, "rise_capacitance": 0.0021, "fall_capacitance": 0.0019,
-           **{f"receiver_capacitance{n}_{e}": [0.002] * len(I1) for n in "12" for e in ("rise", "fall")}}
+    receiver = receiver_block(chosen)
+    pins = {}
+    for name in ("A", "TE_B"):
+        pins[name] = {"capacitance": 0.002, "rise_capacitance": 0.0021, "fall_capacitance": 0.0019}
+        for e in ("rise", "fall"):
+            for n in "12":
+                pins[name][f"receiver_capacitance{n}_{e}"] = receiver["pins"][name][e][f"c{n}"]
     tables = {"index_1": I1, "index_2": I2, "vdd": 1.8, "temp": 25.0, "derate": 1.0, "arcs": out,
-              "pins": {"A": pin, "TE_B": pin},
+              "pins": pins, "receiver": receiver,
               "leakage": [{"when": w, "value": 1.0 + k} for k, w in enumerate(["!A&!TE_B", "!A&TE_B", "A&!TE_B",
                                                                                  "A&TE_B"])],
               "function": "(A)", "out": "Z",
@@ -305,7 +340,51 @@ def test_three_state_header_counts_the_output_capacitance_in_the_index(tri_text)
     head = tri_text[:tri_text.index("library (")]
     assert "total_output_net_capacitance includes the driving pin's own capacitance" in head
     assert f"({TRI} Z: 0.0025 pF with the driver off)" in head
-    assert len(head.splitlines()) <= 10
+    # ten lines, and one a pin and edge naming its pin-level arc
+    assert len(head.splitlines()) <= 10 + 4
+
+
+def test_header_names_the_arc_and_load_of_each_pin_level_value(tri_text):
+    head = tri_text[:tri_text.index("library (")]
+    assert f" *   {TRI} TE_B rise: arc TE_B-Z/A:three_state_disable (output fall) at 0.0005 pF" in head
+    assert f" *   {TRI} TE_B fall: arc TE_B-Z/A:three_state_enable (output rise) at 0.0005 pF" in head
+    assert f" *   {TRI} A rise: arc A-Z/!TE_B (output rise) at 0.0005 pF" in head
+
+
+def test_receiver_tables_on_their_own_grid(tri_text, tmp_path):
+    p = tmp_path / "tri.lib"
+    p.write_text(tri_text)
+    (cell,) = load_library(p).root.sub("cell")
+    pins = {pin.args[0]: pin for pin in cell.sub("pin")}
+    group = pins["TE_B"].sub("receiver_capacitance")[0]
+    rise1 = {g.kind: g for g in group.groups}["receiver_capacitance1_rise"]
+    assert rise1.numbers("index_1")[0] == [R1]
+    # TE_B rise is the disable arc's (a_i 2), at its first load
+    assert rise1.numbers("values")[0] == [[pytest.approx(0.001 + 0.0002 + 0.00001 * i) for i in range(3)]]
+    z = pins["Z"]
+    comb = next(t for t in z.sub("timing") if t.text("timing_type") == "combinational")
+    table = {g.kind: g for g in comb.groups}["receiver_capacitance2_fall"]
+    assert table.numbers("index_1")[0] == [R1] and table.numbers("index_2")[0] == [R2]
+    assert table.numbers("values")[0][2] == [pytest.approx(0.002 + 0.00002), pytest.approx(0.002 + 0.00002 + 0.000001)]
+    assert 'lu_table_template ("receiver_cap_template_3x2")' in tri_text
+    assert 'lu_table_template ("receiver_cap_template_3")' in tri_text
+    assert "receiver_cap_template_2x3" not in tri_text and "receiver_cap_template_2\"" not in tri_text
+
+
+def test_a_receiver_table_of_the_wrong_size_or_missing_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setattr(liberty.kits, "facts", lambda kit, corner, build="build": TRI_FACTS)
+    doc = tri_doc()
+    doc["tables"]["receiver"]["arcs"]["0.rise"]["receiver_capacitance1"].pop()
+    with pytest.raises(LibertyWriteError, match="not 3 x 2"):
+        liberty.render("hd", "tt", "plain", [doc], command="pytest", build=tmp_path)
+    doc = tri_doc()
+    del doc["tables"]["receiver"]["arcs"]["1.rise"]
+    with pytest.raises(LibertyWriteError, match="no receiver table"):
+        liberty.render("hd", "tt", "plain", [doc], command="pytest", build=tmp_path)
+    doc = tri_doc()
+    del doc["tables"]["receiver"]
+    with pytest.raises(LibertyWriteError, match="no receiver values"):
+        liberty.render("hd", "tt", "plain", [doc], command="pytest", build=tmp_path)
 
 
 def test_three_state_render_parses_with_liberty_parser(tri_text):

@@ -292,8 +292,8 @@ def test_output_starting_just_inside_its_rail_limit_passes(out_rise):
 def test_receiver_and_pin_capacitance_of_a_linear_input(in_rise):
     w, spec, _ = synth(in_rise, not in_rise)
     r = run(w, spec)
-    assert r["receiver_capacitance1"] == pytest.approx(CIN * 1e12, rel=1e-6)
-    assert r["receiver_capacitance2"] == pytest.approx(CIN * 1e12, rel=1e-6)
+    assert r["ideal_capacitance1"] == pytest.approx(CIN * 1e12, rel=1e-6)
+    assert r["ideal_capacitance2"] == pytest.approx(CIN * 1e12, rel=1e-6)
     assert r["pin_capacitance"] == pytest.approx(CIN * 1e12, rel=1e-6)
 
 
@@ -303,9 +303,9 @@ def test_receiver_capacitance_segments_in_time_order(in_rise):
     q = 0.5e-15 * (1 if in_rise else -1)
     w, spec, _ = synth(in_rise, not in_rise, miller_in=q)
     r = run(w, spec)
-    assert r["receiver_capacitance1"] == pytest.approx(CIN * 1e12, rel=1e-6)
-    assert r["receiver_capacitance2"] == pytest.approx((CIN + abs(q) / (0.3 * VDD)) * 1e12, rel=1e-4)
-    assert r["receiver_capacitance2"] > r["receiver_capacitance1"]
+    assert r["ideal_capacitance1"] == pytest.approx(CIN * 1e12, rel=1e-6)
+    assert r["ideal_capacitance2"] == pytest.approx((CIN + abs(q) / (0.3 * VDD)) * 1e12, rel=1e-4)
+    assert r["ideal_capacitance2"] > r["ideal_capacitance1"]
 
 
 @pytest.mark.parametrize("in_rise,out_rise", EDGES)
@@ -408,7 +408,7 @@ def test_disable_delay_to_a_tenth_of_the_supply_and_transition_between_the_slew_
     assert r["driven_level"] == pytest.approx(v0, rel=1e-12)
     assert r["reference_time"] == pytest.approx((T0 + th.ramp_time(SLEW) / 2) * 1e9, rel=1e-9)
     assert r["load_measured"] == pytest.approx(C * 1e12, rel=1e-6)
-    assert r["receiver_capacitance1"] == pytest.approx(CIN * 1e12, rel=1e-6)
+    assert r["ideal_capacitance1"] == pytest.approx(CIN * 1e12, rel=1e-6)
     # no CCS vector and no internal power: the pull resistor draws a steady current
     assert not {"ccs_time", "ccs_current", "internal_power", "t10_90"} & set(r)
 

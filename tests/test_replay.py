@@ -32,10 +32,15 @@ def test_replay_passes_and_catches_wrong_receivers(kit, tmp_path, monkeypatch):
                               replay.lookup(rcv[f"receiver_capacitance2_{other}"], o.slew_rcv)),
             "segments swapped": (o.c2, o.c1),
         }
+        # swapped segments are a different receiver only where C1 and C2 differ (hd inv_8 A rise:
+        # 17.89 and 18.05 fF, whose swap moves the driver delay 1.2 ps)
+        if abs(o.c1 - o.c2) < 0.1 * max(o.c1, o.c2):
+            del wrong["segments swapped"]
         for what, (c1, c2) in wrong.items():
             d, s = replay._simulate(kit, "tt", ROOT, BUILD, tmp_path, f"w_{o.edge}", o.edge, o.slew_in, False, c1, c2)
             bad = replay.Outcome(kit, o.edge, o.slew_in, o.slew_rcv, c1, c2, o.real, (d, s))
             assert not bad.ok, f"{what} not caught: {bad.item().line()}"
+    assert any(abs(o.c1 - o.c2) >= 0.1 * max(o.c1, o.c2) for o in out), "no edge whose segments differ"
 
 
 def test_limits_just_past_and_inside():

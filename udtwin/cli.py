@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import resource
 import subprocess
 import sys
 import time
@@ -108,8 +109,12 @@ def cmd_char(a) -> int:
     res = run_all(jobs, Path("."), Path(a.build), a.jobs, keep=a.keep)
     bad = [r for r in res if r[2]]
     npts, nfail = sum(r[1] for r in res), sum(len(r[2]) for r in res)
-    record = run_done(start, "run", a.jobs, jobs=len(res), points=npts, failures=nfail)
-    print(f"char: {len(res)} jobs, {npts} points, {nfail} failures, {record['wall_s']:.1f} s wall on {a.jobs} workers")
+    receiver_points = sum(json.loads(j.table_path(Path(a.build)).read_text()).get("receiver_points", 0)
+                          for j in jobs if j.table_path(Path(a.build)).is_file())
+    record = run_done(start, "run", a.jobs, jobs=len(res), points=npts, receiver_points=receiver_points,
+                      failures=nfail)
+    print(f"char: {len(res)} jobs, {npts} delay and {receiver_points} receiver points, {nfail} failures, "
+          f"{record['wall_s']:.1f} s wall and {record['cpu_s']:.0f} s CPU on {a.jobs} workers")
     Path(a.build).mkdir(parents=True, exist_ok=True)
     run_record(Path(a.build), a.kind).write_text(json.dumps(record, indent=1))
     return 1 if bad or gaps else 0
@@ -122,7 +127,14 @@ def run_record(build: Path, kind: str) -> Path:
 
 def run_start() -> dict:
     return {"date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "commit": source_commit(),
-            "clock": time.monotonic()}
+            "clock": time.monotonic(), "cpu": cpu_seconds()}
+
+
+def cpu_seconds() -> float:
+    """User and system time of this process and of every child it has waited for (the workers and
+    their ngspice processes)."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def run_done(start: dict, default: str, workers: int, **figures) -> dict:
@@ -130,7 +142,7 @@ def run_done(start: dict, default: str, workers: int, **figures) -> dict:
     then the run's own figures."""
     return {"command": "python3 -m udtwin " + (" ".join(sys.argv[1:]) if sys.argv[1:] else default),
             "date": start["date"], "commit": start["commit"], "wall_s": round(time.monotonic() - start["clock"], 2),
-            "workers": workers, "cores": usable_cores(), **figures}
+            "cpu_s": round(cpu_seconds() - start["cpu"], 1), "workers": workers, "cores": usable_cores(), **figures}
 
 
 def source_commit() -> str:
@@ -223,6 +235,9 @@ def cmd_report(a) -> int:
     elif a.split:
         text = report.make_split(build, corner, _split(a.kinds), _split(a.kits))
         out = report.SPLIT_OUT
+    elif a.receiver:
+        text = report.make_receiver(build, corner, _split(a.kinds), _split(a.kits))
+        out = f"reports/receiver-{corner}.md"
     elif a.dcalc:
         text = report.make_dcalc(build, corner, _split(a.kinds), _split(a.kits), pending_rows())
         out = f"reports/dcalc-{corner}.md"
@@ -281,9 +296,17 @@ def cmd_replay(a) -> int:
     """Receiver replay on the written Liberty of each kit: a gate, 5 % or 2 ps."""
     from .verify import replay
     build = Path(a.build)
+    start = run_start()
     items = []
     for k, c, lib in libraries(a, "replay", lambda k, c: [replay.DRIVER, replay.RECEIVER], every=True):
         items += [o.item() for o in replay.run(k, c, lib, Path("."), build, kind=a.kind)]
+    main_record = run_record(build, a.kind)
+    record = {"run": run_done(start, "replay", 1, library_run=json.loads(main_record.read_text())
+                              if main_record.is_file() else {}),
+              "items": [{"ok": bool(i.ok), "text": i.text} for i in items]}
+    out = build / "replay" / f"{a.kind}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(record, indent=1))
     return verdict("replay", items, show=lambda item: True)
 
 
@@ -359,6 +382,8 @@ def main(argv=None) -> int:
     p.add_argument("--kinds", default="plain,extracted", help="netlist kinds of the dcalc and split reports")
     p.add_argument("--split", action="store_true", help="the receiver split of the last `udtwin split` of each kind "
                    "(reports/receiver-split-tt.md)")
+    p.add_argument("--receiver", action="store_true", help="the receiver fit of the last main job of each kind and "
+                   "the replay of the last `udtwin replay` (reports/receiver-CORNER.md)")
     p.add_argument("--kit-median", action="store_true", help="the kit-table median of signoff's plain and extracted "
                    "runs, with one histogram a kit (reports/kit-median-CORNER.md and its PNGs)")
     p.set_defaults(func=cmd_report)

@@ -76,14 +76,15 @@ def estimates(axis, values) -> list[float]:
     return out
 
 
-def bound(a: float, b: float) -> float:
-    """The bound between two grid values, at the interval's midpoint value."""
-    return max(BOUND_PCT / 100 * abs((a + b) / 2), BOUND_NS)
+def bound(a: float, b: float, floor: float = BOUND_NS) -> float:
+    """The bound between two grid values, at the interval's midpoint value: 5 % of it or `floor`,
+    whichever is larger."""
+    return max(BOUND_PCT / 100 * abs((a + b) / 2), floor)
 
 
-def shares(axis, values) -> list[float]:
+def shares(axis, values, floor: float = BOUND_NS) -> list[float]:
     """Every interval's estimate over its bound."""
-    return [e / bound(a, b) for e, a, b in zip(estimates(axis, values), values, values[1:])]
+    return [e / bound(a, b, floor) for e, a, b in zip(estimates(axis, values), values, values[1:])]
 
 
 def _table(table, rows: int, columns: int, what: str) -> list[list[float]]:

@@ -140,7 +140,7 @@ def measure_point(w: dict[str, np.ndarray], spec: PointSpec, th: Thresholds, in_
     if abs(c_meas - spec.cext) > POINT_TOL_PCT / 100 * spec.cext:
         raise MeasureError(f"load {c_meas * PF * 1e3:.5g} fF is not the point's {spec.cext * PF * 1e3:.5g} fF")
 
-    # receiver capacitance: segments in time order, each over its voltage step
+    # the pin's charge under the ideal ramp: segments in time order, each over its voltage step
     vi_lo, vi_hi = lo, hi
     vmid = th.input_pct / 100 * vdd
     first = vi_lo if spec.in_rise else vi_hi
@@ -150,7 +150,7 @@ def measure_point(w: dict[str, np.ndarray], spec: PointSpec, th: Thresholds, in_
     rc1 = integral(t, iin, t_first, ti50) / (vmid - first)
     rc2 = integral(t, iin, ti50, t_second) / (second - vmid)
     cin = float(np.trapezoid(iin, t)) / ((vdd if spec.in_rise else -vdd))
-    common = {"reference_time": ti50 * NS, "receiver_capacitance1": rc1 * PF, "receiver_capacitance2": rc2 * PF,
+    common = {"reference_time": ti50 * NS, "ideal_capacitance1": rc1 * PF, "ideal_capacitance2": rc2 * PF,
               "pin_capacitance": cin * PF, "slew_measured": slew_in * NS, "load_measured": c_meas * PF}
 
     if disable:

@@ -10,12 +10,12 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
-from . import grid, spice
+from . import grid, receiver_pass, spice
 from .measure import MeasureError, measure_point
 from .outcap import load_shift, output_capacitance
 from .plan import FORCE_OHM, FREE_OHM, added_points, leakage_states, pincap_states, plan
 from .tables import assemble
-from .view import CellView, Job, cell_view, netlist_path
+from .view import CellView, Job, cell_view, kit_points, netlist_path
 
 
 def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) -> dict:
@@ -114,6 +114,7 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
     if out_cap is not None and not failures:
         view = replace(view, index_2=[x + out_cap["load_shift"] for x in view.index_2])
     tables = assemble(job, view, points, results, states, leak, out_cap) if not failures else None
+    kit_grid = (kit_points(view.index_1), kit_points(view.index_2))
 
     # added grid points: one more process a round, over the new points alone
     c_out = out_cap["capacitance"] * 1e-12 if out_cap is not None else 0.0
@@ -150,10 +151,27 @@ def run_job(job: Job, root: Path, build: Path, worker: int, keep: bool = False) 
             failures.append(f"{len(missing)} points never reported {log}")
         tables = assemble(job, view, points, results, states, leak, out_cap) if not failures else None
 
+    # the receiver values, fitted on the reference driver over their own grid
+    found = receiver_pass.Pass()
+    if tables is not None:
+        fitted, found = receiver_pass.run_pass(job, view, kit_grid, tables, c_out, folder, root, keep)
+        failures += found.failures
+        if fitted is None:
+            tables = None
+        else:
+            tables["receiver"] = fitted
+            for pin, edges in fitted["pins"].items():
+                for edge, pick in edges.items():
+                    for n in "12":
+                        tables["pins"][pin][f"receiver_capacitance{n}_{edge}"] = pick[f"c{n}"]
+    processes = 1 + rounds + found.processes
     doc = {"generator": "udtwin char (udtwin/char/run.py)", "job": job.name, "kit": job.kit, "corner": job.corner,
            "kind": job.kind, "cell": job.cell, "lib_cell": view.lib_cell, "points": len(points),
-           "failures": failures, "processes": 1 + rounds, "model_loads": 1 + rounds, "ngspice_s": round(seconds, 3),
-           "rounds": rounds, "grid_added": added, "grid_still_flagged": still, "tables": tables}
+           "receiver_points": found.points, "receiver_reruns": found.reruns, "receiver_reruns_jump": found.reruns_jump,
+           "receiver_processes": found.processes, "failures": failures,
+           "processes": processes, "model_loads": processes, "ngspice_s": round(seconds + found.seconds, 3),
+           "receiver_ngspice_s": round(found.seconds, 3), "rounds": rounds, "grid_added": added,
+           "grid_still_flagged": still, "tables": tables}
     path = job.table_path(build)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(doc, separators=(",", ":")))

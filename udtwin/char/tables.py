@@ -12,7 +12,6 @@ def assemble(job: Job, view: CellView, points: list[dict], results: dict, states
              out_cap: dict | None = None) -> dict:
     rows, columns = len(view.index_1), len(view.index_2)
     arcs_out = []
-    pin_receiver: dict[str, dict[str, list]] = {}
     pin_caps: dict[str, dict[str, list]] = {}
     for a_i, arc in enumerate(view.arcs):
         entry = {"related_pin": arc.related_pin, "pin": arc.pin, "timing_sense": arc.timing_sense,
@@ -21,7 +20,9 @@ def assemble(job: Job, view: CellView, points: list[dict], results: dict, states
         disable = arc.timing_type == "three_state_disable"
         for edge in arc.edges:
             grid = lambda: [[None] * columns for _ in range(rows)]  # noqa: E731
-            names = ("cell", "transition", "receiver_capacitance1", "receiver_capacitance2") + \
+            # the pin's charge under the ideal ramp, each segment over its voltage step: the pin
+            # capacitances come from it and the receiver fit's first guess, not the written receiver values
+            names = ("cell", "transition", "ideal_capacitance1", "ideal_capacitance2") + \
                 (("driven_level",) if disable else ("internal_power", "t10_90"))
             table = {name: grid() for name in names}
             vectors = None if disable else grid()
@@ -42,22 +43,15 @@ def assemble(job: Job, view: CellView, points: list[dict], results: dict, states
             table["input_edge"] = in_edge
             table["current"] = vectors
             entry[edge] = table
-            # pin-level receiver capacitance: per slew, at the first load, over the pin's arcs
-            receiver = pin_receiver.setdefault(arc.related_pin, {})
-            for n in ("1", "2"):
-                receiver.setdefault(f"{n}_{in_edge}", []).append(
-                    [row[0] for row in table[f"receiver_capacitance{n}"]])
         arcs_out.append(entry)
     pins = {}
     for pin in view.inputs:
         edges = pin_caps.get(pin, {})
-        if set(edges) != {"rise", "fall"} or set(pin_receiver[pin]) != {"1_rise", "1_fall", "2_rise", "2_fall"}:
+        if set(edges) != {"rise", "fall"}:
             raise ValueError(f"{job.name}: input {pin} is not driven both ways by its arcs ({sorted(edges)})")
         rise = float(np.median(edges["rise"]))
         fall = float(np.median(edges["fall"]))
-        pins[pin] = {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall,
-                     **{f"receiver_capacitance{k}": list(np.mean(np.array(v), axis=0))
-                        for k, v in pin_receiver[pin].items()}}
+        pins[pin] = {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}
     leakage = [{"when": state["when"], "value": leak[k] * 1e9} for k, state in enumerate(states)]  # W -> nW
     output = {"name": view.out, "function": view.function, "three_state": view.three_state}
     if out_cap is not None:

@@ -64,6 +64,13 @@ def refine(index: list[float]) -> list[float]:
     return out + [index[-1]]
 
 
+def kit_points(axis: list[float]) -> list[float]:
+    """The kit's own points of an axis that `refine` made: its even positions."""
+    if len(axis) < 3 or len(axis) % 2 == 0:
+        raise ValueError(f"an axis of {len(axis)} points is not a refined kit axis")
+    return list(axis[::2])
+
+
 def netlist_path(job: Job, root: Path) -> Path:
     if job.kind not in NETLIST_KINDS:
         raise ValueError(f"netlist kind {job.kind!r} is not built; kinds: {', '.join(NETLIST_KINDS)}")

@@ -37,9 +37,27 @@ def library_name(kit: str, corner: str, kind: str) -> str:
     return f"udtwin_{kits.KITS[kit]['prefix']}__{kits.CORNERS[corner]}{suffix}"
 
 
+def _count(n: int) -> str:
+    return ", ".join(str(k + 1) for k in range(n))
+
+
+def _receiver_templates(sizes: set) -> list[dict]:
+    """One template a size of receiver table: (r1,) pin-level, (r1, r2) arc-level."""
+    out = []
+    for size in sorted(sizes, key=lambda size: (len(size), size)):
+        if len(size) == 1:
+            out.append({"kind": "lu_table_template", "name": f"receiver_cap_template_{size[0]}",
+                        "variables": ["input_net_transition"], "indexes": [_count(size[0])]})
+        else:
+            out.append({"kind": "lu_table_template", "name": f"receiver_cap_template_{size[0]}x{size[1]}",
+                        "variables": ["input_net_transition", "total_output_net_capacitance"],
+                        "indexes": [_count(size[0]), _count(size[1])]})
+    return out
+
+
 def _templates(n1: int, n2: int) -> list[dict]:
-    i1 = ", ".join(str(k + 1) for k in range(n1))
-    i2 = ", ".join(str(k + 1) for k in range(n2))
+    """The templates of a cell whose delay grid is n1 x n2."""
+    i1, i2 = _count(n1), _count(n2)
     return [
         {"kind": "lu_table_template", "name": f"delay_template_{n1}x{n2}",
          "variables": ["input_net_transition", "total_output_net_capacitance"], "indexes": [i1, i2]},
@@ -47,10 +65,6 @@ def _templates(n1: int, n2: int) -> list[dict]:
          "variables": ["input_transition_time", "total_output_net_capacitance"], "indexes": [i1, i2]},
         {"kind": "output_current_template", "name": "ccs_template",
          "variables": ["input_net_transition", "total_output_net_capacitance", "time"], "indexes": []},
-        {"kind": "lu_table_template", "name": f"receiver_cap_template_{n1}",
-         "variables": ["input_net_transition"], "indexes": [i1]},
-        {"kind": "lu_table_template", "name": f"receiver_cap_template_{n1}x{n2}",
-         "variables": ["input_net_transition", "total_output_net_capacitance"], "indexes": [i1, i2]},
     ]
 
 
@@ -95,6 +109,10 @@ def cell_context(doc: dict, facts: dict, excluded: set[str] = frozenset()) -> di
     i1, i2 = t["index_1"], t["index_2"]
     n1, n2 = len(i1), len(i2)
     dt, pt = f"delay_template_{n1}x{n2}", f"power_template_{n1}x{n2}"
+    rcv = t.get("receiver")
+    if rcv is None:
+        raise LibertyWriteError(f"{doc['job']}: no receiver values were fitted; rerun `python3 -m udtwin char`")
+    sizes: set = set()
     cell = facts["cells"][doc["cell"]]
     pg = cell["pg_pins"]
     power = [p["name"] for p in pg if p["pg_type"] == "primary_power"]
@@ -102,17 +120,27 @@ def cell_context(doc: dict, facts: dict, excluded: set[str] = frozenset()) -> di
     if len(power) != 1 or len(ground) != 1:
         raise LibertyWriteError(f"{doc['lib_cell']}: expected one primary power and one primary ground pg_pin")
     inputs = []
+    picks = []
     for name, p in t["pins"].items():
         rc = []
         for n in ("1", "2"):
             for e in ("rise", "fall"):
-                rc.append({"name": f"receiver_capacitance{n}_{e}", "template": f"receiver_cap_template_{n1}",
-                           "index_1": row(i1), "data": row(p[f"receiver_capacitance{n}_{e}"])})
+                values = p[f"receiver_capacitance{n}_{e}"]
+                slews = rcv["pins"][name][e]["slews"]
+                if len(values) != len(slews):
+                    raise LibertyWriteError(f"{doc['lib_cell']}.{name}: receiver_capacitance{n}_{e} has {len(values)} "
+                                            f"values on a slew axis of {len(slews)}")
+                sizes.add((len(slews),))
+                rc.append({"name": f"receiver_capacitance{n}_{e}", "template": f"receiver_cap_template_{len(slews)}",
+                           "index_1": row(slews), "data": row(values)})
+        for e in ("rise", "fall"):
+            pick = rcv["pins"][name][e]
+            picks.append({"pin": name, "edge": e, "arc": pick["arc"], "out_edge": pick["edge"], "load": num(pick["load"])})
         inputs.append({"name": name, "capacitance": num(p["capacitance"]),
                        "rise_capacitance": num(p["rise_capacitance"]), "fall_capacitance": num(p["fall_capacitance"]),
                        "max_transition": num(i1[-1]), "receiver": rc})
     timing, internal = [], []
-    for a in t["arcs"]:
+    for a_i, a in enumerate(t["arcs"]):
         if a["key"] in excluded:
             continue
         where = f"{doc['lib_cell']} {a['key']}"
@@ -129,10 +157,18 @@ def cell_context(doc: dict, facts: dict, excluded: set[str] = frozenset()) -> di
         if not disable:
             for edge in edges:
                 e = a[edge]
+                fitted = rcv["arcs"].get(f"{a_i}.{edge}")
+                if fitted is None:
+                    raise LibertyWriteError(f"{where} {edge}: no receiver table")
+                j1, j2 = fitted["slews"], fitted["loads"]
+                sizes.add((len(j1), len(j2)))
                 for n in ("1", "2"):
+                    values = fitted[f"receiver_capacitance{n}"]
+                    if len(values) != len(j1) or any(len(r) != len(j2) for r in values):
+                        raise LibertyWriteError(f"{where} {edge}: receiver_capacitance{n} is not {len(j1)} x {len(j2)}")
                     tables.append({"name": f"receiver_capacitance{n}_{e['input_edge']}",
-                                   "template": f"receiver_cap_template_{n1}x{n2}", "index_1": row(i1),
-                                   "index_2": row(i2), "data": table_values(e[f"receiver_capacitance{n}"])})
+                                   "template": f"receiver_cap_template_{len(j1)}x{len(j2)}", "index_1": row(j1),
+                                   "index_2": row(j2), "data": table_values(values)})
             currents = [{"name": f"output_current_{edge}", "template": "ccs_template",
                          "vectors": _vectors(a[edge], i1, i2, f"{where} {edge}")} for edge in edges]
         timing.append({"related_pin": a["related_pin"], "timing_sense": a["timing_sense"],
@@ -157,7 +193,7 @@ def cell_context(doc: dict, facts: dict, excluded: set[str] = frozenset()) -> di
             "leakage": [{"when": x["when"], "value": num(x["value"])} for x in leak],
             "pg_pins": pg, "power_pin": power[0], "ground_pin": ground[0], "inputs": inputs,
             "out": out,
-            "timing": timing, "internal_power": internal, "n": (n1, n2)}
+            "timing": timing, "internal_power": internal, "n": (n1, n2), "receiver_sizes": sizes, "picks": picks}
 
 
 def render(kit: str, corner: str, kind: str, docs: list[dict], command: str, build: Path = Path("build"),
@@ -179,6 +215,7 @@ def render(kit: str, corner: str, kind: str, docs: list[dict], command: str, bui
             if t["name"] not in seen:
                 seen.add(t["name"])
                 templates.append(t)
+    templates += _receiver_templates(set().union(*(c["receiver_sizes"] for c in cells)) if cells else set())
     three_state = [{"name": c["name"], "pin": c["out"]["name"], "capacitance": c["out"]["capacitance"],
                     "pull_ohm": c["out"]["pull_ohm"], "disable_pct": c["out"]["disable_pct"],
                     "load_shift": c["out"]["load_shift"]}
