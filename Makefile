@@ -64,3 +64,4 @@ test: install run lib-extracted pytest check signoff pending
 report: $(INSTALLED)
 	$(PY) -m udtwin report
 	$(PY) -m udtwin report --dcalc
+	$(PY) -m udtwin report --receiver

@@ -100,7 +100,8 @@ the project, and both of the two commands run ``make install`` first.
      - ``install``, ``run``, ``lib-extracted``, ``pytest``, ``check``, ``signoff`` and
        ``pending``, in that order.
    * - ``report``
-     - ``python3 -m udtwin report`` and ``python3 -m udtwin report --dcalc``, after a ``make test``.
+     - ``python3 -m udtwin report``, ``python3 -m udtwin report --dcalc`` and ``python3 -m udtwin report
+       --receiver``, after a ``make test``.
 
 1.2 Subcommands
 ---------------

@@ -54,11 +54,11 @@ kit Liberty by liberty-parser (`reports/reader-tt.md` compares the two).
 | Arcs | one arc for every input and every side state that sensitises it, with `when` and `sdf_cond`; three_state_enable and three_state_disable on ebufn_2 TE_B | 4 |
 | Grids | the kit's per-cell grid plus the midpoint of every interval, and the midpoint of every interval whose estimated between-point error passes 0.8 of 5 % or 2 ps (the points added are in `reports/dcalc-tt.md`) | 5 |
 | Jobs | one ngspice process a (kit, corner, netlist kind, cell), one more a grid round, every point run with `alter` and measured as ngspice writes it | 6 |
-| Liberty | NLDM and CCS timing, receiver capacitances at pin and arc level, pin capacitances, internal and leakage power; derate written as 1.0 with hdll's index converted; an output's own capacitance counted inside the load index | 3, 7, 8 |
+| Liberty | NLDM and CCS timing, receiver capacitances at pin and arc level (fitted by time on a ramp through a resistor, each arc on its own grid, the pin-level values from one named arc), pin capacitances, internal and leakage power; derate written as 1.0 with hdll's index converted; an output's own capacitance counted inside the load index | 3, 7, 8 |
 | Own checks (`make check`) | charge, consistency and arc set (`udtwin check`), receiver replay (`udtwin replay`), outputs with their own capacitance at index - C_Z (`udtwin zload`), OpenSTA's delay calculators against ngspice off the grid (`udtwin dcalc`) | 9 |
 | Tests | netlist copies and extractions, two-stage timing, hand calculations and second simulations, planted faults in `tests/faults/` | 9 |
 | Sign-off | four `signoff` configurations, the cells and arcs left out by `signoff/pending` rows | 10 |
-| Reports | `reports/dcalc-tt.md`, `reports/kit-median-tt.md`, `reports/tt-six-twins.md` (`make report`, `udtwin report --kit-median`), `reports/receiver-split-tt.md` (`udtwin split`, then `udtwin report --split`), `reports/reader-tt.md` | 9.13 |
+| Reports | `reports/dcalc-tt.md`, `reports/kit-median-tt.md`, `reports/tt-six-twins.md` (`make report`, `udtwin report --kit-median`), `reports/receiver-split-tt.md` (`udtwin split`, then `udtwin report --split`), `reports/receiver-tt.md` (`udtwin report --receiver`), `reports/reader-tt.md` | 7.3, 9.13 |
 
 ## Layout
 
@@ -69,7 +69,8 @@ wrote, and `liberty` reads what `char` wrote.
     udtwin/char/       characterisation: kits.py (kit facts), netlist.py, extract.py with extract.tcl
                        (Magic), arcs.py, view.py (a job's view of the kit), plan.py (a job's points),
                        run.py (ngspice processes, the worker pool), spice.py (deck render, ngspice,
-                       wrdata), measure.py, outcap.py (a released output's own capacitance), tables.py;
+                       wrdata), measure.py, receiver.py and receiver_pass.py (the receiver fit),
+                       outcap.py (a released output's own capacitance), tables.py;
                        decks/ (SPICE deck templates, Jinja2 over plain ngspice, one options include)
     udtwin/liberty/    read.py (the one reader of written Liberty), write.py, templates/
     udtwin/verify/     result.py (PASS/FAIL items, the 5 % or 2 ps rule), charge.py, consistency.py,
