@@ -309,6 +309,11 @@ built from these netlists are of kind ``extracted``. A cell whose extraction or 
 stands in ``signoff/pending`` as a cell left out of the extracted library (section 10.2). The tests
 of both kinds of netlist are in section 9.9.
 
+``inv_1`` of each kit is copied and extracted by the same commands (``--cells inv_1``) as the driver
+of the receiver replay (section 9.5). It is not characterised and enters no library, and
+``udtwin/char/kits.py`` lists it in ``DRIVER_CELLS`` beside the six twins of ``CELLS``. Its four
+netlists are held to the same tests as the twins' netlists.
+
 
 3. Kit conventions
 ==================

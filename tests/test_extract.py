@@ -8,10 +8,11 @@ from pathlib import Path
 
 import pytest
 
+from udtwin import cli
 from udtwin.char import extract, kits, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
-PAIRS = [(k, c) for k in ("hd", "hdll") for c in kits.CELLS]
+PAIRS = [(k, c) for k in ("hd", "hdll") for c in kits.CELLS + kits.DRIVER_CELLS]
 # the kit's hdll CDL joins the two A1-A2 NMOS stacks of a21oi_2 at one node (sndA1, m=2), where the
 # layout draws two stacks: a find in the kit, listed in signoff/pending
 KIT_CDL_STACKS = pytest.mark.xfail(strict=True, reason="hdll CDL shares one node between the two A1-A2 NMOS "
@@ -28,6 +29,22 @@ def ext_path(kit, cell):
 
 def plain_path(kit, cell):
     return netlist.copy_path(kit, cell, ROOT)
+
+
+def same_extraction(fresh, committed, where):
+    a, b = extract.read(fresh), extract.read(committed)
+    assert (a.name, a.ports) == (b.name, b.ports), where
+    # Magic writes the capacitors in an order of its own from run to run
+    assert sorted((d.model, d.nodes, d.w, d.l) for d in a.devices) == \
+        sorted((d.model, d.nodes, d.w, d.l) for d in b.devices), where
+    assert sorted((tuple(sorted(c[1:3])), c[3]) for c in a.caps) == \
+        sorted((tuple(sorted(c[1:3])), c[3]) for c in b.caps), where
+
+
+def test_committed_extractions_present():
+    assert len(PAIRS) == 14
+    committed = {(p.parent.name, p.stem) for p in (ROOT / "netlists" / "extracted").glob("*/*.spice")}
+    assert committed == set(PAIRS), sorted(committed)
 
 
 @pytest.mark.parametrize("kit,cell", PAIRS)
@@ -55,13 +72,19 @@ def test_a_fresh_extraction_equals_the_committed_netlists(tmp_path):
     for kit, cell in PAIRS:
         fresh = tmp_path / f"{kit}_{cell}.spice"
         fresh.write_text(extract.text(kit, cell, tmp_path / kit / cell))
-        a, b = extract.read(fresh), extract.read(ext_path(kit, cell))
-        assert (a.name, a.ports) == (b.name, b.ports)
-        # Magic writes the capacitors in an order of its own from run to run
-        assert sorted((d.model, d.nodes, d.w, d.l) for d in a.devices) == \
-            sorted((d.model, d.nodes, d.w, d.l) for d in b.devices), f"{kit} {cell}"
-        assert sorted((tuple(sorted(c[1:3])), c[3]) for c in a.caps) == \
-            sorted((tuple(sorted(c[1:3])), c[3]) for c in b.caps), f"{kit} {cell}"
+        same_extraction(fresh, ext_path(kit, cell), f"{kit} {cell}")
+
+
+def test_one_command_extracts_the_driver_cells(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    command = ["--kits", "hd,hdll", "--cells", ",".join(kits.DRIVER_CELLS)]
+    assert cli.main(["netlist", *command]) == 0
+    capsys.readouterr()
+    assert cli.main(["extract", *command]) == 0
+    made = [extract.path(kit, cell) for kit in ("hd", "hdll") for cell in kits.DRIVER_CELLS]
+    assert capsys.readouterr().out.split() == [str(p) for p in made]
+    for p in made:
+        same_extraction(p, ROOT / p, str(p))
 
 
 # cases that must fail
@@ -115,6 +138,11 @@ def test_garbled_or_truncated_netlist_fails(tmp_path):
             extract.read(p)
     with pytest.raises(extract.ExtractError, match="no extracted netlist"):
         extract.read(tmp_path / "missing.spice")
+
+
+def test_missing_plain_copy_fails(tmp_path):
+    with pytest.raises(extract.ExtractError, match="no plain copy"):
+        extract.compare(ext_path("hd", "inv_1"), tmp_path / "inv_1.spice")
 
 
 def test_missing_layout_unknown_cell_and_nokit_fail(monkeypatch, tmp_path):

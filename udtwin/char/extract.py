@@ -167,6 +167,8 @@ def merged(devices: list) -> Counter:
 def compare(extracted_path: str | Path, plain_path: str | Path) -> list[str]:
     """Differences between an extracted netlist and the plain copy of the same cell; [] when they agree."""
     ext = read(extracted_path)
+    if not Path(plain_path).is_file():
+        raise ExtractError(f"no plain copy {plain_path} to compare with (python3 -m udtwin netlist writes it)")
     plain = netlist.one_subckt(Path(plain_path).read_text(), str(plain_path), "spice", None)
     diffs = netlist.heading_diffs(ext, plain, "{}, plain {}")
     a, b = merged(ext.devices), merged(plain.devices)

@@ -39,6 +39,8 @@ CORNERS: dict[str, str] = {
 }
 
 CELLS: tuple[str, ...] = ("a21oi_2", "mux2i_1", "o21ai_4", "nand3b_1", "inv_8", "ebufn_2")
+# driver netlists, not characterised
+DRIVER_CELLS: tuple[str, ...] = ("inv_1",)
 
 # Bump when the layout of the facts JSON changes; an older cache is then rebuilt.
 FACTS_SCHEMA = 1
