@@ -391,11 +391,16 @@ def _kit_corner(name: str) -> str:
     return name.split("__", 1)[1].removesuffix("_ccsnoise.lib")
 
 
-def _part(row: dict, part: str) -> tuple[str, str]:
-    p, c = row["parts"][part], row["compare"][part]
-    hand = row["hand"][part]
-    return (f"{p['q']:+.3f} fC, {p['c']:.3f} fF, {p['dv']:+.3f} V",
-            f"{hand:.3f} fF x {c['share']:.3f} = {c['hand']:.3f} fF, {c['ratio']:.3f}")
+def _part(row: dict, part: str) -> list[str]:
+    """A part's charge (with its capacitance over the swing and the input's step), its hand charge
+    (with the gate, overlap and capacitor shares) and their ratio."""
+    p = row["parts"][part]
+    hand = p["hand"]
+    shares = f"gate {hand['gate']:+.3f}, overlaps {hand['overlap']:+.3f}"
+    if row["hand"]["capacitor"]:
+        shares += f", capacitors {hand['capacitor']:+.3f}"
+    return [f"{p['q']:+.3f} fC, {p['c']:.3f} fF, {p['dv']:+.3f} V", f"{hand['q']:+.3f} fC ({shares})",
+            f"{p['ratio']:.3f}"]
 
 
 def _kit_miller(row: dict, kit_miller: dict) -> str:
@@ -434,20 +439,19 @@ def make_split(build: Path, corner: str, kinds: list[str], kit_names: list[str])
              "The input's charge is split where the node that the pin's devices drive crosses 50 % of the supply, "
              "which is the output or, for a pin that drives an inverter, that inverter's output. Each part is its "
              "charge over the full swing, so the two add up to the pin's capacitance at that point, and the input's "
-             "voltage step in the part is given beside it. The hand terms are those of the devices whose gate is the "
-             "pin. Before the crossing they are C_ox·W·L for the gate and (CGDO + CGSO)·W for the overlaps, and after "
-             "it the gate-drain overlap on the switching node counts once more. Each is set against its part as the "
-             "hand capacitance times the input's step in the part over the supply, and the ratio is measured over "
-             "hand.", ""]
+             "voltage step in the part is given beside it. Beside each part stands its hand charge, over the devices "
+             "whose gate is the pin and, in an extracted netlist, the capacitors on the pin's net: the gate "
+             "C_ox·W·L times the input's step in the part, and each overlap (CGDO·W to the drain, CGSO·W to the "
+             "source) and each capacitor times the change of the voltage across it over the part, from the saved "
+             "voltages of the nodes at their far plates. The ratio is the part's charge over its hand charge.", ""]
     for (k, kind), rec in recs.items():
         hd_kit = bool(rec["kit_miller"])
         lines += [f"## {k}, {kind} netlists", "",
                   f"Library `{rec['library']}`, the run `{rec['run']['command']}` of {rec['run']['date']} at commit "
                   f"{rec['run']['commit']}.", ""]
         head = ("| cell | pin | edge | arc used | ramp 10-90 % (index slew) | node | before: charge, over the swing, "
-                "input step | after: same | sum / written | hand before x share = part, ratio | hand after x share = "
-                "part, ratio |")
-        rule = "|---|---|---|---|---|---|---|---|---|---|---|"
+                "input step | hand before | ratio | after: same | hand after | ratio | sum / written |")
+        rule = "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
         if hd_kit:
             head += " hand Miller | kit miller_cap |"
             rule += "---|---|"
@@ -457,11 +461,9 @@ def make_split(build: Path, corner: str, kinds: list[str], kit_names: list[str])
             cells = [row["cell"], row["pin"], row["edge"], row["arc"],
                      f"{row['ramp_10_90']:.4g} ns ({row['slew']:.4g} ns)", node]
             if "error" in row:
-                cells += [f"no figure: {row['error']}", "", "", "", ""]
+                cells += [f"no figure: {row['error']}"] + [""] * 6
             else:
-                before, hand_before = _part(row, "before")
-                after, hand_after = _part(row, "after")
-                cells += [before, after, f"{row['sum']:.3f} / {row['written']:.3f} fF", hand_before, hand_after]
+                cells += _part(row, "before") + _part(row, "after") + [f"{row['sum']:.3f} / {row['written']:.3f} fF"]
             if hd_kit:
                 cells += [f"{row['hand']['miller']:.3f} fF", _kit_miller(row, rec["kit_miller"])]
             lines.append("| " + " | ".join(cells) + " |")
@@ -484,7 +486,8 @@ def make_split(build: Path, corner: str, kinds: list[str], kit_names: list[str])
                   + " and ".join(f"`{n}`" for n in kit_files)
                   + " (hd only), for the edge the first stage's output takes. It is a figure at another corner, "
                   "given for comparison only, and no library takes a value from it. A pin with several first stages "
-                  "in the kit has each of them listed."]
+                  "in the kit has each of them listed. The hand Miller figure beside it is the capacitance of the "
+                  "overlaps and capacitors whose far plate is the driven node."]
     return "\n".join(lines) + "\n"
 
 

@@ -1,5 +1,6 @@
 """The receiver split at the driven node's midpoint: each input's charge before and after the node
-its devices drive crosses 50 % of the supply, beside hand terms from the device models."""
+its devices drive crosses 50 % of the supply, beside the hand charge of each part from the device
+models, the netlist's capacitors and the voltages across them."""
 from __future__ import annotations
 
 import ast
@@ -238,6 +239,11 @@ def cell_devices(path: Path, kind: str) -> list[netlist.Device]:
     return netlist.devices(path.read_text(), source=str(path), fmt="spice")
 
 
+def cell_capacitors(path: Path, kind: str) -> list[tuple]:
+    """(name, node, node, farads) of a cell's netlist capacitors: a Magic extraction's, none in a plain copy."""
+    return extract.read(path).caps if kind == "extracted" else []
+
+
 def polarity(d: netlist.Device) -> str:
     bare = d.model.removeprefix(netlist.MODEL_PREFIX)
     return "n" if "nfet" in bare else "p"
@@ -265,34 +271,48 @@ def driven_node(devices: list, pin: str, out: str, supplies: dict[str, float]) -
     return (inner[0], True) if inner else (out, False)
 
 
-def device_terms(d: netlist.Device, node: str, params: dict) -> dict:
-    """F: the gate C_ox*W*L, the gate-drain and gate-source overlap (CGDO + CGSO) * W, and the extra
-    overlap of the terminal on the switching node (CGDO on the instance's drain, CGSO on its source),
-    each times the device's multiplicity."""
+def vector_of(node: str, ports: list[str]) -> str:
+    """The saved vector of a netlist node in the deck: a port is the top-level net of its own name,
+    any other node lies inside xdut (Magic's names keep their `#`)."""
+    return f"v({node.lower()})" if node in ports else f"v(xdut.{node.lower()})"
+
+
+def device_terms(d: netlist.Device, params: dict) -> list[dict]:
+    """fF: the gate C_ox*W*L, set against the input's own step, and the overlaps CGDO*W and CGSO*W,
+    set against the voltage across them, whose far plate is the instance's drain and source; each
+    times the device's multiplicity."""
     w, l_, m = d.w * 1e-6, d.l * 1e-6, d.m
-    miller = ((params["cgdo"] if d.nodes[0] == node else 0.0) + (params["cgso"] if d.nodes[2] == node else 0.0))
-    return {"device": d.name, "model": d.model, "w": d.w, "l": d.l, "m": d.m, "bin": params["bin"],
-            "gate": EPS0 * params["epsrox"] / params["toxe"] * w * l_ * m,
-            "overlap": (params["cgdo"] + params["cgso"]) * w * m,
-            "miller": miller * w * m}
+    return [{"kind": "gate", "name": d.name, "c": EPS0 * params["epsrox"] / params["toxe"] * w * l_ * m * 1e15,
+             "far": None},
+            {"kind": "overlap", "name": f"{d.name} CGDO", "c": params["cgdo"] * w * m * 1e15, "far": d.nodes[0]},
+            {"kind": "overlap", "name": f"{d.name} CGSO", "c": params["cgso"] * w * m * 1e15, "far": d.nodes[2]}]
 
 
-def hand_terms(devices: list, pin: str, node: str, model_set: Models) -> dict:
-    """fF: the hand terms of the devices whose gate is the pin. `before` is gate plus overlap, `after`
-    adds the Miller term, the gate-drain overlap on the switching node counted a second time."""
-    rows = []
+def hand_terms(devices: list, caps: list, pin: str, node: str, model_set: Models) -> dict:
+    """fF: the hand terms of the pin, each with the node at its far plate. The devices whose gate is
+    the pin give their gate and overlaps (device_terms), and every netlist capacitor on the pin's net
+    gives itself against its other terminal. Junction terms belong to the driving output and are
+    left out. Totals of each kind, and `miller`, the overlaps and capacitors whose far plate is the
+    driven node."""
+    terms, rows = [], []
     for d in devices:
         if d.nodes[1] != pin:
             continue
         if "nf" in d.extra and float(d.extra["nf"]) != 1:
             raise SplitError(f"{d.name}: nf={d.extra['nf']}; the hand terms take one finger a device")
-        rows.append(device_terms(d, node, model_set.device(d.model, d.w, d.l)))
+        params = model_set.device(d.model, d.w, d.l)
+        mine = device_terms(d, params)
+        terms += mine
+        rows.append({"device": d.name, "model": d.model, "w": d.w, "l": d.l, "m": d.m, "bin": params["bin"],
+                     "gate": mine[0]["c"], "cgdo": mine[1]["c"], "cgso": mine[2]["c"],
+                     "drain": d.nodes[0], "source": d.nodes[2]})
     if not rows:
         raise SplitError(f"no device has its gate on {pin}")
-    total = {k: sum(r[k] for r in rows) * 1e15 for k in ("gate", "overlap", "miller")}
-    return {**total, "before": total["gate"] + total["overlap"],
-            "after": total["gate"] + total["overlap"] + total["miller"],
-            "devices": [{**r, **{k: r[k] * 1e15 for k in ("gate", "overlap", "miller")}} for r in rows]}
+    for name, a, b, farads in caps:
+        if pin in (a, b) and a != b:
+            terms.append({"kind": "capacitor", "name": name, "c": farads * 1e15, "far": b if a == pin else a})
+    total = {k: sum(t["c"] for t in terms if t["kind"] == k) for k in ("gate", "overlap", "capacitor")}
+    return {**total, "miller": sum(t["c"] for t in terms if t["far"] == node), "terms": terms, "devices": rows}
 
 
 def parameter_sources(model_set: Models, devices: list, pins: list[str]) -> list[dict]:
@@ -390,10 +410,48 @@ def input_rise(arc, edge: str) -> bool:
 
 # measurement
 
+def node_steps(w: dict, vector: str, t_node: float) -> dict[str, float]:
+    """V: a saved node's change up to t_node (before) and after it, to the last sample."""
+    if vector not in w:
+        raise MeasureError(f"no vector {vector} in the point's wrdata")
+    t, v = w["time"], w[vector]
+    if v.shape != t.shape or not np.all(np.isfinite(v)):
+        raise MeasureError(f"vector {vector} in the point's wrdata is garbled ({v.size} values, "
+                           f"{int(np.sum(~np.isfinite(v)))} not finite, for {t.size} times)")
+    at = float(np.interp(t_node, t, v))
+    return {"before": at - float(v[0]), "after": float(v[-1]) - at}
+
+
+def hand_charge(terms: list[dict], pin_step: float, far_steps: dict[str, float]) -> dict[str, float]:
+    """fC of one part: each term's capacitance (fF) times the change of the voltage across it, the
+    input's own step for the gate and V_in - V_far for the rest, summed by kind."""
+    out = {"gate": 0.0, "overlap": 0.0, "capacitor": 0.0}
+    for term in terms:
+        if term["far"] is not None and term["far"] not in far_steps:
+            raise MeasureError(f"no step of {term['far']}, the far plate of {term['name']}")
+        across = pin_step if term["far"] is None else pin_step - far_steps[term["far"]]
+        out[term["kind"]] += term["c"] * across
+    return {**out, "q": sum(out.values())}
+
+
+def factor(measured: float, hand: float) -> float:
+    """How far a measured charge lies from its hand charge: the larger over the smaller, and
+    infinite where their signs differ or one is zero."""
+    if measured * hand <= 0:
+        return math.inf
+    return max(measured / hand, hand / measured)
+
+
+def worst(parts: dict) -> tuple[str, float]:
+    """The part whose charge lies farthest from its hand charge, with that factor."""
+    return max(((k, factor(p["q"], p["hand"]["q"])) for k, p in parts.items()), key=lambda kv: kv[1])
+
+
 def split_point(w: dict, spec, th: Thresholds, pin: str, out: str, supplies: dict, node_vector: str,
-                node_rise: bool) -> dict:
+                node_rise: bool, terms: list[dict], far_vectors: dict[str, str]) -> dict:
     """The point's own figures (measure_point), and the input's charge before and after the driven
-    node crosses 50 % of the supply, each over the full swing, with the input's step in each part."""
+    node crosses 50 % of the supply, each over the full swing, with the input's step in each part,
+    the far nodes' steps and the hand charge of each part."""
     figures = measure_point(w, spec, th, pin, out, supplies)
     if node_vector not in w:
         raise MeasureError(f"no vector {node_vector} in the point's wrdata")
@@ -406,26 +464,20 @@ def split_point(w: dict, spec, th: Thresholds, pin: str, out: str, supplies: dic
         raise MeasureError(f"the input reached its rail {(t_node - ramp_end) * 1e12:.1f} ps before {node_vector} "
                            "crossed 50 %")
     swing = vdd if spec.in_rise else -vdd
-    v_at = float(np.interp(t_node, t, vin))
     q = {"before": integral(t, iin, float(t[0]), t_node), "after": integral(t, iin, t_node, float(t[-1]))}
-    step = {"before": v_at - float(vin[0]), "after": float(vin[-1]) - v_at}
-    parts = {k: {"q": q[k] * 1e15, "c": q[k] / swing * 1e15, "dv": step[k]} for k in q}
+    step = node_steps(w, f"v({pin.lower()})", t_node)
+    far = {node: node_steps(w, vector, t_node) for node, vector in far_vectors.items()}
+    parts = {}
+    for k in q:
+        steps = {node: s[k] for node, s in far.items()}
+        hand = hand_charge(terms, step[k], steps)
+        parts[k] = {"q": q[k] * 1e15, "c": q[k] / swing * 1e15, "dv": step[k], "far_steps": steps,
+                    "hand": {**hand, "c": hand["q"] / swing},
+                    "ratio": q[k] * 1e15 / hand["q"] if hand["q"] else float("nan")}
     return {"parts": parts, "node_after_input_ps": (t_node - t_in) * 1e12,
             "ramp_end_after_node_ps": (ramp_end - t_node) * 1e12,
             "pin_capacitance": figures["pin_capacitance"] * 1e3, "delay": figures["delay"] * 1e3,
             "slew_measured": figures["slew_measured"], "load_measured": figures["load_measured"]}
-
-
-def compare(row: dict) -> dict:
-    """Each part against its hand term times the input's step in that part over the supply."""
-    out = {}
-    swing = row["vdd"] if row["input_rise"] else -row["vdd"]
-    for part in ("before", "after"):
-        share = row["parts"][part]["dv"] / swing
-        hand = row["hand"][part] * share
-        out[part] = {"share": share, "hand": hand,
-                     "ratio": row["parts"][part]["c"] / hand if hand else float("nan")}
-    return out
 
 
 def run_cell(kit: str, corner: str, kind: str, cell: str, lib: Library, root: Path, build: Path) -> list[dict]:
@@ -435,6 +487,7 @@ def run_cell(kit: str, corner: str, kind: str, cell: str, lib: Library, root: Pa
     view = cell_view(job, build, root)
     path = netlist_path(job, root)
     devices = cell_devices(path, kind)
+    caps = cell_capacitors(path, kind)
     model_set = models(corner)
     written = written_cell(lib, view.lib_cell)
     lu = templates(lib.root, "lu_table_template")
@@ -443,11 +496,12 @@ def run_cell(kit: str, corner: str, kind: str, cell: str, lib: Library, root: Pa
     vectors = saved_vectors(view)
     for pin in view.inputs:
         node, inner = driven_node(devices, pin, view.out, view.supplies)
-        node_vector = f"v(xdut.{node.lower()})" if inner else f"v({view.out.lower()})"
-        if node_vector not in vectors:
-            vectors.append(node_vector)
-        hand = hand_terms(devices, pin, node, model_set)
-        caps = written_pin(written, pin)
+        hand = hand_terms(devices, caps, pin, node, model_set)
+        far_vectors = {term["far"]: vector_of(term["far"], view.ports) for term in hand["terms"] if term["far"]}
+        for vector in [vector_of(node, view.ports), *far_vectors.values()]:
+            if vector not in vectors:
+                vectors.append(vector)
+        written_caps = written_pin(written, pin)
         for a_i in pin_arcs(view, pin):
             arc = view.arcs[a_i]
             t = written_timing(written, view.out, arc)
@@ -460,8 +514,9 @@ def run_cell(kit: str, corner: str, kind: str, cell: str, lib: Library, root: Pa
             for edge in arc.edges:
                 rise = input_rise(arc, edge)
                 made = point(view, a_i, edge, slew, load, c_out, f"{pin}.{a_i}.{edge}", f"s{len(pts)}.txt")
-                made["measure_args"] = {"node_vector": node_vector,
-                                        "node_rise": (not rise) if inner else edge == "rise"}
+                made["measure_args"] = {"node_vector": vector_of(node, view.ports),
+                                        "node_rise": (not rise) if inner else edge == "rise",
+                                        "terms": hand["terms"], "far_vectors": far_vectors}
                 pts.append(made)
                 rows.append({"kit": kit, "kind": kind, "corner": corner, "cell": cell, "lib_cell": view.lib_cell,
                              "pin": pin, "edge": "rise" if rise else "fall", "input_rise": rise, "arc": arc.key,
@@ -470,7 +525,7 @@ def run_cell(kit: str, corner: str, kind: str, cell: str, lib: Library, root: Pa
                              "ramp_10_90": view.th.ramp_time(slew * 1e-9) * 0.8 * 1e9, "load": load,
                              "table_delay": tables[edge].value(s_i, 0), "node": node, "inner": inner,
                              "node_edge": "rise" if made["measure_args"]["node_rise"] else "fall", "vdd": view.vdd,
-                             "written": caps.number(f"{'rise' if rise else 'fall'}_capacitance") * 1e3,
+                             "written": written_caps.number(f"{'rise' if rise else 'fall'}_capacitance") * 1e3,
                              "hand": hand, "id": made["id"]})
     folder = build / "runs" / "split" / kit / corner / kind / cell
     results = run_points(job, view, pts, folder, "split", root, split_point, vectors)
@@ -479,7 +534,6 @@ def run_cell(kit: str, corner: str, kind: str, cell: str, lib: Library, root: Pa
         if isinstance(got, dict):
             row.update(got)
             row["sum"] = got["parts"]["before"]["c"] + got["parts"]["after"]["c"]
-            row["compare"] = compare(row)
         else:
             row["error"] = f"{got} (deck {folder / 'split.sp'})"
     return rows
@@ -598,14 +652,15 @@ def write_record(record: dict, build: Path, run: dict) -> int:
 
 
 def line(row: dict) -> str:
-    """One printed line a row: arc, ramp, node, each part's charge, capacitance and input step, the
-    sum against the written capacitance, and each part against its hand term."""
+    """One printed line a row: arc, ramp, node, each part's charge, capacitance and input step against
+    its hand charge, the sum against the written capacitance, and the part farthest from its hand."""
     head = (f"{row['kit']} {row['kind']} {row['cell']} {row['pin']} {row['edge']}: arc {row['arc']}, slew "
             f"{row['slew'] * 1e3:.4g} ps (10-90 % {row['ramp_10_90'] * 1e3:.4g} ps), node {row['node']}")
     if "error" in row:
         return f"{head}: no figure ({row['error']})"
     parts = "; ".join(f"{k} {p['q']:+.3f} fC = {p['c']:.3f} fF, input step {p['dv']:+.3f} V, hand "
-                      f"{row['compare'][k]['hand']:.3f} fF (ratio {row['compare'][k]['ratio']:.3f})"
-                      for k, p in row["parts"].items())
+                      f"{p['hand']['q']:+.3f} fC (ratio {p['ratio']:.3f})" for k, p in row["parts"].items())
+    part, far = worst(row["parts"])
     return (f"{head} crosses {row['node_after_input_ps']:.1f} ps after the input's 50 %: {parts}; sum "
-            f"{row['sum']:.3f} fF, written {row['written']:.3f} fF")
+            f"{row['sum']:.3f} fF, written {row['written']:.3f} fF; worst part {part}, a factor {far:.3f} from "
+            "its hand")
