@@ -1151,12 +1151,15 @@ items carry no ``tool:`` row.
 
 ``python3 -m udtwin split`` splits the input charge of every input pin and edge where the node
 that the pin's devices drive crosses 50 % of the supply, as *The Inverters* does in the sections
-"The Miller Effect" and "Computing the Capacitances". Before that crossing the input sees its gate
-and overlap terms, and after it each gate-drain overlap on the node counts twice. The figures are
-printed, and ``python3 -m udtwin report --split`` writes them to ``reports/receiver-split-tt.md``.
-No check or gate holds them. Each cell of a library is one ngspice process of the arc deck, with the
-points made by ``plan.point`` and the node's voltage saved as well (``-j`` workers, default 1), and
-the records are written to ``build/split/KIT_CORNER_KIND.json``.
+"The Miller Effect" and "Computing the Capacitances". Each part is set against its hand charge, the
+charge that the pin's gate, overlap and netlist capacitances take for the change of the voltage
+across each of them over the same part. An overlap whose far plate is the switching node sees the
+input's step and the node's swing the other way, which is the Miller effect of that lecture. The
+figures are printed, and ``python3 -m udtwin report --split`` writes them to
+``reports/receiver-split-tt.md``. No check or gate holds them. Each cell of a library is one ngspice
+process of the arc deck, with the points made by ``plan.point`` and the voltages of the node and of
+every far plate saved as well (``-j`` workers, default 1), and the records are written to
+``build/split/KIT_CORNER_KIND.json``.
 
 .. list-table::
    :header-rows: 1
@@ -1182,12 +1185,22 @@ the records are written to ``build/split/KIT_CORNER_KIND.json``.
      - The input's charge up to the node's crossing (before) and after it, each over the full
        swing, so that the two add up to the pin's capacitance at that point. The input's voltage
        step in each part is printed beside it.
-   * - Hand terms
-     - Over the devices whose gate is the pin, the gate C_ox·W·L with C_ox = EPSROX·ε0/TOXE and the
-       overlaps (CGDO + CGSO)·W, each times the multiplicity. After the crossing the overlap of each
-       terminal on the node counts once more (CGDO on the instance's drain, CGSO on its source).
-       Junction terms belong to the driving output and are left out. A part is set against its
-       hand term times the input's step in the part over the supply, and the ratio is printed.
+   * - Hand charge
+     - Over the devices whose gate is the pin, each term times the multiplicity: the gate
+       C_ox·W·L with C_ox = EPSROX·ε0/TOXE, times the input's step ΔV_in in the part, and the
+       overlaps CGDO·W and CGSO·W, each times Δ(V_in − V_far) over the part, where V_far is the
+       instance's drain for CGDO and its source for CGSO. Every netlist capacitor on the pin's net
+       adds its capacitance times Δ(V_in − V_far) with V_far its other terminal. The extracted
+       netlists carry such capacitors and the plain copies carry none. Junction terms belong to the
+       driving output and are left out. The ratio of the part's charge to its hand charge is
+       printed.
+   * - Far nodes
+     - The voltage of every far plate is saved in the split's own transient and its change over
+       each part is taken from the samples, the crossing interpolated. A port is the testbench net
+       of its own name. Any other node is saved inside the instance as ``v(xdut.NODE)``, and
+       Magic's names keep their ``#`` (ngspice 45 saves and writes ``v(xdut.a_53_93#)`` as
+       named). A far node missing from the data, or one whose values are not finite or do not
+       match the time samples, fails its point.
    * - Parameters
      - TOXE, EPSROX, CGDO and CGSO come from ``continuous/models_fet.spice`` of the ``.lib tt``
        section, in the bin whose LMIN, LMAX, WMIN and WMAX hold the device (LMIN ≤ L < LMAX), with
@@ -1196,15 +1209,118 @@ the records are written to ``build/split/KIT_CORNER_KIND.json``.
    * - Kit figure
      - For hd, the ``miller_cap_rise`` or ``miller_cap_fall`` of each input's ``ccsn_first_stage``
        groups in the kit's CCS-noise libraries at ss_n40C_1v60 and ff_n40C_1v95, for the edge the
-       stage's output takes, is printed beside the hand Miller term. It is read with
-       liberty-parser and cached under ``build/split/``, and no library takes a value from it.
+       stage's output takes, is printed beside the hand Miller figure, the capacitance of the
+       overlaps and capacitors whose far plate is the driven node. It is read with liberty-parser
+       and cached under ``build/split/``, and no library takes a value from it.
 
-``tests/test_split.py`` holds hd inv_8 A of the plain library, on both edges, to a window from the
-physics. Each part must hold at least the gate terms of the devices that have a channel over its
-step (``|V_GS|`` past ``|VTH0|`` of the bin), the overlaps, and the overlap on Y over the half
-swing Y makes in the part. It may hold at most that plus the gate terms without a channel and half
-the gate term of each device on Y over that half swing. Doubled hand terms and swapped edges fall
-outside the window.
+``tests/test_split.py`` works the hand charge of hd inv_8 A, on both edges and in both netlist
+kinds, from the terms and the saved steps, and holds each part's charge within a factor of 1.5 of it
+either way. The gate term takes C_ox·W·L over the whole step, although each device has no channel
+over part of it, so the first part of the falling edge lies farthest from its hand charge. The bound
+lies above the worst part of the true cases and below the worst part of every swapped or doubled
+case but one. The swapped edges set the hand charges of one edge against the other edge's
+measurement with the sign turned, because with the sign kept they differ in sign and fail at once.
+The doubled cases double one kind of term in the hand charge. Doubling the extracted netlist's
+capacitors on A is not caught and stands in the tests as an expected failure. The figures below are
+measured charge over hand charge from the records of ``python3 -m udtwin split --kind plain -j 2``
+(2026-12-20 11:09 UTC) and ``python3 -m udtwin split --kind extracted -j 2`` (2026-12-20 11:11 UTC),
+both at commit ``85a9d95+changes``, on the libraries of ``python3 -m udtwin run -j 4`` (2026-12-20
+10:45 UTC, commit ``5477380+changes``) and ``python3 -m udtwin run --kind extracted -j 4``
+(2026-12-20 10:54 UTC, commit ``6d5b310+changes``). The worst factor is given for the falling and
+the rising measurement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Case at hd inv_8 A
+     - Falling, before
+     - Falling, after
+     - Rising, before
+     - Rising, after
+     - Worst factor
+     - Result
+   * - True, plain
+     - 0.706
+     - 1.103
+     - 0.776
+     - 0.737
+     - 1.416 / 1.357
+     - Passes
+   * - Edges swapped, sign turned, plain
+     - 0.886
+     - 0.501
+     - 0.619
+     - 1.624
+     - 1.998 / 1.624
+     - Fails
+   * - Gate doubled, plain
+     - 0.396
+     - 0.693
+     - 0.437
+     - 0.429
+     - 2.527 / 2.331
+     - Fails
+   * - Overlaps doubled, plain
+     - 0.581
+     - 0.783
+     - 0.633
+     - 0.575
+     - 1.722 / 1.739
+     - Fails
+   * - All terms doubled, plain
+     - 0.353
+     - 0.552
+     - 0.388
+     - 0.369
+     - 2.833 / 2.713
+     - Fails
+   * - True, extracted
+     - 0.739
+     - 0.980
+     - 0.811
+     - 0.754
+     - 1.354 / 1.326
+     - Passes
+   * - Edges swapped, sign turned, extracted
+     - 0.920
+     - 0.566
+     - 0.651
+     - 1.305
+     - 1.765 / 1.537
+     - Fails
+   * - Gate doubled, extracted
+     - 0.434
+     - 0.626
+     - 0.480
+     - 0.459
+     - 2.304 / 2.179
+     - Fails
+   * - Overlaps doubled, extracted
+     - 0.617
+     - 0.759
+     - 0.673
+     - 0.610
+     - 1.620 / 1.639
+     - Fails
+   * - Capacitors doubled, extracted
+     - 0.670
+     - 0.856
+     - 0.733
+     - 0.673
+     - 1.493 / 1.486
+     - Passes (listed as an expected failure)
+   * - All terms doubled, extracted
+     - 0.369
+     - 0.490
+     - 0.406
+     - 0.377
+     - 2.708 / 2.652
+     - Fails
+
+Over the 114 rows of the four libraries in the same runs, the part farthest from its hand charge
+lies a factor 1.23 to 1.68 from it. Nine rows pass 1.5, the largest at ebufn_2 TE_B rising after
+the crossing (1.68 for hdll plain, 1.65 for hd plain), so the bound is held at inv_8 A only.
 
 
 10. Sign-off

@@ -16,12 +16,14 @@ BUILD = ROOT / "build"
 VDD = 1.8
 
 
-# measured charge over hand charge at hd inv_8 A, plain: falling input 0.706 before the crossing and
-# 1.103 after, rising 0.776 and 0.737. The gate term takes C_ox*W*L over the whole step, though each
-# device has no channel over part of it, so the falling edge's first part holds 1/1.42 of its hand.
-# A factor of 1.5 either way passes that and fails the swapped edges (1.62 and 2.00 at their worst
-# part), a doubled gate term (2.53 and 2.33) and doubled overlaps (1.72 and 1.74). The extracted
-# netlist lies within 1.35, and its swapped edges reach 1.54 and 1.77.
+# measured charge over hand charge at hd inv_8 A, plain, as this test and `python3 -m udtwin split
+# --kind plain -j 2` (2026-12-20 11:09 UTC, 85a9d95+changes) measure it: falling input 0.706 before
+# the crossing and 1.103 after, rising 0.776 and 0.737. The gate term takes C_ox*W*L over the whole
+# step, though each device has no channel over part of it, so the falling edge's first part holds
+# 1/1.42 of its hand. A factor of 1.5 either way passes that and fails the swapped edges (1.62 and
+# 2.00 at their worst part), a doubled gate term (2.53 and 2.33) and doubled overlaps (1.72 and
+# 1.74). The extracted netlist (the run of 11:11 UTC) lies within 1.36, and its swapped edges reach
+# 1.54 and 1.77.
 BOUND = 1.5
 LIB = BUILD / "lib" / "tt" / "udtwin_sky130_fd_sc_hd__tt_025C_1v80{}.lib"
 
