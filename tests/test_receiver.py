@@ -134,6 +134,15 @@ def test_bracket_just_inside_and_just_outside():
         receiver.settle([a, b], 80e-12 * (1 - 1e-6))
 
 
+def test_a_repeated_resistor_counts_once():
+    a, b = copy(1e4, 80e-12, 2e-15, 3e-15), copy(2e4, 125e-12, 2.2e-15, 3.6e-15)
+    again = copy(2e4 * (1 + 0.5e-3), 124.99e-12, 2.2e-15, 3.6e-15)
+    assert receiver.settle([a, b, again], 100e-12, final=True)["c2"] == pytest.approx(3e-15 + 0.6e-15 * 20 / 45)
+    apart = copy(2e4 * (1 + 2e-3), 124.99e-12, 2.2e-15, 3.6e-15)
+    with pytest.raises(receiver.FitError, match="does not grow"):
+        receiver.settle([a, b, apart], 100e-12, final=True)
+
+
 def test_settle_refuses_copies_whose_transition_falls_with_the_resistor():
     with pytest.raises(receiver.FitError, match="does not grow"):
         receiver.settle([copy(1e4, 130e-12, 2e-15, 3e-15), copy(2e4, 120e-12, 2e-15, 3e-15)], 125e-12)
@@ -145,6 +154,16 @@ def test_no_interpolation_across_a_jump_the_nearest_copy_gives_the_pair():
     assert near_low["jump"] == {"from": 992e-12, "to": 1259e-12}
     assert near_low["c2"] == 2.1e-15
     assert receiver.settle([high, low], 1200e-12)["c2"] == 3.5e-15
+
+
+def test_after_the_rerun_a_turn_is_a_jump_only_past_the_elasticity():
+    # elasticity ln(T_b / T_a) / ln(R_b / R_a) of the two neighbours, each side of 1.5
+    low = copy(1e5, 100e-12, 2e-15, 2e-15)
+    for growth, jump in ((1.2 ** 1.49, False), (1.2 ** 1.51, True)):
+        high = copy(1.2e5, 100e-12 * growth, 2e-15, 3e-15, turned=True)
+        got = receiver.settle([low, high], 101e-12, final=True)
+        assert bool(got["jump"]) == jump
+        assert bool(receiver.settle([high, low], 101e-12)["jump"])   # before the rerun, a turn is a jump
 
 
 def test_four_copies_use_the_neighbours_that_bracket():

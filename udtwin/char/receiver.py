@@ -177,6 +177,10 @@ SETTLE_SHARE = 3          # the transient runs this many times the slower copy's
 # for it and the transition jumps (hdll mux2i_1 A0 falling: 992 ps at 265 kOhm, 1259 ps at
 # 275 kOhm). A turn of more than REVERSAL_PCT of the supply counts.
 REVERSAL_PCT = 0.05
+# behind a linear capacitor the pin's transition grows more slowly than its resistor (elasticity
+# below 1), and to about 1.2 where the receiver's Miller charge grows with the resistor
+JUMP_ELASTICITY = 1.5
+SAME_OHM = 1e-3            # copies whose resistors differ by less than this share are one copy
 
 
 def ohms_for(levels: Levels, c1: float, c2: float, ramp: float, slew: float, shares: tuple[float, float]) -> dict:
@@ -239,12 +243,19 @@ def turned(t, v, t_from: float, t_to: float, rising: bool, tol: float) -> bool:
     return bool(np.max(np.maximum.accumulate(x) - x) > tol)
 
 
-def settle(copies: list[dict], slew: float) -> dict:
+def settle(copies: list[dict], slew: float, final: bool = False) -> dict:
     """The point's (C1, C2) at the index slew from its copies (each as `measure` gives it): between
-    the two neighbours in resistor whose transitions bracket it. Where one of them turned before
-    its far crossing and the other did not, the pin's transition jumps between them: nothing is
-    interpolated across it, and the copy nearest the slew gives the pair, marked so."""
-    ordered = sorted(copies, key=lambda c: c["ohm"])
+    the two neighbours in resistor whose transitions bracket it. Where one of them turned before its
+    far crossing and the other did not, the pin's transition may jump between them. Before the
+    rerun (not `final`) that is reported as a jump, so the rerun places two copies between them; at
+    the end it is a jump only if their transitions grow faster than JUMP_ELASTICITY times their
+    resistors (a turn that fades out as the pin slows moves the crossing smoothly). Across a jump
+    nothing is interpolated, and the copy nearest the slew gives the pair, marked so."""
+    ordered = []
+    for c in sorted(copies, key=lambda c: c["ohm"]):
+        # a rerun's copy may repeat a resistor of the first run; one of them is kept
+        if not ordered or c["ohm"] > ordered[-1]["ohm"] * (1 + SAME_OHM):
+            ordered.append(c)
     spread = ", ".join(f"{c['transition'] * 1e12:.5g} ps at {c['ohm'] / 1e3:.5g} kOhm" for c in ordered)
     if any(b["transition"] <= a["transition"] for a, b in zip(ordered, ordered[1:])):
         raise FitError(f"the pin's transition does not grow with the resistor ({spread})")
@@ -255,7 +266,9 @@ def settle(copies: list[dict], slew: float) -> dict:
         side = "short" if ordered[0]["transition"] > slew else "long"
         raise FitError(f"no copy on the {side} side of the slew {slew * 1e12:.5g} ps ({spread})")
     if a["turned"] != b["turned"]:
-        near = min((a, b), key=lambda c: abs(c["transition"] - slew))
-        return {"c1": near["c1"], "c2": near["c2"], "jump": {"from": a["transition"], "to": b["transition"]}}
+        elasticity = math.log(b["transition"] / a["transition"]) / math.log(b["ohm"] / a["ohm"])
+        if not final or elasticity > JUMP_ELASTICITY:
+            near = min((a, b), key=lambda c: abs(c["transition"] - slew))
+            return {"c1": near["c1"], "c2": near["c2"], "jump": {"from": a["transition"], "to": b["transition"]}}
     c1, c2 = interpolate([(a["transition"], a["c1"], a["c2"]), (b["transition"], b["c1"], b["c2"])], slew)
     return {"c1": c1, "c2": c2, "jump": None}

@@ -158,7 +158,7 @@ def fit_round(job: Job, view: CellView, tables: dict, keys: list[tuple], c_out: 
             continue
         copies = first[key] + got["copies"]
         try:
-            settled = receiver.settle(copies, pt["slew"])
+            settled = receiver.settle(copies, pt["slew"], final=True)
         except receiver.FitError as e:
             found.failures.append(f"receiver {where(view, key)} after one rerun: {e}")
             continue
@@ -275,11 +275,14 @@ def run_pass(job: Job, view: CellView, base: tuple[list[float], list[float]], ta
         return None, found
     rtables = tables_of(view, axes, found.fits)
     picks = pin_pick(view, base[0], rtables)
+    # the copies of the points that were run again: resistor, 50 % time, transition, C1, C2, turned
     copies = {}
     for (a_i, edge, s, c), fit in found.fits.items():
-        copies.setdefault(f"{a_i}.{edge}", []).append(
-            [s, c] + [[x["ohm"], x["t50"] * NS, x["transition"] * NS, x["c1"] * PF, x["c2"] * PF, x["turned"]]
-                      for x in fit["copies"]])
+        if len(fit["copies"]) > 2:
+            copies.setdefault(f"{a_i}.{edge}", []).append(
+                [s, c] + [[float(f"{x['ohm']:.6g}"), float(f"{x['t50'] * NS:.6g}"), float(f"{x['transition'] * NS:.6g}"),
+                           float(f"{x['c1'] * PF:.6g}"), float(f"{x['c2'] * PF:.6g}"), x["turned"]]
+                          for x in fit["copies"]])
     return {"kit_index_1": list(base[0]), "kit_index_2": list(base[1]), "rounds": rounds, "added": added,
             "still": still, "arcs": {f"{a_i}.{edge}": entry for (a_i, edge), entry in rtables.items()},
             "pins": picks, "copies": copies}, found
