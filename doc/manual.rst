@@ -703,12 +703,16 @@ then interpolated between the two copies, linearly in the pin's transition, to s
        fails its job with the copies' transitions.
    * - The copies straddle a jump
      - A copy whose pin turns back by more than 0.05 % of the supply before its far threshold has
-       its far crossing wait for the turn, so the transition jumps between a copy that turned and
-       one that did not (hdll mux2i_1 A0 falling: 991.9 ps at 265 kOhm, 1259.1 ps at 275 kOhm,
-       ``probes/receiver_jump``). Nothing is interpolated across a jump. The point runs once more
-       with two copies between the two, and the neighbours in resistor that bracket s are used.
-       Where s still lies in the jump, the copy nearest s gives the pair, and the point is listed
-       as fitted on one side of a jump.
+       its far crossing wait for the turn, so the transition can jump between a copy that turned
+       and one that did not (hdll mux2i_1 A0 falling: 991.9 ps at 265 kOhm, 1259.1 ps at 275 kOhm,
+       ``probes/receiver_jump``). Such a point runs once more with two copies between the two, and
+       the neighbours in resistor that bracket s are used. If those two still differ in their turn,
+       it is a jump when their transitions grow faster than 1.5 times their resistors (a pin behind
+       a linear capacitor grows more slowly than its resistor, and to about 1.2 times where the
+       receiver's Miller charge grows with the resistor). A turn that fades out as the pin slows
+       moves the crossing smoothly and is interpolated. Nothing is interpolated across a jump: the
+       copy nearest s gives the pair, and the point is listed as fitted on one side of a jump.
+       Copies whose resistors agree within 0.1 % count as one.
    * - A transition that does not grow with the resistor, a pin ahead of its source, no C2 that
        gives the transition
      - The point fails its job with its figures.
