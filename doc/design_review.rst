@@ -2,7 +2,7 @@ Design review
 =============
 
 The table holds the findings of the design review (R1 to R14), the
-cases of its second review (S1 to S3), row R19 of its third review, rows R22 and R24 to R26 and the
+cases of its second review (S1 to S3), row R19 of its third review, rows R22, R24 to R26 and R28 and the
 interval-rule half of R27 of its fourth review, and the failing cases found while the six
 twins were built and held to OpenSTA's delay calculators and their layouts extracted (B1 to B13). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test, run or ``signoff/pending`` row that
@@ -194,13 +194,12 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        crossed is refused. A pin that drives an inverter (nand3b_1 A_N, ebufn_2 A and TE_B, mux2i_1
        S) is split where that inner node crosses, and the overlaps on that node carry its Miller
        term (manual, section 9.13).
-     - ``tests/test_split.py``: ``test_inv_8_split_lies_within_the_hand_terms_window``,
-       ``test_doubled_hand_terms_or_swapped_edges_fail``, ``test_the_parts_add_up_to_the_pins_charge``,
+     - ``tests/test_split.py``: ``test_the_parts_add_up_to_the_pins_charge``,
        ``test_a_ramp_that_has_ended_before_the_crossing_is_refused`` and
        ``test_the_driven_node_comes_from_the_netlist``. The runs ``python3 -m udtwin split --kind
-       plain -j 2`` and ``python3 -m udtwin split --kind extracted -j 2`` of 2026-12-20 06:12 UTC at
-       commit fd6a38f measured every pin and edge of the four libraries
-       (``reports/receiver-split-tt.md``).
+       plain -j 2`` and ``python3 -m udtwin split --kind extracted -j 2`` of 2026-12-20 11:09 and
+       11:11 UTC at commit 85a9d95 with edits not yet committed measured every pin and edge of the
+       four libraries (``reports/receiver-split-tt.md``).
    * - R22
      - An ideal ramp's charge gives C2 too small for a resistive driver. hd mux2i_1 A0 falling at
        5.86 fF behind a step through 388.5 kOhm: the ideal-ramp pair 1.695 / 2.210 fF leaves the
@@ -269,6 +268,20 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        ``test_bilinear_off_the_grid_in_both_axes_and_the_last_interval``, and
        ``tests/test_build.py::test_every_job_wrote_its_tables_and_no_waveform_is_left`` (each
        receiver grid is the kit's points and midpoints that passed 0.8). The points added in each library are in ``reports/receiver-tt.md``.
+   * - R28
+     - The split's hand terms were per volt and set against charge over the full swing: at hd
+       inv_8 A a swapped edge moved the test only 4 % and 12 %, and the after-part holds the
+       input's remaining step plus half the node's swing.
+     - medium
+     - Each part is set against its hand charge: the gate C_ox·W·L times the input's step in the
+       part, and each overlap and netlist capacitor on the pin's net times the change of
+       V_in − V_far over the part, V_far its other plate (the drain for CGDO, the source for CGSO),
+       from the far nodes saved in the split's own transient (manual, section 9.13).
+     - ``tests/test_split.py``: ``test_each_part_lies_within_the_bound_of_its_hand_charge`` (a
+       factor of 1.5 either way at hd inv_8 A, both edges, plain and extracted),
+       ``test_swapped_edges_fail``, ``test_a_doubled_capacitance_fails`` and the listed miss
+       ``test_doubled_extracted_capacitors_fail`` (doubling the extracted capacitors on A moves the
+       worst part to 1.49 only). The figures are in manual section 9.13 with their runs.
    * - S1
      - hdll inv_8 drives nand3b_1 B at tt over a 1-ohm SPEF net. ccs_ceff passes on the raw
        20-80 % time (0.09650 ns against ngspice's 0.09583 ns raw and 0.12777 ns by the
