@@ -220,16 +220,41 @@ def test_measure_fits_each_copy_of_a_point(tmp_path):
     assert got[1]["transition"] > got[0]["transition"]
 
 
-def test_measure_fails_on_a_missing_or_garbled_copy(tmp_path):
+def test_measure_fails_on_a_missing_or_garbled_copy(tmp_path, monkeypatch):
     path = tmp_path / "r.txt"
     path.write_text("time v(a_a)\n0 0\n1e-9 1.8\n2e-9 1.8\n")
     with pytest.raises(KeyError):
         receiver.measure(read_wrdata(path), point(), TH)
+    # in a pass, the point fails with the column named
+    assert "no column" in pass_point(tmp_path, monkeypatch, path.read_text())
+    assert "unreadable wrdata" in pass_point(tmp_path, monkeypatch, "time v(a_a) v(b_a)\n0 0 0\n1e-9 x 1.8\n")
     path.write_text("time v(a_a) v(b_a)\n0 0 0\n1e-9 x 1.8\n")
     with pytest.raises(SpiceError):
         read_wrdata(path)
     with pytest.raises(SpiceError):
         read_wrdata(tmp_path / "missing.txt")
+
+
+def pass_point(tmp_path, monkeypatch, wrdata: str) -> str:
+    """What a receiver pass records for one point whose wrdata is given: ngspice is replaced by a
+    stand-in that writes the file and prints the point's marker."""
+    import udtwin.char.run as run_module
+
+    class View:
+        inputs, out, controls, th = ["A"], "Y", [], TH
+
+    def fake_run(deck, folder, name, on_marker):
+        (folder / "r0.txt").write_text(wrdata)
+        on_marker("UDTWIN_RECEIVER", "0", "")
+        return "", 0.0, [("UDTWIN_RECEIVER", "0")]
+
+    monkeypatch.setattr(receiver_pass.spice, "render", lambda *a, **k: "")
+    monkeypatch.setattr(receiver_pass.spice, "run", fake_run)
+    monkeypatch.setattr(run_module, "deck_common", lambda *a, **k: {})
+    pt = {**point(), "id": "0", "file": "r0.txt", "pwl": {}}
+    got = receiver_pass.run_points(None, View(), [pt], tmp_path, "receiver_0", {"root": tmp_path, "keep": False},
+                                   receiver_pass.Pass())
+    return got["0"]
 
 
 # the receiver grid

@@ -72,6 +72,8 @@ def run_points(job: Job, view: CellView, points: list[dict], folder: Path, name:
         path = folder / pt["file"]
         try:
             out[point_id] = receiver.measure(spice.read_wrdata(path), pt, view.th)
+        except KeyError as e:
+            out[point_id] = f"wrdata has no column {e} {log}"
         except (MeasureError, receiver.FitError, spice.SpiceError) as e:
             out[point_id] = f"{e} {log}"
         if not common["keep"]:
