@@ -745,6 +745,46 @@ process each. A disable arc is fitted at its first load only, so only its slew a
    * - ``cell_leakage_power``
      - The mean over the input states.
 
+``tests/test_power.py`` holds each figure at one point to a second ngspice run of a copy of the
+committed netlist with a 0 V source on every device terminal, under the arc deck's options, ramp,
+load and transient. The second way of the energy is VDD times the charge into the off-going devices
+at the output less the charge into the PMOS gates, less the leakage. The charge into the off-going
+devices is split by their own channel current (BSIM4's ``id``) into the short-circuit charge and
+the charge of their own capacitance at the output. The second way of leakage is the sum of V·I over
+every device terminal at the operating point. Each written figure must lie within 1 % of the second
+way, and a doubled figure, the other edge's figure (for leakage, the nearest other state's) and the
+load's C·V² taken on the wrong edge must lie outside it. At this fast ramp the output undershoots on
+a rise and overshoots on a fall, so the off-going channel gives charge back and its short-circuit
+part is negative. The figures are from ``python3 -m pytest tests/test_power.py`` (2026-12-20 11:38
+UTC, commit ``b7afe2d+changes``) on the libraries of ``python3 -m udtwin run -j 4`` (2026-12-20
+10:45 UTC, commit ``5477380+changes``), at hd inv_8 A to Y with the first slew (0.01 ns) and load
+(0.5 fF) and at hd a21oi_2 in the state A1&!A2&!B1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 13 17 29 25
+
+   * - Figure
+     - Written
+     - Second way
+     - Parts of the second way
+     - Faults, off the second way
+   * - ``rise_power``
+     - 36.483 fJ
+     - 36.488 fJ (-0.01 %)
+     - Short-circuit -7.705, own capacitance 16.300, PMOS gates 27.893 fJ
+     - Doubled +100 %, the fall's figure -144 %, C·V² on the wrong edge +4.4 %
+   * - ``fall_power``
+     - -15.925 fJ
+     - -15.925 fJ (0.00 %)
+     - Short-circuit -5.536, own capacitance 17.567, PMOS gates -27.956 fJ
+     - Doubled -100 %, the rise's figure +329 %, C·V² on the wrong edge -10.2 %
+   * - ``leakage_power``
+     - 0.0239394 nW
+     - 0.0239395 nW (0.00 %)
+     - X10 and X11 0.0064 nW each, the largest
+     - Doubled +100 %, state A1&A2&!B1 -12.5 %
+
 7.5 Three-state outputs
 -----------------------
 
