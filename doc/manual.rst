@@ -1102,6 +1102,17 @@ catch a factor of two or a swapped edge.
        current source equal to the pull's initial current in place of the 50 kOhm resistor, with
        the RC correction. Doubled and exchanged disable values must be caught.
      - 5 % or 2 ps.
+   * - ``tests/test_power.py``
+     - hd inv_8 A to Y ``rise_power`` and ``fall_power`` at the first slew and load, and hd a21oi_2
+       ``leakage_power`` when A1&!A2&!B1, against a second ngspice run of a netlist copy with a
+       0 V source on every device terminal (section 7.4). A doubled figure, the other edge's
+       figure and the load's C·V² taken on the wrong edge must be caught.
+     - 1 %.
+   * - ``tests/test_receiver.py``
+     - The receiver fit's closed form against a forward-Euler integration, and a linear and a
+       two-segment capacitor behind the reference driver in ngspice, fitted back to themselves;
+       the two segments swapped must not fit back (section 7.3).
+     - 0.02 % (Euler), 0.5 % (ngspice).
 
 hd ebufn_2 TE_B to Z when A, at the middle slew and the first load, is a strict expected failure of
 the disable test, listed as ``udtwin:disable_second_way:hd/A/first_load``. With Z released from 1
