@@ -448,17 +448,125 @@ tables, with the slew index converted as section 3 states. The midpoint of each 
 added, so all kit points stay and a kit axis of 7 points becomes one of 13.
 
 Further points are added where a table's error between grid points needs them. After a job has
-measured its grid, the error of linear interpolation inside each interval of each axis is
-estimated from the job's own ``cell_rise``, ``cell_fall`` and transition tables, at every row of the
-other axis: the larger curvature at the interval's two ends (twice the second divided difference
-over the end point and its two neighbours, one end only at either end of the axis) times h²/8, h
-being the interval's width. This is exact for a quadratic. The estimate is held against the bound
-between points, 5 % of the interval's midpoint value or 2 ps, whichever is larger. Every interval
-whose estimate passes 0.8 of that bound in any arc, edge, table or row gains its midpoint, for all
-arcs of the cell, and the new points are run in one more ngspice process. The rule is then applied
-to the grown grid, for at most two such rounds a job. The job's JSON records each point added
-(axis, value, round, the interval it split, the share and what flagged it) and any interval still
-past 0.8 after the last round, and ``reports/dcalc-tt.md`` lists them.
+measured its grid, two estimates of that error are made from the job's own ``cell_rise``,
+``cell_fall`` and transition tables, one along each axis and one inside each cell of a table. Each
+is held against the bound between points, 5 % of the value or 2 ps, whichever is larger, and is
+flagged past 0.8 of it.
+
+Along each axis, the error of linear interpolation inside each interval is estimated at every row
+of the other axis: the larger curvature at the interval's two ends (twice the second divided
+difference over the end point and its two neighbours, one end only at either end of the axis)
+times h²/8, h being the interval's width. This is exact for a quadratic. The bound is taken at
+the interval's midpoint value.
+
+Inside a cell of a table the value is read bilinearly from the cell's four corners, as OpenSTA reads
+an NLDM table, and the errors of the two axes can add. For a cell of widths h1 (slew) and h2 (load), the
+bilinear value at the cell's centre exceeds the true value by h1²·f̄11/8 + h2²·f̄22/8 −
+h1²·h2²·f1122/64 to fourth order in the widths. Here f̄11 is the second derivative along the slew
+averaged over the cell's two rows, f̄22 the one along the load averaged over its two columns, and
+f1122 the mixed fourth derivative. The mixed second derivative f12 does not appear, because the
+bilinear interpolant holds a term in slew times load exactly. The cross term accounts for the slew
+curvature in the middle of the cell differing from the one on its edges. Away from the centre the
+first two terms shrink as s(1 − s) and t(1 − t) of the cell's fractions, so the sum of the three
+magnitudes bounds the error anywhere in the cell, whatever their signs.
+
+The cell estimate is that sum. Its slew term is the larger of the interval's one-axis estimates on
+the cell's two rows, and its load term the same on the cell's two columns. Its cross term is
+h1²·h2²/64 times the largest magnitude of f1122 at those of the cell's corners that have neighbours
+on both axes, f1122 being taken as the curvature along the load of the slew curvatures (exact for a
+product of two quadratics). The bound is taken at the cell's centre value, the mean of its four
+corners.
+
+A flagged interval gains its midpoint. A flagged cell gains the midpoint of the interval whose term
+is larger (the slew where the two are equal). It gains the midpoint of its other interval as well
+where halving the first alone is predicted to leave the estimate past 0.8 of the bound, the halved
+interval's term and the cross term each taken at a quarter. A midpoint costs a row or a column of
+points in every arc of the cell, so the second is added only where one is not enough.
+
+Every midpoint flagged in any arc, edge, table, row or cell is added for all arcs of the cell, and
+the new points are run in one more ngspice process. The rules are then applied to the grown grid,
+for at most two such rounds a job. The job's JSON records each point added (axis, value, round, the
+interval it split, the share, and the arc, edge and table that flagged it with the other axis's row,
+or for a cell the other axis's interval) and any interval still past 0.8 after the last round, and
+``reports/dcalc-tt.md`` lists them.
+
+The cell estimate was added for a point that the one-axis estimate let pass. hd plain a21oi_2
+B1-Y/A1&!A2 falling at 1.208 ns and 3.87 fF lies in the cell of 1.075 to 1.5 ns and 3.176 to 5.591
+fF of the main job (``python3 -m udtwin run -j 4``, 2026-12-20 10:45 UTC, commit
+``5477380+changes``). There the one-axis estimates are 0.84 and 1.01 ps along the slew and 1.08 and
+1.25 ps along the load, all under 1.6 ps. The cell estimate is 1.01 + 1.25 + 0.01 ps = 2.27 ps, 1.13
+of the bound, so the cell gains the midpoint of its load interval (4.384 fF). Its table is a test
+case (``tests/cases/grid/a21oi_2_hd_b1_fall.json``). The point was timed by OpenSTA 3.1.0 under
+``dmp_ceff_elmore`` with a lumped ``set_load``, where the delay is the NLDM lookup, and run in
+ngspice through the arc deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - a21oi_2 B1-Y/A1&!A2 ``cell_fall``, 1.208 ns, 3.87 fF
+     - Without the cell estimate
+     - With it
+   * - OpenSTA lookup
+     - 23.61 ps
+     - 24.14 ps
+   * - ngspice
+     - 24.99 ps
+     - 24.99 ps
+   * - Lookup less ngspice (share of 2 ps)
+     - −1.39 ps (0.69)
+     - −0.86 ps (0.43)
+
+The libraries were written by ``python3 -m udtwin lib --kits hd --kind plain`` from the tables of
+``python3 -m udtwin char -j 4`` in a copy of the repository, without the cell estimate
+(2026-12-20 11:28 UTC, commit ``b7afe2d``) and with it (2026-12-20 11:44 UTC, commit
+``b7afe2d+changes``). The cost of the cell estimate is given below for the same runs and the
+extracted runs ``python3 -m udtwin char --kind extracted -j 4`` (2026-12-20 11:35 UTC and 11:50
+UTC), all on 4 workers pinned to 4 of the machine's 8 cores while other runs used the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Library
+     - Points without
+     - Points with
+     - Midpoints without (slew, load)
+     - Midpoints with (slew, load)
+   * - hd plain
+     - 8008
+     - 9406
+     - 1, 4
+     - 6, 12
+   * - hdll plain
+     - 7774
+     - 7990
+     - 0, 0
+     - 2, 4
+   * - hd extracted
+     - 7826
+     - 8812
+     - 0, 2
+     - 8, 6
+   * - hdll extracted
+     - 6136
+     - 6222
+     - 0, 2
+     - 1, 4
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Run
+     - Without (wall, CPU)
+     - With (wall, CPU)
+   * - ``char -j 4``
+     - 423.6 s, 1559 s
+     - 389.6 s, 1494 s
+   * - ``char --kind extracted -j 4``
+     - 412.3 s, 1327 s
+     - 413.2 s, 1398 s
 
 Where a three-state output's own capacitance, measured in the deck, is not below the kit's first
 load index, no load would be left outside the cell at that index. This happens for the extracted
@@ -1474,30 +1582,45 @@ reports and the probes. ``build/``, waveforms and bulk libraries are not committ
 
 The budget of ``make test`` is 60 minutes on 2 cores, and CI's limit is 120 minutes. Only tt is
 built. The corners ss and ff enter CI when ``udtwin char --bench`` shows all three corners within
-the budget, and until then they stand in ``signoff/pending``. The figures below come from the
-clean-clone run of ``.ci/run`` at commit eb08b3d on 2 cores (``taskset -c 0,1``, empty ``HOME``,
-2026-12-20), whose main job record is in ``reports/tt-six-twins.md``.
+the budget, and until then they stand in ``signoff/pending``.
+
+The figures below come from two clean-clone runs of ``.ci/run``, each in a new virtual environment
+with an empty ``HOME``, made at the same time on one 8-core machine (2026-12-20, from 11:25 UTC):
+commit b732717 (before the receiver fit of section 7.3) on cores 2 and 3 and commit ba77790 (with
+it) on cores 0 and 1, while other work ran on cores 4 to 7. Both were green. Wall and CPU times
+are from ``/usr/bin/time`` for the whole run and from each main job's run record for the
+characterisation (b732717's record holds no CPU time, so its ngspice seconds, summed over the job
+tables, are given instead).
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 42
+   :widths: 28 18 18 18 18
 
    * - Step
-     - Jobs
-     - Points
-     - Wall time
-   * - main job, plain
-     - 12
+     - b732717 points
+     - b732717 time
+     - ba77790 points
+     - ba77790 time
+   * - main job, plain (12 jobs)
      - 15782
-     - 300.5 s on 2 workers
+     - 361.8 s wall, 704 s ngspice
+     - 15782 delay, 12383 receiver
+     - 775.3 s wall, 1471 s CPU (1483 s ngspice, of it 839 s receiver)
    * - main job, extracted
-     - 10
-     - 13572
-     - 348.1 s on 2 workers
+     - 13572 (10 jobs)
+     - 369.5 s wall, 699 s ngspice
+     - 13962 delay, 7930 receiver (11 jobs, inv_8 written again)
+     - 722.0 s wall, 1382 s CPU (1373 s ngspice, of it 696 s receiver)
    * - all of ``.ci/run``
      -
+     - 26 min 20 s wall, 2622 s CPU
      -
-     - 1348 s (22.5 min)
+     - 42 min 9 s wall, 4453 s CPU
+
+The receiver fit adds 0.78 (plain) and 0.57 (extracted) receiver points a delay point, at 1.3 and
+1.0 times the delay points' ngspice seconds, and the run stays within the 60-minute budget on 2
+cores. ``reports/receiver-tt.md`` gives the receiver
+points, reruns and grid points of each library from the ba77790 run.
 
 
 12. Parts not built
