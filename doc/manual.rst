@@ -1056,8 +1056,17 @@ The replay in ngspice is what proves a receiver model here, because OpenSTA 3.1.
 receiver value doubled gives every delay and slew of a two-stage design to the last digit printed
 under dmp_ceff_elmore, ccs_ceff, prima and arnoldi, while a copy with the receiver pin's
 ``capacitance`` doubled moves them all (``probes/receiver_use/README.md``, run of 2026-12-20 05:43
-UTC). The replay covers one pin so far; the replay of every input of every written cell is not
-built (``udtwin:todo:receiver_replay`` in ``signoff/pending``).
+UTC). The replay covers one pin so far. The replay of every input of every written cell is not
+merged (``udtwin:todo:receiver_replay`` in ``signoff/pending``). A build of it (branch
+``receiver-replay-all``) drives each pin by a ramp through a resistor at three splits (a step, and
+ramps whose 20 to 80 % time is 0.25 and 0.75 of the pin's transition, each resistor placed by the
+closed form of section 7.3 with the written values 0.6 into the first, a middle and the last slew
+interval) and by inv_1 and nand3b_1 from the committed netlists, into the bare pin and through a
+resistor, at three receiver loads. On the libraries of the clean-clone run at ba77790 (run of
+2026-12-20 12:10 UTC) the driver delay misses in 0 to 6 of about 2100 cases a library, but the
+transition at the receiver pin misses in 31 to 41 cases, up to 1.83 of the bound, and 23 to 50
+cases land outside the middle half of their interval. The pair a pin needs depends on the driver's
+shape at one transition, so no one pair holds every driver there (the row gives a case).
 
 9.6 Outputs with their own capacitance
 --------------------------------------
