@@ -5,7 +5,7 @@ export TMPDIR ?= /tmp
 INSTALLED := build/install.stamp
 TOOLS := ngspice sta yosys magic netgen signoff
 
-.PHONY: install run lib-extracted check signoff pending pytest test netlist report
+.PHONY: install run lib-extracted datasheet check signoff pending pytest test netlist report
 
 # set-up, once a checkout: the package with its test extra, Debian's patch and coreutils where missing;
 # the EDA tools come with the machine and a missing one stops here with its name
@@ -30,6 +30,10 @@ run: $(INSTALLED)
 # `udtwin extract`), into libraries of their own
 lib-extracted: $(INSTALLED)
 	$(PY) -m udtwin run --kind extracted
+
+# one page a twin pair at tt, the twins run at common physical points (build/datasheet/tt/)
+datasheet: $(INSTALLED)
+	$(PY) -m udtwin datasheet
 
 netlist: $(INSTALLED)
 	$(PY) -m udtwin netlist
@@ -58,7 +62,7 @@ pending:
 	@echo "== signoff/pending (open items; no release while it holds a row)"
 	@cat signoff/pending
 
-test: install run lib-extracted pytest check signoff pending
+test: install run lib-extracted datasheet pytest check signoff pending
 
 # after `make test`: the short reports of that run (committed under reports/)
 report: $(INSTALLED)

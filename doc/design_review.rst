@@ -67,7 +67,7 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - medium
      - The project sets each stage's side inputs from the ``when`` of the arc STA used,
        rebuilds the ramp by the library rule and fails on any stage whose edge differs
-       (manual, section 12).
+       (manual, section 13).
      - Not built yet (``udtwin:todo:path_spice``).
    * - R5
      - a21oi_2 A1 to Y is written as ``(COND A2&!B1 (IOPATH ...))``. Icarus 13 drops it,
@@ -75,7 +75,7 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - medium
      - Icarus reads a COND-free SDF (the worst state per pin pair, as OpenSTA timed it) and
        ``read_sdf`` the COND SDF. vvp runs with ``-sdf-warn``, and any "not supported" line
-       fails (manual, section 12).
+       fails (manual, section 13).
      - Not built yet (``udtwin:todo:sdf``, ``udtwin:todo:icarus``).
    * - R6
      - The CCS time axis scaled by 1000 fails every vector. A build that dropped failing arcs

@@ -84,6 +84,8 @@ the project, and both of the two commands run ``make install`` first.
        netlists, each cell that ``signoff/pending`` does not leave out.
    * - ``lib-extracted``
      - ``python3 -m udtwin run --kind extracted``.
+   * - ``datasheet``
+     - ``python3 -m udtwin datasheet``, the twin pages at tt (section 12).
    * - ``netlist``
      - ``python3 -m udtwin netlist``.
    * - ``check``
@@ -97,8 +99,8 @@ the project, and both of the two commands run ``make install`` first.
    * - ``pending``
      - Prints ``signoff/pending``.
    * - ``test``
-     - ``install``, ``run``, ``lib-extracted``, ``pytest``, ``check``, ``signoff`` and
-       ``pending``, in that order.
+     - ``install``, ``run``, ``lib-extracted``, ``datasheet``, ``pytest``, ``check``, ``signoff``
+       and ``pending``, in that order.
    * - ``report``
      - ``python3 -m udtwin report``, ``python3 -m udtwin report --dcalc`` and ``python3 -m udtwin report
        --receiver``, after a ``make test``.
@@ -155,6 +157,11 @@ project's root. ``KIT`` is ``hd`` or ``hdll``, ``CORNER`` is ``tt``, ``KIND`` is
      - The library copies, Verilog, SPEF, Tcl and OpenSTA logs under
        ``build/dcalc/KIT_CORNER_KIND/``, the decks under ``build/runs/dcalc/``, the figures in
        ``build/dcalc/KIT_CORNER_KIND.json``, and the run in ``build/dcalc/run_KIND.json``.
+   * - ``datasheet``
+     - The job tables and written libraries of both kits, the netlists, the device models, the kit
+       LEF, ``signoff/pending`` and the main job's run record.
+     - ``build/datasheet/CORNER/CELL.md`` with its PNG plots and ``CELL.json``, ``index.md`` and
+       the run in ``run.json``, the decks under ``build/runs/datasheet/`` (section 12).
    * - ``split``
      - The written library, the netlists, the device models and, for hd, the kit's CCS-noise
        libraries.
@@ -194,7 +201,7 @@ differs from it), the wall time, the workers, the usable cores and the run's fig
      - Comma list of kits, default ``hd,hdll``.
    * - ``--corners``
      - all
-     - Comma list of corners, default ``tt``, the only corner built (section 12).
+     - Comma list of corners, default ``tt``, the only corner built (section 13).
    * - ``--kind``
      - all
      - ``plain`` (default) or ``extracted``. Any other kind exits 2.
@@ -1039,6 +1046,11 @@ that such a row names must not be written, and an arc row that names no expected
 stale. Exclusions are read only from the committed ``signoff/pending``, so a build cannot drop a
 failing arc and leave a check nothing to fail on.
 
+For the plain libraries the same command also reads the record of each datasheet page (section 12)
+and fails where a page holds fewer arcs and edges than either twin's library writes, where a page
+record is missing, and where no page was looked at. A pair with a gap holds no arcs and passes with
+its gap named.
+
 9.5 Receiver replay
 -------------------
 
@@ -1564,7 +1576,7 @@ must be removed.
        outside Z, with its measured difference. The reason must name ``udtwin zload``, which
        stands in with the same limits (section 9.6).
    * - ``udtwin:todo:PART``
-     - A part of the project not built yet (section 12).
+     - A part of the project not built yet (section 13).
    * - ``udtwin:NAME`` with a reason starting ``tool:``
      - A fault of a tool the project uses (``udtwin:opensta_prima``,
        ``udtwin:opensta_report_dcalc_ccs``) and what stands in for it.
@@ -1632,7 +1644,57 @@ cores. ``reports/receiver-tt.md`` gives the receiver
 points, reruns and grid points of each library from the ba77790 run.
 
 
-12. Parts not built
+12. The twin datasheet
+=====================
+
+``python3 -m udtwin datasheet`` writes one page a twin pair, ``build/datasheet/CORNER/CELL.md``,
+with its plots beside it as PNG and an index, ``build/datasheet/CORNER/index.md``. A page answers
+what the hdll twin costs against its hd twin, arc by arc, at the same physical points. Because the
+kits' slew indexes name different ramps before hdll's is converted (section 3), the twins are
+compared at the same 10 to 90 % input ramp (the rise and fall time of *CMOS Digital Integrated
+Circuits, Lecture 7: CMOS Inverters, Dynamic Analysis and Design*, section "Delay-Time
+Definitions") and the same load in fF. Both libraries are written with the derate 1.0 and the
+kits' 20 and 80 % slew thresholds, so a straight ramp of 10 to 90 % time r has the index 0.75 r
+in both.
+
+The points of a pair are three ramps and three loads, at 0.1, 0.5 and 0.9 of the range both twins'
+written grids cover, on a log scale, so no point is extrapolated in either kit. A point outside
+either grid fails the page. Each twin runs every arc and edge at the nine points in one ngspice
+process of the arc deck, with the plain netlists by default (``--kind``). Every figure of the
+twins on a page is such a run, and each library's own bilinear interpolation at the same point
+stands beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Part of a page
+     - Contents
+   * - The cell
+     - Function, area of each twin from the kit's LEF, each input's capacitance with its rise and
+       fall values, a three-state output's capacitance with the driver off, and leakage power by
+       input state with the hdll over hd ratio.
+   * - The points
+     - The ramps, the slew index they are in both libraries, and the loads.
+   * - Each arc and edge
+     - Related pin, ``when``, sense and timing type, then at each point the delay of hd and hdll,
+       hdll − hd, hdll / hd and each library's interpolated delay, and the 10 to 90 % transition
+       likewise, with each twin's 20 to 80 % transition beside its library's. A ratio is given
+       only where both delays are positive. A three-state enable names the rule its delay depends
+       on (section 7.5), a three-state disable its pull and 10 % rule.
+   * - Plot
+     - The current into the load of both twins against time at the middle ramp and load, one plot
+       an arc and edge.
+
+The index gives for each pair the arcs and edges, the median and the largest hdll / hd delay ratio
+with the point of the largest, and the area of each twin. A twin missing from either kit, or left
+out of either library by ``signoff/pending``, makes the pair a gap, named on its page and in the
+index. Each page also writes a record, ``CELL.json``, with its arcs and figures, and ``udtwin
+check`` of the plain libraries fails where a page holds fewer arcs and edges than a library writes
+(section 9.4). ``samples/datasheet/`` holds the inv_8 page with its plots and the index of one run.
+
+
+13. Parts not built
 ===================
 
 These parts are not built. Each stands in ``signoff/pending`` under the row named.
@@ -1648,9 +1710,10 @@ These parts are not built. Each stands in ``signoff/pending`` under the row name
    * - ``udtwin:todo:bench``
      - ``udtwin char --bench``, end-to-end time over bare ngspice time and the model loads, and its
        report.
-   * - ``udtwin:todo:datasheet``
-     - The datasheet of each twin pair and corner (tables at equal physical ramps, the hdll less hd
-       delta and ratio, CCS plots, the receiver split and analytic columns).
+   * - ``udtwin:todo:datasheet_analytic``, ``udtwin:todo:datasheet_split``,
+       ``udtwin:todo:datasheet_corners``
+     - The datasheet's analytic columns, the receiver split on its pages, and its pages at ss and
+       ff (section 12).
    * - ``udtwin:todo:specify``
      - Verilog functional models with ``specify`` blocks from the job tables.
    * - ``udtwin:todo:design``

@@ -18,7 +18,8 @@ KIND_SUFFIX = {"plain": "", "extracted": "_ext"}   # a kind's signoff configurat
 DEFAULT_KITS = ["hd", "hdll"]
 DEFAULT_CORNERS = ["tt"]                # ss and ff stand in signoff/pending until the bench fits CI
 REPORT_OUT = "reports/tt-six-twins.md"
-SAMPLE_CELL = "inv_8"                   # committed under samples/, held to a fresh build by [[rebuilt]]
+SAMPLE_CELL = "inv_8"
+DATASHEET_KIND = "plain"                # the netlist kind whose libraries the datasheet pages compare                   # committed under samples/, held to a fresh build by [[rebuilt]]
 
 
 def lib_path(build: Path, kit: str, corner: str, kind: str) -> Path:
@@ -213,6 +214,10 @@ def cmd_check(a) -> int:
     rows = pending_rows(kind=a.kind)
     for c in corners:
         results.append(check_arcset(loaded, expected_arcs(_split(a.kits), c, build), rows))
+    if a.kind == DATASHEET_KIND and not a.libs:
+        from .verify.arcset import check_pages
+        for c in corners:
+            results.append(check_pages(loaded, build / "datasheet" / c, _split(a.cells)))
     failed = []
     for res in results:
         for item in res.items:
@@ -346,6 +351,60 @@ def cmd_dcalc(a) -> int:
                    need_items=True)
 
 
+def cmd_datasheet(a) -> int:
+    """One page a twin pair, the twins run at common physical points, and the index."""
+    from concurrent.futures import ThreadPoolExecutor
+    from .char.view import Job
+    from .datasheet import points, write
+    build = Path(a.build)
+    corner = _split(a.corners)[0]
+    out = build / "datasheet" / corner
+    out.mkdir(parents=True, exist_ok=True)
+    start = run_start()
+    rows = pending_rows(kind=a.kind)
+    main_record = run_record(build, a.kind)
+    if not main_record.is_file():
+        raise UdtwinError(f"no {main_record}: run the main job of the {a.kind} netlists first")
+    lib_run = json.loads(main_record.read_text())
+    named = (f"the run `{' '.join(['python3 -m udtwin'] + sys.argv[1:])}` of {start['date']} at commit {start['commit']}, "
+             f"on the libraries of `{lib_run['command']}` of {lib_run['date']} at commit {lib_run['commit']}")
+    libs = {kit: lib_path(build, kit, corner, a.kind) for kit in write.KITS}
+    records, work = [], {}
+    for cell in _split(a.cells):
+        gaps = kits.twin_gaps([cell]) if cell in kits.CELLS else [f"{cell} is not a twin of the design"]
+        for kit in write.KITS:
+            row = absent_cells(kit, a.kind, corner, rows).get(cell)
+            if row:
+                gaps.append(f"{kits.lib_cell(kit, cell)} is left out of the {kit} {a.kind} library "
+                            f"(signoff/pending: {row.split()[0]})")
+        if gaps:
+            (out / f"{cell}.md").write_text(write.gap_page(cell, corner, gaps))
+            records.append({"cell": cell, "gaps": gaps})
+            continue
+        grids = {kit: points.written_grid(json.loads(Job(kit, corner, a.kind, cell).table_path(build).read_text())
+                                          ["tables"]) for kit in write.KITS}
+        work[cell] = points.physical_points(grids)
+
+    def run_one(task):
+        cell, kit = task
+        ramps, loads = work[cell]
+        return cell, kit, points.run_twin(kit, corner, a.kind, cell, ramps, loads, Path("."), build)
+
+    runs: dict = {}
+    with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool:
+        for cell, kit, got in pool.map(run_one, [(c, k) for c in work for k in write.KITS]):
+            runs.setdefault(cell, {})[kit] = got
+    for cell in work:
+        records.append(write.pair(cell, corner, a.kind, named, build, out, runs[cell], *work[cell], libs))
+    order = {cell: n for n, cell in enumerate(_split(a.cells))}
+    records.sort(key=lambda r: order[r["cell"]])
+    (out / "index.md").write_text(write.index(corner, named, records))
+    write.write_json(out / "run.json", run_done(start, "datasheet", a.jobs, library_run=lib_run,
+                                                pages=[r["cell"] for r in records if not r.get("gaps")]))
+    print(out / "index.md")
+    return 0
+
+
 def cmd_run(a) -> int:
     rc = cmd_char(a)
     if rc:
@@ -400,6 +459,11 @@ def main(argv=None) -> int:
     p.add_argument("-j", "--jobs", type=int, default=usable_cores())
     p.add_argument("-v", "--verbose", action="store_true")
     p.set_defaults(func=cmd_dcalc)
+    p = sub.add_parser("datasheet", help="one page a twin pair: the twins run at common physical points, the "
+                                         "hdll - hd delta and ratio, plots (build/datasheet/CORNER/)")
+    _common(p)
+    p.add_argument("-j", "--jobs", type=int, default=usable_cores(), help="twins run at once (default: the usable cores)")
+    p.set_defaults(func=cmd_datasheet)
     p = sub.add_parser("split", help="the receiver split at the driven node's midpoint, with hand terms (printed)")
     _common(p)
     p.add_argument("-j", "--jobs", type=int, default=1, help="workers, one ngspice process a cell (default 1)")

@@ -2,6 +2,9 @@
 signoff/pending excludes, and a pending row that no longer applies fails as stale."""
 from __future__ import annotations
 
+import json
+from pathlib import Path
+
 from ..char import arcs as arcs_mod
 from ..char.kits import CORNERS
 from ..liberty.read import corner_group, load_libraries, timing_groups
@@ -150,3 +153,40 @@ def _arcset_lib(lib, expected, arc_rows, present_rows, used, checked, res):
                 t, ref = ts[0]
                 res.add(False, f"{head}: {t.where()} related_pin={k[0]} pin={k[1]} when=\"{ref.when}\" "
                                f"{k[2]} {k[4]} is written but not expected")
+
+
+def check_pages(libs, pages: Path, cells: list[str]) -> Result:
+    """Each datasheet page holds every arc and edge that its twins' libraries write (a page with a
+    gap holds none and names it): the page's record against the written timing groups."""
+    res = Result("pages")
+    written: dict[str, set] = {}
+    for lib in libs:
+        if lib.error:
+            res.add(False, lib.error)
+            continue
+        for cell, pname, pin, t, ref in timing_groups(lib):
+            ttype = t.text("timing_type") if t.has("timing_type") else "combinational"
+            key = arcs_mod.arc_key(ref.related_pin, pname, ref.when, ttype)
+            short = ref.cell.split("__", 1)[-1]
+            for edge in ("rise", "fall"):
+                if any(g.kind == f"cell_{edge}" for g in t.groups):
+                    written.setdefault(short, set()).add((ref.lib, f"{key} {edge}"))
+    for cell in cells:
+        record = pages / f"{cell}.json"
+        if not record.is_file():
+            res.add(False, f"no datasheet page record {record}: run `python3 -m udtwin datasheet`")
+            continue
+        page = json.loads(record.read_text())
+        res.vectors += 1
+        if page.get("gaps"):
+            res.add(True, f"page {cell}: a gap ({'; '.join(page['gaps'])})")
+            continue
+        on_page = set(page["arcs"])
+        for lib_name in sorted({lib for lib, _ in written.get(cell, set())}):
+            arcs = {arc for lib, arc in written[cell] if lib == lib_name}
+            missing = sorted(arcs - on_page)
+            res.add(not missing, f"page {cell} against library={lib_name}: {len(on_page)} arcs and edges on the page, "
+                    + (f"missing {', '.join(missing)}" if missing else f"{len(arcs)} written"))
+    if res.vectors == 0:
+        res.add(False, "pages: no page looked at")
+    return res

@@ -4,7 +4,7 @@ CCS Liberty models and datasheets for twin cells of `sky130_fd_sc_hd` and
 `sky130_fd_sc_hdll`, characterised with the project's own ngspice runs. For a library team
 releasing cells in both kits: NLDM and CCS timing (`output_current_rise/fall`), receiver
 capacitances (`receiver_capacitance1/2`, pin and arc level), pin capacitances, leakage and
-internal power per cell, three-state enable and disable arcs, and (planned) a datasheet of what
+internal power per cell, three-state enable and disable arcs, and a datasheet of what
 each hdll twin costs in delay against its hd twin. No table is copied from a shipped library; the
 kits' headers give the conventions (units, thresholds, `slew_derate_from_library`) and their
 tables serve only for the kit-median comparison.
@@ -15,7 +15,7 @@ The method, as built, is in `doc/manual.rst`.
 
     make run     # the main job on the embedded default: tt, both kits, plain netlists,
                  # every cell built so far -> build/lib/tt/*.lib
-    make test    # the test command: main job, pytest, own checks, the four signoff runs,
+    make test    # the test command: main job, datasheet, pytest, own checks, the four signoff runs,
                  # then prints signoff/pending
 
 Both do the set-up of a fresh machine first (`make install`, once a checkout): `python3 -m pip
@@ -58,6 +58,7 @@ kit Liberty by liberty-parser (`reports/reader-tt.md` compares the two).
 | Own checks (`make check`) | charge, consistency and arc set (`udtwin check`), receiver replay (`udtwin replay`), outputs with their own capacitance at index - C_Z (`udtwin zload`), OpenSTA's delay calculators against ngspice off the grid (`udtwin dcalc`) | 9 |
 | Tests | netlist copies and extractions, two-stage timing, hand calculations and second simulations, planted faults in `tests/faults/` | 9 |
 | Sign-off | four `signoff` configurations, the cells and arcs left out by `signoff/pending` rows | 10 |
+| Datasheet | one page a twin pair at tt (`make datasheet`, `udtwin datasheet`): both twins run at three common 10-90 % ramps and three loads, delay and transition of each, hdll - hd and hdll / hd, each library's interpolation beside them, a current plot an arc and edge, and an index; `samples/datasheet/` holds the inv_8 page | 12 |
 | Reports | `reports/dcalc-tt.md`, `reports/kit-median-tt.md`, `reports/tt-six-twins.md` (`make report`, `udtwin report --kit-median`), `reports/receiver-split-tt.md` (`udtwin split`, then `udtwin report --split`), `reports/receiver-tt.md` (`udtwin report --receiver`), `reports/reader-tt.md` | 7.3, 9.13 |
 
 ## Layout
@@ -73,12 +74,14 @@ wrote, and `liberty` reads what `char` wrote.
                        outcap.py (a released output's own capacitance), tables.py;
                        decks/ (SPICE deck templates, Jinja2 over plain ngspice, one options include)
     udtwin/liberty/    read.py (the one reader of written Liberty), write.py, templates/
+    udtwin/datasheet/  points.py (the common points and each twin's run), write.py (pages, index), plots.py
     udtwin/verify/     result.py (PASS/FAIL items, the 5 % or 2 ps rule), charge.py, consistency.py,
                        arcset.py, replay.py, zload.py, dcalc.py, split.py (the receiver split, printed)
     netlists/plain/    committed netlist copies, each headed by the command that made it
     netlists/extracted/  committed Magic extractions, each headed by the command that made it
     signoff/           hd.toml, hdll.toml, hd_ext.toml, hdll_ext.toml, the locked *.limits.toml, pending
-    samples/           inv_8 Liberty of each kit at tt, held to a fresh build by [[rebuilt]]
+    samples/           inv_8 Liberty of each kit at tt, held to a fresh build by [[rebuilt]]; the inv_8
+                       datasheet page with its plots and the index (samples/datasheet/)
     tests/             pytest; tests/cases/ (inputs the project wrote for the tests), tests/fixtures/
                        (files taken from elsewhere, each naming its source in its first line),
                        tests/faults/*.patch (deliberate test bugs)
