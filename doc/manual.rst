@@ -467,8 +467,8 @@ times h²/8, h being the interval's width. This is exact for a quadratic. The bo
 the interval's midpoint value.
 
 Inside a cell of a table the value is read bilinearly from the cell's four corners, as OpenSTA reads
-an NLDM table, and the errors of the two axes can add. For a cell of widths h1 (slew) and h2 (load), the
-bilinear value at the cell's centre exceeds the true value by h1²·f̄11/8 + h2²·f̄22/8 −
+an NLDM table, and the errors of the two axes can add. For a cell of widths h1 (slew) and h2 (load),
+the bilinear value at the cell's centre exceeds the true value by h1²·f̄11/8 + h2²·f̄22/8 −
 h1²·h2²·f1122/64 to fourth order in the widths. Here f̄11 is the second derivative along the slew
 averaged over the cell's two rows, f̄22 the one along the load averaged over its two columns, and
 f1122 the mixed fourth derivative. The mixed second derivative f12 does not appear, because the
@@ -497,15 +497,31 @@ interval it split, the share, and the arc, edge and table that flagged it with t
 or for a cell the other axis's interval) and any interval still past 0.8 after the last round, and
 ``reports/dcalc-tt.md`` lists them.
 
+Where a three-state output's own capacitance, measured in the deck, is not below the kit's first
+load index, no load would be left outside the cell at that index. This happens for the extracted
+ebufn_2. The kit's load grid is the kit's Z capacitance plus loads outside the cell, so each load
+index is then moved up by the measured capacitance less the kit's, and the kit's loads outside the cell
+stay outside it. The plain netlists leave a load outside at
+the kit's first index and are not moved.
+
+The receiver tables have grids of their own, one for each arc and output edge (section 7.3). Each
+starts from the kit's points of the cell's grid and grows by the same rule, held against 5 % of
+C1 or C2 between points with no floor, and only that table gains the midpoint. A receiver point
+costs two cells in one transient, so a flag raised by one arc does not add points to the others.
+
+The inputs' ``max_transition`` is the last slew index and the output's ``max_capacitance`` the
+last load index.
+
 The cell estimate was added for a point that the one-axis estimate let pass. hd plain a21oi_2
 B1-Y/A1&!A2 falling at 1.208 ns and 3.87 fF lies in the cell of 1.075 to 1.5 ns and 3.176 to 5.591
 fF of the main job (``python3 -m udtwin run -j 4``, 2026-12-20 10:45 UTC, commit
 ``5477380+changes``). There the one-axis estimates are 0.84 and 1.01 ps along the slew and 1.08 and
 1.25 ps along the load, all under 1.6 ps. The cell estimate is 1.01 + 1.25 + 0.01 ps = 2.27 ps, 1.13
 of the bound, so the cell gains the midpoint of its load interval (4.384 fF). Its table is a test
-case (``tests/cases/grid/a21oi_2_hd_b1_fall.json``). The point was timed by OpenSTA 3.1.0 under
-``dmp_ceff_elmore`` with a lumped ``set_load``, where the delay is the NLDM lookup, and run in
-ngspice through the arc deck.
+case (``tests/cases/grid/a21oi_2_hd_b1_fall.json``). The point was timed by OpenSTA 3.1.0 on a
+one-cell design with A1 at 1 and A2 at 0 (``set_case_analysis``), reading ``delay_max_fall`` of the
+edge whose ``when`` is A1&!A2 under ``dmp_ceff_elmore`` with a lumped ``set_load``, where the delay
+is the NLDM lookup. It was run in ngspice through the arc deck.
 
 .. list-table::
    :header-rows: 1
@@ -524,12 +540,13 @@ ngspice through the arc deck.
      - −1.39 ps (0.69)
      - −0.86 ps (0.43)
 
-The libraries were written by ``python3 -m udtwin lib --kits hd --kind plain`` from the tables of
-``python3 -m udtwin char -j 4`` in a copy of the repository, without the cell estimate
-(2026-12-20 11:28 UTC, commit ``b7afe2d``) and with it (2026-12-20 11:44 UTC, commit
-``b7afe2d+changes``). The cost of the cell estimate is given below for the same runs and the
-extracted runs ``python3 -m udtwin char --kind extracted -j 4`` (2026-12-20 11:35 UTC and 11:50
-UTC), all on 4 workers pinned to 4 of the machine's 8 cores while other runs used the rest.
+The ngspice figure is one run of the point through the arc deck (``plan.point`` and
+``run.run_points``, 2026-12-20 12:01 UTC). The libraries were written by
+``python3 -m udtwin lib --kits hd --kind plain`` from the tables of ``python3 -m udtwin char -j 4``
+in a copy of the repository, without the cell estimate (2026-12-20 11:28 UTC, commit ``b7afe2d``)
+and with it (2026-12-20 11:44 UTC, commit ``b7afe2d+changes``). The same runs and the extracted
+runs ``python3 -m udtwin char --kind extracted -j 4`` (11:35 and 11:50 UTC) give the points below.
+A second pair of each, made the same way, gave the same grids.
 
 .. list-table::
    :header-rows: 1
@@ -561,34 +578,32 @@ UTC), all on 4 workers pinned to 4 of the machine's 8 cores while other runs use
      - 0, 2
      - 1, 4
 
+Every run had 4 workers pinned to 4 of the machine's 8 cores while other runs used the rest. The
+second pair started at 12:05, 12:11, 12:17 and 12:22 UTC.
+
 .. list-table::
    :header-rows: 1
-   :widths: 28 36 36
+   :widths: 40 30 30
 
    * - Run
      - Without (wall, CPU)
      - With (wall, CPU)
-   * - ``char -j 4``
+   * - ``char -j 4``, first pair
      - 423.6 s, 1559 s
      - 389.6 s, 1494 s
-   * - ``char --kind extracted -j 4``
+   * - ``char --kind extracted -j 4``, first pair
      - 412.3 s, 1327 s
      - 413.2 s, 1398 s
+   * - ``char -j 4``, second pair
+     - 369.3 s, 1398 s
+     - 328.5 s, 1262 s
+   * - ``char --kind extracted -j 4``, second pair
+     - 349.5 s, 1168 s
+     - 383.6 s, 1297 s
 
-Where a three-state output's own capacitance, measured in the deck, is not below the kit's first
-load index, no load would be left outside the cell at that index. This happens for the extracted
-ebufn_2. The kit's load grid is the kit's Z capacitance plus loads outside the cell, so each load
-index is then moved up by the measured capacitance less the kit's, and the kit's loads outside the cell
-stay outside it. The plain netlists leave a load outside at
-the kit's first index and are not moved.
-
-The receiver tables have grids of their own, one for each arc and output edge (section 7.3). Each
-starts from the kit's points of the cell's grid and grows by the same rule, held against 5 % of
-C1 or C2 between points with no floor, and only that table gains the midpoint. A receiver point
-costs two cells in one transient, so a flag raised by one arc does not add points to the others.
-
-The inputs' ``max_transition`` is the last slew index and the output's ``max_capacitance`` the
-last load index.
+The jobs whose points did not change took from 18 % less to 8 % more ngspice time from one run of
+a pair to the other, so these times do not resolve the cost of the added points. The point counts
+give it.
 
 
 6. Decks and jobs

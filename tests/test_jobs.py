@@ -368,7 +368,7 @@ def test_load_shift_moves_the_grid_only_where_the_output_fills_its_first_load():
         load_shift(4.749e-15, made_view(index_2=[0.0032537], kit_out_capacitance=None))
 
 
-# the grid rule: linear interpolation between grid points against 0.8 of 5 % or 2 ps
+# the grid rule along one axis: linear interpolation between grid points against 0.8 of 5 % or 2 ps
 
 def test_grid_estimate_on_a_parabola_is_h_squared_over_8_times_its_second_derivative():
     axis = [0.01, 0.03, 0.04, 0.1, 0.25, 0.26]
@@ -423,7 +423,7 @@ def test_grid_flags_an_interval_just_past_08_of_the_bound_and_not_just_below(axi
         f = curved(part, q, 0.2 * limit)
         corners = [f(a, b) for a in (TESTED[0], TESTED[-1]) for b in (OTHER[0], OTHER[-1])]
         assert len(set(corners)) == 4
-        got = grid.flagged(one_arc_tables(axis, f, target))
+        got = grid.axis_flags(one_arc_tables(axis, f, target))
         if not want:
             assert got == []
             continue

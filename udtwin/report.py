@@ -231,12 +231,17 @@ def _grid_value(axis: str, x: float) -> str:
 
 
 def _grid_flag(axis: str, flag: dict) -> tuple[str, str]:
-    """The interval a flag names and what flagged it: arc, Liberty table and the other axis's row."""
+    """The interval a flag names and what flagged it: arc, Liberty table and the other axis's row,
+    or the other axis's interval where a cell of the table flagged it."""
     low, high = flag["interval"]
     table = f"cell_{flag['edge']}" if flag["table"] == "cell" else f"{flag['edge']}_{flag['table']}"
     other = "index_2" if axis == "index_1" else "index_1"
-    return (f"{_grid_value(axis, low)} to {_grid_value(axis, high)}",
-            f"{flag['arc']} {table} at {_grid_value(other, flag['at'])}")
+    if "across" in flag:
+        first, last = flag["across"]
+        where = f"across {_grid_value(other, first)} to {_grid_value(other, last)}"
+    else:
+        where = f"at {_grid_value(other, flag['at'])}"
+    return f"{_grid_value(axis, low)} to {_grid_value(axis, high)}", f"{flag['arc']} {table} {where}"
 
 
 def grid_points_added(build: Path, corner: str, kinds: list[str], kit_names: list[str]) -> list[str]:
@@ -270,8 +275,11 @@ def grid_points_added(build: Path, corner: str, kinds: list[str], kit_names: lis
              "A job adds the midpoint of every interval where the estimated error of linear interpolation passes "
              "0.8 of 5 % or 2 ps in any row of a cell delay or transition table, and measures the new points in one "
              "more ngspice process a round. The estimate is the larger curvature at the interval's two ends times "
-             "h^2 / 8, against the bound at the interval's midpoint value. The points below come from the job "
-             "tables of the libraries named above.", "",
+             "h^2 / 8, against the bound at the interval's midpoint value. A cell of a table whose estimated error "
+             "of bilinear interpolation (both axes' estimates on its edges and the cross term h1^2 h2^2 / 64 times "
+             "|f1122|) passes 0.8 of the bound at its centre value splits the interval of its larger term, and the "
+             "other as well where one split is not enough. Such a point is flagged \"across\" the cell's other "
+             "interval. The points below come from the job tables of the libraries named above.", "",
              "| kit | netlist | cell | axis | value | round | interval split | share | flagged by |",
              "|---|---|---|---|---|---|---|---|---|"] + rows
     if left:
