@@ -94,6 +94,12 @@ def resample(t: np.ndarray, y: np.ndarray, n: int = CCS_POINTS) -> np.ndarray:
     return np.array(sorted(chosen))
 
 
+def written(values: np.ndarray) -> list[float]:
+    """A vector at the seven significant digits the Liberty writer prints, so the job tables hold
+    no more than the library will."""
+    return [float(f"{x:.7g}") for x in values]
+
+
 @dataclass
 class PointSpec:
     slew: float          # index_1, s (table convention)
@@ -199,7 +205,7 @@ def measure_point(w: dict[str, np.ndarray], spec: PointSpec, th: Thresholds, in_
     return {
         "delay": delay * NS, "transition": transition * NS,
         "t10_90": (t90 - t10) * NS,
-        "ccs_time": (tv * NS).tolist(), "ccs_current": (iv * MA).tolist(),
+        "ccs_time": written(tv * NS), "ccs_current": written(iv * MA),
         "internal_power": e_int * PJ,
         **common,
     }
