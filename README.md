@@ -52,7 +52,7 @@ kit Liberty by liberty-parser (`reports/reader-tt.md` compares the two).
 | Cells | the six twins a21oi_2, mux2i_1, o21ai_4, nand3b_1, inv_8 and the three-state ebufn_2, both kits, `tt_025C_1v80` | introduction |
 | Netlists | plain copies of the kit's SPICE (hd) and CDL (hdll); Magic extractions of the kit layouts, C only | 2 |
 | Arcs | one arc for every input and every side state that sensitises it, with `when` and `sdf_cond`; three_state_enable and three_state_disable on ebufn_2 TE_B | 4 |
-| Grids | the kit's per-cell grid plus the midpoint of every interval, and the midpoint of every interval whose estimated between-point error passes 0.8 of 5 % or 2 ps (the points added are in `reports/dcalc-tt.md`) | 5 |
+| Grids | the kit's per-cell grid plus the midpoint of every interval, and the midpoint of every interval (or both intervals of a grid cell) whose estimated between-point error, along an axis or inside a cell, passes 0.8 of 5 % or 2 ps (the points added are in `reports/dcalc-tt.md`); the receiver tables on grids of their own (section 7.3) | 5 |
 | Jobs | one ngspice process a (kit, corner, netlist kind, cell), one more a grid round, every point run with `alter` and measured as ngspice writes it | 6 |
 | Liberty | NLDM and CCS timing, receiver capacitances at pin and arc level (fitted by time on a ramp through a resistor, each arc on its own grid, the pin-level values from one named arc), pin capacitances, internal and leakage power; derate written as 1.0 with hdll's index converted; an output's own capacitance counted inside the load index | 3, 7, 8 |
 | Own checks (`make check`) | charge, consistency and arc set (`udtwin check`), receiver replay (`udtwin replay`), outputs with their own capacitance at index - C_Z (`udtwin zload`), OpenSTA's delay calculators against ngspice off the grid (`udtwin dcalc`) | 9 |
