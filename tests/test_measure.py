@@ -468,3 +468,13 @@ def test_disable_point_without_its_share_of_the_supply_fails():
     spec.disable_pct = None
     with pytest.raises(MeasureError, match="share of the supply"):
         run_z(w, spec)
+
+
+def test_samples_that_print_alike_leave_the_vector_and_the_last_stays():
+    from udtwin.char.measure import distinct_times
+    t = np.array([0.1e-9, 0.13962170e-9, 0.139621701e-9, 0.2e-9, 0.20000000001e-9])
+    y = np.arange(5.0)
+    kept_t, kept_y = distinct_times(t, y)
+    assert list(kept_y) == [0.0, 1.0, 4.0]
+    shown = [f"{x * 1e9:.7g}" for x in kept_t]
+    assert len(set(shown)) == len(shown)

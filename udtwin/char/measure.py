@@ -94,6 +94,22 @@ def resample(t: np.ndarray, y: np.ndarray, n: int = CCS_POINTS) -> np.ndarray:
     return np.array(sorted(chosen))
 
 
+def distinct_times(t: np.ndarray, y: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """The samples whose times stay apart at the seven digits written: a sample that would print
+    as its neighbour goes (the last one stays), since OpenSTA refuses a time axis that does not
+    increase."""
+    shown = np.array(written(t * NS))
+    keep = [0]
+    for k in range(1, t.size):
+        if shown[k] > shown[keep[-1]]:
+            keep.append(k)
+        elif k == t.size - 1:
+            keep[-1] = k
+    if len(keep) > 1 and shown[keep[-1]] <= shown[keep[-2]]:
+        raise MeasureError(f"a CCS vector's last times {shown[keep[-2]]} and {shown[keep[-1]]} ns print alike")
+    return t[keep], y[keep]
+
+
 def written(values: np.ndarray) -> list[float]:
     """A vector at the seven significant digits the Liberty writer prints, so the job tables hold
     no more than the library will."""
@@ -194,7 +210,7 @@ def measure_point(w: dict[str, np.ndarray], spec: PointSpec, th: Thresholds, in_
     # a pin with its own capacitance: the written current charges the whole index, as OpenSTA reads it
     iv = iv * (spec.load / spec.cext)
     keep = resample(tv, iv)
-    tv, iv = tv[keep], iv[keep]
+    tv, iv = distinct_times(tv[keep], iv[keep])
 
     # energy from the supplies, less leakage and the load's C*V^2 where they charge it
     p_sup = sum(-volts * w[f"i(v{name.lower()})"] for name, volts in supplies.items())
