@@ -144,3 +144,38 @@ def test_every_written_arc_is_on_its_page():
             tables = json.loads(Job(kit, "tt", "plain", cell).table_path(BUILD).read_text())["tables"]
             arcs = {f"{a['key']} {edge}" for a in tables["arcs"] for edge in a["edges"]}
             assert arcs == set(page["arcs"]), (cell, kit)
+
+
+# the reference's estimates
+
+def test_every_row_of_every_page_carries_the_three_estimates_and_their_errors():
+    for cell in kits.CELLS:
+        page = record(cell)
+        text = (PAGES / f"{cell}.md").read_text()
+        assert "## The reference's estimates" in text, cell
+        for name, rows in page["rows"].items():
+            disable = ":three_state_disable" in name
+            for row in rows:
+                for kit in write.KITS:
+                    got, errors = row[kit]["estimates"], row[kit]["errors"]
+                    if disable:
+                        assert got is None and errors is None, (cell, name)
+                        continue
+                    assert set(got) == set(errors) == {"average", "step", "slew"}, (cell, name)
+                    assert all(x > 0 for x in got.values()), (cell, name)
+                    for k in got:
+                        if row[kit]["delay"] > 0:
+                            assert errors[k] == pytest.approx((got[k] / row[kit]["delay"] - 1) * 100), (cell, name)
+                        else:
+                            assert errors[k] is None
+        assert text.count("Estimates. hd:") + text.count("No estimate:") == len(page["arcs"]), cell
+
+
+def test_the_step_estimate_grows_with_the_load_and_only_the_ramp_term_with_the_ramp():
+    rows = record("inv_8")["rows"]["A-Y rise"]
+    for kit in write.KITS:
+        step = [[rows[3 * i + j][kit]["estimates"]["step"] for j in range(3)] for i in range(3)]
+        slew = [[rows[3 * i + j][kit]["estimates"]["slew"] for j in range(3)] for i in range(3)]
+        assert step[0][0] < step[0][1] < step[0][2]
+        assert step[0] == step[1] == step[2]
+        assert slew[0][0] < slew[1][0] < slew[2][0]

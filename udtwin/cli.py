@@ -243,6 +243,13 @@ def cmd_report(a) -> int:
     elif a.receiver:
         text = report.make_receiver(build, corner, _split(a.kinds), _split(a.kits))
         out = f"reports/receiver-{corner}.md"
+    elif a.analytic:
+        cells, kit_names = _split(a.cells), _split(a.kits)
+        for out, text in ((f"reports/iv-{corner}.md", report.make_iv(build, corner, cells, kit_names)),
+                          (f"reports/analytic-{corner}.md", report.make_analytic(build, corner, cells, kit_names))):
+            Path(out).write_text(text)
+            print(out)
+        return 0
     elif a.dcalc:
         text = report.make_dcalc(build, corner, _split(a.kinds), _split(a.kits), pending_rows())
         out = f"reports/dcalc-{corner}.md"
@@ -355,7 +362,7 @@ def cmd_datasheet(a) -> int:
     """One page a twin pair, the twins run at common physical points, and the index."""
     from concurrent.futures import ThreadPoolExecutor
     from .char.view import Job
-    from .datasheet import points, write
+    from .datasheet import fit, points, write
     build = Path(a.build)
     corner = _split(a.corners)[0]
     out = build / "datasheet" / corner
@@ -386,16 +393,23 @@ def cmd_datasheet(a) -> int:
         work[cell] = points.physical_points(grids)
 
     def run_one(task):
-        cell, kit = task
+        cell, kit, what = task
+        if what == "iv":
+            return task, fit.run_iv(kit, corner, a.kind, cell, Path("."), build)
         ramps, loads = work[cell]
-        return cell, kit, points.run_twin(kit, corner, a.kind, cell, ramps, loads, Path("."), build)
+        return task, points.run_twin(kit, corner, a.kind, cell, ramps, loads, Path("."), build)
 
+    # each twin runs its points in one ngspice process and its I-V sweeps in one more
     runs: dict = {}
+    ivs: dict = {}
     with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool:
-        for cell, kit, got in pool.map(run_one, [(c, k) for c in work for k in write.KITS]):
-            runs.setdefault(cell, {})[kit] = got
+        for (cell, kit, what), got in pool.map(run_one, [(c, k, w) for c in work for k in write.KITS
+                                                         for w in ("arcs", "iv")]):
+            (ivs if what == "iv" else runs).setdefault(cell, {})[kit] = got
+            if what == "iv":
+                fit.write_record(out / "iv" / f"{kit}_{cell}.json", got)
     for cell in work:
-        records.append(write.pair(cell, corner, a.kind, named, build, out, runs[cell], *work[cell], libs))
+        records.append(write.pair(cell, corner, a.kind, named, build, out, runs[cell], *work[cell], libs, ivs[cell]))
     order = {cell: n for n, cell in enumerate(_split(a.cells))}
     records.sort(key=lambda r: order[r["cell"]])
     (out / "index.md").write_text(write.index(corner, named, records))
@@ -443,6 +457,8 @@ def main(argv=None) -> int:
                    "(reports/receiver-split-tt.md)")
     p.add_argument("--receiver", action="store_true", help="the receiver fit of the last main job of each kind and "
                    "the replay of the last `udtwin replay` (reports/receiver-CORNER.md)")
+    p.add_argument("--analytic", action="store_true", help="the device I-V fits and the reference's delay estimates "
+                   "against ngspice of the last `udtwin datasheet` (reports/iv-CORNER.md and reports/analytic-CORNER.md)")
     p.add_argument("--kit-median", action="store_true", help="the kit-table median of signoff's plain and extracted "
                    "runs, with one histogram a kit (reports/kit-median-CORNER.md and its PNGs)")
     p.set_defaults(func=cmd_report)

@@ -7,7 +7,10 @@ import statistics
 from pathlib import Path
 
 from ..char import kits
+from ..char.view import Job, cell_view
 from ..liberty.read import LibertyReadError, Table, load_library, templates
+from ..verify.split import models as model_set
+from . import analytic
 from .points import MIDDLE, DatasheetError, index_of_ramp
 
 KITS = ("hd", "hdll")
@@ -15,6 +18,8 @@ PS, FF = 1e3, 1e3
 DISABLE_RULE = ("Z is pulled toward the other rail through 50 kOhm; the delay ends where Z has moved 10 % of the "
                 "supply from its driven level, and the transition is the pulled output's own, so a 10-90 % time "
                 "is not given.")
+NO_ESTIMATE = ("No estimate: a three_state_disable releases its output to the pull, so none of the lecture's "
+               "estimates, each of an output driven to its rail, applies.")
 ENABLE_RULE = ("Z is held at the other rail through 100 ohm until 25 ps before the input ramp starts, then "
                "released (the library's rule for three_state_enable); left floating from where the cell drove "
                "it, Z starts past the rail and the delay comes out longer.")
@@ -93,9 +98,87 @@ def _less(b: float | None, a: float | None) -> float | None:
     return None if a is None or b is None else b - a
 
 
+def with_estimates(rows: list[dict], models: dict, name: str) -> None:
+    """Add each twin's three estimates (ns) and their errors against its ngspice delay (%) to every
+    row of one arc and edge; an arc without estimates gets None."""
+    for row in rows:
+        for kit in KITS:
+            got = analytic.estimates(models[kit], name, row["load"], row["ramp"])
+            row[kit]["estimates"] = got
+            row[kit]["errors"] = (None if got is None else
+                                  {k: analytic.error_pct(v, row[kit]["delay"]) for k, v in got.items()})
+
+
+def _pct(x: float | None) -> str:
+    return "n/a" if x is None else f"{x:+.1f} %"
+
+
+def stage_text(stage: dict) -> str:
+    c = f" into {stage['c'] * 1e15:.3g} fF of gates ({', '.join(stage['load_of'])})" if "c" in stage else ""
+    return (f"{stage['node']} {'falls' if stage['falling'] else 'rises'} through {', '.join(stage['devices'])}{c}, "
+            f"as one device of k {stage['k'] * 1e3:.4g} mA/V² and V_T {stage['vt']:.3f} V, with I_avg "
+            f"{stage['i_avg'] * 1e3:.4g} mA")
+
+
+def estimate_lines(models: dict, name: str, rows: list[dict]) -> list[str]:
+    """The estimates of one arc and edge: how each twin's arc is reduced, then a table of the three
+    estimates and their errors at every point."""
+    arcs = {kit: models[kit]["arcs"][name] for kit in KITS}
+    if any("none" in a for a in arcs.values()):
+        return [NO_ESTIMATE]
+    lines = ["Estimates. " + " ".join(f"{kit}: " + "; then ".join(stage_text(st) for st in arcs[kit]["stages"]) + "."
+                                      for kit in KITS), "",
+             "| ramp | load | " + " | ".join(f"{kit} ngspice | {kit} average current | {kit} step | {kit} step and ramp"
+                                              for kit in KITS) + " |",
+             "|---|---|" + "---|" * 8]
+    for row in rows:
+        cells = []
+        for kit in KITS:
+            got, err = row[kit]["estimates"], row[kit]["errors"]
+            cells.append(f"{_f(row[kit]['delay'])} ps")
+            cells += [f"{_f(got[k])} ps ({_pct(err[k])})" for k in analytic.ESTIMATES]
+        lines.append(f"| {row['ramp'] * PS:.4g} ps | {row['load']:.4g} fF | " + " | ".join(cells) + " |")
+    return lines
+
+
+def analytic_lines(facts: dict, models: dict, fits: dict) -> list[str]:
+    """The page's part on the estimates: the output's own capacitance and each twin's device fits."""
+    out = facts["hd"]["out"]
+    lines = ["## The reference's estimates", "",
+             "Each arc and edge below carries three delay estimates of *CMOS Digital Integrated Circuits, Lecture 7: "
+             "CMOS Inverters, Dynamic Analysis and Design*, each with its error against the twin's ngspice delay, "
+             "(estimate − ngspice) / ngspice: the average-current estimate, the saturation-plus-linear step delay "
+             "and the step delay corrected for the input ramp. They are printed and never gated; the rules are "
+             "in the manual, section 12.", "",
+             f"{out}'s own capacitance is the median of the self-load intercepts of its single-stage arcs and edges, "
+             "each the load-axis intercept of the delay against the first five loads of the job table at the first "
+             "slew index. It is added to the load of every estimate.", "",
+             "| | hd | hdll |", "|---|---|---|"]
+    each = {kit: models[kit]["self_load"] for kit in KITS}
+    lines.append(f"| {out} | " + " | ".join(f"{each[kit]['c']:.3g} fF" for kit in KITS) + " |")
+    lines.append("| from | " + " | ".join(", ".join(f"{x['arc']} {x['edge']} {x['c']:.3g}" for x in each[kit]["each"])
+                                          for kit in KITS) + " |")
+    low, high = fits["hd"]["range"]
+    lines += ["", f"The devices, their fingers merged, each swept alone at {fits['hd']['temp']:g} °C. V_T and k are "
+              f"the square law's, k/2 (V_GS − V_T)², and V_T and κ the velocity-saturated line's, κ W (V_GS − V_T), "
+              f"both fitted to I_D against V_GS at V_DS = V_DD from {low:g} to {high:g} V. A residual is the RMS of "
+              "the fit's error over its range as a share of the current at V_DD, and the square law's residual "
+              "over V_DS is taken against I_D from 0 to V_DD at V_GS = V_DD.", "",
+              "| kit | device | instances | I_D at V_DD | V_T | k | residual | residual over V_DS | V_T (line) | κ | "
+              "residual (line) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for kit in KITS:
+        for x in fits[kit]["kinds"]:
+            f = fits[kit]["fits"][x["id"]]
+            sq, line = f["square"], f["velocity"]
+            lines.append(f"| {kit} | {x['name']} | {x['devices']} | {f['i_on'] * 1e3:.4g} mA | {sq['vt']:.3f} V | "
+                         f"{sq['k'] * 1e3:.4g} mA/V² | {sq['residual'] * 100:.2f} % | {sq['residual_vds'] * 100:.1f} % | "
+                         f"{line['vt']:.3f} V | {line['kappa'] * 1e6:.4g} µA/V/µm | {line['residual'] * 100:.2f} % |")
+    return lines + [""]
+
+
 def page(cell: str, corner: str, kind: str, named_run: str, facts: dict, run: dict, libs: dict,
-         ramps: list[float], loads: list[float], plots: dict) -> tuple[str, dict]:
-    """The Markdown of one pair and its record (arcs, delay ratios)."""
+         ramps: list[float], loads: list[float], plots: dict, models: dict, fits: dict) -> tuple[str, dict]:
+    """The Markdown of one pair and its record (arcs, delay ratios, estimates)."""
     lines = [f"# {cell}: {kits.lib_cell('hd', cell)} against {kits.lib_cell('hdll', cell)}, {corner}", "",
              f"Generated by `python3 -m udtwin datasheet` (udtwin/datasheet/) from {named_run}; do not edit. Every "
              f"figure of the twins is an ngspice run of the {kind} netlists at the points below, and each library's "
@@ -124,12 +207,15 @@ def page(cell: str, corner: str, kind: str, named_run: str, facts: dict, run: di
               "| input ramp, 10-90 % | " + " | ".join(f"{r * PS:.4g} ps" for r in ramps) + " |",
               "| slew index of both libraries | " + " | ".join(f"{index_of_ramp(r) * PS:.4g} ps" for r in ramps) + " |",
               "| load | " + " | ".join(f"{c:.4g} fF" for c in loads) + " |", ""]
-    record = {"cell": cell, "arcs": [], "ratios": [], "rows": {}}
+    record = {"cell": cell, "arcs": [], "ratios": [], "rows": {},
+              "analytic": {kit: {k: models[kit][k] for k in ("self_load", "arcs")} for kit in KITS}}
+    lines += analytic_lines(facts, models, fits)
     lines += ["## Arcs", ""]
     for key in run["hd"]["order"]:
         arc = facts["hd"]["arcs"][key]
         for edge in arc["edges"]:
             rows = arc_rows(run, libs, key, edge, ramps, loads)
+            with_estimates(rows, models, f"{key} {edge}")
             record["arcs"].append(f"{key} {edge}")
             record["rows"][f"{key} {edge}"] = rows
             lines += [f"### {key}, output {edge}", "",
@@ -160,6 +246,7 @@ def page(cell: str, corner: str, kind: str, named_run: str, facts: dict, run: di
                              f"{_f(b['t10_90'])} ps | {_f(_less(b['t10_90'], a['t10_90']), digits=3)} ps | "
                              f"{shown(ratio(a['t10_90'], b['t10_90']) if a['t10_90'] is not None else None)} | {_f(a['t20_80'])} ({_f(a['lib_20_80'])}) ps | "
                              f"{_f(b['t20_80'])} ({_f(b['lib_20_80'])}) ps |")
+            lines += [""] + estimate_lines(models, f"{key} {edge}", rows)
             plot = plots.get((key, edge))
             if plot:
                 source = ("" if arc["timing_type"] == "three_state_disable"
@@ -216,12 +303,20 @@ def plot_name(cell: str, key: str, edge: str) -> str:
 
 
 def pair(cell: str, corner: str, kind: str, named_run: str, build: Path, out: Path, run: dict, ramps, loads,
-         lib_paths: dict) -> dict:
-    """Write one pair's page and plots; return its index record."""
+         lib_paths: dict, fits: dict, root: Path = Path(".")) -> dict:
+    """Write one pair's page and plots; return its index record. `fits` holds each twin's I-V
+    record (fit.run_iv)."""
     from .plots import current_plot
     docs = {kit: json.loads((build / "tables" / corner / kind / kit / f"{cell}.json").read_text()) for kit in KITS}
     facts = {kit: facts_of(docs[kit], kit, cell) for kit in KITS}
     libs = {kit: library_tables(lib_paths[kit], kits.lib_cell(kit, cell)) for kit in KITS}
+    models = {}
+    for kit in KITS:
+        try:
+            models[kit] = analytic.twin(cell_view(Job(kit, corner, kind, cell), build, root), fits[kit],
+                                        docs[kit]["tables"], model_set(corner))
+        except analytic.AnalyticError as e:
+            raise DatasheetError(f"{kits.lib_cell(kit, cell)}: {e}") from None
     plots = {}
     for key in run["hd"]["order"]:
         for edge in facts["hd"]["arcs"][key]["edges"]:
@@ -230,7 +325,7 @@ def pair(cell: str, corner: str, kind: str, named_run: str, build: Path, out: Pa
                 name = plot_name(cell, key, edge)
                 current_plot(out / name, f"{cell} {key}, output {edge}: middle ramp and load", waves)
                 plots[(key, edge)] = name
-    text, record = page(cell, corner, kind, named_run, facts, run, libs, ramps, loads, plots)
+    text, record = page(cell, corner, kind, named_run, facts, run, libs, ramps, loads, plots, models, fits)
     (out / f"{cell}.md").write_text(text)
     record.update(area={kit: facts[kit]["area"] for kit in KITS}, ramps=ramps, loads=loads)
     write_json(out / f"{cell}.json", record)
