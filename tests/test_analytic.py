@@ -302,13 +302,15 @@ def test_the_worst_error_is_the_largest_magnitude_in_both_orders():
 
 def test_a_page_row_without_estimates_fails_the_report_and_disable_rows_are_counted():
     from udtwin import report
-    row = {"ramp": 0.1, "load": 1.0, "hd": {"delay": 0.05, "errors": {"average": 5.0, "step": -5.0, "slew": 1.0}}}
+    row = {"ramp": 0.1, "load": 1.0, "hd": {"delay": 0.05, "estimates": {"average": 0.0525, "step": 0.0475, "slew": 0.0505},
+                                           "errors": {"average": 5.0, "step": -5.0, "slew": 1.0}}}
     released = {"ramp": 0.1, "load": 1.0, "hd": {"delay": 0.05, "errors": None}}
     negative = {"ramp": 0.1, "load": 1.0, "hd": {"delay": -0.01, "errors": {"average": None, "step": None,
                                                                             "slew": None}}}
     record = {"cell": "nocell_1", "rows": {"A-Y rise": [row, released, negative]}}
     errors, none, skipped = report.estimate_errors(record, "hd", "step")
     assert [e for e, _ in errors] == [-5.0] and (none, skipped) == (1, 1)
+    assert errors[0][1] == "A-Y rise at 100 ps, 1 fF (estimate 47.5 ps, ngspice 50 ps)"
     del row["hd"]["errors"]
     with pytest.raises(report.ReportError, match="without estimates"):
         report.estimate_errors(record, "hd", "step")

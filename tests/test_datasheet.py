@@ -168,7 +168,8 @@ def test_every_row_of_every_page_carries_the_three_estimates_and_their_errors():
                             assert errors[k] == pytest.approx((got[k] / row[kit]["delay"] - 1) * 100), (cell, name)
                         else:
                             assert errors[k] is None
-        assert text.count("Estimates. hd:") + text.count("No estimate:") == len(page["arcs"]), cell
+        told = [line for line in text.splitlines() if line.startswith(("In hd, ", "No estimate:"))]
+        assert len(told) == len(page["arcs"]), cell
 
 
 def test_the_step_estimate_grows_with_the_load_and_only_the_ramp_term_with_the_ramp():

@@ -638,7 +638,9 @@ def estimate_errors(record: dict, kit: str, estimate: str) -> tuple[list[tuple[f
             elif errors[estimate] is None:
                 skipped += 1
             else:
-                out.append((errors[estimate], f"{name} at {row['ramp'] * 1e3:.4g} ps, {row['load']:.4g} fF"))
+                out.append((errors[estimate], f"{name} at {row['ramp'] * 1e3:.4g} ps, {row['load']:.4g} fF (estimate "
+                                              f"{row[kit]['estimates'][estimate] * 1e3:.4g} ps, ngspice "
+                                              f"{row[kit]['delay'] * 1e3:.4g} ps)"))
     return out, none, skipped
 
 
@@ -661,7 +663,7 @@ def make_analytic(build: Path, corner: str, cells: list[str], kit_names: list[st
              "Circuits, Lecture 7: CMOS Inverters, Dynamic Analysis and Design*: the average-current estimate "
              "(\"Delay-Time Calculation (First Order Estimates)\"), the saturation-plus-linear step delay "
              "(\"Delay-Time Calculation (More Accurate)\") and the step delay with the input ramp (\"Impact of Rise "
-             "Time on Delay\"). An error is (estimate − ngspice) / ngspice; the median is of the signed errors, and "
+             "Time on Delay\"). An error is (estimate − ngspice) / ngspice. The median is of the signed errors, and "
              "the worst is the error of largest magnitude. A row whose ngspice delay is not positive has no error, "
              "and a three_state_disable row has no estimate. Nothing here is gated. The method is in the manual, "
              "section 12.", "",
@@ -694,6 +696,20 @@ def make_analytic(build: Path, corner: str, cells: list[str], kit_names: list[st
         err, where = worst_error(errors)
         lines.append(f"| {k} | {ESTIMATE_NAMES[estimate]} | {len(errors)} | {statistics.median(e for e, _ in errors):+.1f} % "
                      f"| {statistics.median(abs(e) for e, _ in errors):.1f} % | {err:+.1f} %: {where} |")
+    lines += ["", "## The outputs' own capacitance", "",
+              "C_load is each point's load plus the output's own capacitance, the median of the self-load intercepts "
+              "of its one-stage arcs and edges (the load-axis intercept of the cell delay at the first slew index "
+              "through the first five loads of the job table). ebufn_2's load index already counts Z's own capacitance with "
+              "the driver off, so its figure is what lies beyond that.", "",
+              "| cell | kit | own capacitance | arcs and edges | smallest and largest intercept |", "|---|---|---|---|---|"]
+    for record in records:
+        if record.get("gaps"):
+            continue
+        for k in kit_names:
+            own = record["analytic"][k]["self_load"]
+            values = [x["c"] for x in own["each"]]
+            lines.append(f"| {record['cell']} | {k} | {own['c']:.3g} fF | {len(values)} | {min(values):.3g} and "
+                         f"{max(values):.3g} fF |")
     if notes:
         lines += ["", "Rows left out:", ""] + [f"- {n}" for n in notes]
     return "\n".join(lines) + "\n"

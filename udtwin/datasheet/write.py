@@ -114,9 +114,9 @@ def _pct(x: float | None) -> str:
 
 
 def stage_text(stage: dict) -> str:
-    c = f" into {stage['c'] * 1e15:.3g} fF of gates ({', '.join(stage['load_of'])})" if "c" in stage else ""
-    return (f"{stage['node']} {'falls' if stage['falling'] else 'rises'} through {', '.join(stage['devices'])}{c}, "
-            f"as one device of k {stage['k'] * 1e3:.4g} mA/V² and V_T {stage['vt']:.3f} V, with I_avg "
+    c = f" into {stage['c'] * 1e15:.3g} fF of gates ({' and '.join(stage['load_of'])})" if "c" in stage else ""
+    return (f"{stage['node']} {'falls' if stage['falling'] else 'rises'} through {' and '.join(stage['devices'])}{c} "
+            f"as one device of k {stage['k'] * 1e3:.4g} mA/V² and V_T {stage['vt']:.3f} V with I_avg "
             f"{stage['i_avg'] * 1e3:.4g} mA")
 
 
@@ -126,8 +126,8 @@ def estimate_lines(models: dict, name: str, rows: list[dict]) -> list[str]:
     arcs = {kit: models[kit]["arcs"][name] for kit in KITS}
     if any("none" in a for a in arcs.values()):
         return [NO_ESTIMATE]
-    lines = ["Estimates. " + " ".join(f"{kit}: " + "; then ".join(stage_text(st) for st in arcs[kit]["stages"]) + "."
-                                      for kit in KITS), "",
+    lines = [" ".join(f"In {kit}, " + ", then ".join(stage_text(st) for st in arcs[kit]["stages"]) + "."
+                      for kit in KITS), "",
              "| ramp | load | " + " | ".join(f"{kit} ngspice | {kit} average current | {kit} step | {kit} step and ramp"
                                               for kit in KITS) + " |",
              "|---|---|" + "---|" * 8]
@@ -148,8 +148,8 @@ def analytic_lines(facts: dict, models: dict, fits: dict) -> list[str]:
              "Each arc and edge below carries three delay estimates of *CMOS Digital Integrated Circuits, Lecture 7: "
              "CMOS Inverters, Dynamic Analysis and Design*, each with its error against the twin's ngspice delay, "
              "(estimate − ngspice) / ngspice: the average-current estimate, the saturation-plus-linear step delay "
-             "and the step delay corrected for the input ramp. They are printed and never gated; the rules are "
-             "in the manual, section 12.", "",
+             "and the step delay corrected for the input ramp. They are printed and never gated. The rules are "
+             "in the manual, section 12.1.", "",
              f"{out}'s own capacitance is the median of the self-load intercepts of its single-stage arcs and edges, "
              "each the load-axis intercept of the delay against the first five loads of the job table at the first "
              "slew index. It is added to the load of every estimate.", "",
