@@ -2,7 +2,7 @@ Design review
 =============
 
 The table holds the findings of the design review (R1 to R14), the
-cases of its second review (S1 to S3), row R19 of its third review, rows R22, R24 to R26 and R28 and the
+cases of its second review (S1 to S3), rows R19 to R21 of its third review, rows R22, R24 to R26 and R28 and the
 interval-rule half of R27 of its fourth review, and the failing cases found while the six
 twins were built and held to OpenSTA's delay calculators and their layouts extracted (B1 to B13). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test, run or ``signoff/pending`` row that
@@ -200,6 +200,33 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        plain -j 2`` and ``python3 -m udtwin split --kind extracted -j 2`` of 2026-12-20 11:09 and
        11:11 UTC at commit 85a9d95 with edits not yet committed measured every pin and edge of the
        four libraries (``reports/receiver-split-tt.md``).
+   * - R20
+     - The self-load intercept depends on the arc. hd nand3b_1 Y falling gives 8.6 fF from A_N and
+       3.3 fF from B, and a two-stage arc's intercept holds its inner stage.
+     - medium
+     - One value an output, the median of the intercepts of its one-stage arcs and edges, each the
+       load-axis intercept of the least-squares line of the cell delay at the first slew index
+       through the first five loads of the job table. A two-stage arc adds its inner stage, loaded
+       by the gate terms of the outer devices, as a stage of its own (manual, section 12.1).
+     - ``tests/test_analytic.py``: ``test_the_output_capacitance_is_the_median_of_its_single_stage_arcs``
+       (both orders), ``test_the_self_load_intercept_of_a_line_and_its_limits`` and
+       ``test_nand3b_1_two_stages_by_hand``. On the job tables of ``python3 -m udtwin run -j 4`` of
+       2026-12-20 10:45 UTC at commit 5477380+changes, A_N gives 8.62 fF and B 3.34 fF, and the
+       run ``python3 -m udtwin datasheet -j 4`` of 2026-12-20 12:50 UTC at commit 82631fb takes
+       3.52 fF, the median of B and C on both edges (``reports/analytic-tt.md``).
+   * - R21
+     - The average current at V_OH and V_50 % is right for falling outputs only. The pull-up
+       current at V_OH is zero, so τ_PLH comes out about twice as long.
+     - medium
+     - A rising output averages its current at V_50 % and V_OL, as *CMOS Digital Integrated
+       Circuits, Lecture 7: CMOS Inverters, Dynamic Analysis and Design* writes I_avg,LH in its
+       section "Delay-Time Calculation (First Order Estimates)", and a falling one at V_OH and
+       V_50 % (manual, section 12.1).
+     - ``tests/test_analytic.py``: ``test_a_rising_output_takes_its_current_at_v50_and_vol`` (hd
+       inv_8 rising, where the average would come out 2.22 times smaller at V_OH and V_50 %),
+       ``test_a_falling_output_takes_its_current_at_voh_and_v50_and_the_wrong_sign_fails`` and
+       ``test_inv_8_estimates_by_hand_and_a_swapped_edge_kit_or_factor_fails``, on the run
+       ``python3 -m udtwin datasheet -j 4`` of 2026-12-20 12:50 UTC at commit 82631fb.
    * - R22
      - An ideal ramp's charge gives C2 too small for a resistive driver. hd mux2i_1 A0 falling at
        5.86 fF behind a step through 388.5 kOhm: the ideal-ramp pair 1.695 / 2.210 fF leaves the

@@ -161,7 +161,9 @@ project's root. ``KIT`` is ``hd`` or ``hdll``, ``CORNER`` is ``tt``, ``KIND`` is
      - The job tables and written libraries of both kits, the netlists, the device models, the kit
        LEF, ``signoff/pending`` and the main job's run record.
      - ``build/datasheet/CORNER/CELL.md`` with its PNG plots and ``CELL.json``, ``index.md`` and
-       the run in ``run.json``, the decks under ``build/runs/datasheet/`` (section 12).
+       the run in ``run.json``, each twin's I-V sweeps and fits in
+       ``build/datasheet/CORNER/iv/KIT_CELL.json``, the decks under ``build/runs/datasheet/``
+       (section 12).
    * - ``split``
      - The written library, the netlists, the device models and, for hd, the kit's CCS-noise
        libraries.
@@ -176,7 +178,9 @@ project's root. ``KIT`` is ``hd`` or ``hdll``, ``CORNER`` is ``tt``, ``KIND`` is
        ``reports/kit-median-tt.md`` and one histogram a kit (``reports/kit-median-tt-KIT.png``).
        With ``--split``, ``reports/receiver-split-tt.md`` from the records of ``udtwin split``.
        With ``--receiver``, ``reports/receiver-tt.md`` from the job tables and the records of
-       ``udtwin replay`` of each kind.
+       ``udtwin replay`` of each kind. With ``--analytic``, ``reports/iv-tt.md`` and
+       ``reports/analytic-tt.md`` from the page and I-V records of the last ``udtwin datasheet``
+       (section 12.1).
 
 Each check prints its items as ``PASS ...`` or ``FAIL ...`` lines and ends with the line
 ``udtwin NAME: PASS`` or ``udtwin NAME: FAIL``. A check exits 0 on a pass and 1 on a failure. An
@@ -1660,7 +1664,7 @@ points, reruns and grid points of each library from the ba77790 run.
 
 
 12. The twin datasheet
-=====================
+======================
 
 ``python3 -m udtwin datasheet`` writes one page a twin pair, ``build/datasheet/CORNER/CELL.md``,
 with its plots beside it as PNG and an index, ``build/datasheet/CORNER/index.md``. A page answers
@@ -1691,12 +1695,17 @@ stands beside it.
        input state with the hdll over hd ratio.
    * - The points
      - The ramps, the slew index they are in both libraries, and the loads.
+   * - The reference's estimates
+     - The output's own capacitance in each twin with the intercepts it is taken from, and every
+       distinct device of each twin with its fits and their residuals (section 12.1).
    * - Each arc and edge
      - Related pin, ``when``, sense and timing type, then at each point the delay of hd and hdll,
        hdll − hd, hdll / hd and each library's interpolated delay, and the 10 to 90 % transition
        likewise, with each twin's 20 to 80 % transition beside its library's. A ratio is given
        only where both delays are positive. A three-state enable names the rule its delay depends
-       on (section 7.5), a three-state disable its pull and 10 % rule.
+       on (section 7.5), a three-state disable its pull and 10 % rule. Then the stages each twin's
+       arc is reduced to, and at each point each twin's ngspice delay with its three estimates and
+       their errors.
    * - Plot
      - The current into the load of both twins against time at the middle ramp and load, one plot
        an arc and edge.
@@ -1707,6 +1716,153 @@ out of either library by ``signoff/pending``, makes the pair a gap, named on its
 index. Each page also writes a record, ``CELL.json``, with its arcs and figures, and ``udtwin
 check`` of the plain libraries fails where a page holds fewer arcs and edges than a library writes
 (section 9.4). ``samples/datasheet/`` holds the inv_8 page with its plots and the index of one run.
+
+12.1 The reference's estimates
+------------------------------
+
+Every ngspice delay on a page stands beside three estimates of *CMOS Digital Integrated Circuits,
+Lecture 7: CMOS Inverters, Dynamic Analysis and Design*, each with its error against that delay,
+(estimate − ngspice) / ngspice. The errors are printed as they come out and are never gated.
+
+Each twin runs one more ngspice process beside its points, from the deck template
+``udtwin/char/decks/iv.sp.j2`` with the options include and model lines of the other decks, at the
+corner's temperature. Every distinct device of the twin stands alone in it with its source and
+body on their rail and is swept twice, I_D against V_GS at V_DS = V_DD and I_D against V_DS at
+V_GS = V_DD, each from 0 to V_DD in steps of 10 mV. The cell itself stands in the same deck with
+its output held by a voltage source, which is swept from 0 to V_DD once for each final input state
+of an arc and edge that drives the output. The sweeps and fits are written to
+``build/datasheet/CORNER/iv/KIT_CELL.json``, and the stages and estimates of each arc to the page's
+record. ``python3 -m udtwin report --analytic`` writes every device's fits of both kits to
+``reports/iv-tt.md`` and the median and worst error of each estimate per cell and kit to
+``reports/analytic-tt.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Rule
+     - As built
+   * - Distinct device
+     - Devices that share model, width, length, gate, body, the pair of channel nodes and every
+       other instance key are the fingers of one device, whose multiplicity is the sum of theirs.
+       A device is distinct by its model, finger width, length, multiplicity and keys, and is
+       swept once with ``m`` set to its multiplicity. A pfet's sweep is read as V_SG and I_SD.
+   * - Square law
+     - V_T and k of I_D = k/2 (V_GS − V_T)² (section "Delay-Time Calculation (More Accurate)
+       2/4"), from the least-squares line of √I_D against V_GS over V_GS from V_DD / 2 to V_DD
+       (0.9 to 1.8 V at tt).
+   * - Velocity-saturated line
+     - V_T and κ of I_D = κ W (V_GS − V_T) (section "Impact of Channel Velocity Saturation"),
+       from the least-squares line over the same range, W the device's whole width. It is printed
+       beside the square law, and no estimate uses it.
+   * - Residual
+     - The RMS of a fit's error over its range, divided by the swept current at V_DD. The square
+       law's residual over V_DS holds the same V_T and k against the sweep over V_DS at
+       V_GS = V_DD, linear below V_DD − V_T and saturated above.
+   * - A sweep that cannot be fitted
+     - Fewer than three points in the range, a value that is not a number, a current of 1 nA or
+       less anywhere in the range, or a current that falls as V_GS rises fails the page with the
+       device named.
+   * - Stages
+     - At the end of an edge the inputs stand at the arc's ``when`` and the related pin's final
+       level, and every inner gate node at the rail that its conducting devices join it to. The
+       devices that conduct from the output to its rail (nfets to ground for a falling output,
+       pfets to power for a rising one) are the output's network. Where a device of that network
+       has its gate on the related pin, the arc is one stage. Where none has and the network is
+       gated by exactly one node that the related pin's devices drive, the arc is two stages, that
+       inner node through its own network and then the output (nand3b_1 A_N, ebufn_2 A, the
+       ebufn_2 enable of a falling Z, mux2i_1 S when A0 & !A1). Any other arc fails the page.
+   * - Network reduction
+     - Each device of a network is the conductance k (V_DD − V_T) of its square-law fit, and the
+       network's conductance G between its node and its rail is solved by nodal analysis. The one
+       device takes the mean of the devices' V_T, each weighted by the current it carries in that
+       solution, and k = G / (V_DD − V_T). Two series devices of one V_T give k₁k₂ / (k₁ + k₂),
+       two parallel ones k₁ + k₂.
+   * - C_load
+     - The point's load plus the output's own capacitance. The own capacitance is the median, over
+       the output's one-stage arcs and edges, of the self-load intercept (section "Device Sizing",
+       the self-loading effect). That is the load-axis intercept of the least-squares line of the
+       cell delay at the first slew index through the first five loads of the job table. A
+       two-stage arc's intercept holds its inner stage and is not used. ebufn_2's load index
+       already counts Z's own capacitance with the driver off, so its intercept is what lies
+       beyond that. An inner stage is loaded by the gate terms of every device whose gate is the
+       inner node, C_ox·W·L and both overlaps from the device model's bin, as in section 9.13.
+   * - Average-current estimate
+     - From the section "Delay-Time Calculation (First Order Estimates)", τ = C_load (V_DD / 2) /
+       I_avg with V_OH = V_DD and V_OL = 0. I_avg is the mean of the current the cell drives out of
+       its output in the output sweep, at V_OH and V_50% for a falling output and at V_50% and
+       V_OL for a rising one, as the lecture writes I_avg,HL and I_avg,LH. An inner stage takes the
+       current of its one device at V_DS = V_DD and V_DD / 2 from that device's own sweep, and an
+       inner node driven through more than one device fails the page.
+   * - Step estimate
+     - From the section "Delay-Time Calculation (More Accurate) 3/4 and 4/4", τ = C /
+       (k (V_DD − V_T)) [2 V_T / (V_DD − V_T) + ln(4 (V_DD − V_T) / V_DD − 1)], with each stage's
+       reduced k and V_T. A V_T past three quarters of V_DD fails the page.
+   * - Estimate with the ramp
+     - From the section "Impact of Rise Time on Delay", √(τ_step² + (τ_r / 2)²), where τ_step is
+       the arc's step estimate and τ_r the point's 10 to 90 % input ramp.
+   * - Two stages
+     - The average-current and step estimates of a two-stage arc are the sums of its stages'. The
+       ramp term is added once, to the summed step estimate.
+   * - Rows without an estimate or error
+     - A three_state_disable releases its output to the pull, so its rows have no estimate. A row
+       whose ngspice delay is not positive has no error.
+
+The figures below are those of the run ``python3 -m udtwin datasheet -j 4`` of 2026-12-20 12:50
+UTC at commit ``82631fb``, on the libraries of ``python3 -m udtwin run -j 4`` of 2026-12-20 10:45
+UTC at commit ``5477380+changes``, in ``reports/analytic-tt.md``. Each kit has 395 or 396 rows
+with an error. The median is of the signed errors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 14 16 38
+
+   * - Kit
+     - Estimate
+     - Median error
+     - Median magnitude
+     - Worst error
+   * - hd
+     - average current
+     - −32.7 %
+     - 35.0 %
+     - +279.8 % (a21oi_2 B1 falling, 9.99 ps against 2.63 ps)
+   * - hd
+     - step
+     - −38.7 %
+     - 42.4 %
+     - +241.6 % (the same point, 8.98 ps)
+   * - hd
+     - with the ramp
+     - +0.7 %
+     - 22.6 %
+     - +17684 % (the same point, 467.8 ps)
+   * - hdll
+     - average current
+     - −37.0 %
+     - 37.0 %
+     - −89.5 % (inv_8 rising, 12.06 ps against 115.3 ps)
+   * - hdll
+     - step
+     - −42.8 %
+     - 42.8 %
+     - −90.7 % (the same point, 10.67 ps)
+   * - hdll
+     - with the ramp
+     - −4.6 %
+     - 22.2 %
+     - +6100 % (inv_8 falling, 467.7 ps against 7.54 ps)
+
+The six worst errors above lie at the slowest ramp, 935.4 ps, and the lightest load of their page.
+The first two estimates take no account of the ramp, so they fall short where the delay follows
+it (hdll inv_8 rising, 115.3 ps). The ramp term alone is 468 ps there, many times the delays of
+2.63 and 7.54 ps that it is set against.
+
+On hd nand3b_1 Y falling, the self-load intercept is 8.62 fF from A_N (two stages) and 3.34 fF
+from B, and the output's own capacitance is 3.52 fF, the median of the four one-stage arcs and
+edges (3.20 to 4.08 fF). On hd inv_8 rising, the pull-up current at V_OH is about 15 pA. The
+average at V_50% and V_OL is 0.972 mA, where the average at V_OH and V_50% would be 0.437 mA and
+would make τ_PLH 2.22 times as long.
 
 
 13. Parts not built
