@@ -39,13 +39,15 @@ netlist: $(INSTALLED)
 	$(PY) -m udtwin netlist
 
 # the project's own checks on the written Liberty: charge, consistency, arc set, receiver replay, the
-# outputs with their own capacitance at index - C_pin, and OpenSTA's delay calculators off the grid
+# outputs with their own capacitance at index - C_pin, OpenSTA's delay calculators off the grid, and the
+# test design mapped by Yosys and timed by OpenSTA
 check: $(INSTALLED)
 	for kind in plain extracted; do \
 	  $(PY) -m udtwin check --kind $$kind && \
 	  $(PY) -m udtwin replay --kind $$kind && \
 	  $(PY) -m udtwin zload --kind $$kind && \
-	  $(PY) -m udtwin dcalc --kind $$kind || exit 1; \
+	  $(PY) -m udtwin dcalc --kind $$kind && \
+	  $(PY) -m udtwin design --kind $$kind || exit 1; \
 	done
 
 pytest: $(INSTALLED)
@@ -69,3 +71,4 @@ report: $(INSTALLED)
 	$(PY) -m udtwin report
 	$(PY) -m udtwin report --dcalc
 	$(PY) -m udtwin report --receiver
+	$(PY) -m udtwin report --design

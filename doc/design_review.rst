@@ -2,7 +2,7 @@ Design review
 =============
 
 The table holds the findings of the design review (R1 to R14), the
-cases of its second review (S1 to S3), row R19 of its third review, rows R22, R24 to R26 and R28 and the
+cases of its second review (S1 to S3), rows R17 to R19 of its third review, rows R22, R24 to R26 and R28 and the
 interval-rule half of R27 of its fourth review, and the failing cases found while the six
 twins were built and held to OpenSTA's delay calculators and their layouts extracted (B1 to B13). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test, run or ``signoff/pending`` row that
@@ -200,6 +200,26 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        plain -j 2`` and ``python3 -m udtwin split --kind extracted -j 2`` of 2026-12-20 11:09 and
        11:11 UTC at commit 85a9d95 with edits not yet committed measured every pin and edge of the
        four libraries (``reports/receiver-split-tt.md``).
+   * - R17
+     - ``library.cells`` listed the six twins, and signoff fails a library cell it does not list
+       ("cells of the lib are not in library.cells, and so are unchecked"); ``hd_ext`` and
+       ``hdll_ext`` would simulate signoff's own extraction of the support twins.
+     - medium
+     - Every configuration lists the nine cells, and the extracted ones name each twin's extracted
+       netlist (manual, section 10.1).
+     - The four ``signoff run`` in ``make test`` and ``tests/test_netlist.py``,
+       ``tests/test_extract.py`` on the nine cells.
+   * - R18
+     - The test design could not be built on a library that leaves cells out (hdll extracted leaves
+       out a21oi_2), and OpenSTA turns an unknown cell into a black box with a warning.
+     - medium
+     - The instances that ABC did not choose are taken from the library's own written cells, each
+       absent kind is named in the report with its pending row, and any OpenSTA warning fails the
+       run (manual, section 9.14).
+     - ``tests/test_design.py``: ``test_every_written_library_was_mapped_and_every_kind_is_on_a_timed_path``,
+       ``test_a_mapped_cell_the_library_does_not_hold_fails``,
+       ``test_a_library_without_a_support_twin_fails_naming_it``; ``python3 -m udtwin design`` on both
+       kinds in ``make check``.
    * - R22
      - An ideal ramp's charge gives C2 too small for a resistive driver. hd mux2i_1 A0 falling at
        5.86 fF behind a step through 388.5 kOhm: the ideal-ramp pair 1.695 / 2.210 fF leaves the

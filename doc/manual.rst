@@ -10,7 +10,10 @@ disable arcs. Every value in a library comes from the project's ngspice runs. Th
 conventions (units, thresholds, operating conditions, pins, functions and index grids), and their
 tables enter only signoff's comparison with the kit.
 
-The cells are the six twins below, each in both kits, at the corner ``tt_025C_1v80``. Each cell is
+The cells are the six twins below and three support twins, each in both kits, at the corner
+``tt_025C_1v80``. The support twins (a buffer, a two-input NAND and an inverter of its own) are
+those that Yosys with ABC needs to map a design to a library (section 9.14), and inv_1 is also a
+driver of the receiver replay. Each cell is
 characterised from two netlist kinds. A ``plain`` netlist is a copy of the kit's transistor
 netlist, and an ``extracted`` netlist is what Magic extracts from the kit's layout.
 
@@ -46,6 +49,18 @@ netlist, and an ``extracted`` netlist is what Magic extracts from the kit's layo
      - A, TE_B
      - Z
      - ``(A)``, with ``three_state : "(TE_B)"``
+   * - buf_1
+     - A
+     - X
+     - ``(A)``
+   * - nand2_1
+     - A, B
+     - Y
+     - ``(!A) | (!B)``
+   * - inv_1
+     - A
+     - Y
+     - ``(!A)``
 
 Data flows in one direction. The kit's netlist or layout becomes a committed netlist. The kit's
 Liberty header, pins and grids become cached kit facts, from which each cell's arcs and index grid
@@ -207,7 +222,7 @@ differs from it), the wall time, the workers, the usable cores and the run's fig
      - ``plain`` (default) or ``extracted``. Any other kind exits 2.
    * - ``--cells``
      - all
-     - Comma list of short cell names, default all six. ``char``, ``lib`` and ``run`` skip a cell
+     - Comma list of short cell names, default all nine. ``char``, ``lib`` and ``run`` skip a cell
        that ``signoff/pending`` leaves out of the library, and say so.
    * - ``--build``
      - all
@@ -316,17 +331,15 @@ built from these netlists are of kind ``extracted``. A cell whose extraction or 
 stands in ``signoff/pending`` as a cell left out of the extracted library (section 10.2). The tests
 of both kinds of netlist are in section 9.9.
 
-``inv_1`` of each kit is copied and extracted by the same commands (``--cells inv_1``) as the driver
-of the receiver replay (section 9.5). It is not characterised and enters no library, and
-``udtwin/char/kits.py`` lists it in ``DRIVER_CELLS`` beside the six twins of ``CELLS``. Its four
-netlists are held to the same tests as the twins' netlists.
+The support twins buf_1, nand2_1 and inv_1 are copied and extracted by the same commands as the six,
+and ``udtwin/char/kits.py`` lists them in ``SUPPORT_CELLS``, the last three of ``CELLS``.
 
 
 3. Kit conventions
 ==================
 
 ``udtwin/char/kits.py`` reads each kit's Liberty for the corner with liberty-parser, keeping only
-the six cells, and caches the facts in ``build/kit/KIT_CORNER.json``. The cache records the path,
+the nine cells, and caches the facts in ``build/kit/KIT_CORNER.json``. The cache records the path,
 modification time and size of the Liberty and the LEF, the cell list and a schema number, and is
 rebuilt when any of them changes. A missing or garbled kit file fails with its name. No table value
 is taken into the facts. The kit's input ``capacitance`` is kept for comparison only, and the
@@ -1054,7 +1067,7 @@ each combinational or enable timing group with ``cell_EDGE`` must carry ``output
 -----------
 
 ``udtwin check`` compares the arcs written in each library with the arcs of the kit's functions
-(section 4) for all six cells, less those that ``signoff/pending`` excludes. An arc is compared by
+(section 4) for all nine cells, less those that ``signoff/pending`` excludes. An arc is compared by
 related pin, pin, sense, type, and ``when`` as a Boolean function of the inputs. A missing, extra or
 duplicated arc fails. A cell that is not written needs its ``.../CELL/CORNER/present`` row, a cell
 that such a row names must not be written, and an arc row that names no expected arc fails as
@@ -1522,6 +1535,28 @@ lies a factor 1.23 to 1.68 from it. Nine rows pass 1.5, the largest at ebufn_2 T
 the crossing (1.68 for hdll plain, 1.65 for hd plain), so the bound is held at inv_8 A only.
 
 
+9.14 The test design
+--------------------
+
+``python3 -m udtwin design`` maps ``design/udtwin_test.v`` to each written library of a netlist
+kind and times it. The design holds an inverting mux, an and-or-invert, an or-and-invert, a NAND
+with one inverted input, one inverted net into eight outputs, and ebufn_2 instantiated where the
+library holds it. Yosys maps it with ``design/map.ys`` (``synth``, then ``abc -liberty``). Each
+written kind that ABC did not choose then gets an instance of its own in a top module around the
+design, its inputs on the design's inputs and its output a port of its own, and the whole is mapped
+again, so every written kind lies on a timed path. OpenSTA reads the mapped netlist with its
+library (``sta/design.tcl``: a virtual clock of 10 ns on every input and output, 0.1 ns input
+transitions, 5 fF on every output) and reports one path a path end as JSON.
+
+The command fails on a library without buf_1 or nand2_1 (naming the twin, since ABC cannot map
+without a buffer and a two-input NAND, measured with Yosys 0.69: "ABC failed with status B" and
+"Could not match both phases of AIG node"), on a Yosys or OpenSTA run that fails or ends with a
+warning or an error line, on a mapped cell of another kit or not in the library, and on a design
+with no timed path. ``make check`` runs it on both kinds, and ``python3 -m udtwin report --design``
+writes ``reports/design-tt.md``: each mapping's cells by kind, those ABC chose, the kinds a library
+leaves out with their pending rows, and every timed path with the kinds on it.
+
+
 10. Sign-off
 ============
 
@@ -1558,7 +1593,8 @@ failed item stands in ``signoff/pending``.
      - ``netlists/extracted/hdll/``, cell by cell (``parasitics = "c"``)
      - 5 % or 2 ps, kit median 10 %
 
-``library.cells`` lists all six cells in each configuration. The plain configurations hold the
+``library.cells`` lists all nine cells in each configuration (signoff fails a library cell that it
+does not list), and the extracted configurations name each cell's extracted netlist. The plain configurations hold the
 committed inv_8 samples to a fresh build (``[[rebuilt]]``) and plant the faults of section 9.12.
 signoff's ``liberty`` check reads each library with OpenSTA and Yosys, its ``arcs`` check simulates
 each table at grid points and between them, and its ``reference`` check bounds the median error

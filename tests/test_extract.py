@@ -12,7 +12,7 @@ from udtwin import cli
 from udtwin.char import extract, kits, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
-PAIRS = [(k, c) for k in ("hd", "hdll") for c in kits.CELLS + kits.DRIVER_CELLS]
+PAIRS = [(k, c) for k in ("hd", "hdll") for c in kits.CELLS]
 # the kit's hdll CDL joins the two A1-A2 NMOS stacks of a21oi_2 at one node (sndA1, m=2), where the
 # layout draws two stacks: a find in the kit, listed in signoff/pending
 KIT_CDL_STACKS = pytest.mark.xfail(strict=True, reason="hdll CDL shares one node between the two A1-A2 NMOS "
@@ -75,13 +75,13 @@ def test_a_fresh_extraction_equals_the_committed_netlists(tmp_path):
         same_extraction(fresh, ext_path(kit, cell), f"{kit} {cell}")
 
 
-def test_one_command_extracts_the_driver_cells(tmp_path, monkeypatch, capsys):
+def test_one_command_extracts_the_support_cells(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
-    command = ["--kits", "hd,hdll", "--cells", ",".join(kits.DRIVER_CELLS)]
+    command = ["--kits", "hd,hdll", "--cells", ",".join(kits.SUPPORT_CELLS)]
     assert cli.main(["netlist", *command]) == 0
     capsys.readouterr()
     assert cli.main(["extract", *command]) == 0
-    made = [extract.path(kit, cell) for kit in ("hd", "hdll") for cell in kits.DRIVER_CELLS]
+    made = [extract.path(kit, cell) for kit in ("hd", "hdll") for cell in kits.SUPPORT_CELLS]
     assert capsys.readouterr().out.split() == [str(p) for p in made]
     for p in made:
         same_extraction(p, ROOT / p, str(p))

@@ -21,7 +21,7 @@ def tt(build):
 def test_constants():
     assert list(kits.KITS) == ["hd", "hdll"]
     assert kits.CORNERS == {"tt": "tt_025C_1v80", "ss": "ss_n40C_1v44", "ff": "ff_100C_1v95"}
-    assert kits.CELLS == ("a21oi_2", "mux2i_1", "o21ai_4", "nand3b_1", "inv_8", "ebufn_2")
+    assert kits.CELLS == ("a21oi_2", "mux2i_1", "o21ai_4", "nand3b_1", "inv_8", "ebufn_2", "buf_1", "nand2_1", "inv_1")
     assert kits.liberty_path("hdll", "ss").name == "sky130_fd_sc_hdll__ss_n40C_1v44.lib.gz"
     assert kits.lib_cell("hdll", "inv_8") == "sky130_fd_sc_hdll__inv_8"
 

@@ -10,24 +10,25 @@ from udtwin.char.kits import KitError
 from udtwin.char.netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]
-COMMITTED = [(kit, cell) for kit in kits.KITS for cell in kits.CELLS + kits.DRIVER_CELLS]
+COMMITTED = [(kit, cell) for kit in kits.KITS for cell in kits.CELLS]
 COPIES = sorted((p.parent.name, p.stem) for p in (ROOT / "netlists" / "plain").glob("*/*.spice"))
 # a slash that opens a word: /nokit/pdk, /home/..., but not $PDK_ROOT/sky130A or netlists/plain
 ABSOLUTE = re.compile(r"(?<![\w$.~-])/[\w.~-]")
 
 
 def test_committed_copies_present():
-    assert len(COMMITTED) == 14
+    assert len(COMMITTED) == 18
     for kit, cell in COMMITTED:
         assert (ROOT / "netlists" / "plain" / kit / f"{cell}.spice").is_file(), (kit, cell)
     assert set(COPIES) == set(COMMITTED), COPIES
 
 
-def test_driver_cells_are_kit_cells_not_twins():
-    assert kits.DRIVER_CELLS == ("inv_1",)
-    assert not set(kits.DRIVER_CELLS) & set(kits.CELLS)
-    assert [kits.lib_cell(kit, "inv_1") for kit in ("hd", "hdll")] == ["sky130_fd_sc_hd__inv_1",
-                                                                        "sky130_fd_sc_hdll__inv_1"]
+def test_support_cells_are_twins_of_both_kits():
+    assert kits.SUPPORT_CELLS == ("buf_1", "nand2_1", "inv_1")
+    assert set(kits.SUPPORT_CELLS) <= set(kits.CELLS)
+    for cell in kits.SUPPORT_CELLS:
+        assert [kits.lib_cell(kit, cell) for kit in ("hd", "hdll")] == [f"sky130_fd_sc_hd__{cell}",
+                                                                         f"sky130_fd_sc_hdll__{cell}"]
 
 
 @pytest.mark.parametrize("kit, cell", COMMITTED)
@@ -78,10 +79,10 @@ def test_generator_line_remakes_the_copy(tmp_path, monkeypatch, capsys, kit, cel
     assert (tmp_path / "netlists" / "plain" / kit / f"{cell}.spice").read_text() == committed.read_text()
 
 
-def test_one_command_remakes_the_driver_copies(tmp_path, monkeypatch, capsys):
+def test_one_command_remakes_the_support_copies(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
-    assert cli.main(["netlist", "--kits", "hd,hdll", "--cells", ",".join(kits.DRIVER_CELLS)]) == 0
-    made = [Path("netlists") / "plain" / kit / f"{cell}.spice" for kit in ("hd", "hdll") for cell in kits.DRIVER_CELLS]
+    assert cli.main(["netlist", "--kits", "hd,hdll", "--cells", ",".join(kits.SUPPORT_CELLS)]) == 0
+    made = [Path("netlists") / "plain" / kit / f"{cell}.spice" for kit in ("hd", "hdll") for cell in kits.SUPPORT_CELLS]
     assert capsys.readouterr().out.split() == [str(p) for p in made]
     for p in made:
         assert (tmp_path / p).read_text() == (ROOT / p).read_text()

@@ -243,6 +243,9 @@ def cmd_report(a) -> int:
     elif a.receiver:
         text = report.make_receiver(build, corner, _split(a.kinds), _split(a.kits))
         out = f"reports/receiver-{corner}.md"
+    elif a.design:
+        text = report.make_design(build, corner, _split(a.kinds))
+        out = f"reports/design-{corner}.md"
     elif a.dcalc:
         text = report.make_dcalc(build, corner, _split(a.kinds), _split(a.kits), pending_rows())
         out = f"reports/dcalc-{corner}.md"
@@ -405,6 +408,39 @@ def cmd_datasheet(a) -> int:
     return 0
 
 
+def cmd_design(a) -> int:
+    """The test design mapped by Yosys to every written library of the kind and timed by OpenSTA: a
+    mapping or timing that fails fails the command."""
+    from .verify import design
+    build = Path(a.build)
+    start = run_start()
+    records, failed = [], []
+    for k in _split(a.kits):
+        for c in _split(a.corners):
+            lib = lib_path(build, k, c, a.kind)
+            folder = build / "design" / c / f"{k}_{a.kind}"
+            try:
+                mapping = design.map_library(k, a.kind, lib, folder)
+                design.time_mapping(mapping, folder)
+            except design.DesignError as e:
+                failed.append(f"{k} {c} {a.kind}: {e}")
+                print(f"FAIL design {k} {c} {a.kind}: {e}")
+                continue
+            absent = {cell: row.split()[0] for cell, row in absent_cells(k, a.kind, c, pending_rows()).items()}
+            records.append({"kit": k, "corner": c, "kind": a.kind, "library": str(lib), "chosen": mapping.chosen,
+                            "counts": mapping.counts, "added": mapping.added, "absent": mapping.absent,
+                            "absent_rows": absent, "paths": mapping.paths})
+            print(f"PASS design {k} {c} {a.kind}: {sum(mapping.counts.values())} cells, {len(mapping.paths)} timed paths, "
+                  f"ABC chose {', '.join(sorted(mapping.chosen))}; instantiated {', '.join(mapping.added) or 'none'}")
+    main_record = run_record(build, a.kind)
+    out = build / "design" / f"{a.kind}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"run": run_done(start, "design", 1, library_run=json.loads(main_record.read_text())
+                                               if main_record.is_file() else {}), "libraries": records}, indent=1))
+    print("udtwin design: FAIL" if failed else "udtwin design: PASS")
+    return 1 if failed else 0
+
+
 def cmd_run(a) -> int:
     rc = cmd_char(a)
     if rc:
@@ -443,6 +479,8 @@ def main(argv=None) -> int:
                    "(reports/receiver-split-tt.md)")
     p.add_argument("--receiver", action="store_true", help="the receiver fit of the last main job of each kind and "
                    "the replay of the last `udtwin replay` (reports/receiver-CORNER.md)")
+    p.add_argument("--design", action="store_true", help="the test design of the last `udtwin design` of each kind "
+                   "(reports/design-CORNER.md)")
     p.add_argument("--kit-median", action="store_true", help="the kit-table median of signoff's plain and extracted "
                    "runs, with one histogram a kit (reports/kit-median-CORNER.md and its PNGs)")
     p.set_defaults(func=cmd_report)
@@ -464,6 +502,9 @@ def main(argv=None) -> int:
     _common(p)
     p.add_argument("-j", "--jobs", type=int, default=usable_cores(), help="twins run at once (default: the usable cores)")
     p.set_defaults(func=cmd_datasheet)
+    p = sub.add_parser("design", help="the test design mapped by Yosys to each written library and timed by OpenSTA")
+    _common(p)
+    p.set_defaults(func=cmd_design)
     p = sub.add_parser("split", help="the receiver split at the driven node's midpoint, with hand terms (printed)")
     _common(p)
     p.add_argument("-j", "--jobs", type=int, default=1, help="workers, one ngspice process a cell (default 1)")

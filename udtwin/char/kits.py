@@ -38,9 +38,10 @@ CORNERS: dict[str, str] = {
     "ff": "ff_100C_1v95",
 }
 
-CELLS: tuple[str, ...] = ("a21oi_2", "mux2i_1", "o21ai_4", "nand3b_1", "inv_8", "ebufn_2")
-# driver netlists, not characterised
-DRIVER_CELLS: tuple[str, ...] = ("inv_1",)
+# the six twins, then the support twins that a mapping needs (a buffer, a two-input NAND and an inverter
+# of its own) and that drive the receiver replay
+SUPPORT_CELLS: tuple[str, ...] = ("buf_1", "nand2_1", "inv_1")
+CELLS: tuple[str, ...] = ("a21oi_2", "mux2i_1", "o21ai_4", "nand3b_1", "inv_8", "ebufn_2") + SUPPORT_CELLS
 
 # Bump when the layout of the facts JSON changes; an older cache is then rebuilt.
 FACTS_SCHEMA = 1

@@ -49,7 +49,7 @@ kit Liberty by liberty-parser (`reports/reader-tt.md` compares the two).
 
 | Part | What | Manual |
 |---|---|---|
-| Cells | the six twins a21oi_2, mux2i_1, o21ai_4, nand3b_1, inv_8 and the three-state ebufn_2, both kits, `tt_025C_1v80` | introduction |
+| Cells | the six twins a21oi_2, mux2i_1, o21ai_4, nand3b_1, inv_8 and the three-state ebufn_2, and the support twins buf_1, nand2_1 and inv_1 that a mapping needs, both kits, `tt_025C_1v80` | introduction |
 | Netlists | plain copies of the kit's SPICE (hd) and CDL (hdll); Magic extractions of the kit layouts, C only | 2 |
 | Arcs | one arc for every input and every side state that sensitises it, with `when` and `sdf_cond`; three_state_enable and three_state_disable on ebufn_2 TE_B | 4 |
 | Grids | the kit's per-cell grid plus the midpoint of every interval, and the midpoint of every interval (or both intervals of a grid cell) whose estimated between-point error, along an axis or inside a cell, passes 0.8 of 5 % or 2 ps (the points added are in `reports/dcalc-tt.md`); the receiver tables on grids of their own (section 7.3) | 5 |
@@ -59,6 +59,7 @@ kit Liberty by liberty-parser (`reports/reader-tt.md` compares the two).
 | Tests | netlist copies and extractions, two-stage timing, hand calculations and second simulations, planted faults in `tests/faults/` | 9 |
 | Sign-off | four `signoff` configurations, the cells and arcs left out by `signoff/pending` rows | 10 |
 | Datasheet | one page a twin pair at tt (`make datasheet`, `udtwin datasheet`): both twins run at three common 10-90 % ramps and three loads, delay and transition of each, hdll - hd and hdll / hd, each library's interpolation beside them, a current plot an arc and edge, and an index; `samples/datasheet/` holds the inv_8 page | 12 |
+| Test design | `design/udtwin_test.v` mapped by Yosys with ABC to every written library, every written kind on a timed path, timed by OpenSTA (`udtwin design`, in `make check`; `reports/design-tt.md`) | 9.14 |
 | Reports | `reports/dcalc-tt.md`, `reports/kit-median-tt.md`, `reports/tt-six-twins.md` (`make report`, `udtwin report --kit-median`), `reports/receiver-split-tt.md` (`udtwin split`, then `udtwin report --split`), `reports/receiver-tt.md` (`udtwin report --receiver`), `reports/reader-tt.md` | 7.3, 9.13 |
 
 ## Layout
@@ -77,6 +78,7 @@ wrote, and `liberty` reads what `char` wrote.
     udtwin/datasheet/  points.py (the common points and each twin's run), write.py (pages, index), plots.py
     udtwin/verify/     result.py (PASS/FAIL items, the 5 % or 2 ps rule), charge.py, consistency.py,
                        arcset.py, replay.py, zload.py, dcalc.py, split.py (the receiver split, printed)
+    design/            the test design (Verilog) and its Yosys script; sta/ the OpenSTA script that times it
     netlists/plain/    committed netlist copies, each headed by the command that made it
     netlists/extracted/  committed Magic extractions, each headed by the command that made it
     signoff/           hd.toml, hdll.toml, hd_ext.toml, hdll_ext.toml, the locked *.limits.toml, pending
