@@ -76,7 +76,8 @@ wrote, `liberty` reads what `char` wrote, and `datasheet` reads all three.
                        decks/ (SPICE deck templates, Jinja2 over plain ngspice, one options include)
     udtwin/liberty/    read.py (the one reader of written Liberty), write.py, templates/
     udtwin/verify/     result.py (PASS/FAIL items, the 5 % or 2 ps rule), charge.py, consistency.py,
-                       arcset.py, replay.py, zload.py, dcalc.py, split.py (the receiver split, printed)
+                       arcset.py, replay.py, zload.py, dcalc.py, split.py (the receiver split, printed),
+                       design.py (the test design mapped and timed)
     udtwin/datasheet/  points.py (the common points and each twin's run), write.py (pages, index), plots.py,
                        fit.py (I-V fits), analytic.py (the delay estimates)
     design/            the test design (Verilog) and its Yosys script; sta/ the OpenSTA script that times it
