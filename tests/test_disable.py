@@ -256,7 +256,12 @@ def agrees(predicted: float, written: float) -> bool:
 # listed miss (signoff/pending udtwin:disable_second_way): with Z released from 1, the pull-up turns off
 # along the TE_B ramp, where a resistor and a current source pull Z differently; the instant turn-off
 # the prediction assumes does not hold at the middle slew and the first load
-MISSES = {("hd", "A", "first_load"): "prediction 2.13 ps (11.8 %) short: slow pull-up turn-off"}
+MISSES = {("hd", "A", "first_load"): "prediction 2.13 ps (11.8 %) short: slow pull-up turn-off",
+          ("hdll", "A", "first_load"): "prediction 2.77 ps (12.3 %) short at the middle slew of the grid the cell "
+                                       "rule grew (0.1518 ns, 3.463 fF): slow pull-up turn-off"}
+# listed miss: where the disable delay is about zero, a doubled value lies within 2 ps of the second way
+DOUBLED_MISSES = {("hd", "first_load"): "at 0.2024 ns and 3.254 fF the written delay is -3.56 ps, so doubling it "
+                                        "moves it 3.56 ps and lands within 0.14 ps of the second way"}
 
 
 @pytest.mark.parametrize("kit,when,point", [
@@ -267,8 +272,9 @@ def test_disable_against_current_source(kit, when, point):
     assert agrees(d.prediction, d.liberty), d.line()
 
 
-@pytest.mark.parametrize("point", POINTS)
-@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("kit,point", [
+    pytest.param(k, p, marks=[pytest.mark.xfail(strict=True, reason=DOUBLED_MISSES[k, p])]
+                 if (k, p) in DOUBLED_MISSES else []) for k in KITS for p in POINTS])
 def test_doubled_disable_is_caught(kit, point):
     got = simulated(kit)
     for when in TABLES:

@@ -182,7 +182,10 @@ def test_job_slew_index_is_the_kits_times_its_derate(kit, cell):
     kit_slews = next(iter(_facts(kit)["cells"][cell]["arcs"].values()))[0]
     t = _doc(kit, cell)["tables"]
     assert t["derate"] == OWN_DERATE
-    assert t["index_1"][0::2] == pytest.approx([float(x) * DERATE[kit] / OWN_DERATE for x in kit_slews], rel=1e-12)
+    # every kit point stays, scaled; the midpoints and the grid rounds' points lie between them
+    for x in kit_slews:
+        want = float(x) * DERATE[kit] / OWN_DERATE
+        assert any(abs(got - want) <= 1e-12 * want for got in t["index_1"]), (want, t["index_1"])
 
 
 def test_rendered_parses_with_liberty_parser(rendered):

@@ -680,7 +680,8 @@ def make_analytic(build: Path, corner: str, cells: list[str], kit_names: list[st
                 errors, none, skipped = estimate_errors(record, k, estimate)
                 every.setdefault((k, estimate), []).extend((e, f"{record['cell']} {w}") for e, w in errors)
                 if estimate == "average" and none:
-                    notes.append(f"{k} {record['cell']}: {none} rows of three_state_disable arcs, without an estimate.")
+                    reason = record["analytic"][k]["self_load"].get("none") or "three_state_disable arcs"
+                    notes.append(f"{k} {record['cell']}: {none} rows without an estimate ({reason}).")
                 if estimate == "average" and skipped:
                     notes.append(f"{k} {record['cell']}: {skipped} of its rows with an ngspice delay that is not "
                                  "positive, without an error.")
@@ -708,6 +709,9 @@ def make_analytic(build: Path, corner: str, cells: list[str], kit_names: list[st
         for k in kit_names:
             own = record["analytic"][k]["self_load"]
             values = [x["c"] for x in own["each"]]
+            if own["c"] is None:
+                lines.append(f"| {record['cell']} | {k} | n/a: {own['none']} | 0 | |")
+                continue
             lines.append(f"| {record['cell']} | {k} | {own['c']:.3g} fF | {len(values)} | {min(values):.3g} and "
                          f"{max(values):.3g} fF |")
     if notes:

@@ -311,6 +311,11 @@ def twin(view, iv: dict, tables: dict, model_set) -> dict:
             arcs[name] = {"stages": made}
             if len(made) == 1:
                 single.append((arc.key, edge))
+    if not single:
+        # an output driven only through an inner stage (buf_1) has no intercept free of that stage
+        reason = "the output has no single-stage arc to take its own capacitance from"
+        return {"lib_cell": view.lib_cell, "vdd": vdd, "self_load": {"c": None, "each": [], "none": reason},
+                "arcs": {name: {"none": reason} for name in arcs}}
     return {"lib_cell": view.lib_cell, "vdd": vdd, "self_load": self_load(tables, single), "arcs": arcs}
 
 

@@ -125,7 +125,8 @@ def estimate_lines(models: dict, name: str, rows: list[dict]) -> list[str]:
     estimates and their errors at every point."""
     arcs = {kit: models[kit]["arcs"][name] for kit in KITS}
     if any("none" in a for a in arcs.values()):
-        return [NO_ESTIMATE]
+        reason = next(a["none"] for a in arcs.values() if "none" in a)
+        return [NO_ESTIMATE if reason == "three_state_disable" else f"No estimate: {reason}."]
     lines = [" ".join(f"In {kit}, " + ", then ".join(stage_text(st) for st in arcs[kit]["stages"]) + "."
                       for kit in KITS), "",
              "| ramp | load | " + " | ".join(f"{kit} ngspice | {kit} average current | {kit} step | {kit} step and ramp"
@@ -155,7 +156,8 @@ def analytic_lines(facts: dict, models: dict, fits: dict) -> list[str]:
              "slew index. It is added to the load of every estimate.", "",
              "| | hd | hdll |", "|---|---|---|"]
     each = {kit: models[kit]["self_load"] for kit in KITS}
-    lines.append(f"| {out} | " + " | ".join(f"{each[kit]['c']:.3g} fF" for kit in KITS) + " |")
+    lines.append(f"| {out} | " + " | ".join("n/a" if each[kit]["c"] is None else f"{each[kit]['c']:.3g} fF"
+                                            for kit in KITS) + " |")
     lines.append("| from | " + " | ".join(", ".join(f"{x['arc']} {x['edge']} {x['c']:.3g}" for x in each[kit]["each"])
                                           for kit in KITS) + " |")
     low, high = fits["hd"]["range"]
