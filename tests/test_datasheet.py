@@ -153,12 +153,15 @@ def test_every_row_of_every_page_carries_the_three_estimates_and_their_errors():
         page = record(cell)
         text = (PAGES / f"{cell}.md").read_text()
         assert "## The reference's estimates" in text, cell
+        # an output driven only through an inner stage has no own capacitance to add (buf_1), and a
+        # three_state_disable has no estimate: each says so on the page
+        no_own = all(page["analytic"][kit]["self_load"]["c"] is None for kit in write.KITS)
         for name, rows in page["rows"].items():
             disable = ":three_state_disable" in name
             for row in rows:
                 for kit in write.KITS:
                     got, errors = row[kit]["estimates"], row[kit]["errors"]
-                    if disable:
+                    if disable or no_own:
                         assert got is None and errors is None, (cell, name)
                         continue
                     assert set(got) == set(errors) == {"average", "step", "slew"}, (cell, name)
@@ -170,6 +173,13 @@ def test_every_row_of_every_page_carries_the_three_estimates_and_their_errors():
                             assert errors[k] is None
         told = [line for line in text.splitlines() if line.startswith(("In hd, ", "No estimate:"))]
         assert len(told) == len(page["arcs"]), cell
+
+
+def test_only_buf_1_lacks_its_outputs_own_capacitance():
+    lacking = [cell for cell in kits.CELLS if not record(cell).get("gaps")
+               and any(record(cell)["analytic"][kit]["self_load"]["c"] is None for kit in write.KITS)]
+    assert lacking == ["buf_1"]
+    assert "No estimate: the output has no single-stage arc" in (PAGES / "buf_1.md").read_text()
 
 
 def test_the_step_estimate_grows_with_the_load_and_only_the_ramp_term_with_the_ramp():
