@@ -5,7 +5,7 @@ export TMPDIR ?= /tmp
 INSTALLED := build/install.stamp
 TOOLS := ngspice sta yosys magic netgen signoff
 
-.PHONY: install run lib-extracted datasheet check signoff pending pytest test netlist report
+.PHONY: install run lib-extracted datasheet design check signoff pending pytest test netlist report
 
 # set-up, once a checkout: the package with its test extra, Debian's patch and coreutils where missing;
 # the EDA tools come with the machine and a missing one stops here with its name
@@ -31,6 +31,11 @@ run: $(INSTALLED)
 lib-extracted: $(INSTALLED)
 	$(PY) -m udtwin run --kind extracted
 
+# the test design mapped by Yosys with ABC to every written library and timed by OpenSTA
+design: $(INSTALLED)
+	$(PY) -m udtwin design --kind plain
+	$(PY) -m udtwin design --kind extracted
+
 # one page a twin pair at tt, the twins run at common physical points (build/datasheet/tt/)
 datasheet: $(INSTALLED)
 	$(PY) -m udtwin datasheet
@@ -39,15 +44,13 @@ netlist: $(INSTALLED)
 	$(PY) -m udtwin netlist
 
 # the project's own checks on the written Liberty: charge, consistency, arc set, receiver replay, the
-# outputs with their own capacitance at index - C_pin, OpenSTA's delay calculators off the grid, and the
-# test design mapped by Yosys and timed by OpenSTA
+# outputs with their own capacitance at index - C_pin, and OpenSTA's delay calculators off the grid
 check: $(INSTALLED)
 	for kind in plain extracted; do \
 	  $(PY) -m udtwin check --kind $$kind && \
 	  $(PY) -m udtwin replay --kind $$kind && \
 	  $(PY) -m udtwin zload --kind $$kind && \
-	  $(PY) -m udtwin dcalc --kind $$kind && \
-	  $(PY) -m udtwin design --kind $$kind || exit 1; \
+	  $(PY) -m udtwin dcalc --kind $$kind || exit 1; \
 	done
 
 pytest: $(INSTALLED)
@@ -64,7 +67,7 @@ pending:
 	@echo "== signoff/pending (open items; no release while it holds a row)"
 	@cat signoff/pending
 
-test: install run lib-extracted datasheet pytest check signoff pending
+test: install run lib-extracted datasheet design pytest check signoff pending
 
 # after `make test`: the short reports of that run (committed under reports/)
 report: $(INSTALLED)

@@ -101,6 +101,8 @@ the project, and both of the two commands run ``make install`` first.
      - ``python3 -m udtwin run --kind extracted``.
    * - ``datasheet``
      - ``python3 -m udtwin datasheet``, the twin pages at tt (section 12).
+   * - ``design``
+     - ``python3 -m udtwin design`` for the kinds ``plain`` and ``extracted`` (section 9.14).
    * - ``netlist``
      - ``python3 -m udtwin netlist``.
    * - ``check``
@@ -114,8 +116,8 @@ the project, and both of the two commands run ``make install`` first.
    * - ``pending``
      - Prints ``signoff/pending``.
    * - ``test``
-     - ``install``, ``run``, ``lib-extracted``, ``datasheet``, ``pytest``, ``check``, ``signoff``
-       and ``pending``, in that order.
+     - ``install``, ``run``, ``lib-extracted``, ``datasheet``, ``design``, ``pytest``, ``check``,
+       ``signoff`` and ``pending``, in that order.
    * - ``report``
      - ``python3 -m udtwin report``, ``python3 -m udtwin report --dcalc`` and ``python3 -m udtwin report
        --receiver``, after a ``make test``.
@@ -1556,7 +1558,7 @@ The command fails on a library without buf_1 or nand2_1 (naming the twin, since 
 without a buffer and a two-input NAND, measured with Yosys 0.69: "ABC failed with status B" and
 "Could not match both phases of AIG node"), on a Yosys or OpenSTA run that fails or ends with a
 warning or an error line, on a mapped cell of another kit or not in the library, and on a design
-with no timed path. ``make check`` runs it on both kinds, and ``python3 -m udtwin report --design``
+with no timed path. ``make design`` runs it on both kinds, and ``python3 -m udtwin report --design``
 writes ``reports/design-tt.md``: each mapping's cells by kind, those ABC chose, the kinds a library
 leaves out with their pending rows, and every timed path with the kinds on it.
 

@@ -42,7 +42,7 @@ def same_extraction(fresh, committed, where):
 
 
 def test_committed_extractions_present():
-    assert len(PAIRS) == 14
+    assert len(PAIRS) == 18
     committed = {(p.parent.name, p.stem) for p in (ROOT / "netlists" / "extracted").glob("*/*.spice")}
     assert committed == set(PAIRS), sorted(committed)
 

@@ -15,7 +15,7 @@ The method, as built, is in `doc/manual.rst`.
 
     make run     # the main job on the embedded default: tt, both kits, plain netlists,
                  # every cell built so far -> build/lib/tt/*.lib
-    make test    # the test command: main job, datasheet, pytest, own checks, the four signoff runs,
+    make test    # the test command: main job, datasheet, test design, pytest, own checks, the four signoff runs,
                  # then prints signoff/pending
 
 Both do the set-up of a fresh machine first (`make install`, once a checkout): `python3 -m pip
@@ -59,7 +59,7 @@ kit Liberty by liberty-parser (`reports/reader-tt.md` compares the two).
 | Tests | netlist copies and extractions, two-stage timing, hand calculations and second simulations, planted faults in `tests/faults/` | 9 |
 | Sign-off | four `signoff` configurations, the cells and arcs left out by `signoff/pending` rows | 10 |
 | Datasheet | one page a twin pair at tt (`make datasheet`, `udtwin datasheet`): both twins run at three common 10-90 % ramps and three loads, delay and transition of each, hdll - hd and hdll / hd, each library's interpolation beside them, a current plot an arc and edge, and an index; beside every delay the average-current, saturation-plus-linear and ramp-corrected estimates of *CMOS Digital Integrated Circuits, Lecture 7: CMOS Inverters, Dynamic Analysis and Design* with their errors, from each device's I-V fit and each arc reduced to one device a stage (`udtwin report --analytic`: `reports/iv-tt.md`, `reports/analytic-tt.md`); `samples/datasheet/` holds the inv_8 page | 12 |
-| Test design | `design/udtwin_test.v` mapped by Yosys with ABC to every written library, every written kind on a timed path, timed by OpenSTA (`udtwin design`, in `make check`; `reports/design-tt.md`) | 9.14 |
+| Test design | `design/udtwin_test.v` mapped by Yosys with ABC to every written library, every written kind on a timed path, timed by OpenSTA (`make design`, `udtwin design`; `reports/design-tt.md`) | 9.14 |
 | Reports | `reports/dcalc-tt.md`, `reports/kit-median-tt.md`, `reports/tt-six-twins.md` (`make report`, `udtwin report --kit-median`), `reports/receiver-split-tt.md` (`udtwin split`, then `udtwin report --split`), `reports/receiver-tt.md` (`udtwin report --receiver`), `reports/reader-tt.md` | 7.3, 9.13 |
 
 ## Layout
