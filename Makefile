@@ -3,9 +3,9 @@
 PY ?= python3
 export TMPDIR ?= /tmp
 INSTALLED := build/install.stamp
-TOOLS := ngspice sta yosys magic netgen signoff
+TOOLS := ngspice sta yosys iverilog vvp magic netgen signoff
 
-.PHONY: install run lib-extracted datasheet design check signoff pending pytest test netlist report
+.PHONY: install run lib-extracted datasheet design sdf check signoff pending pytest test netlist report
 
 # set-up, once a checkout: the package with its test extra, Debian's patch and coreutils where missing;
 # the EDA tools come with the machine and a missing one stops here with its name
@@ -16,7 +16,7 @@ $(INSTALLED): pyproject.toml setup.cfg
 	  { apt-get update -q && apt-get install -y -q patch coreutils; }
 	$(PY) -m pip install -q --disable-pip-version-check ".[test]"
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || \
-	  { echo "make install: $$tool is not on PATH; udtwin needs ngspice 45, OpenSTA (sta), Yosys, Magic 8.3, netgen and signoff" >&2; exit 1; }; done
+	  { echo "make install: $$tool is not on PATH; udtwin needs ngspice 45, OpenSTA (sta), Yosys, Icarus Verilog 13 (iverilog, vvp), Magic 8.3, netgen and signoff" >&2; exit 1; }; done
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined" || \
 	  { echo "make install: no sky130A models under $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined (set PDK_ROOT)" >&2; exit 1; }
 	@ngspice --version | sed -n 2p
@@ -35,6 +35,12 @@ lib-extracted: $(INSTALLED)
 design: $(INSTALLED)
 	$(PY) -m udtwin design --kind plain
 	$(PY) -m udtwin design --kind extracted
+
+# specify models and the SDF of the mapped test design, read by OpenSTA and simulated by Icarus, on
+# every written library
+sdf: $(INSTALLED)
+	$(PY) -m udtwin sdf --kind plain
+	$(PY) -m udtwin sdf --kind extracted
 
 # one page a twin pair at tt, the twins run at common physical points (build/datasheet/tt/)
 datasheet: $(INSTALLED)
@@ -67,7 +73,7 @@ pending:
 	@echo "== signoff/pending (open items; no release while it holds a row)"
 	@cat signoff/pending
 
-test: install run lib-extracted datasheet design pytest check signoff pending
+test: install run lib-extracted datasheet design sdf pytest check signoff pending
 
 # after `make test`: the short reports of that run (committed under reports/)
 report: $(INSTALLED)
@@ -75,4 +81,5 @@ report: $(INSTALLED)
 	$(PY) -m udtwin report --dcalc
 	$(PY) -m udtwin report --receiver
 	$(PY) -m udtwin report --design
+	$(PY) -m udtwin report --sdf
 	$(PY) -m udtwin report --analytic

@@ -68,8 +68,9 @@ follow. One ngspice process a job (kit, corner, netlist kind, cell) runs all poi
 the points are measured into one JSON file of tables a job. The Liberty writer reads those files,
 the kit facts and ``signoff/pending`` and nothing else. The project's checks, its tests and
 ``signoff`` then judge the written libraries. The package is laid out by the same stages:
-``udtwin/char`` characterises, ``udtwin/liberty`` reads and writes Liberty, and ``udtwin/verify``
-holds the checks. Imports run from ``verify`` to ``liberty`` to ``char`` only.
+``udtwin/char`` characterises, ``udtwin/liberty`` reads and writes Liberty, ``udtwin/views`` writes
+the Verilog models and the SDF of the test design, and ``udtwin/verify`` holds the checks. Imports
+run from ``verify`` to ``views`` to ``liberty`` to ``char`` only.
 
 
 1. Commands
@@ -91,8 +92,8 @@ the project, and both of the two commands run ``make install`` first.
      - Once a checkout (the stamp ``build/install.stamp`` is remade when ``pyproject.toml`` or
        ``setup.cfg`` changes). Debian's ``patch`` and ``coreutils`` are installed where ``patch``
        or ``stdbuf`` is missing, then ``python3 -m pip install ".[test]"`` into the Python that
-       ``python3`` names. A missing ``ngspice``, ``sta``, ``yosys``, ``magic``, ``netgen`` or
-       ``signoff`` stops it with the tool's name, and so does a missing
+       ``python3`` names. A missing ``ngspice``, ``sta``, ``yosys``, ``iverilog``, ``vvp``,
+       ``magic``, ``netgen`` or ``signoff`` stops it with the tool's name, and so does a missing
        ``$PDK_ROOT/sky130A/libs.tech/combined`` (``PDK_ROOT`` defaults to ``/opt/pdk``).
    * - ``run``
      - ``python3 -m udtwin run``, the main job on the embedded default: tt, both kits, plain
@@ -103,6 +104,8 @@ the project, and both of the two commands run ``make install`` first.
      - ``python3 -m udtwin datasheet``, the twin pages at tt (section 12).
    * - ``design``
      - ``python3 -m udtwin design`` for the kinds ``plain`` and ``extracted`` (section 9.14).
+   * - ``sdf``
+     - ``python3 -m udtwin sdf`` for the kinds ``plain`` and ``extracted`` (section 9.15).
    * - ``netlist``
      - ``python3 -m udtwin netlist``.
    * - ``check``
@@ -116,11 +119,11 @@ the project, and both of the two commands run ``make install`` first.
    * - ``pending``
      - Prints ``signoff/pending``.
    * - ``test``
-     - ``install``, ``run``, ``lib-extracted``, ``datasheet``, ``design``, ``pytest``, ``check``,
-       ``signoff`` and ``pending``, in that order.
+     - ``install``, ``run``, ``lib-extracted``, ``datasheet``, ``design``, ``sdf``, ``pytest``,
+       ``check``, ``signoff`` and ``pending``, in that order.
    * - ``report``
-     - ``python3 -m udtwin report``, ``python3 -m udtwin report --dcalc`` and ``python3 -m udtwin report
-       --receiver``, after a ``make test``.
+     - ``python3 -m udtwin report`` alone and with each of ``--dcalc``, ``--receiver``,
+       ``--design``, ``--sdf`` and ``--analytic``, after a ``make test``.
 
 1.2 Subcommands
 ---------------
@@ -181,6 +184,12 @@ project's root. ``KIT`` is ``hd`` or ``hdll``, ``CORNER`` is ``tt``, ``KIND`` is
        the run in ``run.json``, each twin's I-V sweeps and fits in
        ``build/datasheet/CORNER/iv/KIT_CELL.json``, the decks under ``build/runs/datasheet/``
        (section 12).
+   * - ``sdf``
+     - The written libraries of the kind, their job tables, the record ``build/design/KIND.json`` and
+       each mapping ``build/design/CORNER/KIT_KIND/mapped.v`` of the last ``udtwin design``.
+     - Under ``build/sdf/CORNER/KIT_KIND/``: the models ``LIBRARY.v``, ``design.cond.sdf``,
+       ``design.icarus.sdf``, the testbench ``tb.v`` and the OpenSTA, iverilog and vvp scripts and
+       logs. The record with the run in ``build/sdf/KIND.json`` (section 9.15).
    * - ``split``
      - The written library, the netlists, the device models and, for hd, the kit's CCS-noise
        libraries.
@@ -197,7 +206,8 @@ project's root. ``KIT`` is ``hd`` or ``hdll``, ``CORNER`` is ``tt``, ``KIND`` is
        With ``--receiver``, ``reports/receiver-tt.md`` from the job tables and the records of
        ``udtwin replay`` of each kind. With ``--analytic``, ``reports/iv-tt.md`` and
        ``reports/analytic-tt.md`` from the page and I-V records of the last ``udtwin datasheet``
-       (section 12.1).
+       (section 12.1). With ``--sdf``, ``reports/sdf-tt.md`` from the records of the last
+       ``udtwin sdf`` of each kind (section 9.15).
 
 Each check prints its items as ``PASS ...`` or ``FAIL ...`` lines and ends with the line
 ``udtwin NAME: PASS`` or ``udtwin NAME: FAIL``. A check exits 0 on a pass and 1 on a failure. An
@@ -243,12 +253,12 @@ differs from it), the wall time, the workers, the usable cores and the run's fig
      - ``char``, ``run``
      - Print one ``udtwin char`` command a job and stop.
    * - ``-v``, ``--verbose``
-     - ``check``, ``zload``, ``dcalc``
+     - ``check``, ``zload``, ``dcalc``, ``sdf``
      - Print the passing items too.
    * - ``LIBS``
      - ``check``
      - Liberty files to check in place of the written libraries.
-   * - ``--dcalc``, ``--kinds``, ``--kit-median``, ``--out``
+   * - ``--dcalc``, ``--kinds``, ``--kit-median``, ``--sdf``, ``--out``
      - ``report``
      - Which report, the netlist kinds of the dcalc report (default ``plain,extracted``), and the
        report's path.
@@ -1547,7 +1557,8 @@ the crossing (1.68 for hdll plain, 1.65 for hd plain), so the bound is held at i
 ``python3 -m udtwin design`` maps ``design/udtwin_test.v`` to each written library of a netlist
 kind and times it. The design holds an inverting mux, an and-or-invert, an or-and-invert, a NAND
 with one inverted input, one inverted net into eight outputs, and ebufn_2 instantiated where the
-library holds it. Yosys maps it with ``design/map.ys`` (``synth``, then ``abc -liberty``). Each
+library holds it. Yosys maps it with ``design/map.ys`` (``flatten -separator _``, ``synth``, then
+``abc -liberty``). Each
 written kind that ABC did not choose then gets an instance of its own in a top module around the
 design, its inputs on the design's inputs and its output a port of its own, and the whole is mapped
 again, so every written kind lies on a timed path. OpenSTA reads the mapped netlist with its
@@ -1645,7 +1656,7 @@ must be removed.
 No accuracy check may stand in the list. ``tests/test_pending.py`` fails when a row of a
 configuration names signoff's ``arcs`` or ``reference``, except a ``tool:`` row of an ebufn_2
 ``arcs`` item that names ``udtwin zload``, and when a project row names ``charge``, ``consistency``,
-``arcset``, ``dcalc``, ``replay``, ``zload``, ``path`` or ``path_spice``. It also requires the row
+``arcset``, ``dcalc``, ``replay``, ``zload``, ``path``, ``path_spice``, ``sdf`` or ``icarus``. It also requires the row
 ``udtwin:opensta_prima`` while ``prima`` is not held to the bound, and its removal once it is. The
 plain libraries must leave no cell out.
 
@@ -1921,13 +1932,6 @@ These parts are not built. Each stands in ``signoff/pending`` under the row name
        report.
    * - ``udtwin:todo:datasheet_split``, ``udtwin:todo:datasheet_corners``
      - The receiver split on the datasheet's pages, and its pages at ss and ff (section 12).
-   * - ``udtwin:todo:specify``
-     - Verilog functional models with ``specify`` blocks from the job tables.
-   * - ``udtwin:todo:sdf``, ``udtwin:todo:icarus``
-     - The SDF of the test design (with ``COND`` for OpenSTA's ``read_sdf``, without it for
-       Icarus, the worst state of each pin pair as OpenSTA timed it) and the Icarus run with
-       ``-sdf-warn``, which must reproduce each timed path within 1 ps and print no "not
-       supported" line.
    * - ``udtwin:todo:path_spice``
      - ``write_path_spice`` of the worst path, each stage's side inputs set from the ``when`` of
        the arc STA used and each ramp rebuilt by the library rule, rerun in ngspice.

@@ -7,7 +7,8 @@ PENDING = ROOT / "signoff" / "pending"
 CONFIGS = {p.stem for p in (ROOT / "signoff").glob("*.toml") if not p.stem.endswith(".limits")}
 # accuracy checks: signoff's arcs and reference, and the project's own gates
 SIGNOFF_ACCURACY = {"arcs", "reference"}
-OWN_ACCURACY = {"charge", "consistency", "arcset", "dcalc", "replay", "zload", "path", "path_spice"}
+OWN_ACCURACY = {"charge", "consistency", "arcset", "dcalc", "replay", "zload", "path", "path_spice", "sdf",
+                "icarus"}
 
 
 def rows(text: str) -> list[tuple[str, str]]:

@@ -253,6 +253,9 @@ def cmd_report(a) -> int:
     elif a.design:
         text = report.make_design(build, corner, _split(a.kinds))
         out = f"reports/design-{corner}.md"
+    elif a.sdf:
+        text = report.make_sdf(build, corner, _split(a.kinds))
+        out = f"reports/sdf-{corner}.md"
     elif a.dcalc:
         text = report.make_dcalc(build, corner, _split(a.kinds), _split(a.kits), pending_rows())
         out = f"reports/dcalc-{corner}.md"
@@ -455,6 +458,37 @@ def cmd_design(a) -> int:
     return 1 if failed else 0
 
 
+def cmd_sdf(a) -> int:
+    """Specify models, the SDF of the mapped test design with and without COND, OpenSTA read_sdf and
+    Icarus on every written library of the kind: a path off by more than 1 ps fails."""
+    need_tools("sta", "iverilog", "vvp")
+    from .verify import sdf
+    build = Path(a.build)
+    start = run_start()
+    design_record = build / "design" / f"{a.kind}.json"
+    if not design_record.is_file():
+        raise UdtwinError(f"no {design_record}: run `python3 -m udtwin design --kind {a.kind}` first")
+    design_run = json.loads(design_record.read_text())
+    mapped = {(lib["kit"], lib["corner"]): lib for lib in design_run["libraries"]}
+    command = "python3 -m udtwin " + " ".join(sys.argv[1:] or ["sdf"])
+    items, records = [], []
+    for k in _split(a.kits):
+        for c in _split(a.corners):
+            if (k, c) not in mapped:
+                raise UdtwinError(f"{design_record} holds no mapping of {k} {c}")
+            lib = lib_path(build, k, c, a.kind)
+            netlist = build / "design" / c / f"{k}_{a.kind}" / "mapped.v"
+            found, record = sdf.run(k, c, a.kind, lib, netlist, build / "sdf" / c / f"{k}_{a.kind}", build, command)
+            items += found
+            records.append(record)
+    out = build / "sdf" / f"{a.kind}.json"
+    out.write_text(json.dumps({"run": run_done(start, "sdf", 1, design_run=design_run["run"], items=len(items),
+                                               failures=sum(not i.ok for i in items)),
+                               "items": [{"ok": i.ok, "text": i.text} for i in items], "libraries": records},
+                              indent=1))
+    return verdict("sdf", items, show=lambda item: a.verbose or not item.ok, need_items=True)
+
+
 def cmd_run(a) -> int:
     rc = cmd_char(a)
     if rc:
@@ -497,6 +531,8 @@ def main(argv=None) -> int:
                    "against ngspice of the last `udtwin datasheet` (reports/iv-CORNER.md and reports/analytic-CORNER.md)")
     p.add_argument("--design", action="store_true", help="the test design of the last `udtwin design` of each kind "
                    "(reports/design-CORNER.md)")
+    p.add_argument("--sdf", action="store_true", help="the specify models, SDF and Icarus runs of the last "
+                   "`udtwin sdf` of each kind (reports/sdf-CORNER.md)")
     p.add_argument("--kit-median", action="store_true", help="the kit-table median of signoff's plain and extracted "
                    "runs, with one histogram a kit (reports/kit-median-CORNER.md and its PNGs)")
     p.set_defaults(func=cmd_report)
@@ -521,6 +557,11 @@ def main(argv=None) -> int:
     p = sub.add_parser("design", help="the test design mapped by Yosys to each written library and timed by OpenSTA")
     _common(p)
     p.set_defaults(func=cmd_design)
+    p = sub.add_parser("sdf", help="specify models, the SDF of the test design, OpenSTA read_sdf and Icarus "
+                                   "-gspecify against OpenSTA's paths")
+    _common(p)
+    p.add_argument("-v", "--verbose", action="store_true")
+    p.set_defaults(func=cmd_sdf)
     p = sub.add_parser("split", help="the receiver split at the driven node's midpoint, with hand terms (printed)")
     _common(p)
     p.add_argument("-j", "--jobs", type=int, default=1, help="workers, one ngspice process a cell (default 1)")

@@ -15,8 +15,8 @@ The method, as built, is in `doc/manual.rst`.
 
     make run     # the main job on the embedded default: tt, both kits, plain netlists,
                  # every cell built so far -> build/lib/tt/*.lib
-    make test    # the test command: main job, datasheet, test design, pytest, own checks, the four signoff runs,
-                 # then prints signoff/pending
+    make test    # the test command: main job, datasheet, test design, its SDF and Icarus run, pytest, own
+                 # checks, the four signoff runs, then prints signoff/pending
 
 Both do the set-up of a fresh machine first (`make install`, once a checkout): `python3 -m pip
 install ".[test]"` into the Python that `python3` names (a new virtual environment will do, and HOME
@@ -34,6 +34,7 @@ extracted`, into `build/lib/tt/*_extracted.lib`) and signs them off as `hd_ext` 
 
 - **ngspice 45**, with the sky130A models of `libs.tech/combined` under `$PDK_ROOT`.
 - **OpenSTA** (`sta`) and **Yosys**, which must read every library written.
+- **Icarus Verilog 13** (`iverilog`, `vvp`), which simulates the test design on the specify models with the SDF.
 - **Magic 8.3** and **netgen** (`udtwin extract` and its tests), with the kit's magicrc and netgen setup.
 - **`signoff`**, the project's sign-off: `signoff run signoff/hd.toml`,
   `signoff run signoff/hdll.toml`, and for the extracted libraries `signoff/hd_ext.toml` and
@@ -60,12 +61,14 @@ kit Liberty by liberty-parser (`reports/reader-tt.md` compares the two).
 | Sign-off | four `signoff` configurations, the cells and arcs left out by `signoff/pending` rows | 10 |
 | Datasheet | one page a twin pair at tt (`make datasheet`, `udtwin datasheet`): both twins run at three common 10-90 % ramps and three loads, delay and transition of each, hdll - hd and hdll / hd, each library's interpolation beside them, a current plot an arc and edge, and an index; beside every delay the average-current, saturation-plus-linear and ramp-corrected estimates of *CMOS Digital Integrated Circuits, Lecture 7: CMOS Inverters, Dynamic Analysis and Design* with their errors, from each device's I-V fit and each arc reduced to one device a stage (`udtwin report --analytic`: `reports/iv-tt.md`, `reports/analytic-tt.md`); `samples/datasheet/` holds the inv_8 page | 12 |
 | Test design | `design/udtwin_test.v` mapped by Yosys with ABC to every written library, every written kind on a timed path, timed by OpenSTA (`make design`, `udtwin design`; `reports/design-tt.md`) | 9.14 |
-| Reports | `reports/dcalc-tt.md`, `reports/kit-median-tt.md`, `reports/tt-six-twins.md` (`make report`, `udtwin report --kit-median`), `reports/receiver-split-tt.md` (`udtwin split`, then `udtwin report --split`), `reports/receiver-tt.md` (`udtwin report --receiver`), `reports/reader-tt.md` | 7.3, 9.13 |
+| Verilog and SDF | a Verilog model of each written cell with a `specify` block of state-dependent path delays from the job tables; the SDF of each mapped test design from OpenSTA with `COND`, read back by `read_sdf`, and without `COND` for Icarus 13 (`-gspecify`, `-sdf-warn`), each timed path at both start edges within 1 ps of OpenSTA (`make sdf`, `udtwin sdf`; `reports/sdf-tt.md`) | 9.15 |
+| Reports | `reports/dcalc-tt.md`, `reports/kit-median-tt.md`, `reports/tt-six-twins.md` (`make report`, `udtwin report --kit-median`), `reports/receiver-split-tt.md` (`udtwin split`, then `udtwin report --split`), `reports/receiver-tt.md` (`udtwin report --receiver`), `reports/sdf-tt.md` (`udtwin report --sdf`), `reports/reader-tt.md` | 7.3, 9.13, 9.15 |
 
 ## Layout
 
-One subpackage a stage. Imports run down the list only: `verify` reads what `liberty` and `char`
-wrote, `liberty` reads what `char` wrote, and `datasheet` reads all three.
+One subpackage a stage. Imports run down the list only: `verify` reads what `views`, `liberty` and
+`char` wrote, `views` reads what `liberty` and `char` wrote, `liberty` reads what `char` wrote, and
+`datasheet` reads `verify`, `liberty` and `char`.
 
     udtwin/cli.py      the command line; errors.py (the one error base, UdtwinError); report.py
     udtwin/char/       characterisation: kits.py (kit facts), netlist.py, extract.py with extract.tcl
@@ -75,12 +78,16 @@ wrote, `liberty` reads what `char` wrote, and `datasheet` reads all three.
                        outcap.py (a released output's own capacitance), tables.py;
                        decks/ (SPICE deck templates, Jinja2 over plain ngspice, one options include)
     udtwin/liberty/    read.py (the one reader of written Liberty), write.py, templates/
+    udtwin/views/      verilog.py (the cells' Verilog models with specify blocks), sdf.py (the SDF of the test
+                       design: OpenSTA's COND file read strictly, the COND-free file for Icarus)
     udtwin/verify/     result.py (PASS/FAIL items, the 5 % or 2 ps rule), charge.py, consistency.py,
                        arcset.py, replay.py, zload.py, dcalc.py, split.py (the receiver split, printed),
-                       design.py (the test design mapped and timed)
+                       design.py (the test design mapped and timed), sdf.py (write_sdf, read_sdf and the path
+                       comparison), icarus.py (the netlist's logic, the static vectors, the testbench and vvp)
     udtwin/datasheet/  points.py (the common points and each twin's run), write.py (pages, index), plots.py,
                        fit.py (I-V fits), analytic.py (the delay estimates)
-    design/            the test design (Verilog) and its Yosys script; sta/ the OpenSTA script that times it
+    design/            the test design (Verilog) and its Yosys script; sta/ the OpenSTA scripts that time it
+                       (design.tcl) and write, read and time its SDF (sdf.tcl)
     netlists/plain/    committed netlist copies, each headed by the command that made it
     netlists/extracted/  committed Magic extractions, each headed by the command that made it
     signoff/           hd.toml, hdll.toml, hd_ext.toml, hdll_ext.toml, the locked *.limits.toml, pending
