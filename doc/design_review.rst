@@ -75,8 +75,11 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - medium
      - Icarus reads a COND-free SDF (the worst state per pin pair, as OpenSTA timed it) and
        ``read_sdf`` the COND SDF. vvp runs with ``-sdf-warn``, and any "not supported" line
-       fails (manual, section 13).
-     - Not built yet (``udtwin:todo:sdf``, ``udtwin:todo:icarus``).
+       fails (manual, section 9.15).
+     - ``tests/test_icarus.py::test_a_cond_entry_left_in_the_icarus_file_fails`` and
+       ``python3 -m udtwin sdf`` in ``make test``. The runs ``python3 -m udtwin sdf`` of
+       2026-12-20 13:52 and 13:53 UTC at commit c92ba18 reproduced the 32 path and edge runs of
+       each of the four libraries within 0.12 ps of OpenSTA (``reports/sdf-tt.md``).
    * - R6
      - The CCS time axis scaled by 1000 fails every vector. A build that dropped failing arcs
        would leave the charge check zero vectors to pass on, and the planted fault would count

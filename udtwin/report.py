@@ -771,7 +771,8 @@ def make_sdf(build: Path, corner: str, kinds: list[str]) -> str:
              "toggled both ways with every side input held as OpenSTA timed it. Each delay is the arrival at the "
              "path's end after the start's edge, in ps. The limit is 1 ps on both differences.", "",
              "| library | paths | runs (path and start edge) | worst OpenSTA with SDF − without | worst Icarus − "
-             "OpenSTA | failed items |", "|---|---|---|---|---|---|"]
+             "OpenSTA | worst Icarus − OpenSTA with SDF | failed items |", "|---|---|---|---|---|---|---|"]
+    failures = 0
     body = []
     for kind, rec in recs.items():
         failed = [i["text"] for i in rec["items"] if not i["ok"]]
@@ -781,14 +782,16 @@ def make_sdf(build: Path, corner: str, kinds: list[str]) -> str:
             runs = [(p, edge, e) for p in lib["paths"] for edge, e in p["edges"].items()]
             sta_diffs = [(e["sta_with_ns"] - e["sta_without_ns"]) * 1e3 for _, _, e in runs]
             icarus_diffs = [(e["icarus_ns"] - e["sta_without_ns"]) * 1e3 for _, _, e in runs if "icarus_ns" in e]
+            sdf_diffs = [(e["icarus_ns"] - e["sta_with_ns"]) * 1e3 for _, _, e in runs if "icarus_ns" in e]
             label = f"{lib['kit']} {corner} {kind}"
             mine = [t for t in failed if t.startswith(f"sdf {label}")]
             worst_sta = max(sta_diffs, key=abs) if sta_diffs else None
             worst_icarus = max(icarus_diffs, key=abs) if icarus_diffs else None
+            worst_sdf = max(sdf_diffs, key=abs) if sdf_diffs else None
+            failures += len(mine)
             lines.append(f"| {lib['kit']} {kind} | {len(lib['paths'])} | {len(runs)} | "
-                         + (f"{worst_sta:+.2f} ps" if worst_sta is not None else "not run") + " | "
-                         + (f"{worst_icarus:+.2f} ps" if worst_icarus is not None else "not run")
-                         + f" | {len(mine)} |")
+                         + " | ".join(f"{w:+.2f} ps" if w is not None else "not run"
+                                      for w in (worst_sta, worst_icarus, worst_sdf)) + f" | {len(mine)} |")
             body += [f"## {lib['kit']}, {kind} netlists", "",
                      f"Library `{lib['library']}`, COND SDF of {lib['iopaths']['cond']} IOPATHs, COND-free SDF of "
                      f"{lib['iopaths']['icarus']}. The vector gives the inputs {', '.join(lib['inputs'])} in that "
@@ -805,4 +808,11 @@ def make_sdf(build: Path, corner: str, kinds: list[str]) -> str:
             body += [""]
             if mine:
                 body += ["Failed items:", ""] + [f"- {t}" for t in mine] + [""]
+    enables = sum(1 for r in recs.values() for lib in r["libraries"] for p in lib["paths"] for s in p["stages"]
+                  if s[1].endswith("__ebufn_2") and s[2] == "TE_B")
+    lines += ["", "Every run passed, and no path stands as a listed miss." if not failures else
+              f"{failures} items failed; each library's section lists them.",
+              "", f"{enables} timed paths pass ebufn_2 TE_B." if enables else
+              "No timed path passes ebufn_2 TE_B, so its three-state enable and disable are not run here (the "
+              "worst path to z starts at another input)."]
     return "\n".join(lines + [""] + body)
