@@ -68,8 +68,9 @@ follow. One ngspice process a job (kit, corner, netlist kind, cell) runs all poi
 the points are measured into one JSON file of tables a job. The Liberty writer reads those files,
 the kit facts and ``signoff/pending`` and nothing else. The project's checks, its tests and
 ``signoff`` then judge the written libraries. The package is laid out by the same stages:
-``udtwin/char`` characterises, ``udtwin/liberty`` reads and writes Liberty, and ``udtwin/verify``
-holds the checks. Imports run from ``verify`` to ``liberty`` to ``char`` only.
+``udtwin/char`` characterises, ``udtwin/liberty`` reads and writes Liberty, ``udtwin/views`` writes
+the Verilog models and the SDF of the test design, and ``udtwin/verify`` holds the checks. Imports
+run from ``verify`` to ``views`` to ``liberty`` to ``char`` only.
 
 
 1. Commands
@@ -91,8 +92,8 @@ the project, and both of the two commands run ``make install`` first.
      - Once a checkout (the stamp ``build/install.stamp`` is remade when ``pyproject.toml`` or
        ``setup.cfg`` changes). Debian's ``patch`` and ``coreutils`` are installed where ``patch``
        or ``stdbuf`` is missing, then ``python3 -m pip install ".[test]"`` into the Python that
-       ``python3`` names. A missing ``ngspice``, ``sta``, ``yosys``, ``magic``, ``netgen`` or
-       ``signoff`` stops it with the tool's name, and so does a missing
+       ``python3`` names. A missing ``ngspice``, ``sta``, ``yosys``, ``iverilog``, ``vvp``,
+       ``magic``, ``netgen`` or ``signoff`` stops it with the tool's name, and so does a missing
        ``$PDK_ROOT/sky130A/libs.tech/combined`` (``PDK_ROOT`` defaults to ``/opt/pdk``).
    * - ``run``
      - ``python3 -m udtwin run``, the main job on the embedded default: tt, both kits, plain
@@ -103,6 +104,8 @@ the project, and both of the two commands run ``make install`` first.
      - ``python3 -m udtwin datasheet``, the twin pages at tt (section 12).
    * - ``design``
      - ``python3 -m udtwin design`` for the kinds ``plain`` and ``extracted`` (section 9.14).
+   * - ``sdf``
+     - ``python3 -m udtwin sdf`` for the kinds ``plain`` and ``extracted`` (section 9.15).
    * - ``netlist``
      - ``python3 -m udtwin netlist``.
    * - ``check``
@@ -116,11 +119,11 @@ the project, and both of the two commands run ``make install`` first.
    * - ``pending``
      - Prints ``signoff/pending``.
    * - ``test``
-     - ``install``, ``run``, ``lib-extracted``, ``datasheet``, ``design``, ``pytest``, ``check``,
-       ``signoff`` and ``pending``, in that order.
+     - ``install``, ``run``, ``lib-extracted``, ``datasheet``, ``design``, ``sdf``, ``pytest``,
+       ``check``, ``signoff`` and ``pending``, in that order.
    * - ``report``
-     - ``python3 -m udtwin report``, ``python3 -m udtwin report --dcalc`` and ``python3 -m udtwin report
-       --receiver``, after a ``make test``.
+     - ``python3 -m udtwin report`` alone and with each of ``--dcalc``, ``--receiver``,
+       ``--design``, ``--sdf`` and ``--analytic``, after a ``make test``.
 
 1.2 Subcommands
 ---------------
@@ -181,6 +184,12 @@ project's root. ``KIT`` is ``hd`` or ``hdll``, ``CORNER`` is ``tt``, ``KIND`` is
        the run in ``run.json``, each twin's I-V sweeps and fits in
        ``build/datasheet/CORNER/iv/KIT_CELL.json``, the decks under ``build/runs/datasheet/``
        (section 12).
+   * - ``sdf``
+     - The written libraries of the kind, their job tables, the record ``build/design/KIND.json`` and
+       each mapping ``build/design/CORNER/KIT_KIND/mapped.v`` of the last ``udtwin design``.
+     - Under ``build/sdf/CORNER/KIT_KIND/``: the models ``LIBRARY.v``, ``design.cond.sdf``,
+       ``design.icarus.sdf``, the testbench ``tb.v`` and the OpenSTA, iverilog and vvp scripts and
+       logs. The record with the run in ``build/sdf/KIND.json`` (section 9.15).
    * - ``split``
      - The written library, the netlists, the device models and, for hd, the kit's CCS-noise
        libraries.
@@ -197,7 +206,8 @@ project's root. ``KIT`` is ``hd`` or ``hdll``, ``CORNER`` is ``tt``, ``KIND`` is
        With ``--receiver``, ``reports/receiver-tt.md`` from the job tables and the records of
        ``udtwin replay`` of each kind. With ``--analytic``, ``reports/iv-tt.md`` and
        ``reports/analytic-tt.md`` from the page and I-V records of the last ``udtwin datasheet``
-       (section 12.1).
+       (section 12.1). With ``--sdf``, ``reports/sdf-tt.md`` from the records of the last
+       ``udtwin sdf`` of each kind (section 9.15).
 
 Each check prints its items as ``PASS ...`` or ``FAIL ...`` lines and ends with the line
 ``udtwin NAME: PASS`` or ``udtwin NAME: FAIL``. A check exits 0 on a pass and 1 on a failure. An
@@ -243,12 +253,12 @@ differs from it), the wall time, the workers, the usable cores and the run's fig
      - ``char``, ``run``
      - Print one ``udtwin char`` command a job and stop.
    * - ``-v``, ``--verbose``
-     - ``check``, ``zload``, ``dcalc``
+     - ``check``, ``zload``, ``dcalc``, ``sdf``
      - Print the passing items too.
    * - ``LIBS``
      - ``check``
      - Liberty files to check in place of the written libraries.
-   * - ``--dcalc``, ``--kinds``, ``--kit-median``, ``--out``
+   * - ``--dcalc``, ``--kinds``, ``--kit-median``, ``--sdf``, ``--out``
      - ``report``
      - Which report, the netlist kinds of the dcalc report (default ``plain,extracted``), and the
        report's path.
@@ -1547,7 +1557,8 @@ the crossing (1.68 for hdll plain, 1.65 for hd plain), so the bound is held at i
 ``python3 -m udtwin design`` maps ``design/udtwin_test.v`` to each written library of a netlist
 kind and times it. The design holds an inverting mux, an and-or-invert, an or-and-invert, a NAND
 with one inverted input, one inverted net into eight outputs, and ebufn_2 instantiated where the
-library holds it. Yosys maps it with ``design/map.ys`` (``synth``, then ``abc -liberty``). Each
+library holds it. Yosys maps it with ``design/map.ys`` (``flatten -separator _``, ``synth``, then
+``abc -liberty``). Each
 written kind that ABC did not choose then gets an instance of its own in a top module around the
 design, its inputs on the design's inputs and its output a port of its own, and the whole is mapped
 again, so every written kind lies on a timed path. OpenSTA reads the mapped netlist with its
@@ -1561,6 +1572,133 @@ warning or an error line, on a mapped cell of another kit or not in the library,
 with no timed path. ``make design`` runs it on both kinds, and ``python3 -m udtwin report --design``
 writes ``reports/design-tt.md``: each mapping's cells by kind, those ABC chose, the kinds a library
 leaves out with their pending rows, and every timed path with the kinds on it.
+
+
+9.15 SDF and Icarus
+-------------------
+
+``python3 -m udtwin sdf`` writes, for each written library of a netlist kind, a Verilog model of
+every cell and the SDF of the library's mapped test design (section 9.14). OpenSTA reads the SDF
+back, and Icarus Verilog 13 simulates the mapped netlist on the models with the SDF. Each timed path
+of section 9.14 is run from both edges of its start. OpenSTA times the path at each start edge
+through every pin of its worst path (``-rise_from`` or ``-fall_from``, then ``-through`` at each
+pin), once without the SDF and once after ``read_sdf``. The files of a library are under
+``build/sdf/CORNER/KIT_KIND/`` and the record of a kind is ``build/sdf/KIND.json``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Rule
+     - As built
+   * - Models
+     - One module a cell in ``LIBRARY.v`` (``udtwin/views/verilog.py``), its output an ``assign`` of
+       the Liberty ``function``, released to ``z`` where ``three_state`` holds. The ``specify``
+       block holds one path a related pin and ``when`` state, ``if (...)`` with the arc's
+       ``sdf_cond`` and the polarity of its ``timing_sense``. A three-state pin's path in a state
+       takes the enable or disable of that state that makes each output edge. A pin whose states
+       give both senses (mux2i_1 S) gets one edge-sensitive path (``posedge``, ``negedge``) an
+       input edge and state.
+   * - Values in the models
+     - The ``cell_rise`` and ``cell_fall`` of each arc's job table at the grid point nearest 0.1 ns
+       and 5 fF on a log scale (the design's input transition and output load), stated above each
+       module. A negative value there fails.
+   * - COND SDF
+     - ``write_sdf -no_timestamp -no_version -digits 4`` after the constraints of
+       ``sta/design.tcl`` (``sta/sdf.tcl``), with a generator line put first. OpenSTA writes one
+       IOPATH with ``COND`` from the ``sdf_cond`` of each combinational and three_state_enable arc,
+       and no disable. The reader (``udtwin/views/sdf.py``) takes IOPATH, COND and INTERCONNECT in
+       one ABSOLUTE group a cell, with TIMESCALE 1ns and DIVIDER /, and fails on anything else, on
+       a COND that names no such arc of the library, and on an INTERCONNECT that is not zero.
+   * - ``read_sdf``
+     - Must print no warning or error. A COND that matches no arc warns, and a garbled file is an
+       error.
+   * - COND-free SDF
+     - One IOPATH an instance and pin pair, each output edge at the largest max value of the
+       pair's COND entries, the slowest state that OpenSTA's max path takes. A single value of
+       OpenSTA's stands for each edge of its arc. Where the pair's arcs have both senses, the
+       largest is taken per input edge too and written as ``(IOPATH (posedge S) Y ...)`` and
+       ``(IOPATH (negedge S) Y ...)``, because one value per output edge would mix the two arcs.
+       Values are written as min:typ:max triples of that value, because Icarus annotates the
+       typical value and leaves a path as it was where that is empty. INTERCONNECT entries are
+       left out, because Icarus cannot find a port of the design named in one. TE_B to Z carries
+       the enable values only, as OpenSTA writes no disable.
+   * - Instance names
+     - ``design/map.ys`` joins the levels of the design with ``_`` (``core_u_ebufn``), because
+       Icarus 13 splits an SDF instance name at every ``.``, escaped or not, and prints an error
+       before it finds the whole name.
+   * - Side inputs
+     - The mapped netlist's logic is evaluated from each cell's ``function`` over the design's 256
+       input vectors. For each path and start edge the vector must hold every side input of every
+       stage at one level while the start toggles and give each stage the output edge of
+       OpenSTA's report. Of those vectors the testbench takes the one whose side states are the
+       slowest state at the most stages, the first in input order on a tie. A path and edge with
+       no such vector fails.
+   * - Testbench
+     - A timescale of 1 ns with a precision of 1 fs in the models and the testbench. ``iverilog -gspecify``,
+       ``$sdf_annotate`` of the COND-free file on the design instance, and ``vvp -n`` with
+       ``-sdf-warn``. For each path and edge the vector is set, 5 ns pass, the start toggles, and
+       after 5 ns more the testbench prints the changes at the path's end, the time of the last
+       one from the toggle and the end's level.
+   * - Failures
+     - A path whose delay with the SDF, or whose Icarus delay, lies more than 1 ps from OpenSTA's
+       delay without the SDF, or whose edges in OpenSTA change with the SDF. Any output of
+       iverilog, and any vvp line other than a measurement and ``$finish`` (every SDF error and
+       warning, "COND not supported" among them). A COND entry in the COND-free file, and a
+       specify path of an instance without an IOPATH there, which Icarus would keep at its model
+       value without a warning. At a path's end, a count of changes other than one or a wrong
+       final level.
+
+The command prints its failing items (all with ``-v``) and ends with ``udtwin sdf: PASS`` or
+``udtwin sdf: FAIL``. ``make sdf`` runs it on both kinds, and ``python3 -m udtwin report --sdf``
+writes ``reports/sdf-tt.md`` with each path's delay from OpenSTA without and with the SDF and from
+Icarus. The figures below are those of the runs ``python3 -m udtwin sdf --kind plain`` of
+2026-12-20 13:52 UTC and ``--kind extracted`` of 13:53 UTC, both at commit ``c92ba18``, on the
+mappings of ``python3 -m udtwin design`` at the same commit and the libraries of
+``python3 -m udtwin run -j 6`` (12:52 UTC) and ``--kind extracted`` (12:58 UTC) at commit
+``3d509cf``. The difference is of the delay less OpenSTA's delay without the SDF, the worst by
+magnitude.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 14 18 18 18
+
+   * - Library
+     - Paths
+     - Runs (path and edge)
+     - With SDF
+     - Icarus
+     - COND / COND-free IOPATHs
+   * - hd plain
+     - 16
+     - 32
+     - −0.12 ps
+     - −0.12 ps
+     - 73 / 66
+   * - hdll plain
+     - 16
+     - 32
+     - −0.09 ps
+     - −0.09 ps
+     - 73 / 66
+   * - hd extracted
+     - 16
+     - 32
+     - −0.08 ps
+     - −0.08 ps
+     - 73 / 66
+   * - hdll extracted
+     - 16
+     - 32
+     - +0.10 ps
+     - +0.10 ps
+     - 74 / 69
+
+In every run Icarus gives OpenSTA's delay with the SDF to the femtosecond, so both differences are
+the rounding of the SDF's four decimals summed along the path. Every stage of every run held the
+slowest state. No timed path passes ebufn_2 TE_B, because the worst path to z starts at b, so the
+three-state enable and disable were not run.
+
 
 
 10. Sign-off
@@ -1645,7 +1783,7 @@ must be removed.
 No accuracy check may stand in the list. ``tests/test_pending.py`` fails when a row of a
 configuration names signoff's ``arcs`` or ``reference``, except a ``tool:`` row of an ebufn_2
 ``arcs`` item that names ``udtwin zload``, and when a project row names ``charge``, ``consistency``,
-``arcset``, ``dcalc``, ``replay``, ``zload``, ``path`` or ``path_spice``. It also requires the row
+``arcset``, ``dcalc``, ``replay``, ``zload``, ``path``, ``path_spice``, ``sdf`` or ``icarus``. It also requires the row
 ``udtwin:opensta_prima`` while ``prima`` is not held to the bound, and its removal once it is. The
 plain libraries must leave no cell out.
 
@@ -1921,13 +2059,6 @@ These parts are not built. Each stands in ``signoff/pending`` under the row name
        report.
    * - ``udtwin:todo:datasheet_split``, ``udtwin:todo:datasheet_corners``
      - The receiver split on the datasheet's pages, and its pages at ss and ff (section 12).
-   * - ``udtwin:todo:specify``
-     - Verilog functional models with ``specify`` blocks from the job tables.
-   * - ``udtwin:todo:sdf``, ``udtwin:todo:icarus``
-     - The SDF of the test design (with ``COND`` for OpenSTA's ``read_sdf``, without it for
-       Icarus, the worst state of each pin pair as OpenSTA timed it) and the Icarus run with
-       ``-sdf-warn``, which must reproduce each timed path within 1 ps and print no "not
-       supported" line.
    * - ``udtwin:todo:path_spice``
      - ``write_path_spice`` of the worst path, each stage's side inputs set from the ``when`` of
        the arc STA used and each ramp rebuilt by the library rule, rerun in ngspice.
