@@ -5,7 +5,7 @@ export TMPDIR ?= /tmp
 INSTALLED := build/install.stamp
 TOOLS := ngspice sta yosys magic netgen signoff
 
-.PHONY: install run lib-extracted datasheet design check signoff pending pytest test netlist report
+.PHONY: install run lib-extracted datasheet design path check signoff pending pytest test netlist report
 
 # set-up, once a checkout: the package with its test extra, Debian's patch and coreutils where missing;
 # the EDA tools come with the machine and a missing one stops here with its name
@@ -35,6 +35,12 @@ lib-extracted: $(INSTALLED)
 design: $(INSTALLED)
 	$(PY) -m udtwin design --kind plain
 	$(PY) -m udtwin design --kind extracted
+
+# the worst path to each path end of the test design, written by OpenSTA's write_path_spice and rerun in
+# ngspice; its records are read by pytest
+path: $(INSTALLED)
+	$(PY) -m udtwin path --kind plain
+	$(PY) -m udtwin path --kind extracted
 
 # one page a twin pair at tt, the twins run at common physical points (build/datasheet/tt/)
 datasheet: $(INSTALLED)
@@ -67,7 +73,7 @@ pending:
 	@echo "== signoff/pending (open items; no release while it holds a row)"
 	@cat signoff/pending
 
-test: install run lib-extracted datasheet design pytest check signoff pending
+test: install run lib-extracted datasheet design path pytest check signoff pending
 
 # after `make test`: the short reports of that run (committed under reports/)
 report: $(INSTALLED)
@@ -75,4 +81,5 @@ report: $(INSTALLED)
 	$(PY) -m udtwin report --dcalc
 	$(PY) -m udtwin report --receiver
 	$(PY) -m udtwin report --design
+	$(PY) -m udtwin report --path
 	$(PY) -m udtwin report --analytic

@@ -253,6 +253,9 @@ def cmd_report(a) -> int:
     elif a.design:
         text = report.make_design(build, corner, _split(a.kinds))
         out = f"reports/design-{corner}.md"
+    elif a.path:
+        text = report.make_path(build, corner, _split(a.kinds))
+        out = f"reports/path-{corner}.md"
     elif a.dcalc:
         text = report.make_dcalc(build, corner, _split(a.kinds), _split(a.kits), pending_rows())
         out = f"reports/dcalc-{corner}.md"
@@ -455,6 +458,29 @@ def cmd_design(a) -> int:
     return 1 if failed else 0
 
 
+def cmd_path(a) -> int:
+    """The worst path to each path end of every library's mapped design, rerun in ngspice: a gate of
+    10 % on the whole path, and every stage's simulated edge the path's own."""
+    from .verify import path
+    need_tools("sta", "ngspice", "stdbuf")
+    build = Path(a.build)
+    start = run_start()
+    runs = []
+    for k in _split(a.kits):
+        for c in _split(a.corners):
+            folder = build / "path" / c / f"{k}_{a.kind}"
+            runs.append(path.prepare_library(k, c, a.kind, lib_path(build, k, c, a.kind),
+                                             build / "design" / c / f"{k}_{a.kind}" / "mapped.v", folder))
+    items, records = path.run(runs, a.jobs)
+    main_record, design_record = run_record(build, a.kind), build / "design" / f"{a.kind}.json"
+    record = run_done(start, "path", a.jobs, library_run=json.loads(main_record.read_text())
+                      if main_record.is_file() else {},
+                      design_run=json.loads(design_record.read_text())["run"] if design_record.is_file() else {},
+                      paths=sum(len(r["paths"]) for r in records), failures=sum(not i.ok for i in items))
+    path.write_record(records, record, build, a.kind)
+    return verdict("path", items, show=lambda item: a.verbose or not item.ok, need_items=True)
+
+
 def cmd_run(a) -> int:
     rc = cmd_char(a)
     if rc:
@@ -497,6 +523,8 @@ def main(argv=None) -> int:
                    "against ngspice of the last `udtwin datasheet` (reports/iv-CORNER.md and reports/analytic-CORNER.md)")
     p.add_argument("--design", action="store_true", help="the test design of the last `udtwin design` of each kind "
                    "(reports/design-CORNER.md)")
+    p.add_argument("--path", action="store_true", help="the path rerun of the last `udtwin path` of each kind "
+                   "(reports/path-CORNER.md)")
     p.add_argument("--kit-median", action="store_true", help="the kit-table median of signoff's plain and extracted "
                    "runs, with one histogram a kit (reports/kit-median-CORNER.md and its PNGs)")
     p.set_defaults(func=cmd_report)
@@ -521,6 +549,13 @@ def main(argv=None) -> int:
     p = sub.add_parser("design", help="the test design mapped by Yosys to each written library and timed by OpenSTA")
     _common(p)
     p.set_defaults(func=cmd_design)
+    p = sub.add_parser("path", help="the worst path to each path end of the test design, written by OpenSTA's "
+                                    "write_path_spice and rerun in ngspice (10 % on the whole path)")
+    _common(p)
+    p.add_argument("-j", "--jobs", type=int, default=usable_cores(), help="ngspice runs at once (default: the usable "
+                   "cores)")
+    p.add_argument("-v", "--verbose", action="store_true")
+    p.set_defaults(func=cmd_path)
     p = sub.add_parser("split", help="the receiver split at the driven node's midpoint, with hand terms (printed)")
     _common(p)
     p.add_argument("-j", "--jobs", type=int, default=1, help="workers, one ngspice process a cell (default 1)")

@@ -15,7 +15,7 @@ The method, as built, is in `doc/manual.rst`.
 
     make run     # the main job on the embedded default: tt, both kits, plain netlists,
                  # every cell built so far -> build/lib/tt/*.lib
-    make test    # the test command: main job, datasheet, test design, pytest, own checks, the four signoff runs,
+    make test    # the test command: main job, datasheet, test design, path rerun, pytest, own checks, the four signoff runs,
                  # then prints signoff/pending
 
 Both do the set-up of a fresh machine first (`make install`, once a checkout): `python3 -m pip
@@ -60,6 +60,7 @@ kit Liberty by liberty-parser (`reports/reader-tt.md` compares the two).
 | Sign-off | four `signoff` configurations, the cells and arcs left out by `signoff/pending` rows | 10 |
 | Datasheet | one page a twin pair at tt (`make datasheet`, `udtwin datasheet`): both twins run at three common 10-90 % ramps and three loads, delay and transition of each, hdll - hd and hdll / hd, each library's interpolation beside them, a current plot an arc and edge, and an index; beside every delay the average-current, saturation-plus-linear and ramp-corrected estimates of *CMOS Digital Integrated Circuits, Lecture 7: CMOS Inverters, Dynamic Analysis and Design* with their errors, from each device's I-V fit and each arc reduced to one device a stage (`udtwin report --analytic`: `reports/iv-tt.md`, `reports/analytic-tt.md`); `samples/datasheet/` holds the inv_8 page | 12 |
 | Test design | `design/udtwin_test.v` mapped by Yosys with ABC to every written library, every written kind on a timed path, timed by OpenSTA (`make design`, `udtwin design`; `reports/design-tt.md`) | 9.14 |
+| Path rerun | the worst path to each path end of the test design, for each edge at its start, written by OpenSTA's `write_path_spice` with the library's netlists and rerun in ngspice once each stage's side inputs are set from the `when` of the arc OpenSTA used, the input ramp is checked against the library rule and the output loads are placed; the whole path within 10 % and every stage's simulated edge the path's, on all four libraries (`make path`, `udtwin path`; `reports/path-tt.md`) | 9.16 |
 | Reports | `reports/dcalc-tt.md`, `reports/kit-median-tt.md`, `reports/tt-six-twins.md` (`make report`, `udtwin report --kit-median`), `reports/receiver-split-tt.md` (`udtwin split`, then `udtwin report --split`), `reports/receiver-tt.md` (`udtwin report --receiver`), `reports/reader-tt.md` | 7.3, 9.13 |
 
 ## Layout
@@ -77,10 +78,11 @@ wrote, `liberty` reads what `char` wrote, and `datasheet` reads all three.
     udtwin/liberty/    read.py (the one reader of written Liberty), write.py, templates/
     udtwin/verify/     result.py (PASS/FAIL items, the 5 % or 2 ps rule), charge.py, consistency.py,
                        arcset.py, replay.py, zload.py, dcalc.py, split.py (the receiver split, printed),
-                       design.py (the test design mapped and timed)
+                       design.py (the test design mapped and timed), path.py (its worst paths rerun in ngspice)
     udtwin/datasheet/  points.py (the common points and each twin's run), write.py (pages, index), plots.py,
                        fit.py (I-V fits), analytic.py (the delay estimates)
-    design/            the test design (Verilog) and its Yosys script; sta/ the OpenSTA script that times it
+    design/            the test design (Verilog) and its Yosys script; sta/ the OpenSTA scripts that time it
+                       (design.tcl) and write its worst paths as SPICE (path.tcl)
     netlists/plain/    committed netlist copies, each headed by the command that made it
     netlists/extracted/  committed Magic extractions, each headed by the command that made it
     signoff/           hd.toml, hdll.toml, hd_ext.toml, hdll_ext.toml, the locked *.limits.toml, pending
