@@ -66,9 +66,18 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        STA used the slowest, and hdll ramps come out 1/0.75 too slow.
      - medium
      - The project sets each stage's side inputs from the ``when`` of the arc STA used,
-       rebuilds the ramp by the library rule and fails on any stage whose edge differs
-       (manual, section 13).
-     - Not built yet (``udtwin:todo:path_spice``).
+       checks the ramp against the library rule and writes it again by that rule, and fails on
+       any stage whose simulated edge differs from the path's (manual, section 9.16).
+       On the runs ``python3 -m udtwin path`` of 2026-12-20 13:45 UTC at commit ef58d8d OpenSTA's
+       levels differed from the arc's only at mux2i_1 S rising, in all four libraries, and all 128
+       paths lie within 10 %.
+     - ``python3 -m udtwin path`` in ``make test`` (the worst path to each of the 16 path ends,
+       both start edges, all four libraries, 10 % on the whole path).
+       ``tests/test_path.py``:
+       ``test_mux2i_1_S_rising_gets_A0_high_and_A1_low_where_opensta_wrote_the_reverse``,
+       ``test_a21oi_2_B1_gets_the_state_sta_timed_not_the_fastest`` and
+       ``test_a_stage_whose_simulated_edge_differs_from_the_paths_fails``. The planted fault
+       ``path_sides_as_opensta`` in the hd and hdll configurations.
    * - R5
      - a21oi_2 A1 to Y is written as ``(COND A2&!B1 (IOPATH ...))``. Icarus 13 drops it,
        prints "COND not supported" only with ``-sdf-warn`` and keeps the specparams.
@@ -125,11 +134,15 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - high
      - Every library is written with ``slew_derate_from_library : 1.0``, and each hdll kit
        index s is written as the same physical ramp, 0.75 s (manual, section 3). The
-       path rerun rebuilds its ramps by the library rule.
+       path rerun checks OpenSTA's ramp against the library rule, which it meets with the derate
+       written as 1.0, and writes it again by that rule (manual, section 9.16).
      - ``tests/test_two_stage.py::test_second_stage_in_sta_matches_ngspice``,
        ``tests/test_build.py::test_libraries_carry_vdd_and_derate_one`` and
-       ``tests/test_liberty.py::test_job_slew_index_is_the_kits_times_its_derate``. The path
-       ramps are not built yet (``udtwin:todo:path_spice``).
+       ``tests/test_liberty.py::test_job_slew_index_is_the_kits_times_its_derate``.
+       ``tests/test_path.py::test_the_ramp_at_one_hdll_point_is_the_library_rule`` and
+       ``::test_the_kits_derate_would_part_opensta_from_the_rule`` (166.7 ps against the rule's
+       125 ps), and ``python3 -m udtwin path`` in ``make test``.On the runs of
+       2026-12-20 13:45 UTC at commit ef58d8d every input ramp met the rule (166.7 ps).
    * - R10
      - OpenSTA's LibertyReader keeps the last vector's ``reference_time`` for the whole slew
        row, so a reference time measured per point would be wrong for every other load.

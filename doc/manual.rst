@@ -103,6 +103,8 @@ the project, and both of the two commands run ``make install`` first.
      - ``python3 -m udtwin datasheet``, the twin pages at tt (section 12).
    * - ``design``
      - ``python3 -m udtwin design`` for the kinds ``plain`` and ``extracted`` (section 9.14).
+   * - ``path``
+     - ``python3 -m udtwin path`` for the kinds ``plain`` and ``extracted`` (section 9.16).
    * - ``netlist``
      - ``python3 -m udtwin netlist``.
    * - ``check``
@@ -116,11 +118,11 @@ the project, and both of the two commands run ``make install`` first.
    * - ``pending``
      - Prints ``signoff/pending``.
    * - ``test``
-     - ``install``, ``run``, ``lib-extracted``, ``datasheet``, ``design``, ``pytest``, ``check``,
-       ``signoff`` and ``pending``, in that order.
+     - ``install``, ``run``, ``lib-extracted``, ``datasheet``, ``design``, ``path``, ``pytest``,
+       ``check``, ``signoff`` and ``pending``, in that order.
    * - ``report``
-     - ``python3 -m udtwin report``, ``python3 -m udtwin report --dcalc`` and ``python3 -m udtwin report
-       --receiver``, after a ``make test``.
+     - ``python3 -m udtwin report`` without an option and with ``--dcalc``, ``--receiver``,
+       ``--design``, ``--path`` and ``--analytic``, after a ``make test``.
 
 1.2 Subcommands
 ---------------
@@ -181,6 +183,12 @@ project's root. ``KIT`` is ``hd`` or ``hdll``, ``CORNER`` is ``tt``, ``KIND`` is
        the run in ``run.json``, each twin's I-V sweeps and fits in
        ``build/datasheet/CORNER/iv/KIT_CELL.json``, the decks under ``build/runs/datasheet/``
        (section 12).
+   * - ``path``
+     - The written libraries, the mapped designs of ``udtwin design``, the netlists, the device
+       models and the main job's run record.
+     - OpenSTA's decks, the decks as run with their logs, the subcircuit and model files and the
+       OpenSTA script and log under ``build/path/CORNER/KIT_KIND/``, and the figures with the run in
+       ``build/path/KIND.json`` (section 9.16).
    * - ``split``
      - The written library, the netlists, the device models and, for hd, the kit's CCS-noise
        libraries.
@@ -197,7 +205,8 @@ project's root. ``KIT`` is ``hd`` or ``hdll``, ``CORNER`` is ``tt``, ``KIND`` is
        With ``--receiver``, ``reports/receiver-tt.md`` from the job tables and the records of
        ``udtwin replay`` of each kind. With ``--analytic``, ``reports/iv-tt.md`` and
        ``reports/analytic-tt.md`` from the page and I-V records of the last ``udtwin datasheet``
-       (section 12.1).
+       (section 12.1). With ``--path``, ``reports/path-tt.md`` from the records of the last
+       ``udtwin path`` of each kind (section 9.16).
 
 Each check prints its items as ``PASS ...`` or ``FAIL ...`` lines and ends with the line
 ``udtwin NAME: PASS`` or ``udtwin NAME: FAIL``. A check exits 0 on a pass and 1 on a failure. An
@@ -234,7 +243,7 @@ differs from it), the wall time, the workers, the usable cores and the run's fig
      - all
      - The build folder, default ``build``.
    * - ``-j``, ``--jobs``
-     - ``char``, ``run``, ``dcalc``
+     - ``char``, ``run``, ``dcalc``, ``path``
      - Workers, default the cores this process may run on (as ``nproc`` counts them).
    * - ``--keep``
      - ``char``, ``run``
@@ -243,15 +252,15 @@ differs from it), the wall time, the workers, the usable cores and the run's fig
      - ``char``, ``run``
      - Print one ``udtwin char`` command a job and stop.
    * - ``-v``, ``--verbose``
-     - ``check``, ``zload``, ``dcalc``
+     - ``check``, ``zload``, ``dcalc``, ``path``
      - Print the passing items too.
    * - ``LIBS``
      - ``check``
      - Liberty files to check in place of the written libraries.
-   * - ``--dcalc``, ``--kinds``, ``--kit-median``, ``--out``
+   * - ``--dcalc``, ``--path``, ``--kinds``, ``--kit-median``, ``--out``
      - ``report``
-     - Which report, the netlist kinds of the dcalc report (default ``plain,extracted``), and the
-       report's path.
+     - Which report, the netlist kinds of the dcalc and path reports (default ``plain,extracted``),
+       and the report's path.
 
 
 2. Netlists
@@ -1358,11 +1367,17 @@ Liberty writer are built by ``udtwin lib`` from the job tables, with no new simu
      - The job measures and the writer writes hdll's kit derate 0.75 at the kit's index.
      - ``tests/test_two_stage.py``
      - hdll
+   * - ``path_sides_as_opensta``
+     - The path rerun leaves every stage's side inputs at the levels OpenSTA wrote.
+     - ``udtwin path`` (the simulated edge of mux2i_1 S rising)
+     - hd, hdll
 
 With ``ccs_index1_ps`` OpenSTA finds all slews outside the vectors' axis and falls back to the
 tables, so no cell's vectors are read. The consistency check also fails that copy, because its
 vectors no longer cover the NLDM grid. The netlist fault sits in a21oi_2, whose signoff ``arcs``
-items carry no ``tool:`` row.
+items carry no ``tool:`` row. The fault of the path rerun touches no built file, and its build
+writes the kit's library again from the job tables, as the faults of the writer do, so that the
+copy holds the library that ``udtwin path`` reads.
 
 9.13 Receiver split
 -------------------
@@ -1561,6 +1576,133 @@ warning or an error line, on a mapped cell of another kit or not in the library,
 with no timed path. ``make design`` runs it on both kinds, and ``python3 -m udtwin report --design``
 writes ``reports/design-tt.md``: each mapping's cells by kind, those ABC chose, the kinds a library
 leaves out with their pending rows, and every timed path with the kinds on it.
+
+9.16 The worst paths in ngspice
+-------------------------------
+
+``python3 -m udtwin path`` reruns in ngspice the worst path to each path end of the test design, on
+every written library of a netlist kind and its mapping by ``udtwin design`` (section 9.14). OpenSTA
+reads the library and the mapped netlist with the constraints of ``sta/design.tcl``, and
+``sta/path.tcl`` takes the start of the worst path to each path end. For a rising and for a falling
+start it writes the worst path from there to the same end with ``write_path_spice -simulator
+ngspice``. The subcircuit file holds the library's own netlists of its kind, and the model file the
+``.param`` and ``.include`` lines of the arc deck (section 6.2). The project reads which arc OpenSTA
+used at each gate, prepares each deck by the rules below, and runs it in one ngspice process of one
+thread, ``-j`` decks at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Part
+     - Rule
+   * - Paths
+     - Two a path end, one for each edge at its start, so 32 a library of the test design. A start
+       edge from which OpenSTA finds no path to the end fails.
+   * - Arc used
+     - At each gate, the one timing arc between its input and output pins whose delay for the
+       output edge equals the delay OpenSTA added there, to the 1e-6 ns that OpenSTA prints. A gate
+       where no arc or more than one arc fits fails.
+   * - Side inputs
+     - Every other input of the gate is set to its level in that arc's ``when``. OpenSTA 3.1.0 sets
+       them from the first cube of the cell's function, whatever the arc. For mux2i_1 S rising on
+       the ``positive_unate`` arc (``A0&!A1``) it writes A0 = 0 and A1 = 1, under which Y falls where
+       the path rises. It gives a21oi_2 B1 the state A1 = A2 = 0, the fastest of its three arcs,
+       where STA times ``A1&!A2``, the slowest. A side input without its source in the deck fails.
+       The inputs of the instances that only load a net are left as OpenSTA wrote them.
+   * - Input ramp
+     - Only the path's start is driven by a source, and each later stage by the stage before it.
+       OpenSTA writes a straight ramp from 0 whose full swing is the slew over the span of the slew
+       thresholds. It must equal the library's rule, the slew times ``slew_derate_from_library``
+       over that span (section 6.2), within the four digits OpenSTA prints, or the path fails. The
+       source is then written again by the rule. With the derate written as 1.0 the two agree, and
+       a copy of the hdll library with the kit's 0.75 would part them (166.7 ps against 125 ps at
+       the design's 0.1 ns input transition).
+   * - Output loads
+     - OpenSTA's deck reaches each output port through 0.1 mOhm but leaves out its ``set_load``. A
+       capacitor of the port's load (5 fF) is placed at each output port on a net of the path.
+   * - Subcircuits
+     - Each cell instantiated in the deck must be defined in the subcircuit file that OpenSTA wrote
+       beside it, or the path fails.
+   * - Transient
+     - The library's temperature, the options of the arc deck, and a transient to twice the stop
+       time OpenSTA wrote with a largest step of 1/2000 of it. Each pin of the path is copied to a
+       probe node by a unit-gain source, because ngspice's control language refuses node names
+       such as ``_36_/S`` and ``y_fan[0]`` ("bad v() syntax").
+   * - Edges
+     - A node's simulated edge is rise or fall when it starts and ends on opposite sides of half the
+       supply, and none otherwise. The start and each gate's output must have the edge the path
+       names, or the path fails with no figure.
+   * - Bound
+     - The whole path's delay, from the last crossing of the output threshold at the start to that
+       at the end, must lie within 10 % of ngspice's. The delay and transition of each stage are
+       reported but not bounded.
+
+The subcircuit file handed to OpenSTA indents each device line by one space. OpenSTA 3.1.0 takes
+the last word of each line inside a subcircuit that begins with X for one more subcircuit it needs,
+which in these netlists is ``l=0.15``, and stops with error 1605, while ngspice reads the indented
+lines unchanged. OpenSTA also frees the paths it found when it searches again, so ``sta/path.tcl``
+keeps the start and end pins and reads each path's points before it writes the deck.
+
+The command prints one item a path and one a stage whose edge differs, and ends with ``udtwin path:
+PASS`` or ``udtwin path: FAIL``. A library, design, tool, deck or OpenSTA line that cannot be read
+fails it. ``make path`` runs it on both kinds after ``make design`` and before ``make pytest``, and
+``python3 -m udtwin report --path`` writes ``reports/path-tt.md`` with each path stage by stage.
+
+On the runs ``python3 -m udtwin path --kind plain`` and ``--kind extracted`` of 2026-12-20 13:45
+UTC at commit ef58d8d, on the libraries of ``python3 -m udtwin run -j 6`` (12:52 UTC) and ``--kind
+extracted -j 6`` (12:58 UTC) at commit 3d509cf, all 128 paths pass (``reports/path-tt.md``). The
+design's worst path runs from s falling through inv_1 and four nand2_1 to y_fan[0] rising, and
+y_fan[1], y_fan[6] and y_fan[7] arrive at the same time. The largest error in each library lies on
+the path from s rising through inv_1 alone to y_fan[2].
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 20 16 16 16
+
+   * - Library
+     - Paths
+     - Largest error
+     - Worst path, OpenSTA
+     - Worst path, ngspice
+     - Worst path, error
+   * - hd plain
+     - 32
+     - +6.30 %
+     - 508.88 ps
+     - 511.50 ps
+     - -0.51 %
+   * - hdll plain
+     - 32
+     - +5.84 %
+     - 533.19 ps
+     - 540.66 ps
+     - -1.38 %
+   * - hd extracted
+     - 32
+     - +5.63 %
+     - 605.81 ps
+     - 612.80 ps
+     - -1.14 %
+   * - hdll extracted
+     - 32
+     - +5.92 %
+     - 674.94 ps
+     - 687.17 ps
+     - -1.78 %
+
+In the same runs OpenSTA wrote side levels other than the arc's ``when`` only at mux2i_1 S rising,
+in all four libraries, and each input ramp took the 166.7 ps that the library's rule gives (166.67
+ps).
+
+``tests/test_path.py`` checks the side inputs by hand on OpenSTA's decks of s to y_mux (mux2i_1 S)
+and c to y_aoi (a21oi_2 B1) on the hd library, the ramp at one hdll point and on a copy of that
+library written with the kit's derate, a path just past 10 % on each side, a stage whose simulated
+edge differs, a deck whose subcircuit file lacks a cell, and garbled OpenSTA lines. It also requires
+of each library's record both edges at every path end, each path within the bound, each kind of
+the mapped design on a rerun stage and the design's worst path among those rerun. The planted fault
+``path_sides_as_opensta`` (section 9.12) leaves the side inputs as OpenSTA wrote them, and
+``udtwin path`` fails it on mux2i_1 S rising in both kits.
 
 
 10. Sign-off
@@ -1928,6 +2070,4 @@ These parts are not built. Each stands in ``signoff/pending`` under the row name
        Icarus, the worst state of each pin pair as OpenSTA timed it) and the Icarus run with
        ``-sdf-warn``, which must reproduce each timed path within 1 ps and print no "not
        supported" line.
-   * - ``udtwin:todo:path_spice``
-     - ``write_path_spice`` of the worst path, each stage's side inputs set from the ``when`` of
-       the arc STA used and each ramp rebuilt by the library rule, rerun in ngspice.
+
