@@ -1644,8 +1644,8 @@ which in these netlists is ``l=0.15``, and stops with error 1605, while ngspice 
 lines unchanged. OpenSTA also frees the paths it found when it searches again, so ``sta/path.tcl``
 keeps the start and end pins and reads each path's points before it writes the deck.
 
-The command prints one item a path and one a stage whose edge differs, and ends with ``udtwin path:
-PASS`` or ``udtwin path: FAIL``. A library, design, tool, deck or OpenSTA line that cannot be read
+The command prints each failing item (with ``-v`` also each passing path), one a path and one a
+stage whose edge differs, and ends with ``udtwin path: PASS`` or ``udtwin path: FAIL``. A library, design, tool, deck or OpenSTA line that cannot be read
 fails it. ``make path`` runs it on both kinds after ``make design`` and before ``make pytest``, and
 ``python3 -m udtwin report --path`` writes ``reports/path-tt.md`` with each path stage by stage.
 
