@@ -1589,6 +1589,133 @@ with no timed path. ``make design`` runs it on both kinds, and ``python3 -m udtw
 writes ``reports/design-tt.md``: each mapping's cells by kind, those ABC chose, the kinds a library
 leaves out with their pending rows, and every timed path with the kinds on it.
 
+9.15 SDF and Icarus
+-------------------
+
+``python3 -m udtwin sdf`` writes, for each written library of a netlist kind, a Verilog model of
+every cell and the SDF of the library's mapped test design (section 9.14). OpenSTA reads the SDF
+back, and Icarus Verilog 13 simulates the mapped netlist on the models with the SDF. Each timed path
+of section 9.14 is run from both edges of its start. OpenSTA times the path at each start edge
+through every pin of its worst path (``-rise_from`` or ``-fall_from``, then ``-through`` at each
+pin), once without the SDF and once after ``read_sdf``. The files of a library are under
+``build/sdf/CORNER/KIT_KIND/`` and the record of a kind is ``build/sdf/KIND.json``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Rule
+     - As built
+   * - Models
+     - One module a cell in ``LIBRARY.v`` (``udtwin/views/verilog.py``), its output an ``assign`` of
+       the Liberty ``function``, released to ``z`` where ``three_state`` holds. The ``specify``
+       block holds one path a related pin and ``when`` state, ``if (...)`` with the arc's
+       ``sdf_cond`` and the polarity of its ``timing_sense``. A three-state pin's path in a state
+       takes the enable or disable of that state that makes each output edge. A pin whose states
+       give both senses (mux2i_1 S) gets one edge-sensitive path (``posedge``, ``negedge``) an
+       input edge and state.
+   * - Values in the models
+     - The ``cell_rise`` and ``cell_fall`` of each arc's job table at the grid point nearest 0.1 ns
+       and 5 fF on a log scale (the design's input transition and output load), stated above each
+       module. A negative value there fails.
+   * - COND SDF
+     - ``write_sdf -no_timestamp -no_version -digits 4`` after the constraints of
+       ``sta/design.tcl`` (``sta/sdf.tcl``), with a generator line put first. OpenSTA writes one
+       IOPATH with ``COND`` from the ``sdf_cond`` of each combinational and three_state_enable arc,
+       and no disable. The reader (``udtwin/views/sdf.py``) takes IOPATH, COND and INTERCONNECT in
+       one ABSOLUTE group a cell, with TIMESCALE 1ns and DIVIDER /, and fails on anything else, on
+       a COND that names no such arc of the library, and on an INTERCONNECT that is not zero.
+   * - ``read_sdf``
+     - Must print no warning or error. A COND that matches no arc warns, and a garbled file is an
+       error.
+   * - COND-free SDF
+     - One IOPATH an instance and pin pair, each output edge at the largest max value of the
+       pair's COND entries, the slowest state that OpenSTA's max path takes. A single value of
+       OpenSTA's stands for each edge of its arc. Where the pair's arcs have both senses, the
+       largest is taken per input edge too and written as ``(IOPATH (posedge S) Y ...)`` and
+       ``(IOPATH (negedge S) Y ...)``, because one value per output edge would mix the two arcs.
+       Values are written as min:typ:max triples of that value, because Icarus annotates the
+       typical value and leaves a path as it was where that is empty. INTERCONNECT entries are
+       left out, because Icarus cannot find a port of the design named in one. TE_B to Z carries
+       the enable values only, as OpenSTA writes no disable.
+   * - Instance names
+     - ``design/map.ys`` joins the levels of the design with ``_`` (``core_u_ebufn``), because
+       Icarus 13 splits an SDF instance name at every ``.``, escaped or not, and prints an error
+       before it finds the whole name.
+   * - Side inputs
+     - The mapped netlist's logic is evaluated from each cell's ``function`` over the design's 256
+       input vectors. For each path and start edge the vector must hold every side input of every
+       stage at one level while the start toggles and give each stage the output edge of
+       OpenSTA's report. Of those vectors the testbench takes the one whose side states are the
+       slowest state at the most stages, the first in input order on a tie. A path and edge with
+       no such vector fails.
+   * - Testbench
+     - A timescale of 1 ns with a precision of 1 fs in the models and the testbench. ``iverilog -gspecify``,
+       ``$sdf_annotate`` of the COND-free file on the design instance, and ``vvp -n`` with
+       ``-sdf-warn``. For each path and edge the vector is set, 5 ns pass, the start toggles, and
+       after 5 ns more the testbench prints the changes at the path's end, the time of the last
+       one from the toggle and the end's level.
+   * - Failures
+     - A path whose delay with the SDF, or whose Icarus delay, lies more than 1 ps from OpenSTA's
+       delay without the SDF, or whose edges in OpenSTA change with the SDF. Any output of
+       iverilog, and any vvp line other than a measurement and ``$finish`` (every SDF error and
+       warning, "COND not supported" among them). A COND entry in the COND-free file, and a
+       specify path of an instance without an IOPATH there, which Icarus would keep at its model
+       value without a warning. At a path's end, a count of changes other than one or a wrong
+       final level.
+
+The command prints its failing items (all with ``-v``) and ends with ``udtwin sdf: PASS`` or
+``udtwin sdf: FAIL``. ``make sdf`` runs it on both kinds, and ``python3 -m udtwin report --sdf``
+writes ``reports/sdf-tt.md`` with each path's delay from OpenSTA without and with the SDF and from
+Icarus. The figures below are those of the runs ``python3 -m udtwin sdf --kind plain`` of
+2026-12-20 13:52 UTC and ``--kind extracted`` of 13:53 UTC, both at commit ``c92ba18``, on the
+mappings of ``python3 -m udtwin design`` at the same commit and the libraries of
+``python3 -m udtwin run -j 6`` (12:52 UTC) and ``--kind extracted`` (12:58 UTC) at commit
+``3d509cf``. The difference is of the delay less OpenSTA's delay without the SDF, the worst by
+magnitude.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 14 18 18 18
+
+   * - Library
+     - Paths
+     - Runs (path and edge)
+     - With SDF
+     - Icarus
+     - COND / COND-free IOPATHs
+   * - hd plain
+     - 16
+     - 32
+     - −0.12 ps
+     - −0.12 ps
+     - 73 / 66
+   * - hdll plain
+     - 16
+     - 32
+     - −0.09 ps
+     - −0.09 ps
+     - 73 / 66
+   * - hd extracted
+     - 16
+     - 32
+     - −0.08 ps
+     - −0.08 ps
+     - 73 / 66
+   * - hdll extracted
+     - 16
+     - 32
+     - +0.10 ps
+     - +0.10 ps
+     - 74 / 69
+
+In every run Icarus gives OpenSTA's delay with the SDF to the femtosecond, so both differences are
+the rounding of the SDF's four decimals summed along the path. Every stage of every run held the
+slowest state. No timed path passes ebufn_2 TE_B, because the worst path to z starts at b, so the
+three-state enable and disable were not run.
+
+
+
 9.16 The worst paths in ngspice
 -------------------------------
 
@@ -1715,133 +1842,6 @@ of each library's record both edges at every path end, each path within the boun
 the mapped design on a rerun stage and the design's worst path among those rerun. The planted fault
 ``path_sides_as_opensta`` (section 9.12) leaves the side inputs as OpenSTA wrote them, and
 ``udtwin path`` fails it on mux2i_1 S rising in both kits.
-
-
-9.15 SDF and Icarus
--------------------
-
-``python3 -m udtwin sdf`` writes, for each written library of a netlist kind, a Verilog model of
-every cell and the SDF of the library's mapped test design (section 9.14). OpenSTA reads the SDF
-back, and Icarus Verilog 13 simulates the mapped netlist on the models with the SDF. Each timed path
-of section 9.14 is run from both edges of its start. OpenSTA times the path at each start edge
-through every pin of its worst path (``-rise_from`` or ``-fall_from``, then ``-through`` at each
-pin), once without the SDF and once after ``read_sdf``. The files of a library are under
-``build/sdf/CORNER/KIT_KIND/`` and the record of a kind is ``build/sdf/KIND.json``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 78
-
-   * - Rule
-     - As built
-   * - Models
-     - One module a cell in ``LIBRARY.v`` (``udtwin/views/verilog.py``), its output an ``assign`` of
-       the Liberty ``function``, released to ``z`` where ``three_state`` holds. The ``specify``
-       block holds one path a related pin and ``when`` state, ``if (...)`` with the arc's
-       ``sdf_cond`` and the polarity of its ``timing_sense``. A three-state pin's path in a state
-       takes the enable or disable of that state that makes each output edge. A pin whose states
-       give both senses (mux2i_1 S) gets one edge-sensitive path (``posedge``, ``negedge``) an
-       input edge and state.
-   * - Values in the models
-     - The ``cell_rise`` and ``cell_fall`` of each arc's job table at the grid point nearest 0.1 ns
-       and 5 fF on a log scale (the design's input transition and output load), stated above each
-       module. A negative value there fails.
-   * - COND SDF
-     - ``write_sdf -no_timestamp -no_version -digits 4`` after the constraints of
-       ``sta/design.tcl`` (``sta/sdf.tcl``), with a generator line put first. OpenSTA writes one
-       IOPATH with ``COND`` from the ``sdf_cond`` of each combinational and three_state_enable arc,
-       and no disable. The reader (``udtwin/views/sdf.py``) takes IOPATH, COND and INTERCONNECT in
-       one ABSOLUTE group a cell, with TIMESCALE 1ns and DIVIDER /, and fails on anything else, on
-       a COND that names no such arc of the library, and on an INTERCONNECT that is not zero.
-   * - ``read_sdf``
-     - Must print no warning or error. A COND that matches no arc warns, and a garbled file is an
-       error.
-   * - COND-free SDF
-     - One IOPATH an instance and pin pair, each output edge at the largest max value of the
-       pair's COND entries, the slowest state that OpenSTA's max path takes. A single value of
-       OpenSTA's stands for each edge of its arc. Where the pair's arcs have both senses, the
-       largest is taken per input edge too and written as ``(IOPATH (posedge S) Y ...)`` and
-       ``(IOPATH (negedge S) Y ...)``, because one value per output edge would mix the two arcs.
-       Values are written as min:typ:max triples of that value, because Icarus annotates the
-       typical value and leaves a path as it was where that is empty. INTERCONNECT entries are
-       left out, because Icarus cannot find a port of the design named in one. TE_B to Z carries
-       the enable values only, as OpenSTA writes no disable.
-   * - Instance names
-     - ``design/map.ys`` joins the levels of the design with ``_`` (``core_u_ebufn``), because
-       Icarus 13 splits an SDF instance name at every ``.``, escaped or not, and prints an error
-       before it finds the whole name.
-   * - Side inputs
-     - The mapped netlist's logic is evaluated from each cell's ``function`` over the design's 256
-       input vectors. For each path and start edge the vector must hold every side input of every
-       stage at one level while the start toggles and give each stage the output edge of
-       OpenSTA's report. Of those vectors the testbench takes the one whose side states are the
-       slowest state at the most stages, the first in input order on a tie. A path and edge with
-       no such vector fails.
-   * - Testbench
-     - A timescale of 1 ns with a precision of 1 fs in the models and the testbench. ``iverilog -gspecify``,
-       ``$sdf_annotate`` of the COND-free file on the design instance, and ``vvp -n`` with
-       ``-sdf-warn``. For each path and edge the vector is set, 5 ns pass, the start toggles, and
-       after 5 ns more the testbench prints the changes at the path's end, the time of the last
-       one from the toggle and the end's level.
-   * - Failures
-     - A path whose delay with the SDF, or whose Icarus delay, lies more than 1 ps from OpenSTA's
-       delay without the SDF, or whose edges in OpenSTA change with the SDF. Any output of
-       iverilog, and any vvp line other than a measurement and ``$finish`` (every SDF error and
-       warning, "COND not supported" among them). A COND entry in the COND-free file, and a
-       specify path of an instance without an IOPATH there, which Icarus would keep at its model
-       value without a warning. At a path's end, a count of changes other than one or a wrong
-       final level.
-
-The command prints its failing items (all with ``-v``) and ends with ``udtwin sdf: PASS`` or
-``udtwin sdf: FAIL``. ``make sdf`` runs it on both kinds, and ``python3 -m udtwin report --sdf``
-writes ``reports/sdf-tt.md`` with each path's delay from OpenSTA without and with the SDF and from
-Icarus. The figures below are those of the runs ``python3 -m udtwin sdf --kind plain`` of
-2026-12-20 13:52 UTC and ``--kind extracted`` of 13:53 UTC, both at commit ``c92ba18``, on the
-mappings of ``python3 -m udtwin design`` at the same commit and the libraries of
-``python3 -m udtwin run -j 6`` (12:52 UTC) and ``--kind extracted`` (12:58 UTC) at commit
-``3d509cf``. The difference is of the delay less OpenSTA's delay without the SDF, the worst by
-magnitude.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 12 14 18 18 18
-
-   * - Library
-     - Paths
-     - Runs (path and edge)
-     - With SDF
-     - Icarus
-     - COND / COND-free IOPATHs
-   * - hd plain
-     - 16
-     - 32
-     - −0.12 ps
-     - −0.12 ps
-     - 73 / 66
-   * - hdll plain
-     - 16
-     - 32
-     - −0.09 ps
-     - −0.09 ps
-     - 73 / 66
-   * - hd extracted
-     - 16
-     - 32
-     - −0.08 ps
-     - −0.08 ps
-     - 73 / 66
-   * - hdll extracted
-     - 16
-     - 32
-     - +0.10 ps
-     - +0.10 ps
-     - 74 / 69
-
-In every run Icarus gives OpenSTA's delay with the SDF to the femtosecond, so both differences are
-the rounding of the SDF's four decimals summed along the path. Every stage of every run held the
-slowest state. No timed path passes ebufn_2 TE_B, because the worst path to z starts at b, so the
-three-state enable and disable were not run.
-
 
 
 10. Sign-off
