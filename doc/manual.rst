@@ -1943,43 +1943,55 @@ The budget of ``make test`` is 60 minutes on 2 cores, and CI's limit is 120 minu
 built. The corners ss and ff enter CI when ``udtwin char --bench`` shows all three corners within
 the budget, and until then they stand in ``signoff/pending``.
 
-The figures below come from two clean-clone runs of ``.ci/run``, each in a new virtual environment
-with an empty ``HOME``, made at the same time on one 8-core machine (2026-12-20, from 11:25 UTC):
-commit b732717 (before the receiver fit of section 7.3) on cores 2 and 3 and commit ba77790 (with
-it) on cores 0 and 1, while other work ran on cores 4 to 7. Both were green. Wall and CPU times
-are from ``/usr/bin/time`` for the whole run and from each main job's run record for the
-characterisation (b732717's record holds no CPU time, so its ngspice seconds, summed over the job
-tables, are given instead).
+The figures below come from three clean-clone runs of ``.ci/run``, each in a new virtual
+environment with an empty ``HOME``, on one 8-core machine, pinned to 2 cores with ``taskset``.
+Two were made at the same time (2026-12-20, from 11:25 UTC): commit b732717 (before the receiver
+fit of section 7.3) on cores 2 and 3 and commit ba77790 (with it) on cores 0 and 1, while other
+work ran on cores 4 to 7. The third is commit f7f41c9 (2026-12-20, from 14:09 UTC, cores 2 and
+3), which adds the support cells buf_1, nand2_1 and inv_1 in both kits, the cell rule of section
+5, the datasheet, the test design, the SDF and Icarus views and the path rerun. All three were
+green. Wall and CPU times are from ``/usr/bin/time`` for the whole run (user plus system) and from
+each main job's run record for the characterisation (b732717's record holds no CPU time, so its
+ngspice seconds, summed over the job tables, are given instead).
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 16 14 14 14 14 14 14
 
    * - Step
      - b732717 points
      - b732717 time
      - ba77790 points
      - ba77790 time
-   * - main job, plain (12 jobs)
-     - 15782
+     - f7f41c9 points
+     - f7f41c9 time
+   * - main job, plain
+     - 15782 (12 jobs)
      - 361.8 s wall, 704 s ngspice
-     - 15782 delay, 12383 receiver
+     - 15782 delay, 12383 receiver (12 jobs)
      - 775.3 s wall, 1471 s CPU (1483 s ngspice, of it 839 s receiver)
+     - 20382 delay, 14239 receiver (18 jobs)
+     - 722.5 s wall, 1439 s CPU (1410 s ngspice, of it 724 s receiver)
    * - main job, extracted
      - 13572 (10 jobs)
      - 369.5 s wall, 699 s ngspice
      - 13962 delay, 7930 receiver (11 jobs, inv_8 written again)
      - 722.0 s wall, 1382 s CPU (1373 s ngspice, of it 696 s receiver)
+     - 17816 delay, 9550 receiver (17 jobs)
+     - 803.5 s wall, 1590 s CPU (1568 s ngspice, of it 763 s receiver)
    * - all of ``.ci/run``
      -
      - 26 min 20 s wall, 2622 s CPU
      -
      - 42 min 9 s wall, 4453 s CPU
+     -
+     - 51 min 2 s wall, 5482 s CPU
 
 The receiver fit adds 0.78 (plain) and 0.57 (extracted) receiver points a delay point, at 1.3 and
-1.0 times the delay points' ngspice seconds, and the run stays within the 60-minute budget on 2
-cores. ``reports/receiver-tt.md`` gives the receiver
-points, reruns and grid points of each library from the ba77790 run.
+1.0 times the delay points' ngspice seconds (ba77790). At f7f41c9 the run holds 968 tests and 6
+listed misses, and it stays within the 60-minute budget on 2 cores. ``reports/receiver-tt.md``
+gives the receiver points, reruns and grid points of each library from the f7f41c9 run. The
+receiver replay over every input (section 9.5) is not in CI, so its time is not in these figures.
 
 
 12. The twin datasheet
