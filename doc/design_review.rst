@@ -4,7 +4,7 @@ Design review
 The table holds the findings of the design review (R1 to R14), the
 cases of its second review (S1 to S3), rows R17 to R21 of its third review, rows R22, R24 to R26 and R28 and the
 interval-rule half of R27 of its fourth review, and the failing cases found while the six
-twins were built and held to OpenSTA's delay calculators and their layouts extracted (B1 to B13). Each row gives the failing case, its
+twins were built and held to OpenSTA's delay calculators and their layouts extracted (B1 to B13), and the receiver replay over every input (B14). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test, run or ``signoff/pending`` row that
 covers it. Severity is ``high`` where a written library would be wrong without any check
 failing, ``medium`` where a check or gate would be blind or fail for the wrong reason, and
@@ -525,3 +525,19 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - low
      - The fresh extraction is compared as sets of devices and of capacitors.
      - ``tests/test_extract.py::test_a_fresh_extraction_equals_the_committed_netlists``.
+   * - B14
+     - The receiver replay over every input (branch ``receiver-replay-all``) misses on the
+       transition at the receiver pin in 41 to 46 cases a library, up to 1.83 of 5 % or 2 ps, on
+       the libraries of the clean-clone run at f7f41c9. At hdll plain mux2i_1 A0 falling, 0.836 fF
+       and 418.6 ps, a step through a resistor needs C2 3.230 fF and a ramp of 0.75 of the
+       transition 2.525 fF, and the pair that does best for a step and ramps of 0.25, 0.5 and 0.75
+       at that one slew and load misses by 1.38 in ngspice (``probes/receiver_shape``, run of
+       2026-12-20 16:15 UTC).
+     - high
+     - None in the fit: a Liberty receiver table holds one pair at a slew and load, and the pair
+       the pin needs there depends on the driver's shape. The gate is not eased and the replay is
+       not merged; what the replay holds is left to the design (manual, section 9.5). The miss at
+       hdll plain ebufn_2 TE_B (1.82 behind a step, where a pair within 0.85 exists) is the
+       table's value between grid points and is the fit's to mend.
+     - ``signoff/pending`` row ``udtwin:todo:receiver_replay`` with the replay's figures, and
+       ``probes/receiver_shape/README.md`` with its seven points.

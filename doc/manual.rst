@@ -1128,11 +1128,24 @@ merged (``udtwin:todo:receiver_replay`` in ``signoff/pending``). A build of it (
 ramps whose 20 to 80 % time is 0.25 and 0.75 of the pin's transition, each resistor placed by the
 closed form of section 7.3 with the written values 0.6 into the first, a middle and the last slew
 interval) and by inv_1 and nand3b_1 from the committed netlists, into the bare pin and through a
-resistor, at three receiver loads. On the libraries of the clean-clone run at ba77790 (run of
-2026-12-20 12:10 UTC) the driver delay misses in 0 to 6 of about 2100 cases a library, but the
-transition at the receiver pin misses in 31 to 41 cases, up to 1.83 of the bound, and 23 to 50
-cases land outside the middle half of their interval. The pair a pin needs depends on the driver's
-shape at one transition, so no one pair holds every driver there (the row gives a case).
+resistor, at three receiver loads. On the libraries of the clean-clone run at f7f41c9 (runs of
+2026-12-20 15:29 and 15:35 UTC, branch at 2e6b7b4) the driver delay misses in 0 to 6 of 2054 to
+2522 cases a library, but the transition at the receiver pin misses in 41 to 46 cases, up to 1.83
+of the bound, and 28 to 56 cases land outside the middle half of their interval; 27 to 34 of the
+74 to 90 receiver models of a library fail.
+
+The pair a pin needs depends on the driver's shape at one transition and load
+(``probes/receiver_shape/README.md``, run of 2026-12-20 16:15 UTC). There each of a step and ramps
+of 0.25, 0.5 and 0.75 of the transition drives the real receiver through a resistor found again
+until the pin lands on the same transition, and each driver's own pair is fitted in closed form.
+At hdll plain mux2i_1 A0 falling, 0.836 fF and 418.6 ps, the step needs C2 3.230 fF and the 0.75
+ramp 2.525 fF, and the pair that does best for all four drivers misses by 1.38 of the bound in
+ngspice. One pair at one slew and load is all a Liberty receiver table holds, so there no way of
+fitting C1 and C2 meets the replay's gate on the transition at the pin. At three more of the seven
+points run, the best pair misses by 1.03 to 1.06, within the closed form's margin of 0.09 of the
+bound. At hdll plain ebufn_2 TE_B the written pair misses (1.82 behind the step) where a pair
+holding all four drivers within 0.85 exists, so that miss is the table's value between grid points.
+
 
 9.6 Outputs with their own capacitance
 --------------------------------------
