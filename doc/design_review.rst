@@ -531,13 +531,12 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        the libraries of the clean-clone run at f7f41c9. At hdll plain mux2i_1 A0 falling, 0.836 fF
        and 418.6 ps, a step through a resistor needs C2 3.230 fF and a ramp of 0.75 of the
        transition 2.525 fF, and the pair that does best for a step and ramps of 0.25, 0.5 and 0.75
-       at that one slew and load misses by 1.38 in ngspice (``probes/receiver_shape``, run of
-       2026-12-20 16:15 UTC).
+       at that one slew and load misses by 1.38 in ngspice; at hd plain and hdll extracted ebufn_2 A
+       by 1.31 and at hdll plain ebufn_2 TE_B by 1.16 (``probes/receiver_shape``, runs of
+       2026-12-20 15:47 to 15:55 UTC).
      - high
      - None in the fit: a Liberty receiver table holds one pair at a slew and load, and the pair
        the pin needs there depends on the driver's shape. The gate is not eased and the replay is
-       not merged; what the replay holds is left to the design (manual, section 9.5). The miss at
-       hdll plain ebufn_2 TE_B (1.82 behind a step, where a pair within 0.85 exists) is the
-       table's value between grid points and is the fit's to mend.
+       not merged; what the replay holds is left to the design (manual, section 9.5).
      - ``signoff/pending`` row ``udtwin:todo:receiver_replay`` with the replay's figures, and
        ``probes/receiver_shape/README.md`` with its seven points.

@@ -1135,16 +1135,16 @@ of the bound, and 28 to 56 cases land outside the middle half of their interval;
 74 to 90 receiver models of a library fail.
 
 The pair a pin needs depends on the driver's shape at one transition and load
-(``probes/receiver_shape/README.md``, run of 2026-12-20 16:15 UTC). There each of a step and ramps
-of 0.25, 0.5 and 0.75 of the transition drives the real receiver through a resistor found again
-until the pin lands on the same transition, and each driver's own pair is fitted in closed form.
-At hdll plain mux2i_1 A0 falling, 0.836 fF and 418.6 ps, the step needs C2 3.230 fF and the 0.75
-ramp 2.525 fF, and the pair that does best for all four drivers misses by 1.38 of the bound in
-ngspice. One pair at one slew and load is all a Liberty receiver table holds, so there no way of
-fitting C1 and C2 meets the replay's gate on the transition at the pin. At three more of the seven
-points run, the best pair misses by 1.03 to 1.06, within the closed form's margin of 0.09 of the
-bound. At hdll plain ebufn_2 TE_B the written pair misses (1.82 behind the step) where a pair
-holding all four drivers within 0.85 exists, so that miss is the table's value between grid points.
+(``probes/receiver_shape/README.md``, runs of 2026-12-20 15:47 to 15:55 UTC). There each of a step
+and ramps of 0.25, 0.5 and 0.75 of the transition drives the real receiver through a resistor found
+again until the pin lands on the same transition, and each driver's own pair is fitted in closed
+form. At hdll plain mux2i_1 A0 falling, 0.836 fF and 418.6 ps, the step needs C2 3.230 fF and the
+0.75 ramp 2.525 fF, and the pair that does best for all four drivers misses by 1.38 of the bound in
+ngspice; at hd plain and hdll extracted ebufn_2 A falling it misses by 1.31, and at hdll plain
+ebufn_2 TE_B falling by 1.16. One pair at one slew and load is all a Liberty receiver table holds,
+so at those points no way of fitting C1 and C2 meets the replay's gate on every driver. Behind the
+fit's own driver (the ramp of 0.5) the written pair's worst share at the points where it lands is
+0.09 to 0.58.
 
 
 9.6 Outputs with their own capacitance

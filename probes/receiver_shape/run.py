@@ -13,7 +13,7 @@ from string import Template
 
 from udtwin.char import receiver, spice
 from udtwin.char.measure import crossing
-from udtwin.char.plan import T0
+from udtwin.char.plan import T0, point as delay_point
 from udtwin.char.receiver_pass import input_edge
 from udtwin.char.view import Job, cell_view, netlist_path
 
@@ -50,15 +50,23 @@ class Bench:
         self.rising = input_edge(arc, out_edge) == "rise"
         self.levels = receiver.Levels.of(view.th, self.rising)
         self.load = float(load_ff) * 1e-15
+        # a three-state output's own capacitance is counted inside the load index
+        output = json.loads(self.job.table_path(BUILD).read_text())["tables"]["output"]
+        self.c_out = output["capacitance"] * 1e-12 if output.get("three_state") else 0.0
         vdd = view.vdd
         sides = "\n".join(f"v{p.lower()} {p.lower()}_side 0 {vdd if dict(arc.side)[p] else 0.0}"
                           for p in view.inputs if p != arc.related_pin)
         ports = " ".join("pin_real" if p == arc.related_pin else "yout" if p == view.out else
                          f"{p.lower()}_side" if p in view.inputs else p.lower() for p in view.ports)
         supplies = "\n".join(f"v{n.lower()} {n.lower()} 0 {v}" for n, v in view.supplies.items())
+        if arc.timing_type == "three_state_enable":
+            # the output held at the other rail until T0 / 2, as the delay and receiver runs hold it
+            controls = delay_point(view, self.a_i, out_edge, view.index_1[0], self.load * 1e12, self.c_out, "x", "x")["pwl"]
+            supplies += (f"\nvgpull gpull 0 pwl({controls['gpull']})\nvlpull lpull 0 pwl({controls['lpull']})"
+                         f"\nbpull yout 0 i = v(gpull) * (v(yout) - v(lpull))")
         self.common = dict(models="\n".join(spice.model_lines("tt")), temp=view.temp,
                            netlist=str(netlist_path(self.job, ROOT).resolve()), supplies=supplies, ports=ports,
-                           cell=view.lib_cell, sides=sides, cext=f"{self.load:.6e}")
+                           cell=view.lib_cell, sides=sides, cext=f"{self.load - self.c_out:.6e}")
         self.deck = Template((HERE / "pin.sp.tmpl").read_text())
         self.folder = HERE / "runs" / f"{kit}_{kind}_{cell}_{arc.related_pin}_{'rise' if self.rising else 'fall'}"
 

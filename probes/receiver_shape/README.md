@@ -3,48 +3,52 @@
 Outcome: at one pin transition and one receiver load, the pair (C1, C2) that a step through a
 resistor needs and the pair that a ramp of 0.75 of the transition through a resistor needs differ
 by 17 to 28 % in C2 at five of the seven points run here (the falling pins of mux2i_1 A0, ebufn_2 A,
-nand3b_1 A_N and buf_1 A), and by 9 and 12 % the other way at the other two.
-At four of the seven points run here no pair at all holds the step, the 0.25 ramp and the 0.75 ramp
-(and the 0.5 ramp where it lands) within 5 % or 2 ps on both the driver delay and the transition at
-the pin: the best pair's worst share is 1.37 (hdll plain mux2i_1 A0), 1.06 (hdll extracted ebufn_2
-A), 1.05 (hd extracted nand3b_1 A_N) and 1.02 (hd plain ebufn_2 A) of the bound in closed form, and
-1.38, 1.06, 1.03 and 1.03 when that pair is run in ngspice. The closed form differs from ngspice by
-up to 0.09 of the bound (below), so only the first of the four lies beyond doubt; the other three lie
-within that margin. A Liberty receiver table holds one pair at one slew and load, so at hdll plain
-mux2i_1 A0 the replay gate of the architecture's section 8a (every driver at every point, the
-transition at the pin included) cannot be met by any method of fitting C1 and C2. At the other three points a pair exists; at hdll plain ebufn_2 TE_B the written
-pair misses (share 1.82 behind the step) while the best pair holds all four drivers within 0.85, so
-that miss is the written table's (its value between grid points), not the model form's.
+nand3b_1 A_N and buf_1 A), and by 11 and 14 % the other way at the other two (ebufn_2 TE_B, inv_8 A
+rising), where C1 also moves by 13 and 7 %. At four points no pair at all holds the step and the
+ramps of 0.25, 0.5 (where it lands) and 0.75 within 5 % or 2 ps on both the driver delay and the
+transition at the pin: the pair that does best for all of them misses by 1.38 (hdll plain mux2i_1
+A0), 1.31 (hd plain ebufn_2 A), 1.31 (hdll extracted ebufn_2 A) and 1.16 (hdll plain ebufn_2 TE_B)
+of the bound in ngspice. A Liberty receiver table holds one pair at one slew and load, so at these
+points the replay gate of the architecture's section 8a (every driver at every point, the
+transition at the pin included) cannot be met by any way of fitting C1 and C2. At hd extracted
+nand3b_1 A_N the best pair misses by 1.03, inside the closed form's margin; at hd plain buf_1 A and
+inv_8 A a pair within 0.92 and 0.80 exists.
 
-## Commands run (from the project root, 2026-12-20 16:15 to 16:25 UTC, commit f15e76c with this probe)
+## Commands run (from the project root, 2026-12-20 15:47 to 15:55 UTC, commit 0346424 with this probe)
 
     UDTWIN_BUILD=BUILD PYTHONPATH=. python3 probes/receiver_shape/run.py hdll plain mux2i_1 'A0-Y/!A1&!S' rise 0.836 0.4186
     UDTWIN_BUILD=BUILD PYTHONPATH=. python3 probes/receiver_shape/run.py hd plain ebufn_2 'A-Z/!TE_B' fall 3.707 0.5433
     UDTWIN_BUILD=BUILD PYTHONPATH=. python3 probes/receiver_shape/run.py hdll extracted ebufn_2 'A-Z/!TE_B' fall 5.96 0.9552
+    UDTWIN_BUILD=BUILD PYTHONPATH=. python3 probes/receiver_shape/run.py hdll plain ebufn_2 'TE_B-Z/A:three_state_enable' rise 3.87 0.9482
     UDTWIN_BUILD=BUILD PYTHONPATH=. python3 probes/receiver_shape/run.py hd extracted nand3b_1 'A_N-Y/B&C' fall 108.63 0.5479
     UDTWIN_BUILD=BUILD PYTHONPATH=. python3 probes/receiver_shape/run.py hd plain buf_1 'A-X' fall 0.958 0.2345
     UDTWIN_BUILD=BUILD PYTHONPATH=. python3 probes/receiver_shape/run.py hd plain inv_8 'A-Y' fall 1.271 1.264
-    UDTWIN_BUILD=BUILD PYTHONPATH=. python3 probes/receiver_shape/run.py hdll plain ebufn_2 'TE_B-Z/A:three_state_enable' rise 3.87 0.9482
+    UDTWIN_BUILD=BUILD PYTHONPATH=.:probes/receiver_shape python3 probes/receiver_shape/along.py hdll plain mux2i_1 'A0-Y/!A1&!S' rise 0.5 0.2117,0.2808,0.3499,0.3845,0.419,0.4881
+    UDTWIN_BUILD=BUILD PYTHONPATH=.:probes/receiver_shape python3 probes/receiver_shape/along.py hdll plain ebufn_2 'TE_B-Z/A:three_state_enable' rise 3.4632 0.4881,0.8065,0.948,1.125
+    PYTHONPATH=. python3 probes/receiver_shape/closed.py BUILD/replay/plain.json BUILD/replay/extracted.json
 
 BUILD is the build folder of the clean-clone `.ci/run` at commit f7f41c9 (2026-12-20 14:09 UTC),
 whose libraries the replay over every input was run on (branch receiver-replay-all at 2e6b7b4,
 `python3 -m udtwin replay --kind plain` and `--kind extracted`, 2026-12-20 15:29 and 15:35 UTC).
-Each point is one of the worst misses of that replay: the arc, output edge, receiver load (fF) and
-the pin's transition (ns) that the replay's step case landed on.
+Each point of `run.py` is one of the worst misses of that replay: the arc, output edge, receiver
+load (fF, the index, with a three-state output's own capacitance inside it) and the pin's
+transition (ns) that the replay's step case landed on.
 
 For each of a step and ramps whose 20-80 % time is 0.25, 0.5 and 0.75 of the transition, the real
-receiver (side inputs from the arc's `when`, output at the load) is driven through a resistor, and
-the resistor is found again (secant on the real pin, up to 8 ngspice runs) until the pin's
-transition lands within 0.2 % of the aim. Each driver's own pair follows in closed form
+receiver (side inputs from the arc's `when`, output at the load, a three_state_enable output held at
+the other rail until half of T0 as in the delay runs) is driven through a resistor, and the resistor
+is found again (secant on the real pin, up to 8 ngspice runs) until the pin's transition lands
+within 0.2 % of the aim. Each driver's own pair follows in closed form
 (`udtwin.char.receiver.fit`). The pair that does best for all drivers at once is searched in closed
 form (C1 from 0.85 to 1.15 and C2 from 0.6 to 1.4 times the written pair, steps of 0.005), and the
 written pair and that best pair are then run in ngspice behind each driver, beside the real pin;
 the table gives those ngspice figures with their share of 5 % or 2 ps. The closed form agrees with
-the replay's ngspice runs of the written pair within 0.09 of the bound over all 10120 replay cases
-(record of the runs above). Where a driver's transition jumps across the aim as the resistor moves
-(the pin turns back near its far threshold), no landing is found, the jump is printed, and that
-driver is left out of the best pair. `runs/*/result.out` holds each point's figures; decks and logs
-are not committed.
+the replay's ngspice runs of the written pair within 0.092 of the bound over the 6501 ramp cases of
+the two replay runs above (`closed.py`, `runs/closed.out`). Where a driver's transition jumps across the aim as the
+resistor moves (the pin turns back near its far threshold), no landing is found, the jump is
+printed, and that driver is left out of the best pair. `along.py` lands the reference driver of
+the fit (the ramp of 0.5) at several transitions of one arc and load and sets its pair beside the
+written one. `runs/*/result.out` holds each point's figures; decks and logs are not committed.
 
 ## Results
 
@@ -66,11 +70,11 @@ hd plain ebufn_2 A-Z/!TE_B output fall: pin fall, receiver load 3.707 fF, the pi
 written arc-level pair at that transition and load: C1 1.107 fF, C2 1.847 fF
 | driver | resistor | real pin 50 % / transition | pair this driver needs (C1 / C2) | written pair: delay, transition | best pair: delay, transition |
 |---|---|---|---|---|---|
-| step | 235.27 kOhm | 176.8 / 544.0 ps | 1.085 / 1.966 fF | 180.2 ps (0.39), 520.1 ps (0.88) | 185.7 ps (1.01), 515.9 ps (1.03) |
-| ramp 0.25 | 231.02 kOhm | 183.4 / 543.4 ps | 1.093 / 1.959 fF | 186.0 ps (0.28), 521.1 ps (0.82) | 191.0 ps (0.83), 516.1 ps (1.01) |
-| ramp 0.75 | 178.59 kOhm | 186.1 / 543.1 ps | 1.124 / 1.635 fF | 184.2 ps (0.20), 577.4 ps (1.26) | 188.9 ps (0.31), 570.5 ps (1.01) |
-| ramp 0.5 | no landing within 0.2% in 8 rounds: the pin's transition jumps from 533.5 ps at 226.86 kOhm to 598.5 ps at 229.45 kOhm | | | |
-best pair over the drivers that landed (closed form, C1 0.85 to 1.15 and C2 0.6 to 1.4 times the written pair, steps of 0.005): C1 1.140 fF, C2 1.810 fF, inside the search; its worst share of 5 % or 2 ps, closed form 1.02
+| step | 233.09 kOhm | 175.1 / 543.6 ps | 1.084 / 1.988 fF | 178.6 ps (0.39), 515.3 ps (1.04) | 186.6 ps (1.31), 509.0 ps (1.27) |
+| ramp 0.25 | 228.28 kOhm | 181.4 / 543.2 ps | 1.093 / 1.988 fF | 184.0 ps (0.28), 515.5 ps (1.02) | 191.5 ps (1.11), 508.1 ps (1.29) |
+| ramp 0.75 | 185.99 kOhm | 192.5 / 543.0 ps | 1.123 / 1.577 fF | 190.7 ps (0.18), 588.3 ps (1.67) | 197.9 ps (0.57), 577.8 ps (1.29) |
+| ramp 0.5 | no landing within 0.2% in 8 rounds: the pin's transition jumps from 506.2 ps at 215.56 kOhm to 581.7 ps at 220.57 kOhm | | | |
+best pair over the drivers that landed (closed form, C1 0.85 to 1.15 and C2 0.6 to 1.4 times the written pair, steps of 0.005): C1 1.156 fF, C2 1.792 fF, inside the search; its worst share of 5 % or 2 ps, closed form 1.32
 
 ### hdll_extracted_ebufn_2_A_fall
 
@@ -78,11 +82,23 @@ hdll extracted ebufn_2 A-Z/!TE_B output fall: pin fall, receiver load 5.96 fF, t
 written arc-level pair at that transition and load: C1 1.694 fF, C2 2.956 fF
 | driver | resistor | real pin 50 % / transition | pair this driver needs (C1 / C2) | written pair: delay, transition | best pair: delay, transition |
 |---|---|---|---|---|---|
-| step | 259.10 kOhm | 300.4 / 955.7 ps | 1.674 / 3.168 fF | 304.1 ps (0.25), 907.7 ps (1.01) | 316.2 ps (1.06), 905.4 ps (1.05) |
-| ramp 0.25 | 255.59 kOhm | 313.1 / 956.3 ps | 1.682 / 3.140 fF | 315.9 ps (0.18), 914.4 ps (0.88) | 327.3 ps (0.91), 910.2 ps (0.96) |
-| ramp 0.5 | 250.78 kOhm | 351.9 / 954.5 ps | 1.693 / 2.746 fF | 353.0 ps (0.06), 1002.6 ps (1.01) | 363.7 ps (0.67), 994.8 ps (0.84) |
-| ramp 0.75 | 194.09 kOhm | 310.5 / 954.9 ps | 1.711 / 2.623 fF | 308.7 ps (0.12), 1013.3 ps (1.22) | 319.3 ps (0.57), 1002.9 ps (1.01) |
-best pair over the drivers that landed (closed form, C1 0.85 to 1.15 and C2 0.6 to 1.4 times the written pair, steps of 0.005): C1 1.762 fF, C2 2.912 fF, inside the search; its worst share of 5 % or 2 ps, closed form 1.06
+| step | 256.26 kOhm | 297.1 / 956.2 ps | 1.674 / 3.214 fF | 300.7 ps (0.25), 897.7 ps (1.22) | 315.8 ps (1.26), 894.1 ps (1.30) |
+| ramp 0.25 | 251.81 kOhm | 308.9 / 956.6 ps | 1.682 / 3.197 fF | 311.7 ps (0.18), 901.9 ps (1.14) | 325.8 ps (1.09), 895.9 ps (1.27) |
+| ramp 0.5 | 244.10 kOhm | 344.8 / 955.5 ps | 1.693 / 2.831 fF | 345.8 ps (0.06), 983.2 ps (0.58) | 358.9 ps (0.82), 972.7 ps (0.36) |
+| ramp 0.75 | 201.71 kOhm | 320.8 / 954.8 ps | 1.710 / 2.537 fF | 319.1 ps (0.10), 1031.2 ps (1.60) | 332.7 ps (0.74), 1017.5 ps (1.31) |
+best pair over the drivers that landed (closed form, C1 0.85 to 1.15 and C2 0.6 to 1.4 times the written pair, steps of 0.005): C1 1.779 fF, C2 2.897 fF, inside the search; its worst share of 5 % or 2 ps, closed form 1.32
+
+### hdll_plain_ebufn_2_TE_B_fall
+
+hdll plain ebufn_2 TE_B-Z/A:three_state_enable output rise: pin fall, receiver load 3.87 fF, the pin's transition aimed at 948.2 ps
+written arc-level pair at that transition and load: C1 2.919 fF, C2 5.757 fF
+| driver | resistor | real pin 50 % / transition | pair this driver needs (C1 / C2) | written pair: delay, transition | best pair: delay, transition |
+|---|---|---|---|---|---|
+| step | 150.06 kOhm | 287.6 / 946.8 ps | 2.765 / 5.464 fF | 303.5 ps (1.11), 998.0 ps (1.08) | 303.5 ps (1.11), 922.8 ps (0.51) |
+| ramp 0.25 | 145.27 kOhm | 297.7 / 948.6 ps | 2.799 / 5.531 fF | 309.7 ps (0.81), 985.6 ps (0.78) | 309.7 ps (0.81), 912.4 ps (0.76) |
+| ramp 0.5 | 121.48 kOhm | 304.4 / 948.9 ps | 2.908 / 5.701 fF | 306.0 ps (0.10), 954.3 ps (0.11) | 306.0 ps (0.10), 893.6 ps (1.16) |
+| ramp 0.75 | 79.08 kOhm | 238.3 / 948.3 ps | 3.121 / 6.062 fF | 224.5 ps (1.15), 932.2 ps (0.34) | 224.5 ps (1.15), 894.5 ps (1.14) |
+best pair over the drivers that landed (closed form, C1 0.85 to 1.15 and C2 0.6 to 1.4 times the written pair, steps of 0.005): C1 2.919 fF, C2 5.210 fF, inside the search; its worst share of 5 % or 2 ps, closed form 1.19
 
 ### hd_extracted_nand3b_1_A_N_fall
 
@@ -120,32 +136,46 @@ written arc-level pair at that transition and load: C1 21.510 fF, C2 16.042 fF
 | ramp 0.75 | 39.38 kOhm | 720.9 / 1264.4 ps | 22.294 / 17.109 fF | 701.8 ps (0.53), 1221.3 ps (0.68) | 693.7 ps (0.75), 1213.9 ps (0.80) |
 best pair over the drivers that landed (closed form, C1 0.85 to 1.15 and C2 0.6 to 1.4 times the written pair, steps of 0.005): C1 21.188 fF, C2 15.882 fF, inside the search; its worst share of 5 % or 2 ps, closed form 0.80
 
-### hdll_plain_ebufn_2_TE_B_fall
+## The reference driver between grid points
 
-hdll plain ebufn_2 TE_B-Z/A:three_state_enable output rise: pin fall, receiver load 3.87 fF, the pin's transition aimed at 948.2 ps
-written arc-level pair at that transition and load: C1 2.919 fF, C2 5.757 fF
-| driver | resistor | real pin 50 % / transition | pair this driver needs (C1 / C2) | written pair: delay, transition | best pair: delay, transition |
-|---|---|---|---|---|---|
-| step | 155.36 kOhm | 297.0 / 946.1 ps | 2.758 / 5.234 fF | 314.2 ps (1.16), 1032.1 ps (1.82) | 309.5 ps (0.84), 939.1 ps (0.15) |
-| ramp 0.25 | 150.83 kOhm | 307.0 / 948.1 ps | 2.791 / 5.286 fF | 320.4 ps (0.87), 1020.8 ps (1.53) | 316.1 ps (0.59), 930.6 ps (0.37) |
-| ramp 0.5 | 127.28 kOhm | 312.4 / 948.2 ps | 2.867 / 5.430 fF | 317.5 ps (0.32), 986.6 ps (0.81) | 313.7 ps (0.09), 912.1 ps (0.76) |
-| ramp 0.75 | 84.54 kOhm | 245.0 / 948.2 ps | 3.010 / 5.704 fF | 238.7 ps (0.51), 953.8 ps (0.12) | 235.5 ps (0.78), 908.1 ps (0.85) |
-best pair over the drivers that landed (closed form, C1 0.85 to 1.15 and C2 0.6 to 1.4 times the written pair, steps of 0.005): C1 2.875 fF, C2 5.124 fF, inside the search; its worst share of 5 % or 2 ps, closed form 0.85
+### hdll_plain_mux2i_1_A0_fall_along
+
+hdll plain mux2i_1 A0-Y/!A1&!S output rise: pin fall, receiver load 0.5 fF; written slews 7.5, 17.3, 39.8, 91.9, 211.7, 488.1, 647.3, 806.5, 1125.0 ps
+| transition aimed | landed | written C1 / C2 | reference driver's C1 / C2 | C2 written / needed |
+|---|---|---|---|---|
+| 211.7 ps | 211.6 ps | 1.790 / 2.474 fF | 1.786 / 2.472 fF | 1.001 |
+| 280.8 ps | 281.0 ps | 1.797 / 2.669 fF | 1.795 / 2.493 fF | 1.071 |
+| 349.9 ps | 349.5 ps | 1.804 / 2.865 fF | 1.804 / 2.749 fF | 1.042 |
+| 384.5 ps | 384.6 ps | 1.807 / 2.963 fF | 1.808 / 2.973 fF | 0.997 |
+| 419.0 ps | 419.0 ps | 1.811 / 3.061 fF | 1.812 / 3.131 fF | 0.977 |
+| 488.1 ps | 488.9 ps | 1.818 / 3.256 fF | 1.817 / 3.300 fF | 0.987 |
+
+### hdll_plain_ebufn_2_TE_B_fall_along
+
+hdll plain ebufn_2 TE_B-Z/A:three_state_enable output rise: pin fall, receiver load 3.463 fF; written slews 7.5, 17.3, 39.8, 91.9, 211.7, 488.1, 806.5, 1125.0 ps
+| transition aimed | landed | written C1 / C2 | reference driver's C1 / C2 | C2 written / needed |
+|---|---|---|---|---|
+| 488.1 ps | 488.1 ps | 2.862 / 5.945 fF | 2.854 / 5.945 fF | 1.000 |
+| 806.5 ps | 805.1 ps | 2.903 / 5.790 fF | 2.892 / 5.744 fF | 1.008 |
+| 948.0 ps | 948.1 ps | 2.919 / 5.740 fF | 2.907 / 5.685 fF | 1.010 |
+| 1125.0 ps | 1123.4 ps | 2.938 / 5.678 fF | 2.926 / 5.636 fF | 1.008 |
 
 ## What the figures say
 
-- The pair the driver needs moves with the driver's shape at one transition and load: C1 by 2 to
-  9 %, C2 by up to 28 % (hdll plain mux2i_1 A0: 3.230 fF behind the step, 2.525 fF behind the 0.75
-  ramp). The reference driver of the fit (a ramp of 0.5) lies between them. Behind it the written
-  pair's worst share is 0.29, 0.31, 0.58, 0.09 and 0.81 at five of the six points where it lands,
-  and 1.01 at hdll extracted ebufn_2 A, where the written value between grid points misses the
-  fit's own driver.
-- The four points without a passing pair are falling inputs of hdll mux2i_1 A0, ebufn_2 A of both
-  kits and hd nand3b_1 A_N, where the pin's own gate drives a node whose swing ends inside the second
-  segment; a step's slow tail lets that Miller charge land before the far threshold, a ramp's steep
-  end leaves it after.
-- At hd plain ebufn_2 A the ramp of 0.5 cannot land on 543.3 ps: its transition jumps from 533.5 to
-  598.5 ps between 226.86 and 229.45 kOhm.
+- The pair the driver needs moves with the driver's shape at one transition and load, C2 by up to
+  28 % (hdll plain mux2i_1 A0: 3.230 fF behind the step, 2.525 fF behind the 0.75 ramp). The
+  reference driver of the fit (the ramp of 0.5) lies between them. Behind it the written pair's
+  worst share is 0.29, 0.58, 0.11, 0.58, 0.31 and 0.09 at the six points where it lands.
+- The points without a passing pair are falling inputs whose own gate drives a node that ends its
+  swing inside the second segment (mux2i_1 A0, ebufn_2 A of both kits, ebufn_2 TE_B); a step's slow
+  tail lets that Miller charge land before the far threshold, a ramp's steep end leaves it after.
+- At hd plain ebufn_2 A the ramp of 0.5 cannot land on 543.3 ps: its transition jumps from 506.2 to
+  581.7 ps between 215.56 and 220.57 kOhm.
+- Along hdll plain mux2i_1 A0 at 0.5 fF the written C2 lies 7.1 % above the reference driver's at
+  281 ps, between the grid slews 211.7 and 488.1 ps where C2 steps up as the pin starts to turn
+  back; that interval is among those the interval rule still flags after its two rounds
+  (`reports/receiver-tt.md`). Along hdll plain ebufn_2 TE_B the written and the reference pairs
+  agree within 1 %.
 - The replay over every input (branch receiver-replay-all) misses at 44, 45, 48 and 46 cases of 2522,
   2522, 2522 and 2054 (hd plain, hdll plain, hd extracted, hdll extracted) and 51, 56, 44 and 28
   cases land outside the middle half of their interval; 34, 30, 27 and 27 of 90, 90, 90 and 74
