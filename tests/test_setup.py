@@ -38,3 +38,13 @@ def test_a_missing_ngspice_is_named_in_one_line(tmp_path):
     assert r.stderr.strip().splitlines() == ["udtwin: not on PATH: ngspice; `make install` names the tools the "
                                              "project needs"]
     assert not (tmp_path / "build").exists()
+
+
+def test_help_of_the_command_and_of_every_subcommand():
+    r = subprocess.run([sys.executable, "-m", "udtwin", "--help"], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0 and "Traceback" not in r.stderr, r.stderr
+    names = [line.split()[0] for line in r.stdout.split("{", 1)[1].split("}", 1)[0].split(",")]
+    assert {"run", "replay", "path", "sdf", "datasheet"} <= set(names), names
+    for name in names:
+        sub = subprocess.run([sys.executable, "-m", "udtwin", name, "--help"], cwd=ROOT, capture_output=True, text=True)
+        assert sub.returncode == 0 and "Traceback" not in sub.stderr, (name, sub.stderr[-400:])

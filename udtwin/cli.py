@@ -591,7 +591,7 @@ def main(argv=None) -> int:
     p.add_argument("-v", "--verbose", action="store_true")
     p.set_defaults(func=cmd_sdf)
     p = sub.add_parser("path", help="the worst path to each path end of the test design, written by OpenSTA's "
-                                    "write_path_spice and rerun in ngspice (10 % on the whole path)")
+                                    "write_path_spice and rerun in ngspice (10 %% on the whole path)")
     _common(p)
     p.add_argument("-j", "--jobs", type=int, default=usable_cores(), help="ngspice runs at once (default: the usable "
                    "cores)")
