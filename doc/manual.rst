@@ -254,7 +254,7 @@ differs from it), the wall time, the workers, the usable cores and the run's fig
      - all
      - The build folder, default ``build``.
    * - ``-j``, ``--jobs``
-     - ``char``, ``run``, ``dcalc``, ``path``
+     - ``char``, ``run``, ``dcalc``, ``datasheet``, ``path``, ``split``
      - Workers, default the cores this process may run on (as ``nproc`` counts them).
    * - ``--keep``
      - ``char``, ``run``
@@ -268,10 +268,11 @@ differs from it), the wall time, the workers, the usable cores and the run's fig
    * - ``LIBS``
      - ``check``
      - Liberty files to check in place of the written libraries.
-   * - ``--dcalc``, ``--kinds``, ``--kit-median``, ``--sdf``, ``--path``, ``--out``
+   * - ``--dcalc``, ``--split``, ``--receiver``, ``--analytic``, ``--design``, ``--sdf``, ``--path``,
+       ``--kit-median``, ``--kinds``, ``--out``
      - ``report``
-     - Which report, the netlist kinds of the dcalc and path reports (default ``plain,extracted``),
-       and the report's path.
+     - Which report (without one of them, ``reports/tt-six-twins.md``), the netlist kinds of the
+       dcalc and split reports (default ``plain,extracted``), and the report's path.
 
 
 2. Netlists
