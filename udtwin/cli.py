@@ -126,6 +126,12 @@ def run_record(build: Path, kind: str) -> Path:
     return build / ("run.json" if kind == "plain" else f"run_{kind}.json")
 
 
+def main_run(build: Path, kind: str) -> dict:
+    """The main job's record of a netlist kind, or {} where no main job has run."""
+    path = run_record(build, kind)
+    return json.loads(path.read_text()) if path.is_file() else {}
+
+
 def run_start() -> dict:
     return {"date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "commit": source_commit(),
             "clock": time.monotonic(), "cpu": cpu_seconds()}
@@ -321,9 +327,7 @@ def cmd_replay(a) -> int:
     items = []
     for k, c, lib in libraries(a, "replay", lambda k, c: [replay.DRIVER, replay.RECEIVER], every=True):
         items += [o.item() for o in replay.run(k, c, lib, Path("."), build, kind=a.kind)]
-    main_record = run_record(build, a.kind)
-    record = {"run": run_done(start, "replay", 1, library_run=json.loads(main_record.read_text())
-                              if main_record.is_file() else {}),
+    record = {"run": run_done(start, "replay", 1, library_run=main_run(build, a.kind)),
               "items": [{"ok": bool(i.ok), "text": i.text} for i in items]}
     out = build / "replay" / f"{a.kind}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -358,9 +362,8 @@ def cmd_dcalc(a) -> int:
     libs = [(k, c, a.kind, lib_path(build, k, c, a.kind)) for k in _split(a.kits) for c in _split(a.corners)]
     start = run_start()
     items, record = dcalc.run(libs, Path("."), build, a.jobs)
-    main_record = run_record(build, a.kind)
-    main_run = json.loads(main_record.read_text()) if main_record.is_file() else {}
-    run = run_done(start, "dcalc", a.jobs, libraries=[str(p) for *_, p in libs], library_run=main_run,
+    run = run_done(start, "dcalc", a.jobs, libraries=[str(p) for *_, p in libs],
+                   library_run=main_run(build, a.kind),
                    items=len(items), failures=sum(not i.ok for i in items))
     dcalc.write_record(record, build, run, a.kind)
     return verdict("dcalc", items, show=lambda item: a.verbose or not item.ok or " worst " in item.text,
@@ -452,11 +455,10 @@ def cmd_design(a) -> int:
                             "absent_rows": absent, "paths": mapping.paths})
             print(f"PASS design {k} {c} {a.kind}: {sum(mapping.counts.values())} cells, {len(mapping.paths)} timed paths, "
                   f"ABC chose {', '.join(sorted(mapping.chosen))}; instantiated {', '.join(mapping.added) or 'none'}")
-    main_record = run_record(build, a.kind)
     out = build / "design" / f"{a.kind}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"run": run_done(start, "design", 1, library_run=json.loads(main_record.read_text())
-                                               if main_record.is_file() else {}), "libraries": records}, indent=1))
+    out.write_text(json.dumps({"run": run_done(start, "design", 1, library_run=main_run(build, a.kind)),
+                               "libraries": records}, indent=1))
     print("udtwin design: FAIL" if failed else "udtwin design: PASS")
     return 1 if failed else 0
 
@@ -506,9 +508,8 @@ def cmd_path(a) -> int:
             runs.append(path.prepare_library(k, c, a.kind, lib_path(build, k, c, a.kind),
                                              build / "design" / c / f"{k}_{a.kind}" / "mapped.v", folder))
     items, records = path.run(runs, a.jobs)
-    main_record, design_record = run_record(build, a.kind), build / "design" / f"{a.kind}.json"
-    record = run_done(start, "path", a.jobs, library_run=json.loads(main_record.read_text())
-                      if main_record.is_file() else {},
+    design_record = build / "design" / f"{a.kind}.json"
+    record = run_done(start, "path", a.jobs, library_run=main_run(build, a.kind),
                       design_run=json.loads(design_record.read_text())["run"] if design_record.is_file() else {},
                       paths=sum(len(r["paths"]) for r in records), failures=sum(not i.ok for i in items))
     path.write_record(records, record, build, a.kind)

@@ -132,6 +132,25 @@ def arc_key(related_pin: str, pin: str, when: str, timing_type: str) -> str:
             + (f":{timing_type}" if timing_type != "combinational" else ""))
 
 
+class WhenError(UdtwinError, ValueError):
+    """A `when` that does not set every other input of its arc once."""
+
+
+def side_levels(when: str, related: str, inputs: list[str]) -> dict[str, int]:
+    """The level of every input but `related`, from a `when` that is a conjunction of each of them
+    once (the form Arc.when writes)."""
+    side: dict[str, int] = {}
+    for term in [t for t in when.split("&") if t]:
+        name = term[1:] if term.startswith("!") else term
+        if not re.fullmatch(r"[A-Za-z_]\w*", name) or name not in inputs or name == related or name in side:
+            raise WhenError(f"when {when!r} of {related} is not a conjunction of the other inputs {inputs}")
+        side[name] = 0 if term.startswith("!") else 1
+    missing = [p for p in inputs if p != related and p not in side]
+    if missing:
+        raise WhenError(f"when {when!r} of {related} leaves {', '.join(missing)} free")
+    return side
+
+
 @dataclass(frozen=True)
 class Arc:
     related_pin: str

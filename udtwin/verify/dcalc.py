@@ -13,7 +13,7 @@ from pathlib import Path
 
 from ..char import kits
 from ..char import plan as char_plan
-from ..char.arcs import arc_key
+from ..char.arcs import WhenError, arc_key, side_levels
 from ..char.measure import MeasureError, Thresholds, measure_point
 from ..char.run import run_points
 from ..char.view import Job, cell_view
@@ -190,16 +190,10 @@ def library_arcs(lib: Library) -> tuple[list[Arc], Thresholds]:
 
 def _side(when: str, related: str, inputs: list[str], where: str) -> dict[str, int]:
     """The level of every other input, from a `when` that is a conjunction of them."""
-    side = {}
-    for term in [x for x in when.split("&") if x]:
-        name = term.lstrip("!")
-        if name not in inputs or name == related or term.count("!") > 1:
-            raise DcalcError(f"{where}: when \"{when}\" is not a conjunction of the other inputs")
-        side[name] = 0 if term.startswith("!") else 1
-    missing = [p for p in inputs if p != related and p not in side]
-    if missing:
-        raise DcalcError(f"{where}: when \"{when}\" leaves {', '.join(missing)} free, so the arc cannot be tied")
-    return side
+    try:
+        return side_levels(when, related, inputs)
+    except WhenError as e:
+        raise DcalcError(f"{where}: {e}, so the arc cannot be tied") from None
 
 
 def plan(arcs: list[Arc]) -> list[Point]:

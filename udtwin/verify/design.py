@@ -54,19 +54,28 @@ def written_cells(library: Path) -> dict[str, list[tuple[str, str]]]:
     return out
 
 
-def run(cmd: list[str], cwd: Path, log: Path) -> str:
+def run(cmd: list[str], cwd: Path, log: Path, limit_s: float = TIME_LIMIT_S) -> str:
     env = dict(os.environ, TMPDIR="/tmp")
     try:
-        done = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=TIME_LIMIT_S, env=env)
+        done = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=limit_s, env=env)
     except FileNotFoundError:
         raise DesignError(f"{cmd[0]} is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise DesignError(f"{' '.join(cmd)} did not end within {TIME_LIMIT_S} s (log {log})") from None
+        raise DesignError(f"{' '.join(cmd)} did not end within {limit_s:g} s (log {log})") from None
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
         raise DesignError(f"{' '.join(cmd)} exited {done.returncode} (log {log}): {' | '.join(tail)}")
     return done.stdout + done.stderr
+
+
+def opensta(tcl: Path, log: Path) -> str:
+    """OpenSTA on a Tcl script in its folder; an exit other than 0, or a Warning or Error line, fails."""
+    text = run(["sta", "-no_init", "-no_splash", "-exit", tcl.name], tcl.parent, log)
+    noise = [line for line in text.splitlines() if re.search(r"\b(Warning|Error)\b", line)]
+    if noise:
+        raise DesignError(f"OpenSTA on {tcl.name}: {noise[0].strip()} (log {log})")
+    return text
 
 
 def netlist_cells(netlist: Path, kit: str) -> dict[str, int]:
@@ -149,10 +158,7 @@ def time_mapping(mapping: Mapping, folder: Path) -> list[dict]:
     tcl.write_text(f"set lib {mapping.library.resolve()}\nset netlist {mapping.netlist.resolve()}\nset top {TOP}\n"
                    f"set report {report.resolve()}\nsource {ROOT / 'sta' / 'design.tcl'}\n")
     report.unlink(missing_ok=True)
-    text = run(["sta", "-no_init", "-no_splash", "-exit", tcl.name], folder, folder / "sta.log")
-    noise = [line for line in text.splitlines() if re.search(r"\b(Warning|Error)\b", line)]
-    if noise:
-        raise DesignError(f"OpenSTA on {mapping.netlist}: {noise[0].strip()} (log {folder / 'sta.log'})")
+    opensta(tcl, folder / "sta.log")
     if not report.is_file():
         raise DesignError(f"OpenSTA wrote no {report} (log {folder / 'sta.log'})")
     try:

@@ -5,12 +5,12 @@ from __future__ import annotations
 
 import itertools
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..char import arcs
 from ..errors import UdtwinError
+from . import design
 from ..views.verilog import TIMESCALE, Model
 
 TIME_LIMIT_S = 300
@@ -353,17 +353,9 @@ class Measured:
 
 def run(cmd: list[str], folder: Path, log: Path) -> str:
     try:
-        done = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, timeout=TIME_LIMIT_S)
-    except FileNotFoundError:
-        raise IcarusError(f"{cmd[0]} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise IcarusError(f"{' '.join(cmd)} did not end within {TIME_LIMIT_S} s") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0:
-        raise IcarusError(f"{' '.join(cmd)} exited {done.returncode} (log {log}): "
-                          f"{' | '.join(text.strip().splitlines()[-3:])}")
-    return text
+        return design.run(cmd, folder, log, TIME_LIMIT_S)
+    except design.DesignError as e:
+        raise IcarusError(str(e)) from None
 
 
 def simulate(folder: Path, sources: list[Path], tb: Path) -> str:

@@ -7,16 +7,17 @@ import json
 import multiprocessing as mp
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from ..char import kits, spice
+from ..char.arcs import WhenError, side_levels as when_levels
 from ..char.measure import MeasureError, Thresholds, crossing
 from ..errors import UdtwinError
 from ..liberty.read import LibertyReadError, corner_group, library_setup, load_library
+from .design import DesignError, opensta
 from .result import Item, within
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -27,7 +28,6 @@ STOP_FACTOR = 2.0               # the transient runs to twice the stop time Open
 STEPS = 2000                    # its largest step is the stop time over this
 POWER, GROUND = "VPWR", "VGND"
 EDGES = ("rise", "fall")
-TIME_LIMIT_S = 600              # turns a hang of OpenSTA into a failure
 TAGS = ("PORT", "PATH", "NOPATH", "POINT", "ARC", "PATHS")
 
 
@@ -171,23 +171,15 @@ def stages(path: StaPath) -> list[Stage]:
 
 def side_levels(when: str, related: str, inputs: list[str]) -> dict[str, int]:
     """The level of every other input of the cell, from a `when` that is a conjunction of them."""
-    side: dict[str, int] = {}
-    for term in [t for t in when.split("&") if t]:
-        name = term[1:] if term.startswith("!") else term
-        if not re.fullmatch(r"[A-Za-z_]\w*", name) or name not in inputs or name == related or name in side:
-            raise PathError(f"when {when!r} of {related} is not a conjunction of the other inputs {inputs}")
-        side[name] = 0 if term.startswith("!") else 1
-    missing = [p for p in inputs if p != related and p not in side]
-    if missing:
-        raise PathError(f"when {when!r} of {related} leaves {', '.join(missing)} free")
-    return side
+    try:
+        return when_levels(when, related, inputs)
+    except WhenError as e:
+        raise PathError(str(e)) from None
 
 
 def run_sta(lib: Path, netlist: Path, folder: Path, subckts: Path, models: Path,
             named: list[tuple[str, str]] | None = None) -> str:
     """OpenSTA's decks of the worst path to each path end, or of the ports `named` (start, end)."""
-    if shutil.which("sta") is None:
-        raise PathError("sta (OpenSTA) is not on PATH")
     tcl = folder / "path.tcl"
     pairs = f"set named {{{' '.join(f'{{{a} {b}}}' for a, b in named)}}}\n" if named else ""
     tcl.write_text(f"set lib {lib.resolve()}\nset netlist {netlist.resolve()}\nset top udtwin_top\n"
@@ -197,17 +189,9 @@ def run_sta(lib: Path, netlist: Path, folder: Path, subckts: Path, models: Path,
     for old in folder.glob("p*_1.*"):
         old.unlink()
     try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", tcl.name], cwd=folder, capture_output=True,
-                              text=True, timeout=TIME_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise PathError(f"OpenSTA did not end within {TIME_LIMIT_S} s ({tcl})") from None
-    text = done.stdout + done.stderr
-    (folder / "sta.log").write_text(text)
-    if done.returncode != 0:
-        raise PathError(f"OpenSTA exited {done.returncode} (log {folder / 'sta.log'})")
-    noise = [line for line in text.splitlines() if re.search(r"\b(Warning|Error)\b", line)]
-    if noise:
-        raise PathError(f"OpenSTA: {noise[0].strip()} (log {folder / 'sta.log'})")
+        text = opensta(tcl, folder / "sta.log")
+    except DesignError as e:
+        raise PathError(str(e)) from None
     return text
 
 

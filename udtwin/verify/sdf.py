@@ -11,7 +11,7 @@ from ..errors import UdtwinError
 from ..views import sdf as sdf_view
 from ..views import verilog
 from . import icarus
-from .design import TOP, run as run_tool
+from .design import TOP, DesignError, opensta
 from .result import Item
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -73,11 +73,10 @@ def sta(folder: Path, values: dict[str, str], name: str) -> str:
     """OpenSTA on sta/sdf.tcl with the variables given; a Warning or Error line fails."""
     tcl = folder / f"{name}.tcl"
     tcl.write_text("".join(f"set {k} {{{v}}}\n" for k, v in values.items()) + f"source {ROOT / 'sta' / 'sdf.tcl'}\n")
-    text = run_tool(["sta", "-no_init", "-no_splash", "-exit", tcl.name], folder, folder / f"{name}.log")
-    noise = [line for line in text.splitlines() if re.search(r"\b(Warning|Error)\b", line)]
-    if noise:
-        raise SdfRunError(f"OpenSTA {name}: {noise[0].strip()} (log {folder / (name + '.log')})")
-    return text
+    try:
+        return opensta(tcl, folder / f"{name}.log")
+    except DesignError as e:
+        raise SdfRunError(str(e)) from None
 
 
 def timed_paths(report: Path) -> list[TimedPath]:

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from ..char import arcs
 from ..char.arcs import arc_key
+from ..char.view import Job
 from ..errors import UdtwinError
 from ..liberty.read import load_library
 
@@ -80,7 +81,7 @@ def nearest(axis: list[float], target: float) -> int:
 
 
 def job_tables(build: Path, corner: str, kind: str, kit: str, short: str) -> dict:
-    path = build / "tables" / corner / kind / kit / f"{short}.json"
+    path = Job(kit, corner, kind, short).table_path(build)
     if not path.is_file():
         raise VerilogError(f"no job tables {path}")
     doc = json.loads(path.read_text())
