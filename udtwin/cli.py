@@ -495,19 +495,32 @@ def cmd_sdf(a) -> int:
 
 
 def cmd_path(a) -> int:
-    """The worst path to each path end of every library's mapped design, rerun in ngspice: a gate of
-    10 % on the whole path, and every stage's simulated edge the path's own."""
-    from .verify import path
+    """The worst path to each path end of every library's mapped design, and the path through ebufn_2's
+    TE_B enabling Z into a gate input, rerun in ngspice: a gate of 10 % on the whole path, and every
+    stage's simulated edge the path's own."""
+    from .verify import enable, path
+    from .verify.result import Item
     need_tools("sta", "ngspice", "stdbuf")
     build = Path(a.build)
     start = run_start()
-    runs = []
+    runs, setups, refused = [], [], []
     for k in _split(a.kits):
         for c in _split(a.corners):
             folder = build / "path" / c / f"{k}_{a.kind}"
             runs.append(path.prepare_library(k, c, a.kind, lib_path(build, k, c, a.kind),
                                              build / "design" / c / f"{k}_{a.kind}" / "mapped.v", folder))
+            try:
+                setup = enable.prepare(k, c, a.kind, lib_path(build, k, c, a.kind), folder / "enable")
+            except enable.EnableError as e:
+                refused.append(Item(False, f"enable path {k} {c} {a.kind}: not run: {e}"))
+                continue
+            if setup is not None:
+                setups.append(setup)
     items, records = path.run(runs, a.jobs)
+    enable_items, cases = enable.run(setups, a.jobs)
+    items += refused + enable_items
+    for r in records:
+        r["enable"] = cases.get((r["kit"], r["corner"], r["kind"]), [])
     design_record = build / "design" / f"{a.kind}.json"
     record = run_done(start, "path", a.jobs, library_run=main_run(build, a.kind),
                       design_run=json.loads(design_record.read_text())["run"] if design_record.is_file() else {},
@@ -592,7 +605,8 @@ def main(argv=None) -> int:
     p.add_argument("-v", "--verbose", action="store_true")
     p.set_defaults(func=cmd_sdf)
     p = sub.add_parser("path", help="the worst path to each path end of the test design, written by OpenSTA's "
-                                    "write_path_spice and rerun in ngspice (10 %% on the whole path)")
+                                    "write_path_spice and rerun in ngspice, and a path through ebufn_2 TE_B enabling Z "
+                                    "into a gate input (10 %% on the whole path)")
     _common(p)
     p.add_argument("-j", "--jobs", type=int, default=usable_cores(), help="ngspice runs at once (default: the usable "
                    "cores)")

@@ -900,4 +900,47 @@ def make_path(build: Path, corner: str, kinds: list[str]) -> str:
     lines += ["", "The side inputs that OpenSTA wrote at other levels than the `when` of the arc it used, and the "
               "levels set (runs named above):", "", "| kit | netlist | path | stage | OpenSTA wrote | set |",
               "|---|---|---|---|---|---|"] + (sides or ["| none | | | | | |"])
-    return "\n".join(lines + [""] + sections)
+    return "\n".join(lines + [""] + enable_lines(recs, corner) + [""] + sections)
+
+
+def enable_lines(recs: dict, corner: str) -> list[str]:
+    """The path through ebufn_2 TE_B enabling Z, of every library that holds ebufn_2."""
+    from .verify import enable
+    calcs = enable.CALCULATORS
+    lines = ["## The three-state enable path", "",
+             "In each library that holds ebufn_2, `udtwin path` also times a path of its own: buf_1 A to X, inv_1 A to "
+             "Y, ebufn_2 TE_B to Z (A tied high for Z rising, low for Z falling), nand3b_1 B to Y (A_N low, C high) "
+             f"and inv_1 A to Y, from a rise of {enable.INPUT_SLEW_NS * 1e3:g} ps at the input. Every inner net is a pi of "
+             f"{(enable.NEAR_PF + enable.FAR_PF) * 1e3:g} fF, half at the driver and half {enable.WIRE_KOHM * 1e3:g} "
+             f"ohm beyond it, and drives one more inv_1 with {enable.FANOUT_LOAD_PF * 1e3:g} fF on its output; the last "
+             f"net is a pi of {(enable.LAST_NEAR_PF + enable.LAST_FAR_PF) * 1e3:g} fF. OpenSTA reads the same wires "
+             "as SPEF, and ngspice runs the library's netlists with Z held at the other rail through "
+             f"{enable.HOLD_OHM:g} ohm until the input starts to move. The whole path must lie within "
+             f"{enable.RELATIVE * 100:g} % of ngspice's under each calculator.", "",
+             "| kit | netlist | Z | ngspice | " + " | ".join(f"{c} | error" for c in calcs)
+             + " | slew on Z, " + ", ".join(calcs) + " | ngspice transition of Z |",
+             "|---|---|---|---|" + "---|---|" * len(calcs) + "---|---|"]
+    for kind, rec in recs.items():
+        for lib in rec["libraries"]:
+            if lib["corner"] != corner:
+                continue
+            if "enable" not in lib:
+                raise ReportError(f"{lib['kit']} {kind}: the record holds no enable path")
+            if not lib["enable"]:
+                lines.append(f"| {lib['kit']} | {kind} | no ebufn_2 in the library | | " + "| | " * len(calcs) + "| |")
+            for case in lib["enable"]:
+                if "calculators" not in case:
+                    lines.append(f"| {lib['kit']} | {kind} | {case['z_edge']} | no figure: {case['reason']} | "
+                                 + "| | " * len(calcs) + "| |")
+                    continue
+                cells, slews = [], []
+                for calc in calcs:
+                    got = case["calculators"][calc]
+                    err = "edges differ" if got["error_pct"] is None else f"{got['error_pct']:+.2f} %"
+                    cells.append(f"{got['sta_ns'] * 1e3:.2f} ps | {err}")
+                    z = next(p for p in got["points"] if p["pin"] == "u3/Z")
+                    slews.append(f"{z['slew_ns'] * 1e3:.2f}")
+                lines.append(f"| {lib['kit']} | {kind} | {case['z_edge']} | {case['ngspice_ns'] * 1e3:.2f} ps | "
+                             + " | ".join(cells) + f" | {', '.join(slews)} ps | "
+                             f"{case['ngspice']['u3/Z']['slew_ns'] * 1e3:.2f} ps |")
+    return lines
