@@ -4,7 +4,7 @@ Design review
 The table holds the findings of the design review (R1 to R14), the
 cases of its second review (S1 to S3), rows R17 to R21 of its third review, rows R22, R24 to R26 and R28 and the
 interval-rule half of R27 of its fourth review, and the failing cases found while the six
-twins were built and held to OpenSTA's delay calculators and their layouts extracted (B1 to B13), and the receiver replay over every input (B14). Each row gives the failing case, its
+twins were built and held to OpenSTA's delay calculators and their layouts extracted (B1 to B13), the receiver replay over every input (B14) and the three-state enable path (B15). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test, run or ``signoff/pending`` row that
 covers it. Severity is ``high`` where a written library would be wrong without any check
 failing, ``medium`` where a check or gate would be blind or fail for the wrong reason, and
@@ -540,3 +540,9 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        not merged; what the replay holds is left to the design (manual, section 9.5).
      - ``signoff/pending`` row ``udtwin:todo:receiver_replay`` with the replay's figures, and
        ``probes/receiver_shape/README.md`` with its seven points.
+   * - B15
+     - Disable arcs wrote the pulled Z transition, which OpenSTA took as Z's slew after enables
+       (paths 20 to 56 % slow).
+     - high
+     - Written as scalar 0, as in the kits (manual 7.5).
+     - ``udtwin path`` enable path, fault ``disable_pulled_transition``.

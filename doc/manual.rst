@@ -107,7 +107,7 @@ the project, and both of the two commands run ``make install`` first.
    * - ``sdf``
      - ``python3 -m udtwin sdf`` for the kinds ``plain`` and ``extracted`` (section 9.15).
    * - ``path``
-     - ``python3 -m udtwin path`` for the kinds ``plain`` and ``extracted`` (section 9.16).
+     - ``python3 -m udtwin path`` for the kinds ``plain`` and ``extracted`` (sections 9.16 and 9.17).
    * - ``netlist``
      - ``python3 -m udtwin netlist``.
    * - ``check``
@@ -979,9 +979,13 @@ charges and fails if it differs from the deck's by more than 1e-5 of it.
    * - ``three_state_disable``
      - Z is pulled toward the other rail through 50 kOhm, and the point fails if Z starts more
        than 15 % of the supply from its driven rail. The delay runs from the input's 50 % crossing
-       to where Z has moved 10 % of the supply from its driven level. The transition is the pulled
-       output's time between the slew thresholds. No CCS vector, arc-level receiver
-       capacitance or internal power is written for it.
+       to where Z has moved 10 % of the supply from its driven level. The transition measured is the
+       pulled output's time between the slew thresholds. The job tables and the datasheet keep it,
+       and the library writes the arc's ``rise_transition`` and ``fall_transition`` as scalar 0, as
+       the kits do. OpenSTA gives a pin, for each edge, the largest slew over every arc into it, so a
+       written pulled transition would become Z's slew after an enable and slow the next stage
+       (section 9.17). No CCS vector, arc-level receiver capacitance or internal power is written
+       for it.
 
 
 8. The Liberty written
@@ -1038,7 +1042,8 @@ and the load of its pin-level receiver values. Each cell holds these groups.
      - ``related_pin``, ``timing_sense``, ``timing_type``, ``when`` and ``sdf_cond``, then
        ``cell_EDGE`` and ``EDGE_transition`` for each output edge, the arc-level receiver
        capacitances and ``output_current_EDGE`` with one ``vector`` a grid point (not for a
-       disable).
+       disable). A disable's ``EDGE_transition`` is the scalar 0 of section 7.5, which the header
+       comment states.
 
 The writer refuses a job that failed, job tables measured with different derates, a vector whose
 times and currents differ in count, and a slew row whose ``reference_time`` values spread by more
@@ -1164,7 +1169,8 @@ of the way into the first, a middle and the last interval of each axis, crossed)
    * - Figure
      - Bound against ngspice
    * - ``cell_EDGE``, ``EDGE_transition`` (bilinear lookup)
-     - 5 % or 2 ps
+     - 5 % or 2 ps. A ``three_state_disable`` is held on ``cell_EDGE`` only, and its
+       ``EDGE_transition`` must be the scalar 0 of section 7.5, or the check fails.
    * - ``rise_power`` plus ``fall_power`` of an arc, at each point
      - Within a factor of 1.35 (signoff's bound for energy). One edge alone can lie near zero.
 
@@ -1201,7 +1207,10 @@ ngspice of the same cell and net, off the characterised grid.
    * - ngspice
      - The netlist the library was built from, with the same ramp rule, thresholds and pi, run
        through the arc deck. A disable point has the characterisation's pull and 10 % rule
-       (section 7.5), and one whose output never moves that far says so.
+       (section 7.5), and one whose output never moves that far says so. The pulled output's
+       transition is recorded and not compared, because the library writes a disable's transition
+       as 0. OpenSTA's slew at a disable point must be 0, and only its delay is classed by the
+       copies below.
    * - Bound
      - ``ccs_ceff`` and ``dmp_ceff_elmore`` within 5 % or 2 ps at each point. ``prima`` is run
        and recorded but not held to the bound while the ``tool:`` row ``udtwin:opensta_prima``
@@ -1395,6 +1404,11 @@ Liberty writer are built by ``udtwin lib`` from the job tables, with no new simu
    * - ``path_sides_as_opensta``
      - The path rerun leaves every stage's side inputs at the levels OpenSTA wrote.
      - ``udtwin path`` (the simulated edge of mux2i_1 S rising)
+     - hd, hdll
+   * - ``disable_pulled_transition``
+     - The writer gives each ``three_state_disable`` the pulled output's transition tables in place
+       of scalar 0.
+     - ``udtwin path`` (the enable path of section 9.17)
      - hd, hdll
 
 With ``ccs_index1_ps`` OpenSTA finds all slews outside the vectors' axis and falls back to the
@@ -1857,6 +1871,127 @@ the mapped design on a rerun stage and the design's worst path among those rerun
 ``path_sides_as_opensta`` (section 9.12) leaves the side inputs as OpenSTA wrote them, and
 ``udtwin path`` fails it on mux2i_1 S rising in both kits.
 
+9.17 The three-state enable path
+--------------------------------
+
+In the test design ebufn_2 drives the output port z, so no cell reads Z's slew and no timed path
+passes TE_B. ``udtwin path`` therefore also times, in each library that holds ebufn_2, a path of
+its own through TE_B enabling Z into a gate input (``udtwin/verify/enable.py``). OpenSTA reads a
+netlist and a SPEF that the command writes, and ngspice runs the library's netlists of its kind
+with the same wires (``udtwin/char/decks/enable_path.sp.j2``), one process of one thread a case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Part
+     - Rule
+   * - Path
+     - buf_1 A to X, inv_1 A to Y, ebufn_2 TE_B to Z, nand3b_1 B to Y and inv_1 A to Y. The input
+       rises, so TE_B falls and enables Z. A library that holds ebufn_2 but not one of the other
+       cells fails.
+   * - Cases
+     - ebufn_2 A tied high (Z rises) and tied low (Z falls). nand3b_1 A_N is tied low and C high.
+       The ties are constants in the Verilog and ideal sources in the deck.
+   * - Wires
+     - Every inner net is a pi of 4 fF, 2 fF at the driver pin, 50 ohm, and 2 fF at a far node
+       that reaches each receiver through 1 ohm. Each inner net also drives one more inv_1, whose
+       output carries 1 fF. The net to the output port is a pi of 5 fF, 50 ohm and 5 fF.
+   * - OpenSTA
+     - ``set_input_transition 0.08`` at the input, ``read_spef``, then under ``ccs_ceff`` and
+       ``dmp_ceff_elmore`` the one path from the input's rise to the output, with each pin's
+       arrival and ``slew_max``. A Warning or Error line fails.
+   * - ngspice
+     - A straight ramp by the library's rule from 50 ps. Z is held at the level opposite to A
+       through 100 ohm until the ramp starts and then let go within 1 ps, as a keeper or the bus's
+       previous driver would leave it. The transient runs to the ramp's end plus three times
+       OpenSTA's longer path, with a largest step of 1/2000 of it, under the arc deck's options.
+       Every pin must start and end within 0.5 % of the supply of opposite rails.
+   * - Bound
+     - Each pin's simulated edge must be OpenSTA's, and the whole path, from the input's 50 %
+       crossing to the output's, must lie within 10 % of ngspice's under each calculator.
+
+OpenSTA gives Z, for each edge, the largest slew over every arc into it. A disable arc's transition
+is written as scalar 0 (section 7.5), so after an enable Z carries the enable's own slew. The
+figures below are from the runs
+``python3 -m udtwin path --kind plain -j 8`` and ``--kind extracted -j 8`` of 2026-12-20 23:57 UTC
+at commit 550e386 with this change, on the libraries of ``python3 -m udtwin run -j 8`` (23:43 UTC)
+and ``--kind extracted -j 8`` (23:48 UTC) of the same tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 16 14 14 14 14
+
+   * - Library
+     - Z
+     - ngspice
+     - ``ccs_ceff``
+     - Error
+     - ``dmp_ceff_elmore``
+     - Error
+   * - hd plain
+     - rise
+     - 588.45 ps
+     - 572.24 ps
+     - -2.76 %
+     - 571.09 ps
+     - -2.95 %
+   * - hd plain
+     - fall
+     - 494.98 ps
+     - 484.52 ps
+     - -2.11 %
+     - 483.04 ps
+     - -2.41 %
+   * - hdll plain
+     - rise
+     - 627.36 ps
+     - 607.04 ps
+     - -3.24 %
+     - 606.17 ps
+     - -3.38 %
+   * - hdll plain
+     - fall
+     - 525.83 ps
+     - 509.53 ps
+     - -3.10 %
+     - 508.84 ps
+     - -3.23 %
+   * - hd extracted
+     - rise
+     - 704.70 ps
+     - 685.85 ps
+     - -2.67 %
+     - 683.27 ps
+     - -3.04 %
+   * - hd extracted
+     - fall
+     - 617.79 ps
+     - 604.83 ps
+     - -2.10 %
+     - 602.50 ps
+     - -2.47 %
+   * - hdll extracted
+     - rise
+     - 790.65 ps
+     - 768.32 ps
+     - -2.83 %
+     - 766.65 ps
+     - -3.04 %
+   * - hdll extracted
+     - fall
+     - 687.28 ps
+     - 671.66 ps
+     - -2.27 %
+     - 670.09 ps
+     - -2.50 %
+
+``tests/test_enable.py`` checks the netlist, the SPEF and the deck by their lines, a path just past
+10 % on each side, an edge that differs from OpenSTA's, a pin that does not reach the other rail,
+garbled OpenSTA lines, a library without ebufn_2 and one without nand3b_1. It also requires both
+cases of every library's record within the bound. The planted fault ``disable_pulled_transition``
+(section 9.12) writes the pulled transitions again, and ``udtwin path`` fails it.
+
 
 10. Sign-off
 ============
@@ -2048,7 +2183,8 @@ stands beside it.
        hdll − hd, hdll / hd and each library's interpolated delay, and the 10 to 90 % transition
        likewise, with each twin's 20 to 80 % transition beside its library's. A ratio is given
        only where both delays are positive. A three-state enable names the rule its delay depends
-       on (section 7.5), a three-state disable its pull and 10 % rule. Then the stages each twin's
+       on (section 7.5), a three-state disable its pull and 10 % rule, and the library column of a
+       disable's transition reads n/a, as its library writes 0 there. Then the stages each twin's
        arc is reduced to, and at each point each twin's ngspice delay with its three estimates and
        their errors.
    * - Plot

@@ -169,6 +169,39 @@ def test_judge_fails_a_gated_miss_and_records_a_prima_miss_without_failing():
     assert [i.text for i in items if not i.ok and "ccs_ceff delay" in i.text]
 
 
+def disable_point() -> Point:
+    a = arc(vectors=False, lib_cell="sky130_fd_sc_hd__ebufn_2", out="Z", related_pin="TE_B", when="A",
+            timing_type="three_state_disable", side={"A": 1}, c_pin=0.0028)
+    p = point(a)
+    p.predicted = {"ccs_ceff": "table", "prima": "table", "dmp_ceff_elmore": "table"}
+    return p
+
+
+def table_figures(p: Point, delay: float, slew: float) -> dict:
+    """Every calculator reading the tables: doubled on the NLDM copy, still on the currents copy."""
+    out = {c: {} for c in dcalc.COPIES}
+    for calc in dcalc.CALCULATORS:
+        out["written"][(calc, p.n)] = (delay, slew)
+        out["nldm_x2"][(calc, p.n)] = (2 * delay, 2 * slew)
+        out["currents_x0.8"][(calc, p.n)] = (delay, slew)
+    return out
+
+
+def test_a_disable_point_holds_its_delay_and_its_written_zero_slew_not_the_pulled_transition():
+    # the library writes a disable's transition as scalar 0 (manual 7.5), so the pulled output's 0.19 ns
+    # is not compared; a slew other than 0 in OpenSTA is
+    p = disable_point()
+    ng = {0: {"delay": 0.06, "transition": 0.19}}
+
+    def misses(sta):
+        items, _ = dcalc.judge(("hd", "tt", "plain"), [p], sta, ng)
+        return [i.text for i in items if not i.ok and "read the vectors" not in i.text]
+
+    assert misses(table_figures(p, 0.061, 0.0)) == []
+    assert any("writes a three_state_disable transition as 0" in m for m in misses(table_figures(p, 0.061, 0.19)))
+    assert any("ccs_ceff delay" in m for m in misses(table_figures(p, 0.0664, 0.0)))
+
+
 def test_judge_fails_a_point_without_an_ngspice_figure():
     pts = two_points()
     items, _ = dcalc.judge(("hd", "tt", "plain"), pts, figures(pts, {0: (0.1, 0.05), 1: (0.2, 0.06)}),

@@ -14,6 +14,7 @@ from conftest import case
 
 from udtwin.liberty import write as liberty
 from udtwin.char.arcs import arcs_of
+from udtwin.liberty import read
 from udtwin.liberty.read import load_library
 from udtwin.char.view import OWN_DERATE
 from udtwin.liberty.write import LibertyWriteError, _vectors, cell_context
@@ -331,6 +332,35 @@ def test_three_state_timing_groups_carry_only_their_own_tables(tri_text, tmp_pat
     assert len(enable.sub("output_current_rise")[0].sub("vector")) == len(I1) * len(I2)
 
 
+def test_three_state_disable_writes_its_transition_as_scalar_zero(tri_text, tmp_path):
+    z = _tri_pin(tri_text, tmp_path)
+    (disable,) = [t for t in z.sub("timing") if t.text("timing_type") == "three_state_disable"]
+    (table,) = disable.sub("fall_transition")
+    assert table.args == ["scalar"] and read.scalar(table) == 0.0
+    assert read.Table(disable.sub("cell_fall")[0], read.templates(load_library(tmp_path / "tri.lib").root,
+                                                                 "lu_table_template")).slews == I1
+    head = tri_text[:tri_text.index("library (")]
+    assert "A three_state_disable writes its transition as scalar 0" in head
+
+
+def test_scalar_tables_are_read_strictly(tmp_path):
+    def group(body: str):
+        p = tmp_path / "s.lib"
+        p.write_text(f"library (x) {{ {body} }}\n")
+        lib = load_library(p)
+        assert lib.error is None, lib.error
+        return lib.root.groups[0]
+
+    assert read.scalar(group('rise_transition ("scalar") { values ("0"); }')) == 0.0
+    for bad in ('rise_transition ("scalar") { values ("0, 1"); }',
+                'rise_transition ("scalar") { values ("0", "1"); }',
+                'rise_transition ("scalar") { index_1 ("0.1"); values ("0"); }',
+                'rise_transition ("delay_template_2x2") { values ("0"); }',
+                'rise_transition ("scalar") { values ("x"); }'):
+        with pytest.raises(read.LibertyReadError):
+            read.scalar(group(bad))
+
+
 def test_three_state_disable_has_no_internal_power(tri_text, tmp_path):
     z = _tri_pin(tri_text, tmp_path)
     got = [(ip.text("related_pin"), ip.text("when"), sorted(g.kind for g in ip.groups))
@@ -343,8 +373,8 @@ def test_three_state_header_counts_the_output_capacitance_in_the_index(tri_text)
     head = tri_text[:tri_text.index("library (")]
     assert "total_output_net_capacitance includes the driving pin's own capacitance" in head
     assert f"({TRI} Z: 0.0025 pF with the driver off)" in head
-    # ten lines, and one a pin and edge naming its pin-level arc
-    assert len(head.splitlines()) <= 10 + 4
+    # twelve lines with the disable transition's rule, and one a pin and edge naming its pin-level arc
+    assert len(head.splitlines()) <= 12 + 4
 
 
 def test_header_names_the_arc_and_load_of_each_pin_level_value(tri_text):

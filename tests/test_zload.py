@@ -56,3 +56,18 @@ def test_a_three_state_output_without_capacitance_fails(tmp_path):
     lib = read.load_library(p)
     with pytest.raises(zload.ZloadError, match="no capacitance"):
         zload.pin_capacitance_outputs(lib)
+
+
+@pytest.mark.parametrize("change", [
+    ('values ("0");', 'values ("0.19");'),                                         # the pulled transition
+    ('fall_transition ("scalar") {\n                    values ("0");\n                }\n', ""),   # none written
+])
+def test_a_disable_transition_other_than_the_written_zero_fails(tmp_path, change):
+    lib = ROOT / "build" / "lib" / "tt" / "udtwin_sky130_fd_sc_hd__tt_025C_1v80.lib"
+    assert lib.is_file(), f"no {lib}: run the main job first"
+    text = lib.read_text()
+    assert text.count(change[0]) >= 1
+    bad = tmp_path / "disable.lib"
+    bad.write_text(text.replace(change[0], change[1]))
+    with pytest.raises(zload.ZloadError, match="transition"):
+        zload.run("hd", "tt", bad, ROOT, ROOT / "build")

@@ -17,7 +17,8 @@ KITS = ("hd", "hdll")
 PS, FF = 1e3, 1e3
 DISABLE_RULE = ("Z is pulled toward the other rail through 50 kOhm; the delay ends where Z has moved 10 % of the "
                 "supply from its driven level, and the transition is the pulled output's own, so a 10-90 % time "
-                "is not given.")
+                "is not given. The library writes the transition of a disable as 0, as the kits do, so its "
+                "column shows n/a.")
 NO_ESTIMATE = ("No estimate: a three_state_disable releases its output to the pull, so none of the lecture's "
                "estimates, each of an output driven to its rail, applies.")
 ENABLE_RULE = ("Z is held at the other rail through 100 ohm until 25 ps before the input ramp starts, then "
@@ -46,8 +47,9 @@ def library_tables(lib_path: Path, lib_cell: str) -> dict:
             groups = {g.kind: g for g in t.groups}
             for edge in ("rise", "fall"):
                 if f"cell_{edge}" in groups:
-                    out.setdefault(key, {})[edge] = {"cell": Table(groups[f"cell_{edge}"], tpl),
-                                                     "transition": Table(groups[f"{edge}_transition"], tpl)}
+                    # a disable arc's transition is written as scalar 0, no table to look up
+                    transition = None if ttype == "three_state_disable" else Table(groups[f"{edge}_transition"], tpl)
+                    out.setdefault(key, {})[edge] = {"cell": Table(groups[f"cell_{edge}"], tpl), "transition": transition}
     return out
 
 
@@ -85,7 +87,8 @@ def arc_rows(run: dict, libs: dict, key: str, edge: str, ramps: list[float], loa
                 # a three_state_disable has no 10-90 % time: its pulled output is timed to 10 % of the swing
                 row[kit] = {"delay": got["delay"], "t10_90": got.get("t10_90"), "t20_80": got["transition"],
                             "lib_delay": lookup(libs[kit][key][edge]["cell"], slew, load / FF),
-                            "lib_20_80": lookup(libs[kit][key][edge]["transition"], slew, load / FF)}
+                            "lib_20_80": (None if libs[kit][key][edge]["transition"] is None
+                                          else lookup(libs[kit][key][edge]["transition"], slew, load / FF))}
             rows.append(row)
     return rows
 

@@ -349,6 +349,16 @@ def find(axis: list[float], x: float) -> int | None:
     return None
 
 
+def scalar(g: Group) -> float:
+    """The one value of a table written with the template scalar."""
+    if (g.args[0] if g.args else "") != "scalar" or g.has("index_1") or g.has("index_2"):
+        raise LibertyReadError(f"{g.where()}: {g.kind} is not a scalar table")
+    rows, pos = g.numbers("values", g.kind)
+    if len(rows) != 1 or len(rows[0]) != 1:
+        raise LibertyReadError(f"{g.where(pos)}: {g.kind} is scalar but holds {sum(len(r) for r in rows)} values")
+    return rows[0][0]
+
+
 class Table:
     """An NLDM or power table read into (slew, load) -> value."""
 

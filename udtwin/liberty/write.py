@@ -12,6 +12,9 @@ from ..errors import UdtwinError
 
 TEMPLATES = Path(__file__).parent / "templates"
 REFERENCE_TIME_TOL_NS = 1e-4   # 0.1 ps
+# A released output's pulled transition is no slew that a next stage sees, and OpenSTA takes the largest slew
+# over every arc into a pin, so a disable arc writes its transitions as scalar 0, as the kits do.
+DISABLE_TRANSITION = {"template": "scalar", "data": '"0"'}
 _env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
                           trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
 
@@ -151,8 +154,11 @@ def cell_context(doc: dict, facts: dict, excluded: set[str] = frozenset()) -> di
             e = a[edge]
             tables.append({"name": f"cell_{edge}", "template": dt, "index_1": row(i1), "index_2": row(i2),
                            "data": table_values(e["cell"])})
-            tables.append({"name": f"{edge}_transition", "template": dt, "index_1": row(i1), "index_2": row(i2),
-                           "data": table_values(e["transition"])})
+            if disable:
+                tables.append(DISABLE_TRANSITION | {"name": f"{edge}_transition"})
+            else:
+                tables.append({"name": f"{edge}_transition", "template": dt, "index_1": row(i1), "index_2": row(i2),
+                               "data": table_values(e["transition"])})
         currents = []
         if not disable:
             for edge in edges:

@@ -466,7 +466,16 @@ def judge(key: tuple, points: list[Point], sta: dict[str, dict], ng: dict[int, d
         for calc in CALCULATORS:
             figs = {copy: sta[copy][(calc, p.n)] for copy in COPIES}
             row["sta"][calc] = {copy: {"delay": d, "slew": s} for copy, (d, s) in figs.items()}
-            for q, k, want in (("delay", 0, r["delay"]), ("slew", 1, r["transition"])):
+            if p.arc.timing_type == "three_state_disable":
+                # its transition is written as scalar 0 (section 7.5), so the pulled output's is not compared
+                got = figs["written"][1]
+                if got != 0 and calc in GATED:
+                    items.append(Item(False, f"dcalc {lib} {calc} slew {p.text()}: OpenSTA {got * 1e3:.3f} ps, where "
+                                             "the library writes a three_state_disable transition as 0"))
+                compared = (("delay", 0, r["delay"]),)
+            else:
+                compared = (("delay", 0, r["delay"]), ("slew", 1, r["transition"]))
+            for q, k, want in compared:
                 got = figs["written"][k]
                 ok, limit = within(got, want)
                 use = abs(got - want) / limit

@@ -9,7 +9,7 @@ from ..char.plan import point
 from ..char.run import run_points
 from ..char.view import Job, cell_view
 from ..errors import UdtwinError
-from ..liberty.read import POWER_SLEW, Library, Table, load_library, templates
+from ..liberty.read import POWER_SLEW, Library, LibertyReadError, Table, load_library, scalar, templates
 from .result import Item, within
 
 TIME_REL, TIME_ABS_NS = 0.05, 0.002
@@ -86,7 +86,21 @@ def run_cell(kit: str, corner: str, cell: str, lib: Library, c_pin_pf: float, ro
             raise ZloadError(f"{lib.path}: {view.lib_cell} has no timing group for {arc.key}")
         for edge in arc.edges:
             delay = Table(t.sub(f"cell_{edge}")[0], lu)
-            slew = Table(t.sub(f"{edge}_transition")[0], lu)
+            if arc.timing_type == "three_state_disable":
+                # written as scalar 0 (section 7.5): the pulled output's transition is not compared
+                groups = t.sub(f"{edge}_transition")
+                if len(groups) != 1:
+                    raise ZloadError(f"{view.lib_cell} {arc.key}: {len(groups)} {edge}_transition tables, where one must")
+                try:
+                    written = scalar(groups[0])
+                except LibertyReadError as e:
+                    raise ZloadError(str(e)) from None
+                if written != 0:
+                    raise ZloadError(f"{view.lib_cell} {arc.key}: {edge}_transition is {written}, where a "
+                                     "three_state_disable writes 0")
+                slew = None
+            else:
+                slew = Table(t.sub(f"{edge}_transition")[0], lu)
             energy = None
             g = power.get((arc.related_pin, arc.when))
             if g is not None and g.sub(f"{edge}_power"):
@@ -115,7 +129,8 @@ def run_cell(kit: str, corner: str, cell: str, lib: Library, c_pin_pf: float, ro
             items.append(Item(False, f"{where} {edge} {spot}: no figure ({r or 'never reported'}; "
                                      f"deck {folder / 'zload.sp'})"))
             continue
-        for name, table, got in (("cell", delay, r["delay"]), ("transition", slew, r["transition"])):
+        compared = [("cell", delay, r["delay"])] + ([("transition", slew, r["transition"])] if slew else [])
+        for name, table, got in compared:
             want = table.between(s, c)
             ok, limit = within_time(want, got)
             items.append(Item(ok, f"{where} {edge} {spot}: {name}_{edge} table {want * 1e3:.2f} ps, ngspice "

@@ -62,7 +62,7 @@ kit Liberty by liberty-parser (`reports/reader-tt.md` compares the two).
 | Datasheet | one page a twin pair at tt (`make datasheet`, `udtwin datasheet`): both twins run at three common 10-90 % ramps and three loads, delay and transition of each, hdll - hd and hdll / hd, each library's interpolation beside them, a current plot an arc and edge, and an index; beside every delay the average-current, saturation-plus-linear and ramp-corrected estimates of *CMOS Digital Integrated Circuits, Lecture 7: CMOS Inverters, Dynamic Analysis and Design* with their errors, from each device's I-V fit and each arc reduced to one device a stage (`udtwin report --analytic`: `reports/iv-tt.md`, `reports/analytic-tt.md`); `samples/datasheet/` holds the inv_8 page | 12 |
 | Test design | `design/udtwin_test.v` mapped by Yosys with ABC to every written library, every written kind on a timed path, timed by OpenSTA (`make design`, `udtwin design`; `reports/design-tt.md`) | 9.14 |
 | Verilog and SDF | a Verilog model of each written cell with a `specify` block of state-dependent path delays from the job tables; the SDF of each mapped test design from OpenSTA with `COND`, read back by `read_sdf`, and without `COND` for Icarus 13 (`-gspecify`, `-sdf-warn`), each timed path at both start edges within 1 ps of OpenSTA (`make sdf`, `udtwin sdf`; `reports/sdf-tt.md`) | 9.15 |
-| Path rerun | the worst path to each path end of the test design, for each edge at its start, written by OpenSTA's `write_path_spice` with the library's netlists and rerun in ngspice once each stage's side inputs are set from the `when` of the arc OpenSTA used, the input ramp is checked against the library rule and the output loads are placed; the whole path within 10 % and every stage's simulated edge the path's, on all four libraries (`make path`, `udtwin path`; `reports/path-tt.md`) | 9.16 |
+| Path rerun | the worst path to each path end of the test design, for each edge at its start, written by OpenSTA's `write_path_spice` with the library's netlists and rerun in ngspice once each stage's side inputs are set from the `when` of the arc OpenSTA used, the input ramp is checked against the library rule and the output loads are placed; the whole path within 10 % and every stage's simulated edge the path's, on all four libraries, and in each library a path through ebufn_2 TE_B enabling Z into nand3b_1 B on SPEF wires, OpenSTA under ccs_ceff and dmp_ceff_elmore within 10 % of ngspice (`make path`, `udtwin path`; `reports/path-tt.md`) | 9.16, 9.17 |
 | Reports | `reports/dcalc-tt.md`, `reports/kit-median-tt.md`, `reports/tt-six-twins.md` (`make report`, `udtwin report --kit-median`), `reports/receiver-split-tt.md` (`udtwin split`, then `udtwin report --split`), `reports/receiver-tt.md` (`udtwin report --receiver`), `reports/sdf-tt.md` (`udtwin report --sdf`), `reports/path-tt.md` (`udtwin report --path`), `reports/reader-tt.md` | 7.3, 9.13, 9.15, 9.16 |
 
 ## Layout
