@@ -4,7 +4,7 @@ Design review
 The table holds the findings of the design review (R1 to R14), the
 cases of its second review (S1 to S3), rows R17 to R21 of its third review, rows R22, R24 to R26 and R28 and the
 interval-rule half of R27 of its fourth review, and the failing cases found while the six
-twins were built and held to OpenSTA's delay calculators and their layouts extracted (B1 to B13), the receiver replay over every input (B14) and the three-state enable path (B15). Each row gives the failing case, its
+twins were built and held to OpenSTA's delay calculators and their layouts extracted (B1 to B13), the receiver replay over every input (B14), the three-state enable path (B15) and the power figures (B16). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test, run or ``signoff/pending`` row that
 covers it. Severity is ``high`` where a written library would be wrong without any check
 failing, ``medium`` where a check or gate would be blind or fail for the wrong reason, and
@@ -546,3 +546,9 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
      - high
      - Written as scalar 0, as in the kits (manual 7.5).
      - ``udtwin path`` enable path, fault ``disable_pulled_transition``.
+   * - B16
+     - Leakage at ngspice's default gmin exceeds the devices' own, and rising-output internal power
+       at large loads is low.
+     - high
+     - Stated in manual 7.4 and 12 and the README. No bound in the specification.
+     - signoff leakage items (gmin 1e-15 figure).

@@ -908,10 +908,17 @@ process each. A disable arc is fitted at its first load only, so only its slew a
      - The energy from the supplies over the transient, less the leakage power (the supplies'
        power at the last sample) over its length, and less the load's C·V² where the supplies
        charge it (a rising output). C is the whole index. No internal power is written for a
-       ``three_state_disable``, whose pull resistor draws a steady current.
+       ``three_state_disable``, whose pull resistor draws a steady current. Where the load's C·V²
+       is large against the internal energy (a rising output at a large load), the figure rests on
+       the transient tolerances of section 6.2 and comes out well below a run at tighter
+       tolerances (hd buf_1 A to X rising at 1.5 ns and 130 fF is such a case), so it is not
+       accurate there.
    * - ``leakage_power``
      - The power of all sources (supplies and inputs) at the operating point of each input state,
        with its ``when``, at the arc deck's gmin and the leakage options of section 6.2.
+       ngspice's default gmin (1e-12 S) stands across every junction in these runs, and at tt its
+       current is larger than the devices' own leakage, so ``leakage_power`` and
+       ``cell_leakage_power`` overstate the cells' leakage and are not the devices' figures.
    * - ``cell_leakage_power``
      - The mean over the input states.
 
@@ -2172,7 +2179,8 @@ stands beside it.
    * - The cell
      - Function, area of each twin from the kit's LEF, each input's capacitance with its rise and
        fall values, a three-state output's capacitance with the driver off, and leakage power by
-       input state with the hdll over hd ratio.
+       input state (at ngspice's default gmin, which outweighs the devices' leakage, section 7.4)
+       with the hdll over hd ratio.
    * - The points
      - The ramps, the slew index they are in both libraries, and the loads.
    * - The reference's estimates

@@ -55,7 +55,7 @@ kit Liberty by liberty-parser (`reports/reader-tt.md` compares the two).
 | Arcs | one arc for every input and every side state that sensitises it, with `when` and `sdf_cond`; three_state_enable and three_state_disable on ebufn_2 TE_B | 4 |
 | Grids | the kit's per-cell grid plus the midpoint of every interval, and the midpoint of every interval (or both intervals of a grid cell) whose estimated between-point error, along an axis or inside a cell, passes 0.8 of 5 % or 2 ps (the points added are in `reports/dcalc-tt.md`); the receiver tables on grids of their own (section 7.3) | 5 |
 | Jobs | one ngspice process a (kit, corner, netlist kind, cell), one more a grid round, every point run with `alter` and measured as ngspice writes it | 6 |
-| Liberty | NLDM and CCS timing, receiver capacitances at pin and arc level (fitted by time on a ramp through a resistor, each arc on its own grid, the pin-level values from one named arc), pin capacitances, internal and leakage power; derate written as 1.0 with hdll's index converted; an output's own capacitance counted inside the load index | 3, 7, 8 |
+| Liberty | NLDM and CCS timing, receiver capacitances at pin and arc level (fitted by time on a ramp through a resistor, each arc on its own grid, the pin-level values from one named arc), pin capacitances, internal power (not accurate on rising outputs at large loads, manual 7.4), and leakage power at ngspice's default gmin, which outweighs the devices' own leakage (manual 7.4); derate written as 1.0 with hdll's index converted; an output's own capacitance counted inside the load index | 3, 7, 8 |
 | Own checks (`make check`) | charge, consistency and arc set (`udtwin check`), receiver replay (`udtwin replay`), outputs with their own capacitance at index - C_Z (`udtwin zload`), OpenSTA's delay calculators against ngspice off the grid (`udtwin dcalc`) | 9 |
 | Tests | netlist copies and extractions, two-stage timing, hand calculations and second simulations, planted faults in `tests/faults/` | 9 |
 | Sign-off | four `signoff` configurations, the cells and arcs left out by `signoff/pending` rows | 10 |
