@@ -231,11 +231,16 @@ def verilog(points: list[Point], module: str, inputs: dict[str, list[str]]) -> s
     return "\n".join(lines + ["endmodule", ""])
 
 
-def spef(points: list[Point], module: str) -> str:
-    head = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{module}"', '*DATE "not dated"', '*VENDOR "udtwin"',
-            '*PROGRAM "udtwin dcalc"', '*VERSION "1"', '*DESIGN_FLOW "NAME_SCOPE LOCAL"', "*DIVIDER /",
+def spef_head(module: str, program: str) -> list[str]:
+    """The header lines of a SPEF in the library's units (ns, pF, kOhm)."""
+    return ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{module}"', '*DATE "not dated"', '*VENDOR "udtwin"',
+            f'*PROGRAM "{program}"', '*VERSION "1"', '*DESIGN_FLOW "NAME_SCOPE LOCAL"', "*DIVIDER /",
             "*DELIMITER :", "*BUS_DELIMITER [ ]", "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 KOHM",
             "*L_UNIT 1 HENRY", ""]
+
+
+def spef(points: list[Point], module: str) -> str:
+    head = spef_head(module, "udtwin dcalc")
     body = []
     for p in points:
         drv = f"u{p.n}:{p.arc.out}"

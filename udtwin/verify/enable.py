@@ -10,6 +10,7 @@ from pathlib import Path
 from ..char import kits, spice
 from ..char.measure import MeasureError, Thresholds, crossing
 from ..errors import UdtwinError
+from .dcalc import spef_head
 from .design import DesignError, opensta
 from .path import RELATIVE, library_facts
 from .result import Item, within
@@ -102,10 +103,7 @@ def verilog(prefix: str, a_level: int) -> str:
 
 
 def spef() -> str:
-    head = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{MODULE}"', '*DATE "not dated"', '*VENDOR "udtwin"',
-            '*PROGRAM "udtwin path"', '*VERSION "1"', '*DESIGN_FLOW "NAME_SCOPE LOCAL"', "*DIVIDER /",
-            "*DELIMITER :", "*BUS_DELIMITER [ ]", "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 KOHM",
-            "*L_UNIT 1 HENRY", ""]
+    head = spef_head(MODULE, "udtwin path")
     body = []
     for n in nets():
         drv = n.driver.replace("/", ":")
