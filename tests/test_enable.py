@@ -75,11 +75,11 @@ def test_the_deck_holds_z_at_the_other_rail_until_the_input_moves(tmp_path):
 
 def test_a_cell_without_its_netlist_fails(tmp_path):
     with pytest.raises(EnableError, match="no netlist"):
-        enable.subckt_ports(tmp_path / "none.spice", "x")
-    p = tmp_path / "other.spice"
-    p.write_text(".subckt other A Y\n.ends\n")
-    with pytest.raises(EnableError, match="defines no subckt"):
-        enable.subckt_ports(p, "sky130_fd_sc_hd__inv_1")
+        enable.ports_of(tmp_path / "none.spice")
+    p = tmp_path / "garbled.spice"
+    p.write_text("* no subckt here\n")
+    with pytest.raises(EnableError, match="no .subckt line"):
+        enable.ports_of(p)
 
 
 # OpenSTA's lines

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from ..char import kits, spice
 from ..char.measure import MeasureError, Thresholds, crossing
+from ..char.view import subckt_ports
 from ..errors import UdtwinError
 from .dcalc import spef_head
 from .design import DesignError, opensta
@@ -216,7 +217,7 @@ def deck(setup: Setup, a_level: int, stop_s: float) -> tuple[str, dict[str, str]
         into = "in" if inst == "u1" else node(f"{inst}/{pin}")
         ports = {pin: into, out_pin: node(f"{inst}/{out_pin}"), "VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd",
                  "VNB": "vnb", **{p: levels[v] for p, v in ties.items()}}
-        order = subckt_ports(ROOT / "netlists" / setup.kind / setup.kit / f"{cell}.spice", setup.prefix + cell)
+        order = ports_of(ROOT / "netlists" / setup.kind / setup.kit / f"{cell}.spice")
         missing = [p for p in order if p not in ports]
         if missing:
             raise EnableError(f"{setup.prefix}{cell}: ports {missing} are not connected")
@@ -233,14 +234,14 @@ def deck(setup: Setup, a_level: int, stop_s: float) -> tuple[str, dict[str, str]
     return text, pins
 
 
-def subckt_ports(path: Path, name: str) -> list[str]:
+def ports_of(path: Path) -> list[str]:
+    """The port order of a committed netlist copy."""
     if not path.is_file():
         raise EnableError(f"no netlist {path}")
-    for line in path.read_text().splitlines():
-        f = line.split()
-        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1] == name:
-            return f[2:]
-    raise EnableError(f"{path} defines no subckt {name}")
+    try:
+        return subckt_ports(path)
+    except ValueError as e:
+        raise EnableError(str(e)) from None
 
 
 def measure(w: dict, pins: dict[str, str], th: Thresholds) -> dict[str, dict]:
