@@ -94,8 +94,8 @@ def dcalc_row(n, delay_ps, ng_ps):
     calcs = {c: {"written": figs, "nldm_x2": {"delay": 2 * figs["delay"], "slew": 0.1},
                  "currents_x0.8": figs, "delay_class": "table", "slew_class": "table"}
              for c in ("ccs_ceff", "prima", "dmp_ceff_elmore")}
-    return {"point": n, "cell": "sky130_fd_sc_hd__inv_8", "arc": "A-Y", "edge": "rise", "spot": "first/first",
-            "slew": 0.03 + n, "load": 0.001, "predicted": {c: "table" for c in calcs},
+    return {"point": n, "cell": "sky130_fd_sc_hd__inv_8", "arc": "A-Y", "edge": "rise", "timing_type": "combinational",
+            "spot": "first/first", "slew": 0.03 + n, "load": 0.001, "predicted": {c: "table" for c in calcs},
             "ngspice": {"delay": ng_ps / 1e3, "slew": 0.05}, "sta": calcs}
 
 
@@ -128,6 +128,24 @@ def test_dcalc_report_picks_the_worst_in_both_orders_and_names_its_run(tmp_path)
         assert "| 2 | 3.00 % | +4.00 % (+4.00 ps) | 0.80 | inv_8 A-Y rise, slew 0.03 ns" in line
         assert "run `python3 -m udtwin dcalc` of today at commit abc" in text
         assert "1 ohm" in text
+
+
+def test_dcalc_report_holds_a_disable_point_on_its_delay_alone(tmp_path):
+    # the disable's slew is written as 0 against a pulled transition of 190 ps: not in the slew rows
+    disable = dcalc_row(1, 61.0, 60.0)
+    disable.update(timing_type="three_state_disable", ngspice={"delay": 0.06, "slew": 0.19})
+    for c in disable["sta"].values():
+        c["written"] = {"delay": 0.061, "slew": 0.0}
+        c["nldm_x2"] = {"delay": 0.122, "slew": 0.0}
+        c["currents_x0.8"] = c["written"]
+        del c["slew_class"]
+    write_dcalc(tmp_path, [dcalc_row(0, 104.0, 100.0), disable])
+    lines = report.make_dcalc(tmp_path, "tt", ["plain"], ["hd"], []).splitlines()
+    delay = next(l for l in lines if l.startswith("| hd | plain | ccs_ceff | delay |"))
+    slew = next(l for l in lines if l.startswith("| hd | plain | ccs_ceff | slew |"))
+    assert "| delay | 2 |" in delay and "| slew | 1 |" in slew and "0.00 %" in slew
+    classes = next(l for l in lines if l.startswith("| hd | plain | ccs_ceff | 0 | 3 |"))
+    assert "| 3 of 3 |" in classes
 
 
 def test_dcalc_report_without_its_run_fails(tmp_path):

@@ -144,6 +144,11 @@ def _dcalc_run(build: Path, kind: str) -> str:
             f"`{lib_run['command']}` of {lib_run['date']} at commit {lib_run['commit']}")
 
 
+def dcalc_figures(point: dict) -> tuple[str, ...]:
+    """The figures dcalc compares at a point: a three_state_disable's slew is written as 0, not compared."""
+    return ("delay",) if point["timing_type"] == "three_state_disable" else ("delay", "slew")
+
+
 def make_dcalc(build: Path, corner: str, kinds: list[str], kit_names: list[str], pending: list[str]) -> str:
     """reports/dcalc-CORNER.md from build/dcalc (the last `udtwin dcalc` of each netlist kind) and
     signoff/pending."""
@@ -163,7 +168,9 @@ def make_dcalc(build: Path, corner: str, kinds: list[str], kit_names: list[str],
         "load at the far end and the rest at the driver, where OpenSTA also counts a three-state output's own "
         "capacitance. ngspice ran the netlist the library was built from with the same ramp rule, thresholds and pi. "
         f"The gate holds {' and '.join(first['gated'])} to 5 % or 2 ps at every point; prima was run and is "
-        "recorded below, but it is not held to the limit while its `tool:` row stands in signoff/pending.", "",
+        "recorded below, but it is not held to the limit while its `tool:` row stands in signoff/pending. A "
+        "three_state_disable point is held on its delay alone, because the library writes a disable's transition as "
+        "0 (doc/manual.rst, section 7.5).", "",
         "| kit | netlist | cell | arcs and edges | points | slews (ns) | loads (fF) |", "|---|---|---|---|---|---|---|"]
     for (k, kind), rec in recs.items():
         cells: dict[str, list] = {}
@@ -184,6 +191,8 @@ def make_dcalc(build: Path, corner: str, kinds: list[str], kit_names: list[str],
             for q in ("delay", "slew"):
                 errs = []
                 for r in rec["points"]:
+                    if q not in dcalc_figures(r):
+                        continue
                     got, want = r["sta"][calc]["written"][q], r["ngspice"][q]
                     limit = max(0.05 * abs(want), 0.002)
                     errs.append((abs(got - want) / limit, (got - want) / abs(want) * 100 if want else float("inf"),
@@ -209,7 +218,7 @@ def make_dcalc(build: Path, corner: str, kinds: list[str], kit_names: list[str],
             agree, ratios, moves = 0, [], []
             for r in rec["points"]:
                 s = r["sta"][calc]
-                for q in ("delay", "slew"):
+                for q in dcalc_figures(r):
                     pred[r["predicted"][calc]] += 1
                     agree += s[f"{q}_class"] == r["predicted"][calc]
                     if s["written"][q]:
