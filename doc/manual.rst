@@ -1920,10 +1920,9 @@ with the same wires (``udtwin/char/decks/enable_path.sp.j2``), one process of on
 
 OpenSTA gives Z, for each edge, the largest slew over every arc into it. A disable arc's transition
 is written as scalar 0 (section 7.5), so after an enable Z carries the enable's own slew. The
-figures below are from the runs
-``python3 -m udtwin path --kind plain -j 8`` and ``--kind extracted -j 8`` of 2026-12-20 23:57 UTC
-at commit 550e386 with this change, on the libraries of ``python3 -m udtwin run -j 8`` (23:43 UTC)
-and ``--kind extracted -j 8`` (23:48 UTC) of the same tree.
+figures below are from the clean-clone run of ``.ci/run`` at commit 47cb1d5 (section 11), its
+``python3 -m udtwin path --kind plain`` (2026-12-21 00:35 UTC) and ``--kind extracted`` (00:36 UTC)
+on the libraries of its main jobs (00:09 and 00:21 UTC), and in ``reports/path-tt.md``.
 
 .. list-table::
    :header-rows: 1
@@ -2148,6 +2147,12 @@ The receiver fit adds 0.78 (plain) and 0.57 (extracted) receiver points a delay 
 listed misses, and it stays within the 60-minute budget on 2 cores. ``reports/receiver-tt.md``
 gives the receiver points, reruns and grid points of each library from the f7f41c9 run. The
 receiver replay over every input (section 9.5) is not in CI, so its time is not in these figures.
+
+A fourth clean-clone run, at commit 47cb1d5 (2026-12-21, from 00:08 UTC, cores 0 and 1, the same
+set-up), adds the three-state enable path of section 9.17 and its planted fault. It was green in
+50 min 56 s wall and 5470 s CPU, with the point counts of f7f41c9 and the main jobs in 678.5 s
+(plain) and 726.3 s (extracted) wall. It passed 1001 tests with 6 listed misses, and signoff caught
+10 of 10 planted faults in hd and 11 of 11 in hdll.
 
 
 12. The twin datasheet
