@@ -11,6 +11,7 @@ from .errors import UdtwinError
 from .liberty.read import load_library
 from .verify.charge import check_charge
 from .verify.consistency import check_consistency
+from .verify.dcalc import compared_figures
 
 ARC_PCT, ARC_PS = 5.0, 2.0   # the locked limits arc_error_pct and arc_error_ps
 
@@ -144,11 +145,6 @@ def _dcalc_run(build: Path, kind: str) -> str:
             f"`{lib_run['command']}` of {lib_run['date']} at commit {lib_run['commit']}")
 
 
-def dcalc_figures(point: dict) -> tuple[str, ...]:
-    """The figures dcalc compares at a point: a three_state_disable's slew is written as 0, not compared."""
-    return ("delay",) if point["timing_type"] == "three_state_disable" else ("delay", "slew")
-
-
 def make_dcalc(build: Path, corner: str, kinds: list[str], kit_names: list[str], pending: list[str]) -> str:
     """reports/dcalc-CORNER.md from build/dcalc (the last `udtwin dcalc` of each netlist kind) and
     signoff/pending."""
@@ -191,7 +187,7 @@ def make_dcalc(build: Path, corner: str, kinds: list[str], kit_names: list[str],
             for q in ("delay", "slew"):
                 errs = []
                 for r in rec["points"]:
-                    if q not in dcalc_figures(r):
+                    if q not in compared_figures(r["timing_type"]):
                         continue
                     got, want = r["sta"][calc]["written"][q], r["ngspice"][q]
                     limit = max(0.05 * abs(want), 0.002)
@@ -218,7 +214,7 @@ def make_dcalc(build: Path, corner: str, kinds: list[str], kit_names: list[str],
             agree, ratios, moves = 0, [], []
             for r in rec["points"]:
                 s = r["sta"][calc]
-                for q in dcalc_figures(r):
+                for q in compared_figures(r["timing_type"]):
                     pred[r["predicted"][calc]] += 1
                     agree += s[f"{q}_class"] == r["predicted"][calc]
                     if s["written"][q]:

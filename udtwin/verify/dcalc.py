@@ -140,6 +140,12 @@ def observed(base: float, nldm_x2: float, currents: float) -> str:
     return "undecided"
 
 
+def compared_figures(timing_type: str) -> tuple[str, ...]:
+    """The figures held to ngspice at a point: a three_state_disable's transition is written as scalar 0
+    (section 7.5), so its pulled output's is not compared."""
+    return ("delay",) if timing_type == "three_state_disable" else ("delay", "slew")
+
+
 def within(sta: float, ngspice: float) -> tuple[bool, float]:
     return result.within(sta, ngspice, TIME_REL, TIME_ABS_NS)
 
@@ -471,16 +477,14 @@ def judge(key: tuple, points: list[Point], sta: dict[str, dict], ng: dict[int, d
         for calc in CALCULATORS:
             figs = {copy: sta[copy][(calc, p.n)] for copy in COPIES}
             row["sta"][calc] = {copy: {"delay": d, "slew": s} for copy, (d, s) in figs.items()}
-            if p.arc.timing_type == "three_state_disable":
-                # its transition is written as scalar 0 (section 7.5), so the pulled output's is not compared
+            if "slew" not in compared_figures(p.arc.timing_type):
                 got = figs["written"][1]
                 if got != 0 and calc in GATED:
                     items.append(Item(False, f"dcalc {lib} {calc} slew {p.text()}: OpenSTA {got * 1e3:.3f} ps, where "
                                              "the library writes a three_state_disable transition as 0"))
-                compared = (("delay", 0, r["delay"]),)
-            else:
-                compared = (("delay", 0, r["delay"]), ("slew", 1, r["transition"]))
-            for q, k, want in compared:
+            wanted = {"delay": r["delay"], "slew": r["transition"]}
+            for q in compared_figures(p.arc.timing_type):
+                k, want = ("delay", "slew").index(q), wanted[q]
                 got = figs["written"][k]
                 ok, limit = within(got, want)
                 use = abs(got - want) / limit
