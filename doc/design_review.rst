@@ -542,9 +542,9 @@ failing, ``medium`` where a check or gate would be blind or fail for the wrong r
        ``probes/receiver_shape/README.md`` with its seven points.
    * - B15
      - Disable arcs wrote the pulled Z transition, which OpenSTA took as Z's slew after enables
-       (paths 20 to 56 % slow).
+       (paths 20 to 56 % slow, libraries of 550e386).
      - high
-     - Written as scalar 0, as in the kits (manual 7.5).
+     - Written as scalar 0, as the kits do.
      - ``udtwin path`` enable path, fault ``disable_pulled_transition``.
    * - B16
      - Leakage at ngspice's default gmin exceeds the devices' own, and rising-output internal power
